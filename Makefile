@@ -1,0 +1,46 @@
+CORNER ?= tt
+CONFIG := signoff/omelock.toml
+BLOCK_BENCHES := bias dco tdc div2 div30
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: setup test cosim cosim-smoke benches loop signoff pending clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# LOGIC CO-SIMULATION LIBRARY
+COSIM_SOURCES := rtl/omelock_pkg.sv rtl/omelock_tdc_decode.sv rtl/omelock_loop_filter.sv \
+                 rtl/omelock_lock_detect.sv rtl/omelock_logic.sv
+
+cosim: build/cosim/omelock_cosim.so
+
+# vlnggen names the library after the first source ending in .v, hence the link.
+build/cosim/omelock_cosim.so: $(COSIM_SOURCES) rtl/omelock_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/omelock_cosim.sv build/cosim/omelock_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module omelock_cosim $(addprefix ../../,$(COSIM_SOURCES)) omelock_cosim.v
+
+cosim-smoke: build/cosim/omelock_cosim.so
+	ngspice -b tests/cases/cosim_smoke.sp
+
+# TESTS
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES AT ONE CORNER
+benches:
+	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+loop: cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# SIGN-OFF
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+.subckt bias iout0 iout1 iout2 iout3 iout4 iout5 pd vdd vss
+* CORE
+xm1 n1 n1 vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u                                     ; diode side
+xm2 n2 n1 source vss sg13_lv_nmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u                               ; four times xm1
+xr1 source vss vss rppd w=1u l=15.5u b=0 ; 20 uA at tt
+xm3 n1 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                    ; 20 uA
+xm4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                    ; 20 uA, diode
+* OUTPUTS
+xm10 iout0 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
+xm11 iout1 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
+xm12 iout2 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA
+xm13 iout3 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA
+xm14 iout4 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
+xm15 iout5 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
+* START-UP
+xm20 run n2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; 10 uA copy once the core runs
+xm21 run pdb vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                             ; weak sink, about 1 uA
+xm22 mid run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; nor of run and pd
+xm23 sense pd mid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                           ; nor of run and pd
+xm24 sense run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                          ; nor of run and pd
+xm25 sense pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                           ; nor of run and pd
+xm26 n2 sense n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; kick from n2 into n1
+* POWER-DOWN
+xm30 pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u                             ; local inverter
+xm31 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; local inverter
+xm32 n2 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; every mirror gate to vdd
+xm33 n1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; core gate to vss
+.ends bias

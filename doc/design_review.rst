@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed twice before circuits were designed, each time by reading the
+requirements and the plan and working concrete cases through them. The table keeps every
+fault that held, with what covers it now. "Not built yet" means the part that carries the
+fix does not exist in the project, and the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - I and Q drove unequal c2c loads, and the retime clock hung on a lane buffer, so I
+       lagged by 1.3 to 2.0 ps before any mismatch.
+     - serious
+     - Ten c2c, five on each phase; div30 takes an I buffer and the retime flop a Q buffer.
+     - The div2 bench loads div2 with all ten c2c as the top level does (row iq_spacing,
+       30 samples at every corner).
+   * - DR-2
+     - Loop latency was left out of the choice of alpha and rho, so bandwidth and peaking held
+       only for a loop gain within 0.88 to 1.10 of nominal.
+     - serious
+     - Latency of exactly one reference cycle (TDC word taken on the falling edge of FREF, TRK
+       changed on the next rising edge); alpha = 0.07, rho = 1.0e-3 chosen in the z-domain.
+     - The logic and its bit-true copy carry the latency (tests/test_loopfilter.py). The rows
+       bandwidth and peaking need the model, which is not built yet.
+   * - DR-3
+     - A 5 mA DCO tail overdrove the tank far past the device ratings, and div2 was DC-coupled
+       at VDD, in triode at ss.
+     - serious
+     - Tail sized from the tank; div2 AC-coupled with its own input bias.
+     - The DCO bench prints amplitude, start-up time and the largest device voltage at every
+       corner; the div2 bench prints its input swing.
+   * - DR-4
+     - The tracking bank slewed too slowly for the wide gear, and the integrator wound up.
+     - serious
+     - Wide gear of 2 alpha and 4 rho, integrator held on a rail or a saturated TDC, bumpless
+       gear shift.
+     - RTL and bit-true copy with tests of the rail hold and the bumpless shift. The relock and
+       cold-start rows need the model, not built yet.
+   * - DR-5
+     - Realignment was timed by the logic's clock-to-output, which spreads by 0.45 ns over
+       corners.
+     - serious
+     - The logic only arms div30; the retime flop samples FREF on Qb and div30 presets itself
+       on the first I edge after FREF_R.
+     - The div30 bench of the first FDIV edge after realignment at every corner (own row).
+   * - DR-6
+     - The logic's clock stopped with the DCO during a lane power-down.
+     - serious
+     - The logic runs on FREF.
+     - The loop bench presets the logic's registers while the DCO is powered down. The logic
+       bench case of power-down and relock is not built yet.
+   * - DR-7
+     - A realignment residual beyond the TDC range drove ACQ to a rail and stepped PVT falsely.
+     - serious
+     - Realign before acquisition; PVT steps only on frequency evidence; relock pulls in with a
+       short acquisition run from the stored code.
+     - Not built yet (sequencer).
+   * - DR-8
+     - Gain normalisation had no gear that works.
+     - serious
+     - Park, ramp in the wide gear, settle and average, reverse, rescale I as G is loaded.
+     - Not built yet (sequencer).
+   * - DR-9
+     - The transistor loop did not fit CI, and the model comparison had no transistor run.
+     - serious
+     - Measured cost of a step; the two-run form for lock where the full run does not fit.
+     - Row lock_tt from the loop bench, with the CPU time of each run in the README. The
+       model comparison is not built yet.
+   * - DR-10
+     - The first band-search decision could be wrong.
+     - minor
+     - Windows sized against the realignment offset, one PVT step budgeted.
+     - Not built yet (sequencer and model).
+   * - DR-11
+     - Jitter and power budget entries were off.
+     - minor
+     - Budgets corrected.
+     - Row power from the loop bench. Row jitter needs the model, not built yet.

@@ -1,0 +1,1 @@
+"""Omelock measurement and model code."""

@@ -1,0 +1,62 @@
+"""Running ngspice in a run folder for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|doAnalyses: TRAN:  Timestep too small|"
+                   r"no such vector|could not find|cannot open|unknown subckt|Fatal", re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or left an error in its log."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise SpiceError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root)
+
+
+def write_spiceinit(folder, extra=()):
+    """The kit's OSDI models and a source path that reaches the project root."""
+    models = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    lines += list(extra)
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, log_name=None):
+    """Run one deck in batch mode in folder; return the log text and the CPU seconds it took."""
+    folder = Path(folder)
+    deck = Path(deck)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited with {process.returncode}, see {log}")
+    match = ERROR.search(text)
+    if match:
+        raise SpiceError(f"{deck.name}: {match.group(0).strip()} in {log}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def figures(text):
+    """The name = number lines of a log, as a dict."""
+    found = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise SpiceError(f"figure {name} has no number: {value!r}") from None
+    return found

@@ -1,0 +1,61 @@
+# div2: I/Q spacing attempts
+
+The row asks for the I/Q spacing at lane 0's sampler clocks to stay within 87 to 93 deg, mean +- 3 sigma over 30 fixed-seed mismatch samples, at tt, ss and ff, with no trim. This allows a sigma of about 1 deg (0.74 ps) for div2 and both c2c of the lane together. Every figure below is from the schematic, `signoff sim signoff/omelock.toml div2 --corner CORNER`, with the mismatch of div2 and of every c2c drawn by signoff.
+
+## Attempt 1
+
+Two-stage clock amplifier DC-coupled to the latch switches, 370 ohm latch loads. c2c with a small self-biased inverter (2/4 um) and three inverters behind it.
+
+- tt, `--samples 3`: 89.92, 80.27 and 91.76 deg (mean 87.32, sigma 6.17).
+- The 80.27 deg sample was traced stage by stage. The divider outputs were 91.3 deg apart and the self-biased inverter outputs 90.6 deg, but lane 0's I buffer had a 45 % duty cycle, and its rising edge moved 7 ps in the inverters behind the self-biased stage.
+
+## Attempt 2
+
+c2c inverters three times larger (6/12, 6/12, 10/20 and 16/32 um), weak cross-coupled inverter pairs between the out and outb paths, 75 fF coupling.
+
+- tt, 30 samples: mean 90.96 deg, sigma 2.85 deg, mean +- 3 sigma 82.39 to 99.52 deg.
+- ss, nominal: the divider stopped, because the switch bias followed the amplifier's output level, and the cross-coupled pairs in the c2c held their state at the small ss swing.
+
+## Attempt 3
+
+Switches AC-coupled through 300 fF and biased from the ibias diode, latch loads 480 ohm, cross-coupled pairs removed from the c2c.
+
+- tt, 30 samples: mean 89.86 deg, sigma 4.09 deg, mean +- 3 sigma 77.60 to 102.13 deg.
+- ff, 30 samples: mean 89.57 deg, sigma 3.03 deg, mean +- 3 sigma 80.48 to 98.66 deg.
+- ss, 30 samples: 12 runs lost their Q edges and the other 18 spread from 33 to 173 deg. The nominal ss run reached only 1.04 V of 1.14 V on the lane clock, with a 38 % duty cycle, so a few millivolts of mismatch decided whether the clock crossed vdd/2 at all.
+
+## Attempt 4
+
+c2c with four inverter stages after the self-biased inverter (6/12, 8/16, 12/24 and a 20/40 um driver), out taken from the an side. A wider input pair (10 um) was tried first and dropped, because the extra load on the divider outputs stopped the division by two at tt and ss.
+
+- tt, 30 samples: mean 89.26 deg, sigma 4.39 deg, mean +- 3 sigma 76.10 to 102.42 deg.
+- ff, 30 samples: mean 89.32 deg, sigma 3.61 deg, mean +- 3 sigma 78.49 to 100.15 deg.
+- ss, 30 samples: 7 runs lost their I edges and the other 23 spread from 9 to 161 deg.
+
+This is the design in the project. The best figure of the four attempts is attempt 2 at tt (82.39 to 99.52 deg), which does not work at ss.
+
+## Studies of the c2c alone
+
+A standalone testbench outside the project drove one c2c with an ideal 3.75 GHz CML pulse (0.45 V a side, 40 ps edges) and loaded both outputs with lane_load. It used the kit's tt mismatch models with 8 fixed seeds a variant and measured the sigma of the rising edge of out. These runs are not part of the project and are given as a guide only.
+
+| Variant | Edge sigma |
+|---|---|
+| Attempt 1 buffer | 3.4 ps |
+| Attempt 1 buffer, mismatch in the self-biased inverters only | 3.7 ps |
+| Attempt 1 buffer, mismatch in the input stage only | 1.2 ps |
+| Attempt 1 buffer, mismatch in the two middle inverters only | 1.3 ps |
+| Attempt 1 buffer, mismatch in the drivers only | 0.3 ps |
+| Inverters three times larger (attempt 3 buffer) | 1.4 ps |
+| Same with weak cross-coupled pairs (attempt 2 buffer) | 1.0 ps |
+| Self-bias taken from the output across the whole chain | 1.7 ps, duty held within 1 % |
+| Input stage of 1 kohm and 0.8 mA, 4/8 um self-biased inverters | 1.1 ps |
+| Larger input stage, self-biased inverter straight into the driver | 1.6 ps |
+| Strong cross-coupled pairs on the outputs | 10 ps, the pairs latch |
+| CML second stage DC-coupled into inverters | no switching, the CML low level stays above the inverter threshold |
+| AC coupling into inverters biased from a replica inverter | duty of 59 to 81 % |
+
+Two buffers each contribute their own edge error, so even the best variant (1.0 ps, 1.35 deg) gives about 1.9 deg of sigma for the lane's pair of buffers, twice what the row allows before the divider adds its share.
+
+## Where the error comes from
+
+The edge position of a CMOS chain that starts from a 0.3 to 0.6 V swing is set by the delay of its first stages, and that delay moves with device mismatch near threshold. Self-biasing removes the threshold offset of one inverter but not the delay spread of the stages behind it. Meeting the row appears to need a conversion whose timing is set by a well-matched differential stage up to nearly full swing, or a retiming of each lane clock, at more power than the present buffer. Neither was tried here.

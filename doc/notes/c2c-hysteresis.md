@@ -1,0 +1,9 @@
+# c2c: cross-coupled inverters latched at ss
+
+## Cause
+
+Weak cross-coupled inverter pairs were added between the out and outb paths to pull their edges together. At ss the divider swing into the c2c fell to 0.22 V, the path inverters lost gain, and the cross-coupled pairs held their state. The lane clock stopped at vdd.
+
+## Fix
+
+The cross-coupled pairs were removed. Both paths are now plain inverter chains from their own self-biased inverter.

@@ -1,0 +1,58 @@
+# Loop filter logic
+
+The loop logic (rtl/omelock_logic.sv) decodes the TDC word, runs the type-II filter of the architecture's Loop section in two gears, drives the tracking bank as a 16-unit thermometer and reports lock. It runs on FREF. The register map and the fixed-point rules are in Logic registers, and omelock.loopfilter is the bit-true copy that the model and the testbenches use.
+
+| Module | Contents |
+|---|---|
+| omelock_pkg | widths, formats, addresses, reset values |
+| omelock_tdc_decode | bubble correction, ones count, signed error, saturation |
+| omelock_loop_filter | gear and mode, TRK, integrator with anti-windup and bumpless shift |
+| omelock_lock_detect | lock and loss of lock |
+| omelock_logic | falling-edge TDC sample, registers, arm, top level |
+| omelock_cosim | flat ports for ngspice d_cosim (see Logic co-simulation) |
+
+## Timing
+
+The TDC word is sampled on the falling edge of FREF, 4 ns after the edges were compared, and everything else runs on the rising edge. TRK therefore changes exactly one reference cycle after the TDC edge that caused it, as the model assumes.
+
+We split G y into G alpha e2 and G I. Both G alpha and G I come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one 44-bit sum, the rounding and the clamp follow the falling-edge sample. The product is exact, so the split does not change a single bit of TRK.
+
+## Decoder
+
+Every inner stage takes the majority of itself and its two neighbours before the ones are counted. A clean thermometer passes unchanged in either fill direction, and a single bubble next to the edge is removed. The direction of the error is the CTRL bit ones_early, taken from the constant OnesMeanEarly in omelock_pkg. It resets to 0 because the TDC gives more ones as FDIV comes later.
+
+## Lock detector
+
+The detector runs only while the filter tracks (mode wide or narrow and pd low). It is cleared otherwise.
+
+- lock is set after 64 consecutive updates with |e| <= 2 steps. It stays set until lol rises or tracking stops.
+- lol is high while the last 4 words were saturated, or while at least 16 of the last 32 updates had |e| > 8 steps. It is a level, not a sticky flag, and it clears lock.
+
+cal_fail is tied low. The sequencer, band search and gain normalisation are not written yet.
+
+## arm
+
+arm follows CTRL.arm_hold, and a write with arm_pulse set raises it for two reference cycles. One cycle would leave the armed FREF_R edge racing the FREF edge that raised arm, since arm changes on that same edge.
+
+## Tests
+
+`python3 -m pytest tests/test_loopfilter.py` (24 tests, about 17 s on this machine) covers the copy, the RTL under Icarus 13 and the co-simulation library.
+
+| Test | What it shows |
+|---|---|
+| decoder tests | known counts in both fill directions, polarity flip, bubble removal, out-of-range word refused |
+| step response | 30 updates against the difference equation in floating point, G = 4, e = -3.5 |
+| sign | e > 0 raises TRK, and flipping ones_early reverses it |
+| rail hold | I frozen for 20 updates at TRK = 16 and released when e turns |
+| saturation hold, integrator clamp, hold mode | I frozen or clamped as the rules say |
+| bumpless shift | y after the automatic shift equals y of a copy that stayed wide, bit for bit |
+| gear count, lock after 64, lol after 4 saturated and after 16 of 32 | exact cycle of each event |
+| cocotb reset test | no x or z on any output during reset or in 64 cycles after it |
+| cocotb random test | 3200 cycles, seed 20261, every output and rdata compared with the copy each cycle |
+| co-simulation smoke | see Logic co-simulation, Smoke test |
+
+The random test alternates closed-loop segments (a phase that drifts by 1/14.25 step per tracking unit, with a frequency offset and noise) with open-loop segments of slewing and saturated words, random register writes and a pd pulse. In the last run it passed with 5 automatic gear shifts, 679 cycles in lock, 983 with lol, 442 at TRK = 0, 851 at TRK = 16, 354 saturated words and 254 cycles in hold. It fails if any of these counts is zero.
+
+We checked by hand, in a copy of the project, that the random test fails with the integrator sign flipped and with the upper rail test reversed, and that the reset test fails with the TRK flops left out of reset. These patches are not part of the project.
+
+A yosys synthesis with its generic cells (`synth -top omelock_logic`) gave about 9,000 cells and no latches. The kit's flow has not been run on this logic.
