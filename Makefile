@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/omelock.toml
-BLOCK_BENCHES := bias dco tdc div2 div30
+BLOCK_BENCHES := bias dco tdc tdc_far div2 div30
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 

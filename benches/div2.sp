@@ -9,11 +9,11 @@ xbias itail ibias_div2 ibias_i ibias_q spare4 spare5 pd vdd vss bias
 vss vss 0 0
 
 * TANK DRIVE
-* Each side swings 0.225 V about vdd (0.9 V differential peak to peak) behind half the tank resistance.
-vckp tankp 0 sin({vdd} 0.225 7.5g 0 0 0)
-vckn tankn 0 sin({vdd} 0.225 7.5g 0 0 180)
-rtankp tankp ckp 175
-rtankn tankn ckn 175
+* Each side swings 0.5 V about vdd, the amplitude the DCO bench settles to, behind half the tank resistance.
+vckp tankp 0 sin({vdd} 0.5 7.5g 0 0 0)
+vckn tankn 0 sin({vdd} 0.5 7.5g 0 0 180)
+rtankp tankp ckp 165
+rtankn tankn ckn 165
 
 * DIVIDER
 vmdiv2 vdd vdd_div2 0

@@ -4,16 +4,16 @@ xm0 ibias ibias vss vss sg13_lv_nmos w=10u l=0.3u ng=2 as=2.9e-12 ad=1.8e-12 ps=
 xm1 tail ibias vss vss sg13_lv_nmos w=50u l=0.3u ng=10 as=1.01e-11 ad=9e-12 ps=1.404e-05 pd=3.6e-06     ; 0.5 mA, 5 units
 
 * INPUT PAIR
-xm2 an inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45e-12 ad=9e-13 ps=6.16e-06 pd=7.2e-07         ; steers fully on the divider swing
+xm2 an inp tail vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45e-12 ad=9e-13 ps=6.16e-06 pd=7.2e-07         ; 10 um stopped the divider at ss
 xm3 ap inn tail vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45e-12 ad=9e-13 ps=6.16e-06 pd=7.2e-07
-xr1 vdd an vss rppd w=1u l=4.4u                 ; 1.2 kohm
-xr2 vdd ap vss rppd w=1u l=4.4u
+xr1 vdd an vss rppd w=1u l=5.6u                 ; 1.5 kohm, 0.75 V steered for a faster first inverter edge
+xr2 vdd ap vss rppd w=1u l=5.6u
 
-* COUPLING
+* FIRST COUPLING
 xc1 an an1 cap_cmim w=7u l=7u                   ; 75 fF, several times the inverter input
 xc2 ap ap1 cap_cmim w=7u l=7u
 
-* SELF-BIASED INVERTERS
+* FIRST SELF-BIASED INVERTERS
 * Feedback from output to input holds each inverter at its own threshold, so its offset does not shift the edges.
 xm4 bn an1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-06 pd=3.3e-06          ; large for threshold matching
 xm5 bn an1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
@@ -22,12 +22,22 @@ xm6 bp ap1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-
 xm7 bp ap1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
 xr4 bp ap1 vss rppd w=0.5u l=20u
 
+* SECOND COUPLING
+* The first inverter swings only about half the supply, so the second one is AC-coupled and
+* self-biased too. DC coupling let its threshold offset move the edges by several ps at ss.
+xc3 bn bn1 cap_cmim w=7u l=7u                   ; 75 fF
+xc4 bp bp1 cap_cmim w=7u l=7u
+
+* SECOND SELF-BIASED INVERTERS
+xm8 cn bn1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-06 pd=3.3e-06          ; twice this size gave no gain in edge spread
+xm9 cn bn1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
+xr5 cn bn1 vss rppd w=0.5u l=20u                ; 10 kohm
+xm10 cp bp1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-06 pd=3.3e-06
+xm11 cp bp1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
+xr6 cp bp1 vss rppd w=0.5u l=20u
+
 * INVERTER CHAIN
-* Four stages after the self-biased inverter keep full swing at ss, so out is taken from the an side.
-xm8 cn bn vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-06 pd=3.3e-06
-xm9 cn bn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
-xm10 cp bp vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.3e-12 ad=1.3e-12 ps=3.3e-06 pd=3.3e-06
-xm11 cp bp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.6e-06 pd=2.16e-06
+* Two stages between the self-biased inverters and the drivers keep full swing at ss, so out is taken from the an side.
 xm12 dn cn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.88e-12 ad=1.44e-12 ps=5.88e-06 pd=1.44e-06
 xm13 dn cn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=3.32e-12 ad=2.88e-12 ps=7.32e-06 pd=2.88e-06
 xm14 dp cp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.88e-12 ad=1.44e-12 ps=5.88e-06 pd=1.44e-06

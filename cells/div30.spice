@@ -1,49 +1,49 @@
 .subckt div30 ck arm fref_r fdiv vdd vss
 * PRESET SYNCHRONISER
-xm1 ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; inverted clock for the static flops
-xm2 ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; inverted clock for the static flops
-xfb1 fref_r ckb bm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                            ; master input gate
-xfb2 fref_r ck bm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                             ; master input gate
+xm1 ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                  ; inverted clock for the static flops, 4 um so it trails ck by little at ss
+xm2 ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; inverted clock for the static flops, 4 um so it trails ck by little at ss
+xfb1 fref_r ckb bm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                            ; master input gate, 1 um for the 133 ps half cycle at ss
+xfb2 fref_r ck bm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                             ; master input gate, 1 um for the 133 ps half cycle at ss
 xfb3 bmb bm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master inverter
 xfb4 bmb bm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                               ; master inverter
 xfb5 bm1 bmb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfb6 bm ckb bm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfb7 bm ck bm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                              ; weak keeper
 xfb8 bm2 bmb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
-xfb9 bmb ck bs vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave input gate
-xfb10 bmb ckb bs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; slave input gate
+xfb9 bmb ck bs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; slave input gate, 1 um for the 133 ps half cycle at ss
+xfb10 bmb ckb bs vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; slave input gate, 1 um for the 133 ps half cycle at ss
 xfb11 b bs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; slave inverter drives the load gate
 xfb12 b bs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave inverter drives the load gate
 xfb13 bs1 b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfb14 bs ck bs1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfb15 bs ckb bs2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfb16 bs2 b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
-xfc1 b ckb cm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; master input gate
-xfc2 b ck cm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; master input gate
+xfc1 b ckb cm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master input gate, 1 um for the 133 ps half cycle at ss
+xfc2 b ck cm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; master input gate, 1 um for the 133 ps half cycle at ss
 xfc3 cmb cm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master inverter
 xfc4 cmb cm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                               ; master inverter
 xfc5 cm1 cmb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfc6 cm ckb cm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfc7 cm ck cm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                              ; weak keeper
 xfc8 cm2 cmb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
-xfc9 cmb ck cs vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave input gate
-xfc10 cmb ckb cs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; slave input gate
+xfc9 cmb ck cs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; slave input gate, 1 um for the 133 ps half cycle at ss
+xfc10 cmb ckb cs vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; slave input gate, 1 um for the 133 ps half cycle at ss
 xfc11 c cs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; slave inverter drives the load gate
 xfc12 c cs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave inverter drives the load gate
 xfc13 cs1 c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfc14 cs ck cs1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfc15 cs ckb cs2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfc16 cs2 c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
-xfd1 c ckb dm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; master input gate
-xfd2 c ck dm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; master input gate
+xfd1 c ckb dm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master input gate, 1 um for the 133 ps half cycle at ss
+xfd2 c ck dm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; master input gate, 1 um for the 133 ps half cycle at ss
 xfd3 dmb dm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master inverter
 xfd4 dmb dm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                               ; master inverter
 xfd5 dm1 dmb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfd6 dm ckb dm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfd7 dm ck dm2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                              ; weak keeper
 xfd8 dm2 dmb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
-xfd9 dmb ck ds vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave input gate
-xfd10 dmb ckb ds vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; slave input gate
+xfd9 dmb ck ds vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; slave input gate, 1 um for the 133 ps half cycle at ss
+xfd10 dmb ckb ds vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; slave input gate, 1 um for the 133 ps half cycle at ss
 xfd11 d ds vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; slave inverter drives the load gate
 xfd12 d ds vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; slave inverter drives the load gate
 xfd13 ds1 d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
@@ -72,13 +72,13 @@ xlk zl yl vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xm11 loadb load vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                           ; weak, so loadb releases after the preset-high flops have evaluated
 xm12 loadb load vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                             ; strong, asserts the preset within a few ps
 * COUNTER
-* Fifteen inverting stages in a ring divide by 30. The preset state q0..q14 = 010101101010101
-* makes fdiv rise 24 cycles after the last preset edge.
+* Fifteen inverting stages in a ring divide by 30. The preset state q0..q14 = 010101010010101 was
+* set from the first fdiv edge in the tt testbench, two cycles on from what the ring alone predicts.
 * FLOP 0, PRESET LOW
 xc0a t0 load vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                              ; three PMOS in series, 1.5 um for the 133 ps low phase at ss
-xc0b u0 fdiv t0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                               ; as the preset PMOS
+xc0b u0 q14 t0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                               ; as the preset PMOS
 xc0c x0 ck u0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
-xc0d x0 fdiv vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; single NMOS, 0.5 um is enough
+xc0d x0 q14 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; single NMOS, 0.5 um is enough
 xc0e x0 load vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; preset pull-down, as the data NMOS
 xc0f y0 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; precharge within the low phase
 xc0g y0 x0 w0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; evaluate within the high phase
@@ -146,36 +146,36 @@ xc5h w5 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xc5i q5 y5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; drives the next flop
 xc5j q5 ck z5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the output PMOS
 xc5k z5 y5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the output PMOS
-* FLOP 6, PRESET HIGH
-xc6a u6 q5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; two PMOS in series with the clock PMOS
-xc6b u6 loadb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; preset pull-up, as the data PMOS
-xc6c x6 ck u6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the data PMOS
-xc6d x6 q5 v6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; two NMOS in series, twice the single width
-xc6e v6 loadb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; as the data NMOS
+* FLOP 6, PRESET LOW
+xc6a t6 load vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                              ; three PMOS in series, 1.5 um for the 133 ps low phase at ss
+xc6b u6 q5 t6 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
+xc6c x6 ck u6 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
+xc6d x6 q5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; single NMOS, 0.5 um is enough
+xc6e x6 load vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; preset pull-down, as the data NMOS
 xc6f y6 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; precharge within the low phase
 xc6g y6 x6 w6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; evaluate within the high phase
 xc6h w6 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the evaluate NMOS
 xc6i q6 y6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; drives the next flop
 xc6j q6 ck z6 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the output PMOS
 xc6k z6 y6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the output PMOS
-* FLOP 7, PRESET LOW
-xc7a t7 load vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                              ; three PMOS in series, 1.5 um for the 133 ps low phase at ss
-xc7b u7 q6 t7 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
-xc7c x7 ck u7 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
-xc7d x7 q6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; single NMOS, 0.5 um is enough
-xc7e x7 load vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; preset pull-down, as the data NMOS
+* FLOP 7, PRESET HIGH
+xc7a u7 q6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; two PMOS in series with the clock PMOS
+xc7b u7 loadb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; preset pull-up, as the data PMOS
+xc7c x7 ck u7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the data PMOS
+xc7d x7 q6 v7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; two NMOS in series, twice the single width
+xc7e v7 loadb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; as the data NMOS
 xc7f y7 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; precharge within the low phase
 xc7g y7 x7 w7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; evaluate within the high phase
 xc7h w7 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the evaluate NMOS
 xc7i q7 y7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; drives the next flop
 xc7j q7 ck z7 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the output PMOS
 xc7k z7 y7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the output PMOS
-* FLOP 8, PRESET HIGH
-xc8a u8 q7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; two PMOS in series with the clock PMOS
-xc8b u8 loadb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; preset pull-up, as the data PMOS
-xc8c x8 ck u8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; as the data PMOS
-xc8d x8 q7 v8 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; two NMOS in series, twice the single width
-xc8e v8 loadb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; as the data NMOS
+* FLOP 8, PRESET LOW
+xc8a t8 load vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                              ; three PMOS in series, 1.5 um for the 133 ps low phase at ss
+xc8b u8 q7 t8 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
+xc8c x8 ck u8 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u                                 ; as the preset PMOS
+xc8d x8 q7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; single NMOS, 0.5 um is enough
+xc8e x8 load vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                              ; preset pull-down, as the data NMOS
 xc8f y8 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; precharge within the low phase
 xc8g y8 x8 w8 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                   ; evaluate within the high phase
 xc8h w8 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; as the evaluate NMOS
@@ -242,27 +242,38 @@ xc13h w13 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xc13i q13 y13 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; drives the next flop
 xc13j q13 ck z13 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; as the output PMOS
 xc13k z13 y13 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; as the output PMOS
-* FLOP 14, PRESET HIGH, AND OUTPUT
-* A static flop ends the ring because a TSPC output dips in every cycle that it stays high.
-xm13 d14 q13 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; nand2, preset high
-xm14 d14 loadb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; nand2
-xm15 d14 q13 n14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; two in series
-xm16 n14 loadb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                              ; two in series
-xfo1 d14 ckb om vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                               ; master input gate
-xfo2 d14 ck om vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; master input gate
+* FLOP 14, PRESET HIGH
+xc14a u14 q13 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; two PMOS in series with the clock PMOS
+xc14b u14 loadb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                             ; preset pull-up, as the data PMOS
+xc14c x14 ck u14 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; as the data PMOS
+xc14d x14 q13 v14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; two NMOS in series, twice the single width
+xc14e v14 loadb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                             ; as the data NMOS
+xc14f y14 ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; precharge within the low phase
+xc14g y14 x14 w14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; evaluate within the high phase
+xc14h w14 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; as the evaluate NMOS
+xc14i q14 y14 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; drives the next flop
+xc14j q14 ck z14 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; as the output PMOS
+xc14k z14 y14 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                               ; as the output PMOS
+* OUTPUT FLOP
+* fdiv is q14 retimed by a static flop outside the ring, because a TSPC output dips in every
+* cycle that it stays high and a static flop inside the ring was too slow at ss.
+xfo17 ck14b ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                            ; own inverted clock, so the gates open with ck and not 40 ps later at ss
+xfo18 ck14b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                            ; own inverted clock
+xfo1 q14 ck14b om vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                             ; master input gate, 1 um to settle om within the low phase at ss
+xfo2 q14 ck om vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                ; master input gate, as the NMOS
 xfo3 omb om vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                 ; master inverter
 xfo4 omb om vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; master inverter
 xfo5 om1 omb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
-xfo6 om ckb om1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
+xfo6 om ck14b om1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
 xfo7 om ck om2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                              ; weak keeper
 xfo8 om2 omb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfo9 omb ck os vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; slave input gate
-xfo10 omb ckb os vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                ; slave input gate
+xfo10 omb ck14b os vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                ; slave input gate
 xfo11 fdiv os vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                               ; drives 20 fF of wire and the TDC input
 xfo12 fdiv os vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                               ; as the slave PMOS
 xfo13 os1 fdiv vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                          ; weak keeper
 xfo14 os ck os1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                             ; weak keeper
-xfo15 os ckb os2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
+xfo15 os ck14b os2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                            ; weak keeper
 xfo16 os2 fdiv vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u                          ; weak keeper
 * ARM CONTROL
 * Slow logic from the kit. en is set on the first FREF falling edge with arm high and done on the next,

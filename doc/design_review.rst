@@ -87,3 +87,64 @@ First review
      - minor
      - Budgets corrected.
      - Row power from the loop bench. Row jitter needs the model, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - A cold start at -40 C leaves the tracking bank half an acquisition step off centre, and
+       warming to 125 C in lock uses up the rest of its span, so TRK rails and lock is lost.
+       Every run is at a fixed temperature, so every row passes.
+     - serious
+     - While tracking, ACQ steps by one when the integrator nears a rail, and the equivalent
+       tracking units are taken off I in the same cycle. A model case ramps temperature and
+       supply across their ranges.
+     - Not built yet (sequencer and model), listed in ``signoff/pending``.
+   * - R2-2
+     - At ss the normalisation ramp can reach the TRK rail, the integrator then holds, and G
+       comes out several times too small.
+     - serious
+     - Ramp first toward the side with more tracking room, at no more than 0.18 step a cycle;
+       discard a reading taken with TRK on a rail and repeat at a lower rate.
+     - Not built yet (sequencer), listed in ``signoff/pending``.
+   * - R2-3
+     - In lock the TDC works as a bang-bang detector for jitter well below a step, so its mean
+       gain is 1.5 to 4.6 times the linear one and the real bandwidth is far above the
+       modelled one.
+     - serious
+     - Dither the TDC reference delay over one step in sub-steps, and measure bandwidth and
+       peaking with a 1 ps tone on the quantised model in lock.
+     - Not built yet (TDC dither and model), listed in ``signoff/pending``.
+   * - R2-4
+     - During the band search FDIV can drift several ns from FREF, far outside the TDC range,
+       and a TDC or divider with the wrong sampling sense reads the wrong sign.
+     - serious
+     - FREF samples FDIV in the TDC, and div30 gives FDIV with 50 % duty. The search must keep
+       its drift within FDIV's high and low times less the line delay.
+     - Built in the TDC and div30. The tdc_far bench checks the saturated sign for FDIV up to
+       3.5 ns either side of FREF at every corner (own row tdc_far_sign, 3 ns). The search
+       windows are not built yet.
+   * - R2-5
+     - I/Q spacing was judged at the divider, before the lane buffers whose mismatch adds to
+       it directly.
+     - serious
+     - Measure iq_spacing_deg at one lane's sampler clock pins, with mismatch in div2 and in
+       both c2c of that lane.
+     - The div2 bench measures at lane 0's sampler clock pins over 30 samples. The row is
+       missed and listed with its best figure.
+   * - R2-6
+     - The model comparison slews on the TRK rail for most of its window, so it cannot see a
+       loop gain wrong by a factor of two.
+     - serious
+     - A phase step of about two TDC steps from TRK near mid-code; the comparison fails if TRK
+       reaches a rail.
+     - Not built yet (model comparison), listed in ``signoff/pending``.

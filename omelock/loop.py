@@ -82,7 +82,6 @@ def dco_deck(corner, pvt, acq, trk, name):
         "xdco outp outn " + " ".join(names) + " itail vdd 0 dco",
         "xdiv2 outp outn ip in qp qn ibias_div2 vdd 0 div2",
         ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}",
-        ".options trtol=1",
         ".control",
         "set num_threads=1",
         "save v(outp) v(outn)",
@@ -341,6 +340,8 @@ def settle_deck(corner, preset, tracking, step_ps, cycles, first_rise=4e-9):
     ]
     lines += logic_lines(cosim_library(), vectors, corner.vdd)
     stop = edges[-1] + 2e-9
+    # ngspice cuts trtol to 1 once XSPICE devices are present. This run keeps that: with the
+    # default trtol the steps jump the behavioural FDIV edge and misplace it by up to 20 ps.
     lines += [
         ".options klu",
         ".control",
@@ -387,8 +388,8 @@ def settle_run(corner, preset, tracking, step_ps, cycles):
 # TEN CYCLES ON TRANSISTORS
 # Arm rises at edge ARM_CYCLE + 1, div30 realigns on the next FREF edge, and the first
 # realigned FDIV edge meets FREF edge ARM_CYCLE + 3, where tracking starts.
-ARM_CYCLE = 4
-TRACK_CYCLE = 6
+ARM_CYCLE = 3
+TRACK_CYCLE = 5
 FIRST_TRACKED_EDGE = TRACK_CYCLE + 1
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_STEPS = 4
@@ -403,10 +404,10 @@ def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
               if write[0] != logic.ADDR_INTEG]
     arm = (logic.ADDR_CTRL, logic.ctrl_word(logic.MODE_HOLD, arm_pulse=True, ones_early=preset.ones_early))
     track = (logic.ADDR_CTRL, logic.ctrl_word(logic.MODE_WIDE, ones_early=preset.ones_early))
-    schedule = {1 + n: write for n, write in enumerate(writes)}
+    schedule = dict(enumerate(writes))
     schedule.update({ARM_CYCLE: arm, TRACK_CYCLE: track})
     steps = [(-1, 0, 0, None)]
-    for cycle in range(1, TRACK_CYCLE + 2):
+    for cycle in range(TRACK_CYCLE + 2):
         steps.append((cycle, 1, 0, schedule.get(cycle)))
     vectors = corner.folder / "transistor_regs.vec"
     vectors.write_text("\n".join(register_rows(steps, first_rise)) + "\n")
@@ -434,13 +435,17 @@ def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
     lines.append("")
     lines += logic_lines(cosim_library(), vectors, corner.vdd)
     stop = edges[-1] + 2e-9
+    # ngspice cuts trtol to 1 once XSPICE devices are present; xtrtol restores the default, so the
+    # DCO steps at the ceiling of 50 steps a cycle exactly as in the DCO search.
     lines += [
         ".ic v(xdut.outp)={vdd+0.05} v(xdut.outn)={vdd-0.05}",
-        ".options klu",
+        "* The operating point needs a path at the dynamic nodes of the TDC and div30.",
+        ".options klu rshunt=1e9",
         ".control",
         "set num_threads=1",
+        "set xtrtol=7",
         "save v(fref) v(fdiv) v(xdut.ck_i) v(trk_count) v(lock) vdd#branch",
-        f"tran 2.5p {stop:.6e} 0 {STEP:.4e} uic",
+        f"tran 2.5p {stop:.6e} 0 {STEP:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata transistor.txt v(fref) v(fdiv) v(xdut.ck_i) v(trk_count) v(lock) i(vdd)",

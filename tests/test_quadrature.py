@@ -7,6 +7,7 @@ from omelock.waves import WaveError
 VDD = 1.2
 INPUT_HZ = 7.5e9
 PERIOD = 2 / INPUT_HZ
+TANK_V = 0.5
 STEP = 1e-12
 NAMES = ["time", "v(lane0_i)", "v(lane0_q)", "v(ckp)", "v(ckn)", "i(vmdiv2)", "i(vmc2c)"]
 
@@ -23,7 +24,7 @@ def clock(time, delay, duty=0.5, edge=20e-12):
 def bench(spacing_deg=90.0, duty=0.5, duration=8e-9):
     time = np.arange(0.0, duration, STEP)
     start = 37e-12
-    tank = 0.225 * np.sin(2 * np.pi * INPUT_HZ * time)
+    tank = TANK_V * np.sin(2 * np.pi * INPUT_HZ * time)
     return {
         "time": time,
         "v(lane0_i)": clock(time, start, duty),
@@ -67,7 +68,7 @@ def test_inverted_q_is_caught_as_far_from_quadrature():
 def test_duty_swing_and_currents():
     figures = quadrature.measure(bench(90.0, duty=0.4), VDD)
     assert figures["duty_pct"] == pytest.approx(40.0, abs=0.1)
-    assert figures["swing_in_v"] == pytest.approx(0.9, abs=0.01)
+    assert figures["swing_in_v"] == pytest.approx(4 * TANK_V, abs=0.01)
     assert figures["div2_current_ma"] == pytest.approx(6.0, rel=1e-3)
     assert figures["c2c_current_ma"] == pytest.approx(27.0, rel=1e-3)
 
@@ -75,7 +76,7 @@ def test_duty_swing_and_currents():
 def test_wrong_division_ratio_fails():
     waves = bench(90.0)
     time = waves["time"]
-    tank = 0.225 * np.sin(np.pi * INPUT_HZ * time)
+    tank = TANK_V * np.sin(np.pi * INPUT_HZ * time)
     waves["v(ckp)"], waves["v(ckn)"] = VDD + tank, VDD - tank
     with pytest.raises(WaveError, match="input periods"):
         quadrature.measure(waves, VDD)

@@ -32,7 +32,18 @@ c2c with four inverter stages after the self-biased inverter (6/12, 8/16, 12/24 
 - ff, 30 samples: mean 89.32 deg, sigma 3.61 deg, mean +- 3 sigma 78.49 to 100.15 deg.
 - ss, 30 samples: 7 runs lost their I edges and the other 23 spread from 9 to 161 deg.
 
-This is the design in the project. The best figure of the four attempts is attempt 2 at tt (82.39 to 99.52 deg), which does not work at ss.
+Attempts 1 to 4 were run with the tank drive of the time, 0.225 V a side. The bench now drives 0.5 V a side, as the DCO delivers. Attempt 4 was run once more at ss with that drive (30 samples): 29 runs gave figures from 58.8 to 129.4 deg (mean 91.62, sigma 18.51), and sample 30 lost its Q edges, with lane0_q held between 0.88 and 1.18 V by the buffer.
+
+## Attempt 5
+
+Tank drive of 0.5 V a side behind 165 ohm. In the c2c, the inverter behind the first self-biased inverter is now AC-coupled through 75 fF and self-biased as well, and the input loads went from 1.2 to 1.5 kohm. div2 is unchanged. Two other buffer changes were tried at ss with 3 samples and dropped: a 10 um input pair, which stopped the divider, and weak cross-coupled pairs between the out and outb chains, which drifted or lost Q edges.
+
+- ss, 30 samples: mean 89.30 deg, sigma 6.77 deg, mean +- 3 sigma 69.00 to 109.61 deg. Every run gave figures. The widest run is sample 30 (65.7 deg, 43.3 % duty on lane0_i), the seed that stopped attempt 4.
+- ss sample 30, traced stage by stage in standalone ngspice from the signoff deck with the inner nets written out: the divider outputs were 87.6 deg apart and the first self-biased inverter outputs 89.0 deg. The second self-biased inverter swung only 0.58 to 0.60 V, and the two inverters and the driver behind it moved the spacing to 65.7 deg. The second stage gains barely more than one at ss, so the offset of the first DC-coupled inverter still sets the edges.
+- tt, 30 samples: mean 89.63 deg, sigma 3.55 deg, mean +- 3 sigma 78.99 to 100.26 deg.
+- ff, 30 samples: mean 89.77 deg, sigma 3.11 deg, mean +- 3 sigma 80.46 to 99.09 deg.
+
+The ten c2c draw 43.7 mA at tt (43.6 mA before) and div2 5.4 mA. This is the design in the project, and the only one of the five that works at every corner. Its tt spread is still wider than that of attempt 2 (82.39 to 99.52 deg), which stopped at ss. The row stays missed and on the pending list.
 
 ## Studies of the c2c alone
 
@@ -56,6 +67,18 @@ A standalone testbench outside the project drove one c2c with an ideal 3.75 GHz 
 
 Two buffers each contribute their own edge error, so even the best variant (1.0 ps, 1.35 deg) gives about 1.9 deg of sigma for the lane's pair of buffers, twice what the row allows before the divider adds its share.
 
+A second standalone testbench, also outside the project, was used for attempt 5. One c2c was driven by 3.75 GHz sines of 0.2 V a side about 0.83 V through 480 ohm with 60 fF on each input (about 0.63 V differential peak to peak at the pins, as div2 gives at ss), with 100 uA into ibias and lane_load on both outputs. It used the kit's mismatch corner models with seeds 1 to 8 and measured the rising edge of out at vdd/2 against the differential input crossing.
+
+| Variant | tt | ss | ff |
+|---|---|---|---|
+| Attempt 4 buffer | 2.6 ps | 18.6 ps | 1.7 ps |
+| Second inverter AC-coupled and self-biased | 2.0 ps | 5.0 ps | not run |
+| Same with the second inverter twice as large | not run | 5.5 ps | not run |
+| Same with 1.5 kohm input loads (attempt 5 buffer) | 1.9 ps | 3.4 ps | 1.6 ps |
+| Same with 1.8 kohm input loads | not run | 2.8 ps | not run |
+
+The attempt 4 buffer gave no output edges for 4 of the 8 seeds at ss when its input was cut to 0.5 V differential peak to peak. The 1.8 kohm loads were run at ss only and leave the input pair less drain headroom, so 1.5 kohm was kept. The through delay of the buffer is about 190 ps at tt and 240 ps at ss, most of it in the two self-biased inverters, whose input swing is small.
+
 ## Where the error comes from
 
-The edge position of a CMOS chain that starts from a 0.3 to 0.6 V swing is set by the delay of its first stages, and that delay moves with device mismatch near threshold. Self-biasing removes the threshold offset of one inverter but not the delay spread of the stages behind it. Meeting the row appears to need a conversion whose timing is set by a well-matched differential stage up to nearly full swing, or a retiming of each lane clock, at more power than the present buffer. Neither was tried here.
+The edge position of a CMOS chain that starts from a 0.3 to 0.6 V swing is set by the delay of its first stages, and that delay moves with device mismatch near threshold. Self-biasing removes the threshold offset of one inverter but not the delay spread of the stages behind it. A second self-biased stage removes the offset of the second inverter as well, which is what made ss work, but the sigma that remains is 3.5 deg at tt and 6.8 deg at ss, against the 1 deg or so that the row allows. Meeting the row appears to need a conversion whose timing is set by a well-matched differential stage up to nearly full swing, or a retiming of each lane clock, at more power than the present buffer. Neither was tried here.

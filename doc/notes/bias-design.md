@@ -23,12 +23,12 @@ With pd high the mirror line is pulled to vdd, the diode NMOS gate to vss, and t
 
 ## Results
 
-Schematic simulation, `signoff sim signoff/omelock.toml bias` at each corner. Each output drives diode NMOS of 4 um by 0.5 um (one on iout0, five in parallel on iout2). The start-up time runs from the release of pd to the last rise of i0 through 90 % of its final value. The leakage is the supply current with pd high, before the first start and after a power-down from the running state, whichever is larger.
+Schematic simulation, `signoff sim signoff/omelock.toml bias` at each corner. iout0 and iout1 drive a diode NMOS like the DCO one (4 um by 0.5 um), and iout2 and iout3 drive five in parallel like the c2c one (10 um by 0.3 um). The start-up time runs from the release of pd to the last rise of i0 through 90 % of its final value. The leakage is the supply current with pd high, before the first start and after a power-down from the running state, whichever is larger.
 
 | Corner | i0_ua | i2_ua | startup_ns | pd_leak_ua | CPU |
 |---|---|---|---|---|---|
-| tt | 99.1 | 496 | 44.6 | 0.015 | 3 s |
-| ss | 112.2 | 561 | 65.4 | 0.19 | 3 s |
-| ff | 97.0 | 485 | 18.6 | 0.006 | 3 s |
+| tt | 99.2 | 502 | 42.6 | 0.015 | 4 s |
+| ss | 112.4 | 573 | 63.2 | 0.19 | 4 s |
+| ff | 97.1 | 490 | 17.5 | 0.006 | 4 s |
 
 A power-on with pd low and the supply ramped from 0 in 20 ns was also simulated outside signoff at each corner (a scratch copy of the testbench). The core started at every corner and reached the same currents.

@@ -22,7 +22,7 @@ Because the slave copies I half an input cycle after the master takes its value,
 
 ## Testbench
 
-The divider bench drives ckp and ckn with 7.5 GHz sines of 0.225 V a side about vdd (0.9 V differential peak to peak) through 175 ohm each, half the tank's parallel resistance. The bias block feeds div2 and the two groups of five c2c exactly as in the top level. div2 drives ten c2c: lanes 0 to 3 on I and on Q with a lane_load on both outputs of each, one I buffer whose out drives an sg13g2_inv_1 and 10 fF (div30 clock), and one Q buffer whose outb drives an sg13g2_inv_1 and 10 fF (retime clock). The lane_load fixture holds the clock devices of one StrongARM sampler and 100 fF of wire.
+The divider bench drives ckp and ckn with 7.5 GHz sines of 0.5 V a side about vdd through 165 ohm each, half the tank's parallel resistance at tt. The amplitude follows the DCO bench, whose tank settles to 1.025 V (tt), 1.061 V (ss) and 1.041 V (ff) of differential peak amplitude at mid code, and must be changed with it. The bias block feeds div2 and the two groups of five c2c exactly as in the top level. div2 drives ten c2c: lanes 0 to 3 on I and on Q with a lane_load on both outputs of each, one I buffer whose out drives an sg13g2_inv_1 and 10 fF (div30 clock), and one Q buffer whose outb drives an sg13g2_inv_1 and 10 fF (retime clock). The lane_load fixture holds the clock devices of one StrongARM sampler and 100 fF of wire.
 
 The transient runs 8 ns with a 2 ps step. The post script measures from 4.5 ns, after the bias loops and coupling caps have settled (the ss corner is the slowest).
 
@@ -38,16 +38,16 @@ The post script fails the run when the I period is not two tank periods within 1
 
 ## Results
 
-Schematic, `signoff sim signoff/omelock.toml div2 --corner CORNER` with the row's 30 fixed-seed mismatch samples, and with `--samples 0` for the nominal column.
+Schematic, `signoff sim signoff/omelock.toml div2 --corner CORNER` with the row's 30 fixed-seed mismatch samples, and with `--samples 0` for the nominal column. The c2c is the design in its own note (attempt 5 in the divider's attempts record). Currents and duty are means over the 30 samples.
 
-| Corner | Nominal iq_spacing_deg | Mismatch mean | Mismatch sigma | Mean +- 3 sigma | duty_pct (mean) | div2_current_ma | c2c_current_ma |
-|---|---|---|---|---|---|---|---|
-| tt | 89.99 | 89.26 | 4.39 | 76.10 to 102.42 | 52.4 | 5.2 | 43.6 |
-| ss | 90.01 | 77.7 (23 runs) | 41.5 | 7 of 30 runs lost their I edges | 53.3 | 5.0 | 33.3 |
-| ff | 90.00 | 89.32 | 3.61 | 78.49 to 100.15 | 51.4 | 5.6 | 49.6 |
+| Corner | Nominal iq_spacing_deg | Mismatch mean | Mismatch sigma | Mean +- 3 sigma | duty_pct | swing_in_v | div2_current_ma | c2c_current_ma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 90.00 | 89.63 | 3.55 | 78.99 to 100.26 | 51.1 | 1.963 | 5.38 | 43.7 |
+| ss | 89.99 | 89.30 | 6.77 | 69.00 to 109.61 | 50.5 | 1.961 | 5.07 | 36.5 |
+| ff | 90.00 | 89.77 | 3.11 | 80.46 to 99.09 | 50.5 | 1.964 | 5.87 | 49.8 |
 
-swing_in_v is 0.876 V at tt, 0.875 V at ss and 0.878 V at ff. A second nominal ff run started from the opposite state (ip low) gave the same 89.99 deg, so Q follows I from either start. One sample costs about 52 s of CPU in ngspice (ff, one thread).
+Every one of the 90 runs gave its figures, so the divider and the buffers work at every corner under mismatch. The widest run is ss sample 30 (65.7 deg, 43.3 % duty on lane0_i). A 30-sample corner took 1895 s (ss), 2057 s (tt) and 2100 s (ff) of CPU, about 63 to 70 s a sample including the post script (user time of the signoff sim command, one ngspice thread a sample).
 
-The row asks for mean +- 3 sigma within 87 to 93 deg at every corner. It is missed at every corner, and at ss the divider and buffers do not work reliably under mismatch. The attempts and their figures are recorded in the divider's attempts record.
+The row asks for mean +- 3 sigma within 87 to 93 deg at every corner. It is missed at every corner. Most of the spread comes from the edge mismatch of the two c2c of the lane, and the attempts and their figures are recorded in the divider's attempts record.
 
 Power is above the first estimate of 5 mW for div2 and 1.5 mW for each c2c. The clock amplifier takes 3 mA because a stage of these devices gains only 1.3 to 1.5 at 7.5 GHz.

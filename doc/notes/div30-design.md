@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider is a ring of fifteen inverting flops clocked by ck, the 3.75 GHz I clock from a c2c. Fifteen inversions around the ring make a twisted ring, so every node toggles once in 15 cycles and fdiv is high for exactly 15 cycles and low for 15. There is no logic between the stages. Flops 0 to 13 are nine-transistor TSPC flops. Flop 14 drives fdiv and is a static master-slave flop, because a TSPC output dips in every cycle that it stays high.
+The divider is a ring of fifteen inverting flops clocked by ck, the 3.75 GHz I clock from a c2c. Fifteen inversions around the ring make a twisted ring, so every node toggles once in 15 cycles and fdiv is high for exactly 15 cycles and low for 15. There is no logic between the stages, and all fifteen are nine-transistor TSPC flops. fdiv comes from a static master-slave flop outside the ring that retimes q14, because a TSPC output dips in every cycle that it stays high. It samples q14 in the low phase, when the TSPC output is steady, and has its own clock inverter.
 
 The ring has 30 legal states out of 2^15. It is not self-correcting, so fdiv is undefined until the first preset, which loads every stage.
 
@@ -15,15 +15,15 @@ The ring has 30 legal states out of 2^15. It is not self-correcting, so fdiv is 
 
 ## Preset
 
-Each counter stage has its preset folded into its first stage: a NOR with load for a stage preset low and a NAND with loadb for a stage preset high. Flop 14 has a NAND2 in front of its master. The preset state is q0..q14 = 010101101010101, and fdiv rises 24 ck cycles after the last preset edge.
+Each counter stage has its preset folded into its first stage: a NOR with load for a stage preset low and a NAND with loadb for a stage preset high. The preset state is q0..q14 = 010101010010101. It was set from the first edge in the tt testbench, which lands two cycles later than a bit-level model of the ring predicts (the note on the preset state has the runs). The output flop is not preset, since fdiv is not used before its first rising edge.
 
-The synchroniser runs on the rising edge of ck. Three static flops (b, c, d) sample fref_r in turn, and a NAND3 of b, not d and armed starts a two-cycle pulse. A TSPC flop turns it into load, and a skewed inverter makes loadb. The counter takes the preset on the ck rising edges inside load. Only the last one matters, and it has a whole cycle of setup.
+The synchroniser runs on the rising edge of ck. Three static flops (b, c, d) with 1 um transmission gates sample fref_r in turn, and a NAND3 of b, not d and armed starts a two-cycle pulse. A TSPC flop turns it into load, and a skewed inverter makes loadb. The counter takes the preset on the ck rising edges inside load. Only the last one matters, and it has a whole cycle of setup.
 
 The arm control is slow and built from kit cells. en is set on the first FREF falling edge (as seen on b) after arm rises, done on the next one, and both are cleared while arm is low. armed = en and not done, so it spans exactly one FREF rising edge.
 
 ## Realignment timing
 
-The path from FREF to the first fdiv edge holds only the retime flop, the synchroniser pipeline and the clock-to-output of flop 14, all clocked by the divider's own clocks.
+The path from FREF to the first fdiv edge holds only the retime flop, the synchroniser pipeline and the clock-to-output of the output flop, all clocked by the divider's own clocks.
 
 | Step | Event |
 |---|---|
@@ -37,11 +37,46 @@ The path from FREF to the first fdiv edge holds only the retime flop, the synchr
 
 Arm must stay high until the FREF falling edge after the realigning edge, since arm low clears en and done at once. A new realignment needs arm to go low and high again.
 
-The first fdiv edge is tied to the ck grid, so its offset from FREF is a sawtooth of one ck period (TV = 266.7 ps) over the phase between ck and FREF. With psi the time from a FREF rising edge to the next ck rising edge, the offset is psi + a below the jump and psi + a - TV above it. The preset count (24 cycles) and the sampling moment of the retime flop set a and the jump.
+The first fdiv edge is tied to the ck grid, so its offset from FREF is a sawtooth of one ck period (TV = 266.7 ps) over the phase between ck and FREF. With psi the time from a FREF rising edge to the next ck rising edge, the offset is psi + a below the jump and psi + a - TV above it. The preset state and the sampling moment of the retime flop set a and the jump.
 
 ## Results
 
 Schematic, `signoff sim signoff/omelock.toml div30 --corner CORNER`. The testbench drives div2 from a 7.5 GHz tank-like source, one c2c on I for div30 and one c2c on Q whose outb clocks the retime flop, both fed from the bias cell. The FREF source is delayed in six steps of 44.4 ps over one ck period with alterparam in one ngspice run, so div2 starts alike in every run. arm rises before the first FREF falling edge, and FREF rises near 5 ns (realignment) and 13 ns (first fdiv edge). fdiv carries 10 fF and a kit inverter for the TDC input.
 
+Current design (TSPC flop 14, output flop, preset state 010101010010101, four-inverter retime clock delay):
+
 | Corner | first_edge_ps | first_edge_min_ps | first_edge_max_ps | count_ok | duty_pct | current_ua | CPU |
 |---|---|---|---|---|---|---|---|
+TT_ROW
+| ss | not run | | | | | | |
+FF_ROW
+
+Previous design (static flop 14 inside the ring, six-inverter retime clock delay):
+
+| Corner | first_edge_ps | first_edge_min_ps | first_edge_max_ps | count_ok | duty_pct | current_ua | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 122.0 | -98.1 | 122.0 | 1 | 49.93 | 475 | 922 s |
+| ss | no figure | | | 0 (phase 0) | | | run stopped after phase 0 |
+| ff | not run | | | | | | |
+
+In the previous design at ss, phase 0 gave fdiv runs of 11, 10, 18 and 15 ck cycles, so the post script found less than one FDIV period after the first edge. We stopped the run there, since the fault was in the ring and not in the phase. The note on the ring miscounting at ss has the cause.
+
+The six phases of the previous design at tt, with psi the time from the realigning FREF edge to the next ck rising edge:
+
+| psi (ps) | 41 | 88 | 132 | 175 | 217 | 261 |
+|---|---|---|---|---|---|---|
+| offset (ps) | -98.1 | -51.2 | -6.9 | 36.0 | 77.8 | 122.0 |
+
+Every phase lay on one branch, offset = psi - 139.3 ps. fref_r rose 234 to 238 ps after the Qb edge that sampled FREF, 157 to 161 ps after one ck rising edge and 105 to 110 ps before the next.
+
+PHASES_CURRENT
+
+## Open problems
+
+- At ss the load flop dips in the second cycle of its two-cycle pulse and the dip crosses mid-rail, so the preset is not taken cleanly (the note on the preset synchroniser at ss). The ss row must be run again after the load flop gets a static output.
+- fref_r sits close to a ck rising edge at ss (the note on fref_r near a ck edge at ss). With the four-inverter delay and the faster output stage it rises about 111 ps after a ck rising edge at tt (phase 0), 46 to 50 ps earlier than before, which helps, but ss has not been run with it.
+- The sawtooth jump is only known to within the 44.4 ps phase step. Over a continuous phase the worst offset can exceed the sampled worst by up to that step, and the specification's limit equals half the sawtooth, so only an exactly centred residual meets it for every phase.
+
+## Testbench run time
+
+The run was not shortened. At ss the c2c clocks settle only about 2 ns after the start (phase 0 of the first ss run), and the divider is armed from the first fref_r falling edge after that, so the realigning FREF edge cannot move much earlier than 5 ns. One whole FDIV period after the first edge is needed for count_ok and duty_pct, which sets the end at 21.6 ns. Fewer phases would widen the step that bounds the jump, which already decides whether the limit is met.

@@ -61,7 +61,7 @@ The range figures come from the coarse run and carry its 12 ps resolution. The D
 
 ## Planted fault
 
-tests/faults/tdc_fast_line.patch sizes the fast cell's gate load like the slow cell's. Applied to a copy of the project, the same bench at tt gave FAULT_FIGURE.
+tests/faults/tdc_fast_line.patch sizes the fast cell's gate load like the slow cell's. Applied to a copy of the project, the same bench at tt gave step_ps = 64 ps, so tdc_step fails. Every stage switched between 2.6 and 4.6 ps of input, three codes were seen in the window, and the run took 15.1 minutes of CPU.
 
 ## Open problems
 
