@@ -47,9 +47,11 @@ Current design (TSPC flop 14, output flop, preset state 010101010010101, four-in
 
 | Corner | first_edge_ps | first_edge_min_ps | first_edge_max_ps | count_ok | duty_pct | current_ua | CPU |
 |---|---|---|---|---|---|---|---|
-TT_ROW
+| tt | 113.6 | -113.6 | 106.8 | 1 | 50.64 | 551 | about 15 min wall, CPU not read |
 | ss | not run | | | | | | |
-FF_ROW
+| ff | stopped after 2 of 6 phases: 106.6 and 63.0 | | | 1 in both | 57.41 | 612 | about 4.5 min wall a phase |
+
+The ff figures were read from the waveform files of the stopped run with the measure function of the post script, one phase at a time, and are not a sign-off result. The ff phases sat at psi = 55 and 12 ps, both on offset = psi + 51.3 ps, and fref_r rose 46 ps after a ck rising edge.
 
 Previous design (static flop 14 inside the ring, six-inverter retime clock delay):
 
@@ -69,12 +71,20 @@ The six phases of the previous design at tt, with psi the time from the realigni
 
 Every phase lay on one branch, offset = psi - 139.3 ps. fref_r rose 234 to 238 ps after the Qb edge that sampled FREF, 157 to 161 ps after one ck rising edge and 105 to 110 ps before the next.
 
-PHASES_CURRENT
+The six phases of the current design at tt:
+
+| psi (ps) | 36 | 82 | 131 | 175 | 219 | 259 |
+|---|---|---|---|---|---|---|
+| offset (ps) | 106.8 | -113.6 | -64.6 | -20.4 | 23.2 | 63.8 |
+
+The phases lie on offset = psi - 195.5 ps from psi = 82 ps up and on offset = psi + 71.2 ps at psi = 36 ps, so the jump lies between them. In the phase at psi = 82 ps fref_r came 189 ps after its Qb edge instead of 166 ps, which puts FREF near the sampling moment and the jump just below 82 ps. Over a continuous phase the residual then runs from about -120 to about +150 ps. It is centred with the jump at psi = 62 ps, which needs about 15 ps more retime clock delay. fref_r rose 88 ps after a ck rising edge and 178 ps before the next (111 and 156 ps in the phase near the jump). The supply current of div30 rose from 475 to 551 uA with the faster synchroniser clock, flop 14 and the output flop.
 
 ## Open problems
 
+- At ff fdiv is high for 57.41 % of the period in both phases that ran, while every period still holds 30 ck cycles. That points to an illegal ring state with more than one break after the preset. The cause has not been looked at, and the ff row must be run in full after it is fixed.
 - At ss the load flop dips in the second cycle of its two-cycle pulse and the dip crosses mid-rail, so the preset is not taken cleanly (the note on the preset synchroniser at ss). The ss row must be run again after the load flop gets a static output.
-- fref_r sits close to a ck rising edge at ss (the note on fref_r near a ck edge at ss). With the four-inverter delay and the faster output stage it rises about 111 ps after a ck rising edge at tt (phase 0), 46 to 50 ps earlier than before, which helps, but ss has not been run with it.
+- fref_r sits close to a ck rising edge at ss (the note on fref_r near a ck edge at ss). With the four-inverter delay and the faster output stage it rises about 88 ps after a ck rising edge at tt, about 70 ps earlier than before, which helps, but ss has not been run with it.
+- At tt the residual sits about 15 ps late, so the continuous worst is near 150 ps although the six sampled phases give 113.6 ps. About 15 ps more retime clock delay would centre it.
 - The sawtooth jump is only known to within the 44.4 ps phase step. Over a continuous phase the worst offset can exceed the sampled worst by up to that step, and the specification's limit equals half the sawtooth, so only an exactly centred residual meets it for every phase.
 
 ## Testbench run time

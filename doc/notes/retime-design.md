@@ -24,7 +24,7 @@ While the loop is unlocked FREF can land inside the aperture of the flop. If the
 
 These figures are for the six-inverter clock delay and have not been repeated with four. Standalone deck, schematic, retime flop alone with its clock from two sg13g2_inv_2 and one kit inverter on q. Times from the Qb rising edge at mid-rail, FREF 14 to 21 ps ahead of it. The deck is a scratch characterisation and is not kept in the project.
 
-| Corner | ckb falls (current) | ckd rises (current) | q rises, old output stage | q rises, current output stage |
+| Corner | ckb falls | ckd rises | q rises, old output stage | q rises, current output stage |
 |---|---|---|---|---|
 | tt | 149 ps | 184 ps | 252 ps | 235 ps |
 | ss | 212 ps | 261 ps | 362 ps | 351 ps |
