@@ -36,10 +36,10 @@ On a fresh machine, the main job (install, build, tests and the whole sign-off r
 bash .ci/run
 ```
 
-The tests alone (measurement code, the loop filter against its bit-true copy in Icarus, and the co-simulation library in ngspice):
+The tests alone (measurement code, the loop filter against its bit-true copy in Icarus, and the co-simulation library in ngspice), after `make setup` has installed the Python packages:
 
 ```
-make setup test
+make test
 ```
 
 While designing, one bench runs at one corner with `signoff sim signoff/omelock.toml BENCH --corner tt`, and `make benches CORNER=ss` runs every block bench at one corner.
