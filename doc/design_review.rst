@@ -39,7 +39,8 @@ First review
      - serious
      - Tail sized from the tank; div2 AC-coupled with its own input bias.
      - The DCO bench prints amplitude, start-up time and the largest device voltage at every
-       corner; the div2 bench prints its input swing.
+       corner; the div2 bench prints its input swing. The largest DCO device voltage is still
+       1.86 to 1.91 V and is listed in ``signoff/pending``.
    * - DR-4
      - The tracking bank slewed too slowly for the wide gear, and the integrator wound up.
      - serious
@@ -53,7 +54,8 @@ First review
      - serious
      - The logic only arms div30; the retime flop samples FREF on Qb and div30 presets itself
        on the first I edge after FREF_R.
-     - The div30 bench of the first FDIV edge after realignment at every corner (own row).
+     - The div30 bench of the first FDIV edge after realignment at every corner (own rows
+       realign_first_edge, at most TV/2, and realign_count).
    * - DR-6
      - The logic's clock stopped with the DCO during a lane power-down.
      - serious
@@ -75,8 +77,10 @@ First review
      - The transistor loop did not fit CI, and the model comparison had no transistor run.
      - serious
      - Measured cost of a step; the two-run form for lock where the full run does not fit.
-     - Row lock_tt from the loop bench, with the CPU time of each run in the README. The
-       model comparison is not built yet.
+     - Rows lock_tt and lock_corners from the loop bench, in the two-run form because the
+       whole top level costs about 60 ms of CPU a time step (about 55 to 65 minutes for the ten
+       transistor cycles alone). The CPU time of each run is in the README. The model
+       comparison is not built yet.
    * - DR-10
      - The first band-search decision could be wrong.
      - minor

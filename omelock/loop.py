@@ -228,18 +228,19 @@ OUTPUTS = (["arm_d"] + [f"pvt{k}_d" for k in reversed(range(PVT_BITS))] + [f"acq
            + [f"trk{k}_d" for k in reversed(range(TRK_UNITS))] + ["lock_d", "lol_d", "cal_fail_d"])
 
 
-def register_rows(steps, first_rise, period=1 / F_REF, offset=2e-9):
+def register_rows(steps, changes):
     """d_source rows for rst_n, pd, we, addr[3:0], wdata[23:0].
 
-    steps is a list of (cycle, rst_n, pd, write) with write None or (address, data); each row
-    changes offset after rising edge cycle, clear of both clock edges.
+    steps is a list of (cycle, rst_n, pd, write) with write None or (address, data); the row of
+    cycle k changes at changes[k], a moment clear of both FREF edges after rising edge k, and a
+    negative cycle at time zero.
     """
     rows = []
     for cycle, reset_n, power_down, write in steps:
         address, data = write if write else (0, 0)
         states = [reset_n, power_down, 1 if write else 0] + [(address >> k) & 1 for k in reversed(range(4))]
         states += [((data & 0xFFFFFF) >> k) & 1 for k in reversed(range(24))]
-        when = 0.0 if cycle < 0 else first_rise + cycle * period + offset
+        when = 0.0 if cycle < 0 else changes[cycle]
         rows.append(f"{when:.6e} " + " ".join(f"{state}s" for state in states))
     return rows
 
@@ -265,10 +266,11 @@ def logic_lines(library, vectors, vdd):
     return lines
 
 
-def fref_lines(edges, vdd, rise=30e-12, width=4e-9):
-    """FREF from a PWL source with the given rising edges, through two kit inverters."""
+def fref_lines(edges, vdd, rise=30e-12, widths=None):
+    """FREF from a PWL source with the given rising edges and high times, through two kit inverters."""
+    widths = [0.5 / F_REF] * len(edges) if widths is None else widths
     points = ["0 0"]
-    for edge in edges:
+    for edge, width in zip(edges, widths):
         points += [f"{edge:.6e} 0", f"{edge + rise:.6e} {vdd}", f"{edge + width:.6e} {vdd}",
                    f"{edge + width + rise:.6e} 0"]
     return [
@@ -320,9 +322,9 @@ def settle_deck(corner, preset, tracking, step_ps, cycles, first_rise=4e-9):
     writes = preset_writes(preset, logic.MODE_WIDE, auto_gear=True)
     steps = [(-1, 0, 0, None)] + [(1 + n, 1, 0, write) for n, write in enumerate(writes)]
     steps.append((1 + len(writes), 1, 0, None))
-    vectors = corner.folder / "settle_regs.vec"
-    vectors.write_text("\n".join(register_rows(steps, first_rise)) + "\n")
     edges = first_rise + np.arange(cycles) / F_REF
+    vectors = corner.folder / "settle_regs.vec"
+    vectors.write_text("\n".join(register_rows(steps, edges + 2e-9)) + "\n")
     model = spice.ROOT / "benches" / "fdiv_model.spice"
     trk = " ".join(f"trk{k}" for k in range(TRK_UNITS))
     q = " ".join(f"q{k}" for k in range(TDC_STAGES))
@@ -390,6 +392,7 @@ def settle_run(corner, preset, tracking, step_ps, cycles):
 # realigned FDIV edge meets FREF edge ARM_CYCLE + 3, where tracking starts.
 ARM_CYCLE = 3
 TRACK_CYCLE = 5
+PRESET_PERIOD = 3e-9
 FIRST_TRACKED_EDGE = TRACK_CYCLE + 1
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_STEP_STEPS = 4
@@ -409,11 +412,17 @@ def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
     steps = [(-1, 0, 0, None)]
     for cycle in range(TRACK_CYCLE + 2):
         steps.append((cycle, 1, 0, schedule.get(cycle)))
-    vectors = corner.folder / "transistor_regs.vec"
-    vectors.write_text("\n".join(register_rows(steps, first_rise)) + "\n")
-
+    # The preset writes ride on short FREF cycles, because every nanosecond of this run costs the
+    # same; the reference runs at 125 MHz from the arming edge on, as div30 needs.
     last = FIRST_TRACKED_EDGE + TRANSISTOR_CYCLES
-    edges = first_rise + np.arange(last + 1) / F_REF
+    arming = ARM_CYCLE + 1
+    edges = np.concatenate([first_rise + PRESET_PERIOD * np.arange(arming + 1),
+                            first_rise + PRESET_PERIOD * arming + np.arange(1, last - arming + 1) / F_REF])
+    short = np.arange(edges.size) < arming
+    widths = np.where(short, PRESET_PERIOD / 2, 0.5 / F_REF)
+    changes = edges + np.where(short, 0.75 * PRESET_PERIOD, 0.25 / F_REF)
+    vectors = corner.folder / "transistor_regs.vec"
+    vectors.write_text("\n".join(register_rows(steps, changes)) + "\n")
     edges[FIRST_TRACKED_EDGE:] += step_ps * 1e-12
     pvt = " ".join(f"pvt{k}" for k in range(PVT_BITS))
     acq = " ".join(f"acq{k}" for k in range(ACQ_BITS))
@@ -424,7 +433,7 @@ def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
              f".include {spice.ROOT / 'benches' / 'lane_load.spice'}",
              "vdd vdd 0 {vdd}",
              "vfix vfix 0 {vdd}"]
-    lines += [line.replace(" vdd 0 ", " vfix 0 ") for line in fref_lines(edges, corner.vdd)]
+    lines += [line.replace(" vdd 0 ", " vfix 0 ") for line in fref_lines(edges, corner.vdd, widths=widths)]
     lines += [
         "* IP",
         f"xdut fref pd arm {pvt} {acq} {trk} {q} fdiv {lanes} vdd 0 omelock",

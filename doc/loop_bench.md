@@ -7,7 +7,7 @@ The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one c
 1. **DCO search.** The bench simulates the DCO cell alone, loaded by div2 and fed by the bias cell and the kit's bank drivers, exactly as in the top level. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of v(outp) - v(outn) from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
 2. **Gain word.** G = dt / s, where s is the phase drift a reference cycle, in ps, that one tracking unit causes at the fitted gain. dt is the design step of 8 ps, because gain normalisation is not built yet.
 3. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is preset with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts 3 design steps (24 ps) late. The run lasts 104 reference cycles.
-4. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures, the co-simulated logic and FREF through kit inverters. The run starts from its operating point with the tank kicked apart, writes G and the stored codes, arms a realignment, and tracks in the wide gear from the first realigned FDIV edge. From that edge on, FREF comes 4 design steps (32 ps) later, which is the phase step. Ten reference cycles follow.
+4. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures, the co-simulated logic and FREF through kit inverters. The run starts from its operating point with the tank kicked apart. G and the stored codes are written on four short FREF cycles of 3 ns, because every nanosecond of this run costs the same. From the arming edge on, FREF runs at 125 MHz: arm rises at 14 ns, div30 realigns on the next edge, and the wide gear tracks from the first realigned FDIV edge at 30 ns. From that edge on, FREF comes 4 design steps (32 ps) later, which is the phase step. Ten reference cycles follow, and the run ends at 112 ns.
 
 The two runs share only the preset, so they run side by side.
 

@@ -48,10 +48,10 @@ Current design (TSPC flop 14, output flop, preset state 010101010010101, four-in
 | Corner | first_edge_ps | first_edge_min_ps | first_edge_max_ps | count_ok | duty_pct | current_ua | CPU |
 |---|---|---|---|---|---|---|---|
 | tt | 113.6 | -113.6 | 106.8 | 1 | 50.64 | 551 | about 15 min wall, CPU not read |
-| ss | not run | | | | | | |
-| ff | stopped after 2 of 6 phases: 106.6 and 63.0 | | | 1 in both | 57.41 | 612 | about 4.5 min wall a phase |
+| ss | no figure: fewer than one FDIV period after the first edge | | | | | | |
+| ff | 115.35 | -115.35 | 106.6 | 1 | 57.41 | 612 | |
 
-The ff figures were read from the waveform files of the stopped run with the measure function of the post script, one phase at a time, and are not a sign-off result. The ff phases sat at psi = 55 and 12 ps, both on offset = psi + 51.3 ps, and fref_r rose 46 ps after a ck rising edge.
+The ss and ff rows come from one later run of the same command at both corners. At ss the divider gives no full FDIV period after the realignment, so the rows realign_first_edge and realign_count fail there and stand in the pending list. At ff the count holds, but the duty is 57 %, which points to a ring state outside the 30 legal ones after the preset. In the earlier stopped ff run, the phases sat at psi = 55 and 12 ps, both on offset = psi + 51.3 ps, and fref_r rose 46 ps after a ck rising edge.
 
 Previous design (static flop 14 inside the ring, six-inverter retime clock delay):
 

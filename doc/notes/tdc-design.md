@@ -53,7 +53,7 @@ Schematic simulation, `signoff sim signoff/omelock.toml tdc --corner CORNER`, wi
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 7.11 | 7.15 | 2.6 | -130 | 126 | 0.20 | 0.40 | 1.45 | 13.3 min |
 | ss | 9.85 | 10.12 | 0.6 | -160 | 168 | 0.21 | 0.18 | 1.95 | 12.2 min |
-| ff | not run | | | | | | | | |
+| ff | 5.33 | 5.44 | 1.3 | -102 | 86 | 0.30 | 0.34 | 1.21 | not read |
 
 The step at ss is 9.85 ps against the specification's 12 ps. We sized the step for about 7.2 ps at tt rather than 8 ps because step_ps moves in quanta of 128/k ps. A TDC with dt near 11.5 ps at ss can see 11 or 10 boundaries in the window depending on where they fall, and 10 gives 12.8 ps.
 
