@@ -24,7 +24,8 @@ First review
      - serious
      - Ten c2c, five on each phase; div30 takes an I buffer and the retime flop a Q buffer.
      - The div2 bench loads div2 with all ten c2c as the top level does (row iq_spacing,
-       30 samples at every corner).
+       30 samples at every corner). The row is missed at every corner and listed with its best
+       figure.
    * - DR-2
      - Loop latency was left out of the choice of alpha and rho, so bandwidth and peaking held
        only for a loop gain within 0.88 to 1.10 of nominal.
@@ -78,8 +79,8 @@ First review
      - serious
      - Measured cost of a step; the two-run form for lock where the full run does not fit.
      - Rows lock_tt and lock_corners from the loop bench, in the two-run form because the
-       whole top level costs about 60 ms of CPU a time step (about 55 to 65 minutes for the ten
-       transistor cycles alone). The CPU time of each run is in the README. The model
+       whole top level costs about 70 ms of CPU a time step (3,037 s of CPU for the ten transistor
+       cycles at tt, 42,273 steps). The CPU time of each run is in the README. The model
        comparison is not built yet.
    * - DR-10
      - The first band-search decision could be wrong.

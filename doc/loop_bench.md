@@ -1,6 +1,6 @@
 # Closed-loop bench
 
-The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one corner and prints whether it locks. A settling run of the whole loop on transistors would take far more than 30 minutes a corner: the top level holds about 1,700 PSP devices at about 60 ms of CPU a time step, and a settled lock needs about 100 reference cycles at 375 steps a nanosecond. We therefore use the specification's two-run form, and each figure names its run.
+The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one corner and prints whether it locks. A settling run of the whole loop on transistors would take far more than 30 minutes a corner: the top level holds about 1,700 PSP devices at about 70 ms of CPU a time step (3,037 s for the 42,273 steps of the ten transistor cycles at tt), and a settled lock needs about 100 reference cycles at 375 steps a nanosecond. We therefore use the specification's two-run form, and each figure names its run.
 
 ## Steps
 

@@ -10,4 +10,4 @@ Fix:
 - The settling run's step ceiling is 100 ps. The FDIV edge comes from a smooth function, and a step that jumps it is rejected by the truncation check of the buffer that follows.
 - The settling run's phase step is 3 TDC steps, which settles inside the wide gear, and the run lasts 104 cycles, enough for the lock detector's 64 cycles and 16 held cycles after it.
 - KLU is used for the transient runs (it breaks only .noise here), which saved about 10 %.
-- The transistor run writes its preset on four short FREF cycles of 3 ns and arms the realignment at 14 ns, so it ends at 112 ns instead of 132 ns. With the step ceiling every nanosecond costs the same, about 20 s of CPU at tt.
+- The transistor run writes its preset on four short FREF cycles of 3 ns and arms the realignment at 14 ns, so it ends at 112 ns instead of 132 ns. With the step ceiling every nanosecond costs the same, about 27 s of CPU at tt.
