@@ -24,7 +24,7 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from one `signoff sim signoff/omelock.toml BENCH --corner CORNER` run of the bench named, made while this version was built. A whole `signoff run` was started on a clean clone but stopped before its verdict to free the machine for the loop runs, so no figure here is from a sign-off run. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
+Every figure below comes from the schematic (transistors, no layout), from one `signoff sim signoff/omelock.toml BENCH --corner CORNER` run of the bench named, made while this version was built. No figure here is from a whole `signoff run`: the one started on a clean clone at the end of this work had not finished when these figures were written. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the schematic (transistors, no layout), from one `
 | iq_spacing, mean +- 3 sigma over 30 samples (deg) | 87 to 93 | 78.99 to 100.26 | 69.00 to 109.61 | 80.46 to 99.09 | div2 | missed, pending |
 | lock_tt, lock_corners (loop.locked) | 1 | 1 | 0 | 0 | loop | lock_tt met; lock_corners missed at ss and ff, pending |
 | power (mW) | at most 100 | 66.5 | (55.0) | (78.2) | loop (transistor run) | met (held at tt only) |
-| model_agreement, jitter, bandwidth, peaking, cold_start, relock, ref_spur | | | | | model | not built, pending |
+| model_agreement, jitter, bandwidth, peaking, cold_start, relock | | | | | model | not built, pending (the stretch rows ref_spur and jitter_stretch gate nothing) |
 | logic_bench, slack, violations | | | | | logic, flow | not built, pending |
 | tdc_far_sign (own row), sign for FDIV up to 3 ns off | 1 | 1 | 1 | 1 | tdc_far | met |
 | realign_first_edge (own row, ps) | at most 133.3 | 113.6 | no figure | 115.4 | div30 | missed at ss, pending |
