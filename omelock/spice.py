@@ -50,13 +50,3 @@ def run(deck, folder, log_name=None):
         raise SpiceError(f"{deck.name}: {match.group(0).strip()} in {log}")
     return text, usage.ru_utime + usage.ru_stime
 
-
-def figures(text):
-    """The name = number lines of a log, as a dict."""
-    found = {}
-    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise SpiceError(f"figure {name} has no number: {value!r}") from None
-    return found

@@ -63,3 +63,17 @@ def test_lock_held():
     assert loop.lock_held(times, [0, 1, 0, 1, 1], 4.0) == 3.0
     assert loop.lock_held(times, [0, 1, 1, 1, 0], 4.0) is None
     assert loop.lock_held(times, [0, 0, 1, 1, 1], 5.0) is None
+
+
+def test_register_rows_follow_their_change_times():
+    rows = loop.register_rows([(-1, 0, 1, None), (0, 1, 0, (0x6, 0x0850)), (1, 1, 0, None)], [4.25e-9, 7.25e-9])
+    times = [float(row.split()[0]) for row in rows]
+    assert times == pytest.approx([0.0, 4.25e-9, 7.25e-9])
+    states = rows[1].split()[1:]
+    assert len(states) == 31
+    assert states[:3] == ["1s", "0s", "1s"]
+    assert "".join(state[0] for state in states[3:7]) == "0110"
+    assert int("".join(state[0] for state in states[7:]), 2) == 0x0850
+    assert rows[0].split()[2] == "1s"
+    with pytest.raises(IndexError):
+        loop.register_rows([(2, 1, 0, None)], [4.25e-9])
