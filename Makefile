@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 .PHONY: setup test cosim cosim-smoke benches loop signoff pending clean
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # LOGIC CO-SIMULATION LIBRARY
 COSIM_SOURCES := rtl/omelock_pkg.sv rtl/omelock_tdc_decode.sv rtl/omelock_loop_filter.sv \
@@ -25,7 +25,8 @@ cosim-smoke: build/cosim/omelock_cosim.so
 	ngspice -b tests/cases/cosim_smoke.sp
 
 # TESTS
-test: cosim
+# A fresh machine has no pytest or cocotb, so the tests install the requirements first.
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES AT ONE CORNER
