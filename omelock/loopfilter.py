@@ -15,6 +15,7 @@ INTEG_FRAC = COEF_FRAC + 1
 GAIN_WIDTH = 16
 GAIN_FRAC = 8
 PRODUCT_FRAC = INTEG_FRAC + GAIN_FRAC
+RESIDUE_WIDTH = PRODUCT_FRAC  # r in [-1/2, 1/2) units, ProductFrac fractional bits
 INTEG_MAX = (1 << (INTEG_WIDTH - 1)) - 1
 INTEG_MIN = -(1 << (INTEG_WIDTH - 1))
 
@@ -139,6 +140,7 @@ class LoopLogic:
     acq: int = BAND_MID
     mode: int = MODE_HOLD
     integ: int = 0
+    residue: int = 0
     trk_code: int = TRK_MID
     sample: int = MID_WORD
     wide_count: int = 0
@@ -154,10 +156,11 @@ class LoopLogic:
         return self.mode in (MODE_WIDE, MODE_NARROW) and not pd
 
     def trk_target(self, error2):
+        """TRK code and the residue carried to the next update."""
         alpha = self.alpha_narrow if self.mode == MODE_NARROW else self.alpha_wide
-        product = self.gain * alpha * error2 + self.gain * self.integ
-        steer = (product + (1 << (PRODUCT_FRAC - 1))) >> PRODUCT_FRAC
-        return min(max(steer + TRK_MID, 0), TRK_UNITS)
+        value = self.gain * alpha * error2 + self.gain * self.integ + self.residue
+        steer = (value + (1 << (PRODUCT_FRAC - 1))) >> PRODUCT_FRAC
+        return min(max(steer + TRK_MID, 0), TRK_UNITS), value - (steer << PRODUCT_FRAC)
 
     def cycle(self, word, addr=0, wdata=0, we=False, pd=False):
         """Falling edge samples word, then the rising edge takes the register port and updates."""
@@ -186,7 +189,12 @@ class LoopLogic:
             wide_count_next = self.wide_count
 
         # TRACKING CODE
-        trk_next = self.trk_target(error2) if active else self.trk_code
+        if active:
+            trk_next, residue_next = self.trk_target(error2)
+        else:
+            trk_next, residue_next = self.trk_code, self.residue
+        if addr in (ADDR_INTEG, ADDR_GAIN):
+            residue_next = 0
 
         # INTEGRATOR
         rho = self.rho_narrow if self.mode == MODE_NARROW else self.rho_wide
@@ -234,7 +242,7 @@ class LoopLogic:
             setattr(self, name, data & ((1 << width) - 1))
 
         self.mode, self.wide_count = mode_next, wide_count_next
-        self.trk_code, self.integ = trk_next, integ_next
+        self.trk_code, self.integ, self.residue = trk_next, integ_next, residue_next
         self.window, self.sat_run, self.lol = window, sat_run, lol
         self.good_count, self.lock = good_count, lock
         return self.outputs(rdata)

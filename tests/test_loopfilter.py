@@ -65,11 +65,63 @@ def test_step_response_follows_the_difference_equation():
     logic = tracking(gain=4.0)
     word = lf.tdc_word(20)
     error = -3.5
+    residue = 0.0
     for k in range(30):
         out = logic.cycle(word)
-        y = ALPHA_WIDE * error + k * RHO_WIDE * error
-        assert out.trk_code == min(max(math.floor(4.0 * y + 0.5) + 8, 0), 16), k
-    assert out.trk_code == 4
+        value = 4.0 * (ALPHA_WIDE * error + k * RHO_WIDE * error) + residue
+        code = math.floor(value + 0.5)
+        residue = value - code
+        assert out.trk_code == min(max(code + 8, 0), 16), k
+
+
+# RESIDUE CARRY
+
+def steady(gain, integ):
+    return tracking(gain=gain, integ=integ, rho_wide=0, alpha_wide=0)
+
+
+def test_residue_carry_makes_the_mean_code_exact():
+    logic = steady(gain=1.0, integ=0.3)
+    codes = [logic.cycle(lf.tdc_word(16)).trk_code - 8 for _ in range(1000)]
+    assert set(codes) == {0, 1}
+    assert abs(sum(codes) / 1000 - 0.3) < 2e-3
+
+
+def test_residue_carry_on_a_negative_fraction():
+    logic = steady(gain=2.0, integ=-0.35)
+    codes = []
+    for _ in range(200):
+        codes.append(logic.cycle(lf.tdc_word(16)).trk_code - 8)
+        assert -(1 << (lf.PRODUCT_FRAC - 1)) <= logic.residue < 1 << (lf.PRODUCT_FRAC - 1)
+    assert set(codes) == {-1, 0}
+    assert abs(sum(codes) / 200 + 0.7) < 1e-2
+
+
+def test_residue_follows_the_first_updates_exactly():
+    logic = steady(gain=1.0, integ=0.375)
+    codes = [logic.cycle(lf.tdc_word(16)).trk_code for _ in range(8)]
+    assert codes == [8, 9, 8, 9, 8, 8, 9, 8]
+    assert logic.residue == 0
+
+
+def test_residue_is_frozen_in_hold_and_cleared_by_integ_and_gain_writes():
+    logic = steady(gain=1.0, integ=0.3)
+    logic.cycle(lf.tdc_word(16))
+    held = logic.residue
+    assert held != 0
+    logic.mode = lf.MODE_HOLD
+    for _ in range(3):
+        logic.cycle(lf.tdc_word(16))
+    assert logic.residue == held
+    logic.cycle(lf.tdc_word(16), pd=True)
+    assert logic.residue == held
+
+    for address, data in ((lf.ADDR_INTEG, lf.integ_word(0.3)), (lf.ADDR_GAIN, lf.gain_word(1.0))):
+        logic = steady(gain=1.0, integ=0.3)
+        logic.cycle(lf.tdc_word(16))
+        assert logic.residue != 0
+        logic.cycle(lf.tdc_word(16), address, data, we=True)
+        assert logic.residue == 0
 
 
 def test_positive_error_raises_the_tracking_code():

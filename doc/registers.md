@@ -49,7 +49,8 @@ These rules define the arithmetic that the RTL and its bit-true copy (omelock.lo
 
 - The error is kept in half steps, e2 = 2 ones - 33 with ones_early clear and 33 - 2 ones with it set, so it is odd and never zero. Positive e2 means FDIV is late.
 - y = alpha e2 / 2 + I. With alpha in Q1.17 and I in Q6.18, alpha times e2 lands exactly in the format of I.
-- TRK for the next cycle is floor(G y + 1/2) + 8, clamped to 0 and 16. Rounding is half up.
+- The rounding residue r of the last update is carried into the next one. With v = G y + r, the code is c = floor(v + 1/2) (half up), TRK for the next cycle is c + 8 clamped to 0 and 16, and r becomes v - c, which lies in [-1/2, 1/2) whether or not TRK was clamped. G y, v and r carry ProductFrac = 26 fractional bits, and r is a 26-bit signed register.
+- r resets to 0, is frozen with I in hold and while pd is high, and is cleared by a write of INTEG or GAIN.
 - I grows by rho e2 / 2 each update, except while the TDC word is saturated, or while TRK sits at 16 with e2 > 0 or at 0 with e2 < 0. I saturates at the ends of its 24-bit range.
 - At the update where the mode goes from track_wide to track_narrow, (ALPHA_WIDE - ALPHA_NARROW) e2 / 2 is added to I as well.
 - In hold, and while pd is high, TRK and I are frozen and the lock detector is cleared.
