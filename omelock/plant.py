@@ -1,0 +1,266 @@
+"""Phase-domain plant of the loop: DCO banks, TDC word and the FDIV edge, one reference cycle a step."""
+
+import json
+import math
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+PVT_BITS = 5
+ACQ_BITS = 5
+TRK_UNITS = 16
+TDC_STAGES = 32
+TDC_ZERO_STAGE = 16  # q16 rises where the word goes from 16 to 17 ones
+
+
+class PlantError(ValueError):
+    """A parameter file or a plant input that cannot be used."""
+
+
+@dataclass
+class Parameters:
+    corner: str
+    source: str                 # generated_by or written_by of the file
+    f_ref_hz: float
+    divide: int
+    inductance_h: float
+    c_max_f: float              # tank capacitance with every bank code at zero
+    c_pvt_f: list               # capacitance each PVT bit removes, LSB first
+    c_acq_f: list               # capacitance each ACQ bit removes, LSB first
+    c_trk_f: list               # capacitance removed by 0..16 tracking units, 17 entries
+    bank_tau_s: float           # settling time constant of the banks after a code change
+    startup_s: float
+    tdc_thresholds_s: list      # input at which q[k] rises, k = 0..31
+    realign_centre_s: float
+    realign_grid_s: float       # the residual spans one grid, centred on realign_centre_s
+    dco_walk_s: float           # rms FDIV edge wander a reference cycle from DCO noise
+    ref_jitter_s: float         # rms FREF edge jitter
+    tdc_noise_s: float          # rms input-referred TDC noise
+    details: dict = field(default_factory=dict)
+
+    @property
+    def tdc_step_s(self):
+        thresholds = self.tdc_thresholds_s
+        return (thresholds[-1] - thresholds[0]) / (len(thresholds) - 1)
+
+    @property
+    def tdc_offset_s(self):
+        return self.tdc_thresholds_s[TDC_ZERO_STAGE]
+
+    @property
+    def f_target_hz(self):
+        return self.f_ref_hz * self.divide
+
+    @classmethod
+    def from_dict(cls, data, origin="parameters"):
+        if not isinstance(data, dict):
+            raise PlantError(f"{origin}: not a JSON object")
+        data = dict(data)
+        generated, written = data.pop("generated_by", None), data.pop("written_by", None)
+        source = generated or written
+        if not source:
+            raise PlantError(f"{origin}: neither generated_by nor written_by is given")
+        names = {item.name for item in fields(cls)} - {"source"}
+        missing = sorted(names - set(data) - {"details"})
+        unknown = sorted(set(data) - names)
+        if missing:
+            raise PlantError(f"{origin}: missing {', '.join(missing)}")
+        if unknown:
+            raise PlantError(f"{origin}: unknown keys {', '.join(unknown)}")
+        params = cls(source=source, **data)
+        params.check(origin)
+        return params
+
+    def check(self, origin="parameters"):
+        def positive(name):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise PlantError(f"{origin}: {name} must be a positive number, not {value!r}")
+
+        def numbers(name, length):
+            value = getattr(self, name)
+            if not isinstance(value, list) or len(value) != length:
+                raise PlantError(f"{origin}: {name} must be a list of {length} numbers")
+            if not all(isinstance(item, (int, float)) and math.isfinite(item) for item in value):
+                raise PlantError(f"{origin}: {name} holds a value that is not a finite number")
+
+        if not isinstance(self.corner, str) or not self.corner:
+            raise PlantError(f"{origin}: corner must be a name")
+        for name in ("f_ref_hz", "inductance_h", "c_max_f", "bank_tau_s", "startup_s", "realign_grid_s"):
+            positive(name)
+        if not isinstance(self.divide, int) or self.divide <= 0:
+            raise PlantError(f"{origin}: divide must be a positive integer")
+        for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PlantError(f"{origin}: {name} must be a finite number")
+            if name != "realign_centre_s" and value < 0:
+                raise PlantError(f"{origin}: {name} must not be negative")
+        numbers("c_pvt_f", PVT_BITS)
+        numbers("c_acq_f", ACQ_BITS)
+        numbers("c_trk_f", TRK_UNITS + 1)
+        numbers("tdc_thresholds_s", TDC_STAGES)
+        if self.c_trk_f[0] != 0 or np.any(np.diff(self.c_trk_f) <= 0):
+            raise PlantError(f"{origin}: c_trk_f must start at 0 and rise with every unit")
+        if min(self.c_pvt_f + self.c_acq_f) <= 0:
+            raise PlantError(f"{origin}: every bank bit must remove capacitance")
+        if self.c_max_f - sum(self.c_pvt_f) - sum(self.c_acq_f) - self.c_trk_f[-1] <= 0:
+            raise PlantError(f"{origin}: the banks remove more than the whole tank capacitance")
+        if np.any(np.diff(self.tdc_thresholds_s) <= 0):
+            raise PlantError(f"{origin}: TDC thresholds must rise with the stage")
+        if not isinstance(self.details, dict):
+            raise PlantError(f"{origin}: details must be an object")
+
+    def to_dict(self):
+        data = {item.name: getattr(self, item.name) for item in fields(self) if item.name != "source"}
+        key = "written_by" if self.source.startswith("hand") else "generated_by"
+        return {key: self.source, **data}
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=2) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise PlantError(f"{path}: no such parameter file")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise PlantError(f"{path}: {error}") from None
+        return cls.from_dict(data, str(path))
+
+    @classmethod
+    def for_corner(cls, corner):
+        return cls.load(CASES / f"model_{corner}.json")
+
+
+def code_bits(code, width):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < (1 << width):
+        raise PlantError(f"bank code {code!r} is not a {width}-bit code")
+    return [(int(code) >> index) & 1 for index in range(width)]
+
+
+class Dco:
+    """Tank frequency from the fitted inductance and bank capacitances."""
+
+    def __init__(self, params):
+        self.params = params
+
+    def capacitance_f(self, pvt, acq, trk):
+        params = self.params
+        if not 0 <= trk <= TRK_UNITS:
+            raise PlantError(f"tracking units {trk!r} outside 0..{TRK_UNITS}")
+        removed = sum(bit * value for bit, value in zip(code_bits(pvt, PVT_BITS), params.c_pvt_f))
+        removed += sum(bit * value for bit, value in zip(code_bits(acq, ACQ_BITS), params.c_acq_f))
+        removed += float(np.interp(trk, np.arange(TRK_UNITS + 1), params.c_trk_f))
+        return params.c_max_f - removed
+
+    def frequency_hz(self, pvt, acq, trk):
+        """f = 1 / (2 pi sqrt(L C))."""
+        return 1 / (2 * math.pi * math.sqrt(self.params.inductance_h * self.capacitance_f(pvt, acq, trk)))
+
+
+class Tdc:
+    """Thermometer word of the vernier TDC, q[k] = 1 when the error exceeds threshold k."""
+
+    def __init__(self, params, seed=None):
+        self.thresholds = np.asarray(params.tdc_thresholds_s, dtype=float)
+        self.noise_s = params.tdc_noise_s
+        self.random = np.random.default_rng(seed) if seed is not None else None
+
+    def word(self, error_s):
+        if math.isnan(error_s):
+            raise PlantError("the TDC input is not a number")
+        if self.random is not None and math.isfinite(error_s):
+            error_s += self.noise_s * self.random.standard_normal()
+        above = error_s > self.thresholds
+        return int(sum(1 << index for index in np.nonzero(above)[0]))
+
+    def ones(self, error_s):
+        return bin(self.word(error_s)).count("1")
+
+
+class Pll:
+    """FDIV edge against FREF, stepped once a reference cycle.
+
+    error_s is the FDIV edge minus the FREF edge at the TDC pins, wrapped to the nearest FREF edge.
+    """
+
+    NEWTON_STEPS = 4
+
+    def __init__(self, params, seed=1, pvt=16, acq=16, trk=8):
+        self.params = params
+        self.dco = Dco(params)
+        self.random = np.random.default_rng(seed)
+        self.period_s = 1 / params.f_ref_hz
+        self.frequency_now_hz = self.dco.frequency_hz(pvt, acq, trk)
+        self.frequency_offset_hz = 0.0   # drift of supply or temperature, added to every code
+        self.error_s = 0.0
+        self.running = True
+        self.cycles = 0
+
+    def cycles_between(self, start_s, stop_s, f_start, f_final):
+        """DCO cycles from start_s to stop_s; codes change at 0 and settle with bank_tau_s."""
+        tau = self.params.bank_tau_s
+
+        def phase(time):
+            if time <= 0:
+                return f_start * time
+            return f_final * time + (f_start - f_final) * tau * (1 - math.exp(-time / tau))
+
+        return phase(stop_s) - phase(start_s)
+
+    def cycle(self, pvt, acq, trk):
+        """One FREF period with these codes from its start; returns error_s at the next FREF edge."""
+        self.cycles += 1
+        if not self.running:
+            return self.error_s
+        params = self.params
+        tau = params.bank_tau_s
+        f_start = self.frequency_now_hz
+        f_final = self.dco.frequency_hz(pvt, acq, trk) + self.frequency_offset_hz
+
+        # Solve for the next FDIV edge: params.divide DCO cycles after the present one.
+        start = self.error_s
+        edge = self.period_s + start
+        for _ in range(self.NEWTON_STEPS):
+            short = params.divide - self.cycles_between(start, edge, f_start, f_final)
+            rate = f_final + (f_start - f_final) * math.exp(-edge / tau)
+            edge += short / rate
+        error = edge - self.period_s
+        error += params.dco_walk_s * self.random.standard_normal()
+
+        self.frequency_now_hz = f_final + (f_start - f_final) * math.exp(-self.period_s / tau)
+        self.error_s = self.wrap(error)
+        return self.error_s + params.ref_jitter_s * self.random.standard_normal()
+
+    def wrap(self, error):
+        half = self.period_s / 2
+        return (error + half) % self.period_s - half
+
+    def realign_residual(self, fref_phase_s):
+        """First FDIV edge after realignment against FREF, a sawtooth over FREF's phase to the clock."""
+        grid = self.params.realign_grid_s
+        return self.params.realign_centre_s + grid * (0.5 - (fref_phase_s / grid) % 1.0)
+
+    def realign(self, fref_phase_s):
+        if self.running:
+            self.error_s = self.realign_residual(fref_phase_s)
+        return self.error_s
+
+    def power_down(self):
+        """FDIV stops, so the TDC sees it late and reads all ones."""
+        self.running = False
+        self.error_s = math.inf
+
+    def power_up(self):
+        """The DCO starts within startup_s and div30 resumes from an arbitrary state."""
+        if self.params.startup_s >= self.period_s:
+            raise PlantError("a DCO start-up longer than a reference cycle is not modelled")
+        self.running = True
+        self.error_s = self.wrap(self.random.uniform(-0.5, 0.5) * self.period_s)
