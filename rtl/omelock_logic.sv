@@ -40,7 +40,7 @@ module omelock_logic
   logic [WideCountWidth-1:0]     wide_cycles_q;
   logic [DataWidth-1:0]          rdata_q, rdata_d;
 
-  logic                          write_ctrl, write_integ;
+  logic                          write_ctrl, write_integ, write_gain;
   logic [1:0]                    mode_wdata;
   logic [IntegWidth-1:0]         integ_wdata;
   logic [1:0]                    mode;
@@ -72,6 +72,7 @@ module omelock_logic
   // package constant inside a port expression, and the name then stays wrong in the module.
   assign write_ctrl  = we && (addr == AddrCtrl);
   assign write_integ = we && (addr == AddrInteg);
+  assign write_gain  = we && (addr == AddrGain);
   assign mode_wdata  = wdata[CtrlModeLsb+:2];
   assign integ_wdata = wdata[IntegWidth-1:0];
 
@@ -158,6 +159,7 @@ module omelock_logic
     .mode_wdata   (mode_wdata),
     .integ_we     (write_integ),
     .integ_wdata  (integ_wdata),
+    .gain_we      (write_gain),
     .mode         (mode),
     .tracking     (tracking),
     .integ        (integ),

@@ -21,6 +21,7 @@ module omelock_loop_filter
   input  logic [1:0]                    mode_wdata,
   input  logic                          integ_we,
   input  logic [IntegWidth-1:0]         integ_wdata,
+  input  logic                          gain_we,
 
   output logic [1:0]                    mode,
   output logic                          tracking,
@@ -45,6 +46,7 @@ module omelock_loop_filter
   logic signed [IntegWidth-1:0]    integ_q, integ_d;
   logic [TrkWidth-1:0]             trk_code_q, trk_code_d;
   logic [TrkUnits-1:0]             trk_q, trk_d;
+  logic signed [ResidueWidth-1:0]  residue_q, residue_d;
 
   logic                            wide, narrow, active, shift;
   logic [CoefWidth-1:0]            alpha, rho;
@@ -83,13 +85,26 @@ module omelock_loop_filter
   end
 
   // TRACKING CODE
-  // G alpha and G I come from registers a full cycle earlier. Only the short product
-  // with the error sits in the half cycle after the falling-edge sample.
+  // G alpha, G I and the residue come from registers a full cycle earlier. Only the short
+  // product with the error sits in the half cycle after the falling-edge sample.
   assign gain_alpha   = GainCoefWidth'(gain) * GainCoefWidth'(alpha);
   assign proportional = $signed({1'b0, gain_alpha}) * error2;
-  assign integral     = $signed({1'b0, gain}) * integ_q;
+  assign integral     = $signed({1'b0, gain}) * integ_q + ProductWidth'(residue_q);
   assign rounded      = proportional + integral + RoundHalf;
   assign steer        = rounded >>> ProductFrac;
+
+  // RESIDUE
+  // v - floor(v + 1/2) is the low ProductFrac bits of v + 1/2 less one half, which is
+  // those bits with the top one inverted. It is taken before the clamp.
+  always_comb begin
+    residue_d = residue_q;
+    if (active) begin
+      residue_d = $signed({~rounded[ProductFrac-1], rounded[ProductFrac-2:0]});
+    end
+    if (integ_we || gain_we) begin
+      residue_d = '0;
+    end
+  end
 
   always_comb begin
     if (steer < SteerMin) begin
@@ -156,6 +171,14 @@ module omelock_loop_filter
       integ_q <= '0;
     end else begin
       integ_q <= integ_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      residue_q <= '0;
+    end else begin
+      residue_q <= residue_d;
     end
   end
 

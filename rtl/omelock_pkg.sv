@@ -20,6 +20,7 @@ package omelock_pkg;
   localparam int unsigned GainWidth  = 16;  // G: unsigned Q8.8 in units per step
   localparam int unsigned GainFrac   = 8;
   localparam int unsigned ProductFrac = IntegFrac + GainFrac;
+  localparam int unsigned ResidueWidth = ProductFrac;  // r in [-1/2, 1/2) tracking units
 
   // TRACKING BANK
   localparam int unsigned TrkUnits   = 16;

@@ -15,7 +15,11 @@ The loop logic (rtl/omelock_logic.sv) decodes the TDC word, runs the type-II fil
 
 The TDC word is sampled on the falling edge of FREF, 4 ns after the edges were compared, and everything else runs on the rising edge. TRK therefore changes exactly one reference cycle after the TDC edge that caused it, as the model assumes.
 
-We split G y into G alpha e2 and G I. Both G alpha and G I come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one 44-bit sum, the rounding and the clamp follow the falling-edge sample. The product is exact, so the split does not change a single bit of TRK.
+We split G y into G alpha e2 and G I. G alpha, G I and the carried residue come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one 44-bit sum, the rounding and the clamp follow the falling-edge sample. The product is exact, so the split does not change a single bit of TRK.
+
+## Rounding residue
+
+The residue r of the last rounding is a 26-bit signed register in the units of G y. It is added before the rounding, and the new residue is the low 26 bits of v + 1/2 with the top bit inverted, which equals v - floor(v + 1/2) without a subtractor. It is taken before the clamp, so it stays in [-1/2, 1/2) while TRK sits on a rail. It is frozen whenever the filter does not update and cleared by a write of INTEG or GAIN, as the copy does.
 
 ## Decoder
 
