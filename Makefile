@@ -4,7 +4,7 @@ BLOCK_BENCHES := bias dco tdc tdc_far div2 div30
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup test cosim cosim-smoke benches loop signoff pending clean
+.PHONY: setup test cosim cosim-smoke benches loop logic signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,10 @@ benches:
 
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# LOGIC
+logic:
+	$(PYTHON) -m omelock.logic_bench
 
 # SIGN-OFF
 signoff: cosim

@@ -1,0 +1,143 @@
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTS = ROOT / "tests" / "logic"
+SOURCES = [ROOT / "rtl" / name for name in (
+    "omelock_pkg.sv", "omelock_tdc_decode.sv", "omelock_loop_filter.sv", "omelock_lock_detect.sv",
+    "omelock_logic.sv")]
+TOPLEVEL = "omelock_logic"
+SEED = 20261
+ICARUS_VERSION = "version 13"
+
+# Every case the bench must report, as module.test.
+CASES = {
+    "test_omelock_logic": ["reset_leaves_no_unknown", "random_tdc_matches_model"],
+    "test_loop_cases": ["track_from_stored_codes"],
+}
+
+# Failing cases that stay in the bench, with the reason. They are printed but not counted.
+LISTED_MISSES = {}
+
+
+class BenchError(RuntimeError):
+    """The bench could not run or its result could not be read."""
+
+
+def case_names(cases=CASES):
+    return [f"{module}.{name}" for module, names in cases.items() for name in names]
+
+
+def read_results(path, expected):
+    """Outcome of every expected case from a cocotb results file: name -> (passed, message)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no results file")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path}: {error}") from None
+    outcomes = {}
+    for case in tree.iter("testcase"):
+        module, name = case.get("classname"), case.get("name")
+        if not module or not name:
+            raise BenchError(f"{path}: a test case without a name")
+        key = f"{module}.{name}"
+        if key in outcomes:
+            raise BenchError(f"{path}: {key} reported twice")
+        problems = [child for child in case if child.tag in ("failure", "error")]
+        skipped = [child for child in case if child.tag == "skipped"]
+        if skipped:
+            problems.extend(skipped)
+        message = "; ".join((child.get("message") or child.tag).strip() for child in problems)
+        outcomes[key] = (not problems, message)
+    missing = [key for key in expected if key not in outcomes]
+    unknown = [key for key in outcomes if key not in expected]
+    if missing:
+        raise BenchError(f"{path}: no result for {', '.join(missing)}")
+    if unknown:
+        raise BenchError(f"{path}: cases the bench does not list: {', '.join(unknown)}")
+    return outcomes
+
+
+def count_failures(outcomes, listed=LISTED_MISSES):
+    """Report lines and the number of failed cases that are not listed misses."""
+    lines, failures = [], 0
+    for key, (passed, message) in outcomes.items():
+        if passed:
+            note = "passed, listed as a miss" if key in listed else "passed"
+        elif key in listed:
+            note = f"failed, listed miss: {listed[key]}"
+        else:
+            note = f"FAILED: {message}"
+            failures += 1
+        lines.append(f"case {key}: {note}")
+    return lines, failures
+
+
+def check_icarus():
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise BenchError("iverilog is not on PATH")
+    version = subprocess.run([iverilog, "-V"], capture_output=True, text=True).stdout.splitlines()
+    if not version or ICARUS_VERSION not in version[0]:
+        raise BenchError(f"iverilog is not Icarus 13: {version[:1]}")
+
+
+def run_cases(folder, cases=CASES, testcase=None):
+    from cocotb_tools.runner import get_runner
+
+    check_icarus()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "logic_results.xml"
+    results.unlink(missing_ok=True)
+    for entry in (str(TESTS), str(ROOT)):
+        if entry not in sys.path:
+            sys.path.insert(0, entry)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build", always=True,
+                     timescale=("1ns", "1ps"), log_file=folder / "build.log")
+    except subprocess.CalledProcessError as error:
+        raise BenchError(f"the RTL did not compile ({error.returncode}), see {folder / 'build.log'}") from None
+
+    # The runner exits the process when the simulator fails, so that is caught here.
+    try:
+        runner.test(test_module=list(cases), hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                    test_dir=folder, results_xml=str(results), seed=SEED, testcase=testcase,
+                    log_file=folder / "cases.log")
+    except SystemExit as error:
+        raise BenchError(f"the simulator failed ({error.code}), see {folder / 'cases.log'}") from None
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="run the logic bench in Icarus and print its failures")
+    parser.add_argument("--folder", type=Path, default=None, help="build folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+
+    start = time.monotonic()
+    try:
+        results = run_cases(folder)
+        outcomes = read_results(results, case_names())
+    except BenchError as error:
+        print(f"logic bench could not run: {error}", file=sys.stderr)
+        return 1
+    lines, failures = count_failures(outcomes)
+    for line in lines:
+        print(line)
+    print(f"run time {time.monotonic() - start:.0f} s")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+import math
+import random
+from dataclasses import dataclass
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+
+from omelock import loopfilter as lf
+from omelock import plant
+
+PERIOD_NS = 8
+DRIVE_DELAY_NS = 1
+OUTPUTS = ("arm", "pvt", "acq", "trk", "lock", "lol", "cal_fail", "rdata")
+READABLE = (lf.ADDR_CTRL, lf.ADDR_STATUS, lf.ADDR_ALPHA_NARROW, lf.ADDR_RHO_NARROW, lf.ADDR_ALPHA_WIDE,
+            lf.ADDR_RHO_WIDE, lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ,
+            lf.ADDR_WIDE_CYCLES, lf.ADDR_TRK)
+NOMINAL = plant.CASES / "plant_nominal.json"
+
+
+def corner_parameters(corner):
+    """The model's parameters at a corner; a missing file fails the case."""
+    return plant.Parameters.for_corner(corner)
+
+
+def nominal_parameters():
+    return plant.Parameters.load(NOMINAL)
+
+
+# PLANT ARITHMETIC
+
+def unit_hz(params, pvt, acq):
+    dco = plant.Dco(params)
+    return (dco.frequency_hz(pvt, acq, lf.TRK_UNITS) - dco.frequency_hz(pvt, acq, 0)) / lf.TRK_UNITS
+
+
+def drift_steps(params, frequency_hz):
+    """FDIV edge drift a reference cycle, in TDC steps, for a DCO frequency offset."""
+    return frequency_hz / params.f_target_hz / params.f_ref_hz / params.tdc_step_s
+
+
+def true_gain(params, pvt, acq):
+    """G = 1/s, tracking units per TDC step of drift a cycle."""
+    return 1 / drift_steps(params, unit_hz(params, pvt, acq))
+
+
+def stored_codes(params):
+    """PVT and ACQ nearest the target at mid tracking code, and the integrator that holds it."""
+    dco = plant.Dco(params)
+    pvt, acq = min(((p, a) for p in range(32) for a in range(32)),
+                   key=lambda codes: abs(dco.frequency_hz(*codes, lf.TRK_MID) - params.f_target_hz))
+    units = (params.f_target_hz - dco.frequency_hz(pvt, acq, lf.TRK_MID)) / unit_hz(params, pvt, acq)
+    return pvt, acq, units / true_gain(params, pvt, acq)
+
+
+# DUT PORT
+
+def drive(dut, word, addr=0, wdata=0, we=False, pd=False):
+    dut.tdc_q.value = word
+    dut.addr.value = addr
+    dut.wdata.value = wdata & ((1 << lf.DATA_WIDTH) - 1)
+    dut.we.value = int(we)
+    dut.pd.value = int(pd)
+
+
+def unknown_outputs(dut):
+    return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+
+
+def seen_outputs(dut):
+    return {name: int(getattr(dut, name).value) for name in OUTPUTS}
+
+
+def wanted_outputs(expected):
+    return {"arm": expected.arm, "pvt": expected.pvt, "acq": expected.acq, "trk": expected.trk,
+            "lock": expected.lock, "lol": expected.lol, "cal_fail": expected.cal_fail, "rdata": expected.rdata}
+
+
+class Mismatch(AssertionError):
+    pass
+
+
+@dataclass
+class Sample:
+    cycle: int
+    error_s: float       # FDIV - FREF at this edge, as the TDC sees it
+    word: int
+    trk_code: int
+    pvt: int
+    acq: int
+    arm: int
+    lock: int
+    lol: int
+    cal_fail: int
+    mode: int
+    integ: int
+
+
+class LoopBench:
+    """The RTL closed around the plant, with the bit-true copy stepped alongside."""
+
+    def __init__(self, dut, params, seed=1, model=None):
+        self.dut = dut
+        self.params = params
+        self.pll = plant.Pll(params, seed=seed)
+        self.tdc = plant.Tdc(params, seed=seed)
+        self.model = model if model is not None else lf.LoopLogic()
+        self.random = random.Random(seed)
+        self.cycle = 0
+        self.edge_error_s = self.pll.error_s
+        self.codes = (lf.BAND_MID, lf.BAND_MID, lf.TRK_MID)
+        self.arm_seen = [0, 0]       # arm after the last two edges, older first
+        self.powered_down = False
+        self.realign_phase_s = None  # fixed phase of FREF to the clock, or random per realignment
+        self.extra_error_s = 0.0     # phase hit added at the next edge
+        self.trace = []
+
+    async def reset(self):
+        drive(self.dut, lf.MID_WORD)
+        self.dut.rst_n.value = 0
+        await Timer(3 * PERIOD_NS, unit="ns")
+        cocotb.start_soon(Clock(self.dut.clk, PERIOD_NS, unit="ns").start())
+        await ClockCycles(self.dut.clk, 2)
+        await Timer(DRIVE_DELAY_NS, unit="ns")
+        self.dut.rst_n.value = 1
+        await RisingEdge(self.dut.clk)
+        await ReadOnly()
+        if unknown_outputs(self.dut):
+            raise Mismatch(f"unknown outputs after reset: {unknown_outputs(self.dut)}")
+        self.compare(self.model.outputs(), rdata=False)
+
+    def compare(self, expected, rdata=True):
+        seen, wanted = seen_outputs(self.dut), wanted_outputs(expected)
+        if not rdata:
+            del seen["rdata"], wanted["rdata"]
+        wrong = {name: (seen[name], wanted[name]) for name in seen if seen[name] != wanted[name]}
+        if wrong:
+            raise Mismatch(f"cycle {self.cycle}: (rtl, model) differ in {wrong}")
+
+    def realign_residual(self):
+        phase = self.realign_phase_s
+        if phase is None:
+            phase = self.random.uniform(0.0, self.params.realign_grid_s)
+        return self.pll.realign(phase)
+
+    async def step(self, addr=None, wdata=0, we=False, pd=False):
+        """One reference cycle: word of this edge in, outputs of the next edge compared."""
+        word = self.tdc.word(self.edge_error_s)
+        if addr is None:
+            addr = READABLE[self.cycle % len(READABLE)]
+        await Timer(DRIVE_DELAY_NS, unit="ns")
+        drive(self.dut, word, addr, wdata, we, pd)
+        await RisingEdge(self.dut.clk)
+        await ReadOnly()
+        expected = self.model.cycle(word, addr, wdata, we, pd)
+        self.compare(expected)
+
+        # PLANT
+        # The codes read at the last edge acted over the period that ends at this one.
+        if pd and not self.powered_down:
+            self.pll.power_down()
+        elif not pd and self.powered_down:
+            self.pll.power_up()
+        self.powered_down = pd
+        self.edge_error_s = self.pll.cycle(*self.codes) + self.extra_error_s
+        self.pll.error_s += self.extra_error_s
+        self.extra_error_s = 0.0
+        # Armed after edge n-1, the retime catches FREF at edge n and div30 presets, so the
+        # first realigned FDIV edge meets FREF at edge n+1.
+        if self.arm_seen[0] and not self.powered_down:
+            self.edge_error_s = self.realign_residual()
+        self.arm_seen = [self.arm_seen[1], expected.arm]
+        self.codes = (expected.pvt, expected.acq, expected.trk_code)
+
+        self.trace.append(Sample(self.cycle, self.edge_error_s, word, expected.trk_code, expected.pvt,
+                                 expected.acq, expected.arm, expected.lock, expected.lol, expected.cal_fail,
+                                 self.model.mode, self.model.integ))
+        self.cycle += 1
+        return expected
+
+    async def write(self, addr, wdata):
+        return await self.step(addr, wdata, we=True)
+
+    async def run(self, cycles, pd=False):
+        for _ in range(cycles):
+            await self.step(pd=pd)
+
+    async def run_until(self, condition, limit, pd=False):
+        """Steps until condition(sample) holds; the cycles taken, or None at the limit."""
+        for taken in range(1, limit + 1):
+            await self.step(pd=pd)
+            if condition(self.trace[-1]):
+                return taken
+        return None
+
+    # PRESETS
+    async def preset(self, pvt, acq, integ_steps, gain):
+        await self.write(lf.ADDR_GAIN, lf.gain_word(gain))
+        await self.write(lf.ADDR_PVT, pvt)
+        await self.write(lf.ADDR_ACQ, acq)
+        await self.write(lf.ADDR_INTEG, lf.integ_word(integ_steps) & ((1 << lf.INTEG_WIDTH) - 1))
+
+    async def track(self, mode=lf.MODE_WIDE, auto_gear=True, wide_cycles=None, arm=False):
+        if wide_cycles is not None:
+            await self.write(lf.ADDR_WIDE_CYCLES, wide_cycles)
+        await self.write(lf.ADDR_CTRL, lf.ctrl_word(mode, auto_gear=auto_gear, arm_pulse=arm))
+
+    # FIGURES
+    def errors_s(self, last):
+        return [sample.error_s for sample in self.trace[-last:]]
+
+    def settled_error_s(self, last):
+        """Mean and rms of the pin error less the TDC offset over the last cycles."""
+        errors = [error - self.params.tdc_offset_s for error in self.errors_s(last)]
+        mean = sum(errors) / len(errors)
+        return mean, math.sqrt(sum(error * error for error in errors) / len(errors))
