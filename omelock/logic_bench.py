@@ -19,7 +19,13 @@ ICARUS_VERSION = "version 13"
 # Every case the bench must report, as module.test.
 CASES = {
     "test_omelock_logic": ["reset_leaves_no_unknown", "random_tdc_matches_model"],
-    "test_loop_cases": ["track_from_stored_codes"],
+    "test_loop_cases": [
+        "track_from_stored_codes/corner=nominal", "track_from_stored_codes/corner=tt",
+        "track_from_stored_codes/corner=ss", "track_from_stored_codes/corner=ff",
+        "latency_is_one_cycle", "phase_hit_gives_loss_of_lock", "gear_shift_during_transient",
+        "ramp_into_rail", "relock_after_power_down", "residual_beyond_tdc_range/corner=nominal",
+        "residual_beyond_tdc_range/corner=ff", "garbled_and_refused_writes", "reset_in_lock",
+    ],
 }
 
 # Failing cases that stay in the bench, with the reason. They are printed but not counted.
@@ -55,7 +61,7 @@ def read_results(path, expected):
         skipped = [child for child in case if child.tag == "skipped"]
         if skipped:
             problems.extend(skipped)
-        message = "; ".join((child.get("message") or child.tag).strip() for child in problems)
+        message = "; ".join((child.get("message") or child.tag).strip().splitlines()[0] for child in problems)
         outcomes[key] = (not problems, message)
     missing = [key for key in expected if key not in outcomes]
     unknown = [key for key in outcomes if key not in expected]

@@ -76,6 +76,10 @@ def wanted_outputs(expected):
             "lock": expected.lock, "lol": expected.lol, "cal_fail": expected.cal_fail, "rdata": expected.rdata}
 
 
+# One clock for every bench of a test; cocotb ends it with the test.
+_clock = {"task": None}
+
+
 class Mismatch(AssertionError):
     pass
 
@@ -83,7 +87,7 @@ class Mismatch(AssertionError):
 @dataclass
 class Sample:
     cycle: int
-    error_s: float       # FDIV - FREF at this edge, as the TDC sees it
+    error_s: float       # FDIV - FREF at the edge whose word was driven
     word: int
     trk_code: int
     pvt: int
@@ -114,12 +118,15 @@ class LoopBench:
         self.realign_phase_s = None  # fixed phase of FREF to the clock, or random per realignment
         self.extra_error_s = 0.0     # phase hit added at the next edge
         self.trace = []
+        self.realigned_at = []       # samples whose error is a fresh realignment residual
 
     async def reset(self):
+        await Timer(DRIVE_DELAY_NS, unit="ns")
         drive(self.dut, lf.MID_WORD)
         self.dut.rst_n.value = 0
-        await Timer(3 * PERIOD_NS, unit="ns")
-        cocotb.start_soon(Clock(self.dut.clk, PERIOD_NS, unit="ns").start())
+        if _clock["task"] is None or _clock["task"].done():
+            await Timer(3 * PERIOD_NS, unit="ns")
+            _clock["task"] = cocotb.start_soon(Clock(self.dut.clk, PERIOD_NS, unit="ns").start())
         await ClockCycles(self.dut.clk, 2)
         await Timer(DRIVE_DELAY_NS, unit="ns")
         self.dut.rst_n.value = 1
@@ -155,6 +162,10 @@ class LoopBench:
         expected = self.model.cycle(word, addr, wdata, we, pd)
         self.compare(expected)
 
+        self.trace.append(Sample(self.cycle, self.edge_error_s, word, expected.trk_code, expected.pvt,
+                                 expected.acq, expected.arm, expected.lock, expected.lol, expected.cal_fail,
+                                 self.model.mode, self.model.integ))
+
         # PLANT
         # The codes read at the last edge acted over the period that ends at this one.
         if pd and not self.powered_down:
@@ -165,16 +176,14 @@ class LoopBench:
         self.edge_error_s = self.pll.cycle(*self.codes) + self.extra_error_s
         self.pll.error_s += self.extra_error_s
         self.extra_error_s = 0.0
+
         # Armed after edge n-1, the retime catches FREF at edge n and div30 presets, so the
         # first realigned FDIV edge meets FREF at edge n+1.
         if self.arm_seen[0] and not self.powered_down:
             self.edge_error_s = self.realign_residual()
+            self.realigned_at.append(self.cycle + 1)
         self.arm_seen = [self.arm_seen[1], expected.arm]
         self.codes = (expected.pvt, expected.acq, expected.trk_code)
-
-        self.trace.append(Sample(self.cycle, self.edge_error_s, word, expected.trk_code, expected.pvt,
-                                 expected.acq, expected.arm, expected.lock, expected.lol, expected.cal_fail,
-                                 self.model.mode, self.model.integ))
         self.cycle += 1
         return expected
 

@@ -1,32 +1,253 @@
 import cocotb
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 
 from omelock import loopfilter as lf
 
-from closed_loop import LoopBench, nominal_parameters, stored_codes, true_gain
+from closed_loop import (DRIVE_DELAY_NS, PERIOD_NS, LoopBench, corner_parameters, drive, nominal_parameters,
+                         stored_codes, true_gain, unit_hz, unknown_outputs)
 
 PS = 1e-12
 LOCK_LIMIT = 400          # cycles from the start of tracking to the lock output
+HOLD_CYCLES = 128         # cycles lock must then hold
+LOL_LIMIT = 8             # cycles from a saturating hit to lol
+STARTING_PHASES = (0.1, 0.35, 0.6, 0.85)   # of the realignment grid
 
 
-async def start_in_track(dut, params, seed=1, phase_s=None):
+def parameters(corner):
+    return nominal_parameters() if corner == "nominal" else corner_parameters(corner)
+
+
+async def start_in_track(dut, params, seed=1, phase_s=None, wide_cycles=None):
     bench = LoopBench(dut, params, seed=seed)
     await bench.reset()
     pvt, acq, integ = stored_codes(params)
     await bench.preset(pvt, acq, integ, true_gain(params, pvt, acq))
     bench.realign_phase_s = phase_s
-    await bench.track(arm=True)
+    await bench.track(arm=True, wide_cycles=wide_cycles)
     return bench
 
 
-@cocotb.test()
-async def track_from_stored_codes(dut):
-    """From stored codes and a realignment, the loop locks and holds the phase near zero."""
-    params = nominal_parameters()
-    bench = await start_in_track(dut, params)
-    taken = await bench.run_until(lambda sample: sample.lock, LOCK_LIMIT)
-    assert taken is not None, f"no lock within {LOCK_LIMIT} cycles"
-    await bench.run(128)
+async def lock_and_hold(bench, limit=LOCK_LIMIT):
+    taken = await bench.run_until(lambda sample: sample.lock, limit)
+    assert taken is not None, f"no lock within {limit} cycles"
+    await bench.run(HOLD_CYCLES)
+    assert all(sample.lock for sample in bench.trace[-HOLD_CYCLES:]), "lock dropped while held"
+    return taken
+
+
+def settled(bench, dut, label):
     mean, rms = bench.settled_error_s(64)
-    dut._log.info("lock after %d cycles, settled error %.2f ps mean, %.2f ps rms", taken, mean / PS, rms / PS)
-    assert abs(mean) < params.tdc_step_s
-    assert all(sample.lock for sample in bench.trace[-128:])
+    dut._log.info("%s: settled error %.2f ps mean, %.2f ps rms", label, mean / PS, rms / PS)
+    assert abs(mean) < bench.params.tdc_step_s, f"settled {mean / PS:.1f} ps from the TDC's zero"
+
+
+# TRACKING FROM STORED CODES
+
+@cocotb.test()
+@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+async def track_from_stored_codes(dut, corner):
+    """From stored codes and a realignment at several phases, the loop locks and holds the phase."""
+    params = parameters(corner)
+    for index, fraction in enumerate(STARTING_PHASES):
+        bench = await start_in_track(dut, params, seed=index + 1, phase_s=fraction * params.realign_grid_s)
+        taken = await lock_and_hold(bench)
+        dut._log.info("%s phase %.2f: first error %.1f ps, lock after %d cycles", corner, fraction,
+                      bench.trace[bench.realigned_at[0]].error_s / PS, taken)
+        settled(bench, dut, corner)
+
+
+# LATENCY
+
+@cocotb.test()
+async def latency_is_one_cycle(dut):
+    """TRK answers a TDC word at the rising edge after the one that word belongs to, never earlier."""
+    bench = LoopBench(dut, nominal_parameters())
+    await bench.reset()
+    await bench.write(lf.ADDR_GAIN, lf.gain_word(16.0))
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_WIDE))
+    for _ in range(4):
+        await Timer(DRIVE_DELAY_NS, unit="ns")
+        drive(dut, lf.MID_WORD)
+        await RisingEdge(dut.clk)
+    await ReadOnly()
+    before = int(dut.trk.value)
+
+    # Word for the edge at t0 held from just after it; TRK must move at t0 + one period exactly.
+    await RisingEdge(dut.clk)
+    t0 = cocotb.utils.get_sim_time("ns")
+    await Timer(DRIVE_DELAY_NS, unit="ns")
+    drive(dut, lf.tdc_word(24))
+    await Edge(dut.trk)
+    moved = cocotb.utils.get_sim_time("ns")
+    await ReadOnly()
+    assert int(dut.trk.value) > before
+    assert moved - t0 == PERIOD_NS, f"TRK moved {moved - t0} ns after the edge of its word"
+
+
+# LOSS OF LOCK
+
+@cocotb.test()
+async def phase_hit_gives_loss_of_lock(dut):
+    """A hit beyond the TDC's range raises lol and drops lock, and the loop locks again."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.5 * params.realign_grid_s)
+    await lock_and_hold(bench)
+    hit_cycle = bench.cycle
+    bench.extra_error_s = 40 * params.tdc_step_s
+    taken = await bench.run_until(lambda sample: sample.lol, LOL_LIMIT)
+    assert taken is not None, f"no lol within {LOL_LIMIT} cycles of a {40 * params.tdc_step_s / PS:.0f} ps hit"
+    assert not bench.trace[-1].lock, "lock still set with lol"
+    await lock_and_hold(bench)
+    dut._log.info("lol %d cycles after the hit, lock again %d cycles after it", taken,
+                  next(s.cycle for s in bench.trace[hit_cycle + taken:] if s.lock) - hit_cycle)
+
+
+# GEAR SHIFT
+
+@cocotb.test()
+async def gear_shift_during_transient(dut):
+    """The automatic shift falls while the phase still moves, and the phase does not jump at it."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.05 * params.realign_grid_s, wide_cycles=6)
+    await bench.run_until(lambda sample: sample.mode == lf.MODE_NARROW, 20)
+    shift = len(bench.trace) - 1
+    error_at_shift = abs(bench.trace[shift].error_s)
+    assert error_at_shift > 2 * params.tdc_step_s, f"shift at {error_at_shift / PS:.1f} ps is not in a transient"
+    await bench.run(40)
+    after = max(abs(sample.error_s) for sample in bench.trace[shift:])
+    assert after <= error_at_shift + params.tdc_step_s, "the phase grew after the shift"
+    trk_jump = abs(bench.trace[shift].trk_code - bench.trace[shift - 1].trk_code)
+    dut._log.info("shift at %.1f ps, TRK moved %d, largest error after it %.1f ps",
+                  bench.trace[shift].error_s / PS, trk_jump, after / PS)
+    await lock_and_hold(bench)
+
+
+# RAMP INTO A RAIL
+
+@cocotb.test()
+async def ramp_into_rail(dut):
+    """A frequency ramp beyond the tracking range holds the integrator on the rail, with no windup."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.5 * params.realign_grid_s)
+    await lock_and_hold(bench)
+    unit = unit_hz(params, *bench.codes[:2])
+    start = bench.cycle
+    for step in range(1, 121):
+        bench.pll.frequency_offset_hz = -step * unit / 10
+        await bench.step(addr=lf.ADDR_INTEG)
+    ramp = bench.trace[start:]
+    railed = [(before, after) for before, after in zip(ramp, ramp[1:])
+              if before.trk_code == lf.TRK_UNITS and lf.decode(after.word)[1] > 0]
+    assert len(railed) > 20, "TRK did not sit on its top rail"
+    moved = [after.cycle for before, after in railed if after.integ != before.integ]
+    assert not moved, f"the integrator moved on the rail at cycles {moved}"
+    assert any(lf.decode(sample.word)[2] for sample in ramp), "the ramp never saturated the TDC"
+
+    for step in reversed(range(120)):
+        bench.pll.frequency_offset_hz = -step * unit / 10
+        await bench.step(addr=lf.ADDR_INTEG)
+    taken = await bench.run_until(lambda sample: sample.trk_code < lf.TRK_UNITS, 40)
+    assert taken is not None, "TRK stayed on the rail after the ramp went back"
+    dut._log.info("%d cycles on the rail with the integrator held; TRK left it %d cycles after the ramp",
+                  len(railed), taken)
+    await lock_and_hold(bench)
+
+
+# POWER-DOWN AND RELOCK
+
+@cocotb.test()
+async def relock_after_power_down(dut):
+    """With the DCO stopped the codes hold, and after power-up the stored codes lock again."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.3 * params.realign_grid_s)
+    await lock_and_hold(bench)
+    stored = bench.trace[-1]
+    for _ in range(50):
+        await bench.step(pd=True)
+        sample = bench.trace[-1]
+        assert (sample.pvt, sample.acq, sample.trk_code, sample.integ) == \
+            (stored.pvt, stored.acq, stored.trk_code, stored.integ), "codes moved in power-down"
+        assert not sample.lock and not sample.lol
+    await bench.step()
+    await bench.track(arm=True)
+    taken = await lock_and_hold(bench)
+    dut._log.info("lock %d cycles after power-up", taken)
+    settled(bench, dut, "relock")
+
+
+# REALIGNMENT BEYOND THE TDC RANGE
+
+@cocotb.test()
+@cocotb.parametrize(corner=["nominal", "ff"])
+async def residual_beyond_tdc_range(dut, corner):
+    """A realignment residual past the TDC's reach saturates the word, and the loop still pulls in."""
+    params = parameters(corner)
+    reach = params.tdc_thresholds_s[-1]
+    fraction = 0.5 - (reach + 0.5 * params.tdc_step_s - params.realign_centre_s) / params.realign_grid_s
+    assert 0 <= fraction <= 1, "the realignment cannot leave a residual beyond the TDC's reach"
+    bench = await start_in_track(dut, params, phase_s=fraction * params.realign_grid_s)
+    await bench.run(4)
+    first = bench.trace[bench.realigned_at[0]]
+    assert first.word == (1 << 32) - 1, f"first realigned error {first.error_s / PS:.1f} ps did not saturate"
+    await lock_and_hold(bench)
+    settled(bench, dut, corner)
+
+
+# REGISTER WRITES
+
+@cocotb.test()
+async def garbled_and_refused_writes(dut):
+    """Writes to read-only and unused addresses, oversized fields and unknown data leave the loop intact."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.5 * params.realign_grid_s)
+    await lock_and_hold(bench)
+    codes = bench.codes
+    full = (1 << lf.DATA_WIDTH) - 1
+    for addr in (lf.ADDR_STATUS, lf.ADDR_TRK, 0xC, 0xD, 0xE, 0xF):
+        await bench.write(addr, full)
+        await bench.run(2)
+    assert bench.codes[:2] == codes[:2] and bench.trace[-1].lock
+    await bench.write(lf.ADDR_PVT, (1 << lf.DATA_WIDTH) - 32 + codes[0])
+    await bench.write(lf.ADDR_ACQ, (1 << lf.DATA_WIDTH) - 32 + codes[1])
+    assert bench.codes[:2] == codes[:2], "bits beyond the field reached a code"
+
+    # Unknown data with no strobe must not reach any register.
+    for _ in range(8):
+        await Timer(DRIVE_DELAY_NS, unit="ns")
+        word = bench.tdc.word(bench.edge_error_s)
+        drive(dut, word, lf.ADDR_GAIN)
+        dut.wdata.value = cocotb.types.LogicArray("X" * lf.DATA_WIDTH)
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        assert not unknown_outputs(dut), f"unknown outputs {unknown_outputs(dut)}"
+        bench.compare(bench.model.cycle(word, lf.ADDR_GAIN))
+        bench.edge_error_s = bench.pll.cycle(*bench.codes)
+    await bench.run(HOLD_CYCLES)
+    assert all(sample.lock for sample in bench.trace[-HOLD_CYCLES:])
+
+    # Mode 3 acts as hold.
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(3))
+    await bench.run(4)
+    assert bench.model.mode == 3 and not bench.trace[-1].lock
+
+
+# RESET IN OPERATION
+
+@cocotb.test()
+async def reset_in_lock(dut):
+    """Reset taken while locked sets every output to its reset value at once, with no unknown."""
+    params = nominal_parameters()
+    bench = await start_in_track(dut, params, phase_s=0.5 * params.realign_grid_s)
+    await lock_and_hold(bench)
+    await Timer(3, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    assert not unknown_outputs(dut), f"unknown outputs {unknown_outputs(dut)}"
+    fresh = lf.LoopLogic().outputs()
+    assert (int(dut.trk.value), int(dut.pvt.value), int(dut.acq.value), int(dut.lock.value),
+            int(dut.arm.value), int(dut.cal_fail.value)) == \
+        (fresh.trk, fresh.pvt, fresh.acq, fresh.lock, fresh.arm, fresh.cal_fail)
+    for _ in range(3):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        assert not unknown_outputs(dut), f"unknown outputs {unknown_outputs(dut)}"
