@@ -25,6 +25,8 @@ CASES = {
         "latency_is_one_cycle", "phase_hit_gives_loss_of_lock", "gear_shift_during_transient",
         "ramp_into_rail", "relock_after_power_down", "residual_beyond_tdc_range/corner=nominal",
         "residual_beyond_tdc_range/corner=ff", "garbled_and_refused_writes", "reset_in_lock",
+        "cold_start/corner=nominal", "cold_start/corner=tt", "cold_start/corner=ss", "cold_start/corner=ff",
+        "relock_from_stored_codes", "cal_fail_when_dco_cannot_reach", "drift_in_lock_steps_acq",
     ],
 }
 

@@ -16,6 +16,8 @@ READABLE = (lf.ADDR_CTRL, lf.ADDR_STATUS, lf.ADDR_ALPHA_NARROW, lf.ADDR_RHO_NARR
             lf.ADDR_RHO_WIDE, lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ,
             lf.ADDR_WIDE_CYCLES, lf.ADDR_TRK)
 NOMINAL = plant.CASES / "plant_nominal.json"
+CTRL_START = 1 << 6
+CTRL_RELOCK = 1 << 7
 
 
 def corner_parameters(corner):

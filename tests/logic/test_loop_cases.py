@@ -1,16 +1,21 @@
+import dataclasses
+
 import cocotb
 from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 
 from omelock import loopfilter as lf
 
-from closed_loop import (DRIVE_DELAY_NS, PERIOD_NS, LoopBench, corner_parameters, drive, nominal_parameters,
-                         stored_codes, true_gain, unit_hz, unknown_outputs)
+from closed_loop import (CTRL_RELOCK, CTRL_START, DRIVE_DELAY_NS, PERIOD_NS, LoopBench, corner_parameters, drive,
+                         nominal_parameters, stored_codes, true_gain, unit_hz, unknown_outputs)
 
 PS = 1e-12
 LOCK_LIMIT = 400          # cycles from the start of tracking to the lock output
 HOLD_CYCLES = 128         # cycles lock must then hold
 LOL_LIMIT = 8             # cycles from a saturating hit to lol
 STARTING_PHASES = (0.1, 0.35, 0.6, 0.85)   # of the realignment grid
+COLD_START_LIMIT = 625 + 64 + 32            # 5 us, the lock detector's 64 cycles, margin
+RELOCK_LIMIT = 125 + 64 + 32                # 1 us, the same
+CAL_FAIL_LIMIT = 1000
 
 
 def parameters(corner):
@@ -251,3 +256,95 @@ async def reset_in_lock(dut):
         await RisingEdge(dut.clk)
         await ReadOnly()
         assert not unknown_outputs(dut), f"unknown outputs {unknown_outputs(dut)}"
+
+
+# COLD START
+
+@cocotb.test()
+@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+async def cold_start(dut, corner):
+    """From reset the sequencer searches, acquires, normalises and locks, from several starting phases."""
+    params = parameters(corner)
+    for index, fraction in enumerate(STARTING_PHASES):
+        bench = LoopBench(dut, params, seed=index + 1)
+        bench.realign_phase_s = fraction * params.realign_grid_s
+        await bench.reset()
+        await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+        taken = await lock_and_hold(bench, COLD_START_LIMIT)
+        assert not any(sample.cal_fail for sample in bench.trace), "cal_fail on a DCO that reaches 7.5 GHz"
+        dut._log.info("%s phase %.2f: lock %d cycles after start, PVT %d ACQ %d", corner, fraction, taken,
+                      bench.codes[0], bench.codes[1])
+        settled(bench, dut, corner)
+
+
+# RELOCK
+
+@cocotb.test()
+async def relock_from_stored_codes(dut):
+    """After a cold start and a power-down with the DCO stopped, relock keeps PVT and ACQ and locks again."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await bench.reset()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    await lock_and_hold(bench, COLD_START_LIMIT)
+    codes = bench.codes[:2]
+    await bench.run(50, pd=True)
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_RELOCK)
+    taken = await lock_and_hold(bench, RELOCK_LIMIT)
+    assert bench.codes[:2] == codes, f"relock moved the stored codes from {codes} to {bench.codes[:2]}"
+    dut._log.info("relock in %d cycles", taken)
+    settled(bench, dut, "relock")
+
+
+# CALIBRATION FAILURE
+
+def out_of_reach(params):
+    """The same DCO with enough fixed capacitance that its top code stays 2 % under the target."""
+    top = params.c_max_f - sum(params.c_pvt_f) - sum(params.c_acq_f) - params.c_trk_f[-1]
+    reach = 1 / (2 * 3.141592653589793 * (params.inductance_h * top) ** 0.5)
+    extra = top * ((reach / (0.98 * params.f_target_hz)) ** 2 - 1)
+    slow = dataclasses.replace(params, c_max_f=params.c_max_f + extra)
+    slow.check("out of reach")
+    return slow
+
+
+@cocotb.test()
+async def cal_fail_when_dco_cannot_reach(dut):
+    """A DCO that cannot reach 7.5 GHz sets cal_fail and the codes stay where they were."""
+    params = out_of_reach(nominal_parameters())
+    bench = LoopBench(dut, params)
+    await bench.reset()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    taken = await bench.run_until(lambda sample: sample.cal_fail, CAL_FAIL_LIMIT)
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_LIMIT} cycles"
+    held = bench.codes
+    await bench.run(64)
+    assert all((sample.pvt, sample.acq, sample.trk_code) == held and sample.cal_fail and not sample.lock
+               for sample in bench.trace[-64:]), "codes moved or cal_fail dropped after the failure"
+    dut._log.info("cal_fail %d cycles after start with PVT %d ACQ %d TRK %d", taken, *held)
+
+
+# DRIFT IN LOCK
+
+@cocotb.test()
+async def drift_in_lock_steps_acq(dut):
+    """A slow drift worth three acquisition steps moves ACQ while lock holds throughout."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await bench.reset()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    await lock_and_hold(bench, COLD_START_LIMIT)
+    pvt, acq, _ = bench.codes
+    dco = bench.pll.dco
+    acq_step_hz = dco.frequency_hz(pvt, min(acq + 1, 31), lf.TRK_MID) - dco.frequency_hz(pvt, acq, lf.TRK_MID)
+    cycles = 3000
+    start = bench.cycle
+    for step in range(cycles):
+        bench.pll.frequency_offset_hz = -3 * acq_step_hz * (step + 1) / cycles
+        await bench.step()
+    drifted = bench.trace[start:]
+    assert all(sample.lock for sample in drifted), \
+        f"lock dropped at cycle {next(s.cycle for s in drifted if not s.lock)}"
+    assert bench.codes[1] >= acq + 2, f"ACQ moved from {acq} to {bench.codes[1]} only"
+    assert 0 < bench.codes[2] < lf.TRK_UNITS
+    dut._log.info("ACQ %d to %d over the drift, TRK %d at the end", acq, bench.codes[1], bench.codes[2])
