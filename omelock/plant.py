@@ -40,6 +40,7 @@ class Parameters:
     dco_walk_s: float           # rms FDIV edge wander a reference cycle from DCO noise
     ref_jitter_s: float         # rms FREF edge jitter
     tdc_noise_s: float          # rms input-referred TDC noise
+    bank_ratio: float = 1.0     # deviation just after a code change over the step, 1 for a plain lag
     details: dict = field(default_factory=dict)
 
     @property
@@ -65,7 +66,8 @@ class Parameters:
         if not source:
             raise PlantError(f"{origin}: neither generated_by nor written_by is given")
         names = {item.name for item in fields(cls)} - {"source"}
-        missing = sorted(names - set(data) - {"details"})
+        optional = {"bank_ratio", "details"}
+        missing = sorted(names - set(data) - optional)
         unknown = sorted(set(data) - names)
         if missing:
             raise PlantError(f"{origin}: missing {', '.join(missing)}")
@@ -94,11 +96,11 @@ class Parameters:
             positive(name)
         if not isinstance(self.divide, int) or self.divide <= 0:
             raise PlantError(f"{origin}: divide must be a positive integer")
-        for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s"):
+        for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s", "bank_ratio"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise PlantError(f"{origin}: {name} must be a finite number")
-            if name != "realign_centre_s" and value < 0:
+            if name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s") and value < 0:
                 raise PlantError(f"{origin}: {name} must not be negative")
         numbers("c_pvt_f", PVT_BITS)
         numbers("c_acq_f", ACQ_BITS)
@@ -198,20 +200,26 @@ class Pll:
         self.dco = Dco(params)
         self.random = np.random.default_rng(seed)
         self.period_s = 1 / params.f_ref_hz
-        self.frequency_now_hz = self.dco.frequency_hz(pvt, acq, trk)
+        self.code_hz = self.dco.frequency_hz(pvt, acq, trk)
+        self.deviation_hz = 0.0          # bank settling still to come, decays with bank_tau_s
         self.frequency_offset_hz = 0.0   # drift of supply or temperature, added to every code
         self.error_s = 0.0
         self.running = True
         self.cycles = 0
 
-    def cycles_between(self, start_s, stop_s, f_start, f_final):
-        """DCO cycles from start_s to stop_s; codes change at 0 and settle with bank_tau_s."""
+    @property
+    def frequency_now_hz(self):
+        return self.code_hz + self.deviation_hz
+
+    def cycles_between(self, start_s, stop_s, f_before, f_code, deviation):
+        """DCO cycles from start_s to stop_s; the codes change at 0, where the frequency becomes
+        f_code + deviation exp(-t / bank_tau_s)."""
         tau = self.params.bank_tau_s
 
         def phase(time):
             if time <= 0:
-                return f_start * time
-            return f_final * time + (f_start - f_final) * tau * (1 - math.exp(-time / tau))
+                return f_before * time
+            return f_code * time + deviation * tau * (1 - math.exp(-time / tau))
 
         return phase(stop_s) - phase(start_s)
 
@@ -222,20 +230,21 @@ class Pll:
             return self.error_s
         params = self.params
         tau = params.bank_tau_s
-        f_start = self.frequency_now_hz
-        f_final = self.dco.frequency_hz(pvt, acq, trk) + self.frequency_offset_hz
+        f_before = self.frequency_now_hz
+        f_code = self.dco.frequency_hz(pvt, acq, trk) + self.frequency_offset_hz
+        deviation = self.deviation_hz + (self.code_hz - f_code) * params.bank_ratio
 
         # Solve for the next FDIV edge: params.divide DCO cycles after the present one.
         start = self.error_s
         edge = self.period_s + start
         for _ in range(self.NEWTON_STEPS):
-            short = params.divide - self.cycles_between(start, edge, f_start, f_final)
-            rate = f_final + (f_start - f_final) * math.exp(-edge / tau)
-            edge += short / rate
+            short = params.divide - self.cycles_between(start, edge, f_before, f_code, deviation)
+            edge += short / (f_code + deviation * math.exp(-max(edge, 0.0) / tau))
         error = edge - self.period_s
         error += params.dco_walk_s * self.random.standard_normal()
 
-        self.frequency_now_hz = f_final + (f_start - f_final) * math.exp(-self.period_s / tau)
+        self.code_hz = f_code
+        self.deviation_hz = deviation * math.exp(-self.period_s / tau)
         self.error_s = self.wrap(error)
         return self.error_s + params.ref_jitter_s * self.random.standard_normal()
 

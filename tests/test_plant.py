@@ -145,7 +145,7 @@ def test_fast_dco_pulls_fdiv_early(params):
     pll = plant.Pll(params, pvt=codes[0], acq=codes[1], trk=codes[2])
     dco = plant.Dco(params)
     faster = dco.frequency_hz(codes[0], codes[1], codes[2] + 2)
-    pll.frequency_now_hz = faster
+    pll.code_hz = faster
     error = pll.cycle(codes[0], codes[1], codes[2] + 2)
     expected = params.divide / faster - 1 / params.f_ref_hz
     assert expected < 0
@@ -156,7 +156,7 @@ def test_bank_settling_lags_a_step(params):
     quiet(params)
     codes = codes_near(params, params.f_target_hz)
     settled = plant.Pll(params, pvt=codes[0], acq=codes[1], trk=codes[2])
-    settled.frequency_now_hz = plant.Dco(params).frequency_hz(codes[0], codes[1] + 1, codes[2])
+    settled.code_hz = plant.Dco(params).frequency_hz(codes[0], codes[1] + 1, codes[2])
     slow = plant.Pll(params, pvt=codes[0], acq=codes[1], trk=codes[2])
     early_settled = settled.cycle(codes[0], codes[1] + 1, codes[2])
     early_slow = slow.cycle(codes[0], codes[1] + 1, codes[2])
