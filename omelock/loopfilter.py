@@ -16,6 +16,9 @@ GAIN_WIDTH = 16
 GAIN_FRAC = 8
 PRODUCT_FRAC = INTEG_FRAC + GAIN_FRAC
 RESIDUE_WIDTH = PRODUCT_FRAC  # r in [-1/2, 1/2) units, ProductFrac fractional bits
+OFFSET_WIDTH = 22
+OFFSET_FRAC = 16
+ERROR_SHIFT = OFFSET_FRAC - 1  # e2 in half steps to Q.16 steps
 INTEG_MAX = (1 << (INTEG_WIDTH - 1)) - 1
 INTEG_MIN = -(1 << (INTEG_WIDTH - 1))
 
@@ -75,6 +78,23 @@ def integ_word(value):
 def to_signed(word, width):
     word &= (1 << width) - 1
     return word - (1 << width) if word >> (width - 1) else word
+
+
+def error_word(error2, offset=0):
+    """Phase error in Q.16 TDC steps, the measured half steps plus the phase offset."""
+    return (error2 << ERROR_SHIFT) + offset
+
+
+def scaled(coefficient_word, error_q):
+    """Q1.17 coefficient times a Q.16 error, floored into the Q6.18 format of I."""
+    return (coefficient_word * error_q) >> ERROR_SHIFT
+
+
+def steer(gain, y, residue):
+    """TRK code for y in Q6.18 and the residue carried to the next update."""
+    value = gain * y + residue
+    code = (value + (1 << (PRODUCT_FRAC - 1))) >> PRODUCT_FRAC
+    return min(max(code + TRK_MID, 0), TRK_UNITS), value - (code << PRODUCT_FRAC)
 
 
 def thermometer(code):
@@ -158,9 +178,7 @@ class LoopLogic:
     def trk_target(self, error2):
         """TRK code and the residue carried to the next update."""
         alpha = self.alpha_narrow if self.mode == MODE_NARROW else self.alpha_wide
-        value = self.gain * alpha * error2 + self.gain * self.integ + self.residue
-        steer = (value + (1 << (PRODUCT_FRAC - 1))) >> PRODUCT_FRAC
-        return min(max(steer + TRK_MID, 0), TRK_UNITS), value - (steer << PRODUCT_FRAC)
+        return steer(self.gain, scaled(alpha, error_word(error2)) + self.integ, self.residue)
 
     def cycle(self, word, addr=0, wdata=0, we=False, pd=False):
         """Falling edge samples word, then the rising edge takes the register port and updates."""
