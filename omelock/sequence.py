@@ -118,6 +118,7 @@ def cold_start(params, start_phase_s=0.0, seed=1, cycles=COLD_START_CYCLES, cont
     loop.pll.power_down()
     loop.pll.power_up()
     loop.step(lf.ADDR_CTRL, sq.CTRL_START, we=True)
+    loop.result.start_cycle = 1
     for _ in range(cycles - 1):
         loop.step()
     return loop.result

@@ -96,7 +96,7 @@ SETTINGS = (
     Setting("lock_timeout", 10, 512, 64, 1023),
     Setting("stored_pvt", 5, BAND_MID, 0, PVT_TOP),
     Setting("stored_acq", 5, ACQ_MID, 0, ACQ_TOP),
-    Setting("acq_integ", 24, 0, 0, INTEG_MAX),
+    Setting("acq_integ", 24, 57344, 0, INTEG_MAX),  # 3.5 units at G = 16, Q6.18
     Setting("narrow_delay", 8, 16, 0, 255),
     Setting("start_gain", 16, lf.gain_word(8.0), 1, 0xFFFF),
 )

@@ -18,8 +18,14 @@ The loop logic has sixteen 24-bit register addresses on a simple write port (add
 | 0x9 | ACQ | 4:0 | RW | 16 | binary code, higher is faster |
 | 0xA | WIDE_CYCLES | 11:0 | RW | 40 | filter updates in the wide gear before the automatic shift |
 | 0xB | TRK | 4:0 | RO | 8 | tracking code now applied, 0 to 16 |
+| 0xC | SEQ_STATE | 7:0 | RO | 0 | sequencer state in 4:0, cal_fail cause in 7:5 (Loop sequencer) |
+| 0xD | SEQ_INDEX | 4:0 | RW | 0 | index of the setting that SEQ_DATA reaches |
+| 0xE | SEQ_DATA | 23:0 | RW | | the setting at SEQ_INDEX, table below |
+| 0xF | OFFSET | 21:0 | RO | 0 | phase offset O, signed Q6.16 TDC steps |
 
 A write to INTEG takes priority over the integrator update at the same edge, so a bench can preset I while the loop runs. Writing INTEG and GAIN does not move TRK until the next filter update.
+
+While the sequencer runs (any state but idle and fail), writes to GAIN, INTEG, PVT and ACQ are refused, since the sequencer owns those codes, and a CTRL write stops it unless bit 6 or 7 is set. Reads are never refused.
 
 ## CTRL
 
@@ -30,6 +36,8 @@ A write to INTEG takes priority over the integrator update at the same edge, so 
 | 3 | arm_hold | 0 | arm is high while this bit is set |
 | 4 | arm_pulse | write only | writing 1 raises arm for two reference cycles |
 | 5 | ones_early | 0 | 1 when more ones in the TDC word means FDIV earlier than FREF |
+| 6 | start | write only | writing 1 begins a cold start |
+| 7 | relock | write only | writing 1 begins a relock from STORED_PVT and STORED_ACQ (bit 6 wins when both are set) |
 
 The automatic shift rewrites the mode field, so CTRL reads back track_narrow after it. Writing CTRL restarts the wide-cycle count.
 
@@ -39,7 +47,7 @@ The automatic shift rewrites the mode field, so CTRL reads back track_narrow aft
 |---|---|---|
 | 0 | lock | same as the lock output |
 | 1 | lol | same as the lol output |
-| 2 | cal_fail | same as the cal_fail output, 0 in this release |
+| 2 | cal_fail | same as the cal_fail output |
 | 3 | saturated | the last TDC word had 0 or 32 ones |
 | 9:4 | ones | ones in the last TDC word after bubble correction |
 
@@ -54,3 +62,39 @@ These rules define the arithmetic that the RTL and its bit-true copy (omelock.lo
 - I grows by rho e2 / 2 each update, except while the TDC word is saturated, or while TRK sits at 16 with e2 > 0 or at 0 with e2 < 0. I saturates at the ends of its 24-bit range.
 - At the update where the mode goes from track_wide to track_narrow, (ALPHA_WIDE - ALPHA_NARROW) e2 / 2 is added to I as well.
 - In hold, and while pd is high, TRK and I are frozen and the lock detector is cleared.
+- The sequencer's phase offset O enters the filter as e_q = e2 * 2^15 + O in Q.16 TDC steps, and every coefficient product is c * e_q >> 15 (arithmetic shift). With O = 0 this is c * e2 exactly. The integrator's rail test uses the sign of e_q.
+
+## Sequencer settings
+
+Each setting is reached by writing its index to SEQ_INDEX and then reading or writing SEQ_DATA. A written value is first cut to the setting's width and then clamped into its range, so it is never refused. An index beyond the table reads 0 and ignores writes. Lengths are in reference cycles, rates in Q0.16 TDC steps a cycle, and gains in Q8.8 tracking units a TDC step.
+
+| Index | Name | Bits | Reset | Range | Meaning |
+|---|---|---|---|---|---|
+| 0 | START_CYCLES | 8 | 16 | 1 to 255 | start-up wait of the cold start |
+| 1 | RESTART_CYCLES | 8 | 4 | 1 to 255 | DCO restart wait of the relock |
+| 2 | BAND_WINDOW | 2 | 2 | 1 to 3 | drift window of each PVT decision |
+| 3 | ACQ_SETTLE | 6 | 8 | 1 to 63 | steady ACQ updates before the average |
+| 4 | ACQ_AVERAGE_LOG2 | 3 | 4 | 0 to 6 | ACQ average of 2^n codes |
+| 5 | ACQ_RAIL_CYCLES | 6 | 8 | 2 to 63 | updates of rail evidence before a PVT step |
+| 6 | RAMP_RATE | 16 | 9175 (0.14) | 1311 to 11796 (0.02 to 0.18) | rate of the first ramp |
+| 7 | UNWIND_RATE | 16 | 11796 (0.18) | 1311 to 11796 | rate of the unwind |
+| 8 | PARK_OFFSET | 4 | 12 | 1 to 14 | park distance from the TDC zero, whole steps |
+| 9 | PARK_CYCLES | 8 | 32 | 1 to 255 | settle of the park |
+| 10 | RAMP_SETTLE | 8 | 112 | 1 to 255 | settle of each ramp |
+| 11 | AVERAGE_LOG2 | 3 | 5 | 0 to 6 | I average of 2^n updates in park and ramps |
+| 12 | RAIL_MARGIN | 4 | 2 | 0 to 7 | tracking units kept clear of the rail by the second ramp |
+| 13 | GAIN_MIN | 16 | 512 (2.0) | 1 to 65535 | smallest G that normalisation accepts |
+| 14 | GAIN_MAX | 16 | 16384 (64.0) | 1 to 65535 | largest G that normalisation accepts |
+| 15 | ACQ_UNITS | 12 | 896 (3.5) | 1 to 4095 | tracking units of one ACQ step, Q4.8 |
+| 16 | DRIFT_UNITS | 3 | 5 | 1 to 7 | G I, in units, at which ACQ steps in tracking |
+| 17 | RELOCK_WIDE | 8 | 40 | 1 to 255 | wide-gear cycles of the relock |
+| 18 | RELOCK_CAPTURE | 5 | 2 | 1 to 16 | whole steps within which the relock restores ACQ |
+| 19 | RELOCK_ACQ_LIMIT | 8 | 32 | 1 to 255 | recapture updates before a failed relock |
+| 20 | LOCK_TIMEOUT | 10 | 512 | 64 to 1023 | tracking updates without lock before a failed relock |
+| 21 | STORED_PVT | 5 | 16 | 0 to 31 | PVT code of the relock |
+| 22 | STORED_ACQ | 5 | 16 | 0 to 31 | ACQ code of the relock |
+| 23 | ACQ_INTEG | 24 | 57344 | 0 to 8388607 | I of one ACQ step, Q6.18 (3.5 units at G = 16) |
+| 24 | NARROW_DELAY | 8 | 16 | 0 to 255 | wide-gear cycles after the unwind |
+| 25 | START_GAIN | 16 | 2048 (8.0) | 1 to 65535 | G loaded by the cold start |
+
+The sequencer writes STORED_PVT, STORED_ACQ and ACQ_INTEG itself as it runs, and a bench may preset them for a relock from idle. GAIN keeps its reset value of 16.0 for benches that track by hand, and the cold start loads START_GAIN, the design value at tt, so that normalisation starts near the loop gain it measures.

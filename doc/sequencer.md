@@ -1,0 +1,126 @@
+# Loop sequencer
+
+The sequencer sits on top of the loop filter in the logic and runs the cold start and the relock of the architecture's Modes and sequences section. It drives PVT, ACQ, arm and the gear, adds a phase offset to the filter's error, and loads I and G. omelock.sequencer.Sequencer is its bit-true copy, and the RTL is written from this note and compared with that copy every cycle. Register addresses and the fixed-point rules of the filter are in Logic registers.
+
+After reset the sequencer is idle, and the logic behaves exactly as the filter alone did: a bench presets G, I, PVT, ACQ and the mode by register writes. Writing CTRL with bit 6 (start) set begins a cold start, and bit 7 (relock) a relock from the stored codes.
+
+## Timing
+
+Every rising edge of FREF is one update. Update k uses the TDC word of FREF edge k (sampled on the falling edge after it) and sets the registers at edge k + 1, so its codes reach the DCO for the period from edge k + 1 and show in the word of edge k + 2.
+
+arm is raised by an update a for two cycles (arm_count = 2, as for CTRL.arm_pulse). FREF_R from edge a + 2 presets div30, and the realigned FDIV edge is compared at FREF edge a + 3, so update a + 3 is the first to see the realigned word. Each step that realigns sets its counter to wait exactly that long (REALIGN_WAIT = 2 updates after the one that raises arm).
+
+omelock.sequence steps the plant in the same way: the codes of update k are applied for the period that ends on edge k + 2, and the plant's realignment is applied to the edge a + 3.
+
+## Phase offset
+
+The filter's error is the measured error plus a phase offset O, signed Q6.16 in TDC steps (22 bits). The sequencer moves O during gain normalisation and the unwind, and it is 0 at every other time.
+
+- e_q = e2 * 2^15 + O, in Q.16 TDC steps (e2 in half steps, as before).
+- Every coefficient product is c * e_q shifted right by 15 with an arithmetic shift (floor), which lands in the Q6.18 format of I. With O = 0 this equals c * e2 exactly, so the filter is unchanged.
+- y = (alpha * e_q >> 15) + I, and TRK follows from y with the carried residue as in Logic registers.
+- I grows by rho * e_q >> 15, and at the shift to track_narrow by (ALPHA_WIDE - ALPHA_NARROW) * e_q >> 15.
+- The rail test of the integrator uses the sign of e_q (TRK = 16 with e_q > 0, or TRK = 0 with e_q < 0). The saturation test and the lock detector use the measured word alone.
+
+## Cold start
+
+| State | Code | Length (reset values) | Codes and gear |
+|---|---|---|---|
+| start | 1 | START_CYCLES = 16 | PVT 16, ACQ 16, TRK 8, hold |
+| band | 2 | 5 bits x (3 + BAND_WINDOW) = 25 | PVT trial codes, hold |
+| acquire | 3 | about 30, plus about 35 a PVT step | ACQ type-I, hold |
+| park | 4 | PARK_CYCLES + 2^AVERAGE_LOG2 = 64 | wide, O stepped to the park |
+| ramp_out | 5 | RAMP_SETTLE + 2^AVERAGE_LOG2 = 144 | wide, O ramped |
+| ramp_back | 6 | 144 | wide, O ramped back |
+| unwind | 7 | at least 2 x 24 divider cycles + NARROW_DELAY | wide, O to 0, G loaded |
+| track | 8 | until loss of lock | narrow |
+
+### Start
+
+The start write loads PVT = 16, ACQ = 16, TRK = 8, I = 0, r = 0, O = 0, G = START_GAIN and mode hold, and sets the count to START_CYCLES - 1. The count falls by one each update, and the update that finds it at 0 enters the band search.
+
+### Band search
+
+The PVT bits are decided from bit 4 down. Entering bit b, PVT becomes the decided bits with bit b set, arm is raised, and the count is set to 2 + BAND_WINDOW. The update that finds the count equal to BAND_WINDOW holds the realigned word and stores its e2 as the reference e2_ref. The update that finds the count at 0 decides: the DCO is slow, and bit b stays set, when e2 > e2_ref, or when e2 = e2_ref and e2 > 0. Otherwise bit b is cleared. The same update enters the next bit, or the acquisition after bit 0.
+
+We decide on the change of the error over the window rather than its sign, so the realignment residual cancels. A window of 2 cycles moves the edge by about 45 ps at half a PVT step (21 MHz), several TDC steps. Where both words are saturated on the same side, the decision can only be wrong when the DCO is within about (residual - TDC range) / (window x 8 ns) of the trial code, less than half a PVT step at the realignment residuals we expect. BAND_WINDOW is clamped to 3, so the largest trial error (about 800 MHz at bit 4) moves the edge by at most about 2.6 ns, inside the 3 ns over which the TDC's far sign holds.
+
+### Acquisition
+
+Entering the acquisition, PVT takes its code, ACQ = 16, arm is raised, and the count is set to 2. Updates that find the count above 0 only count down. From the realigned word on, every update runs:
+
+1. Rail evidence. top = (ACQ = 31 and e2 > 0 and e2 >= e2_last), bottom = (ACQ = 0 and e2 < 0 and e2 <= e2_last), where ACQ is the code now applied and e2_last the e2 of the previous update (kept in every update of every state). The rail count grows by one when top or bottom holds and clears otherwise. When it reaches ACQ_RAIL_CYCLES (8), PVT steps by +1 (top) or -1 (bottom) and the acquisition is entered again with ACQ = 16 and a new realignment. A step beyond 0 or 31 ends in cal_fail with cause 1.
+2. Type-I step. ACQ_next = clamp(16 + ((e2 + 1) >> 1), 0, 31), one ACQ step per TDC step.
+3. Settling. steady grows by one when |ACQ_next - ACQ| <= 1 and clears otherwise. When it reaches ACQ_SETTLE (8), the average begins with the next update.
+4. Average. The next 2^ACQ_AVERAGE_LOG2 (16) values of ACQ_next are summed into S. The update that adds the last one sets ACQ = (S + 2^(L-1)) >> L with L = ACQ_AVERAGE_LOG2, the rounded mean, and enters the park.
+
+The direction of the first ramp comes from the rounding: when S > ACQ * 2^L the DCO needs more than the rounded code, TRK will settle above mid-code, and the first ramp goes down (direction d = -1). Otherwise d = +1.
+
+### Gain normalisation
+
+Entering the park from the acquisition loads I = 0 and r = 0 and keeps TRK. The mode becomes track_wide and O = -d * PARK_OFFSET (12 steps), so the loop pulls the edge to d * 12 steps from the TDC's zero. The park, ramp_out and ramp_back states share one window: the count is set to the settle length, updates with a count above 0 count down, and each of the following 2^AVERAGE_LOG2 updates adds the present I to a sum and records whether the present TRK is 0 or 16. The update that adds the last value closes the window with the mean m = (sum + 2^(A-1)) >> A, A = AVERAGE_LOG2.
+
+- park: settle PARK_CYCLES (32). The mean is I_0, and ramp_out is entered with rate R_out.
+- ramp_out: every update sets O_next = O + d * R_out. Settle RAMP_SETTLE (112). If TRK touched a rail in the average, R_out is halved and the park is entered again (I kept), up to two times, after which cal_fail follows with cause 3. Otherwise the mean is I_1.
+- Rate back. With u = d * G * (I_1 - I_0) and room = ((8 - RAIL_MARGIN) << 26) + d * G * I_0 (both in units with 26 fractional bits), s is the smallest of 1, 2, 3 with (u >> s) <= room, or 3. R_back = R_out >> s, and ramp_back is entered.
+- ramp_back: every update sets O_next = O - d * R_back. Settle RAMP_SETTLE. If TRK touched a rail, R_back is halved and the window restarts where O is, up to two times, then cal_fail with cause 3. Otherwise the mean is I_2.
+
+Rates are unsigned Q0.16 TDC steps a cycle. RAMP_RATE, the first R_out, resets to 0.14 (9175) and is clamped to at most 0.18 (11796). With the park at 12 steps, ramp_out carries the edge about 20 steps across the range and ramp_back about 10 steps back, so it ends within a few steps of zero.
+
+### Gain and unwind
+
+Let D = d * (I_1 - I_2). When D <= 0 the sequencer fails with cause 2. Otherwise it enters the unwind and starts the divider:
+
+1. G_new = floor(G * D / (4 * (R_out + R_back))). This is G D / (R_out + R_back) with G in Q8.8, I in Q6.18 and the rates in Q0.16. A G_new outside GAIN_MIN to GAIN_MAX (2.0 to 64.0) ends in cal_fail with cause 2 and codes held.
+2. q = min(floor(G * 2^14 / G_new), 2^20 - 1), the ratio G_old / G_new in Q6.14. The update that completes q loads G = G_new and I = clamp(floor(I_next * q / 2^14)), where I_next is the filter's own result of that update, and keeps r.
+3. ACQ_INTEG = floor(ACQ_UNITS * 2^18 / G_new), the I of one ACQ step, with ACQ_UNITS in Q4.8 (3.5 units at reset).
+
+The divider takes DIVIDE_CYCLES = 24 updates a quotient. The update that closes ramp_back latches the first operands with the divider count at 24, every unwind or tracking update lowers the count, and the update that brings it from 1 to 0 takes the quotient and latches the next operands. In every unwind update O moves toward 0 by UNWIND_RATE (0.18 step a cycle at most), stopping at 0. Once G has loaded (stage 2 done) and O = 0, the count of NARROW_DELAY (16) runs, and the update that finds it at 0 shifts to track_narrow (the bumpless shift of the filter) and enters tracking, storing PVT and ACQ as STORED_PVT and STORED_ACQ. Stage 3 may still be running then.
+
+### Tracking
+
+In tracking the lock detector runs as in the filter note. Each update, once the divider is idle:
+
+- with L = G * I (26 fractional bits), when L >= DRIFT_UNITS << 26 and ACQ < 31, ACQ steps up and ACQ_INTEG is taken out of I; when L <= -(DRIFT_UNITS << 26) and ACQ > 0, ACQ steps down and ACQ_INTEG is added to I. DRIFT_UNITS resets to 5.
+- The changed I is used in the same update for both y and the integrator, so the ACQ step and the matching TRK step happen at the same edge. STORED_ACQ follows ACQ.
+
+lol (the registered output) in tracking starts a relock, or a cold start when a relock is pending (see below).
+
+## Relock
+
+A relock starts on a CTRL write with bit 7, on lol in tracking, or when pd falls after the sequencer had reached tracking. It loads PVT = STORED_PVT, ACQ = STORED_ACQ, O = 0 and mode hold, keeps TRK, I, r and G, sets a pending flag and the count to RESTART_CYCLES - 1.
+
+| State | Code | Length (reset values) | Action |
+|---|---|---|---|
+| restart | 9 | RESTART_CYCLES = 4 | DCO restart wait, then arm and count 2 |
+| recapture | 10 | 3 plus a few updates | ACQ type-I around STORED_ACQ until the word is near zero |
+| relock_wide | 11 | RELOCK_WIDE = 40 | wide gear, lock detector running |
+
+In recapture, the first update after the wait and every later one looks at the word. When it is not saturated and |e2| <= 2 * RELOCK_CAPTURE (2 steps), ACQ = STORED_ACQ exactly, the mode becomes track_wide, the count is set to RELOCK_WIDE - 1, and relock_wide follows. Otherwise ACQ_next = clamp(STORED_ACQ + ((e2 + 1) >> 1), 0, 31). After RELOCK_ACQ_LIMIT (32) such updates the relock has failed and a cold start begins. In relock_wide, lol starts a cold start, and the update that finds the count at 0 shifts to track_narrow and enters tracking.
+
+The pending flag clears when lock is high in tracking. While it is set, lol or LOCK_TIMEOUT (512) updates in tracking without lock start a cold start.
+
+We capture with the acquisition bank below the TDC's range too. The stored ACQ code is restored exactly, and the bank moves the edge by about 3 ps a cycle an ACQ step, so a residual of up to 133 ps is brought within two steps in a handful of cycles. The tracking bank alone slews at most 8 units a cycle, about 7 ps at tt, and then leaves the edge up to a TDC step from the threshold, where only the integrator moves it.
+
+## Power-down
+
+While pd is high the filter and the lock detector are frozen as before. A sequencer in tracking or in a relock state is held at the entry of restart, and one in a cold-start state at the entry of start, with its count reloaded each update, so the sequence resumes when pd falls. Idle and fail are not changed by pd.
+
+## Calibration failure
+
+cal_fail is high while the state is fail (12). The mode is hold and every code is held. SEQ_STATE bits 7:5 give the cause: 1 PVT past a rail on frequency evidence, 2 G out of range or no gain measured, 3 TRK on a rail in three ramps. A CTRL write leaves fail: with bit 6 or 7 it starts a sequence, otherwise it returns to idle.
+
+## Register access
+
+A CTRL write while the sequencer runs stops it (idle), unless bit 6 or 7 starts a sequence again. Writes to GAIN, INTEG, PVT and ACQ are refused in every state but idle and fail. The sequencer's settings are reached through SEQ_INDEX and SEQ_DATA (Logic registers). In every other respect the register port is as before.
+
+## Results (model)
+
+`python3 -m omelock.sequence --phases 16` steps the controller around the plant with tests/cases/plant_nominal.json (hand-written design values, not a corner of the model), with the realignment phase swept over one grid in 16 steps. The phase error is FDIV - FREF at the TDC pins less the TDC offset, and a run counts as settled at the first edge after which it stays under 5 ps for 64 edges. The cold start is timed from the edge that takes the start write and the relock from the edge where pd falls after 16 cycles of power-down.
+
+| Run | Settled, worst of 16 | Best | Cycles, worst |
+|---|---|---|---|
+| cold start | 3.544 us | 3.480 us | 443 |
+| relock | 0.160 us | 0.048 us | 20 |
+
+In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 10 in recapture. The figures at the model's corners come from the model bench.
