@@ -281,7 +281,8 @@ class Sequencer(lf.LoopLogic):
         elif state == RECAPTURE:
             if self.count:
                 n.count = self.count - 1
-            elif not saturated and abs(error2) <= 2 * settings["relock_capture"]:
+            elif (not saturated and abs(error2) <= 2 * settings["relock_capture"]
+                  and abs(self.acq - settings["stored_acq"]) <= 1):
                 n.acq = settings["stored_acq"]
                 n.state, n.mode, n.count = RELOCK_WIDE, MODE_WIDE, settings["relock_wide"] - 1
             elif self.recapture_count >= settings["relock_acq_limit"]:
@@ -462,7 +463,7 @@ class Sequencer(lf.LoopLogic):
         elif (legacy and active and self.mode == MODE_WIDE and self.auto_gear
               and self.wide_count + 1 >= self.wide_cycles):
             n.mode = MODE_NARROW
-        shift = active and self.mode == MODE_WIDE and n.mode == MODE_NARROW
+        shift = legacy and active and self.mode == MODE_WIDE and n.mode == MODE_NARROW
         if addr == ADDR_CTRL or self.mode != MODE_WIDE or not legacy:
             n.wide_count = 0
         elif active:

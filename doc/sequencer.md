@@ -19,7 +19,7 @@ The filter's error is the measured error plus a phase offset O, signed Q6.16 in 
 - e_q = e2 * 2^15 + O, in Q.16 TDC steps (e2 in half steps, as before).
 - Every coefficient product is c * e_q shifted right by 15 with an arithmetic shift (floor), which lands in the Q6.18 format of I. With O = 0 this equals c * e2 exactly, so the filter is unchanged.
 - y = (alpha * e_q >> 15) + I, and TRK follows from y with the carried residue as in Logic registers.
-- I grows by rho * e_q >> 15, and at the shift to track_narrow by (ALPHA_WIDE - ALPHA_NARROW) * e_q >> 15.
+- I grows by rho * e_q >> 15. At the automatic shift to track_narrow of an idle sequencer it also grows by (ALPHA_WIDE - ALPHA_NARROW) * e_q >> 15. The sequencer's own shifts add nothing (see Tracking).
 - The rail test of the integrator uses the sign of e_q (TRK = 16 with e_q > 0, or TRK = 0 with e_q < 0). The saturation test and the lock detector use the measured word alone.
 
 ## Cold start
@@ -75,9 +75,11 @@ Let D = d * (I_1 - I_2). When D <= 0 the sequencer fails with cause 2. Otherwise
 2. q = min(floor(G * 2^14 / G_new), 2^20 - 1), the ratio G_old / G_new in Q6.14. The update that completes q loads G = G_new and I = clamp(floor(I_next * q / 2^14)), where I_next is the filter's own result of that update, and keeps r.
 3. ACQ_INTEG = floor(ACQ_UNITS * 2^18 / G_new), the I of one ACQ step, with ACQ_UNITS in Q4.8 (3.5 units at reset).
 
-The divider takes DIVIDE_CYCLES = 24 updates a quotient. The update that closes ramp_back latches the first operands with the divider count at 24, every unwind or tracking update lowers the count, and the update that brings it from 1 to 0 takes the quotient and latches the next operands. In every unwind update O moves toward 0 by UNWIND_RATE (0.18 step a cycle at most), stopping at 0. Once G has loaded (stage 2 done) and O = 0, the count of NARROW_DELAY (16) runs, and the update that finds it at 0 shifts to track_narrow (the bumpless shift of the filter) and enters tracking, storing PVT and ACQ as STORED_PVT and STORED_ACQ. Stage 3 may still be running then.
+The divider takes DIVIDE_CYCLES = 24 updates a quotient. The update that closes ramp_back latches the first operands with the divider count at 24, every unwind or tracking update lowers the count, and the update that brings it from 1 to 0 takes the quotient and latches the next operands. In every unwind update O moves toward 0 by UNWIND_RATE (0.18 step a cycle at most), stopping at 0. Once G has loaded (stage 2 done) and O = 0, the count of NARROW_DELAY (16) runs, and the update that finds it at 0 shifts to track_narrow and enters tracking, storing PVT and ACQ as STORED_PVT and STORED_ACQ. Stage 3 may still be running then.
 
 ### Tracking
+
+The sequencer shifts to track_narrow without adding (ALPHA_WIDE - ALPHA_NARROW) e to I. It shifts only once the edge is within the bang-bang dither of the TDC's threshold, where e is a single sample of plus or minus half a step rather than a transient. Moved into I, that sample would hold a frequency error of about G (ALPHA_WIDE - ALPHA_NARROW) / 2, a quarter of a tracking unit, until the narrow integrator removed it over about a hundred cycles. Without the bump, TRK moves by that amount for one cycle only.
 
 In tracking the lock detector runs as in the filter note. Each update, once the divider is idle:
 
@@ -96,11 +98,11 @@ A relock starts on a CTRL write with bit 7, on lol in tracking, or when pd falls
 | recapture | 10 | 3 plus a few updates | ACQ type-I around STORED_ACQ until the word is near zero |
 | relock_wide | 11 | RELOCK_WIDE = 40 | wide gear, lock detector running |
 
-In recapture, the first update after the wait and every later one looks at the word. When it is not saturated and |e2| <= 2 * RELOCK_CAPTURE (2 steps), ACQ = STORED_ACQ exactly, the mode becomes track_wide, the count is set to RELOCK_WIDE - 1, and relock_wide follows. Otherwise ACQ_next = clamp(STORED_ACQ + ((e2 + 1) >> 1), 0, 31). After RELOCK_ACQ_LIMIT (32) such updates the relock has failed and a cold start begins. In relock_wide, lol starts a cold start, and the update that finds the count at 0 shifts to track_narrow and enters tracking.
+In recapture, the first update after the wait and every later one looks at the word. When it is not saturated, |e2| <= 2 * RELOCK_CAPTURE (2 steps) and the ACQ code now applied is within one code of STORED_ACQ, ACQ = STORED_ACQ exactly, the mode becomes track_wide, the count is set to RELOCK_WIDE - 1, and relock_wide follows. Otherwise ACQ_next = clamp(STORED_ACQ + ((e2 + 1) >> 1), 0, 31). After RELOCK_ACQ_LIMIT (32) such updates the relock has failed and a cold start begins. In relock_wide, lol starts a cold start, and the update that finds the count at 0 shifts to track_narrow and enters tracking.
 
 The pending flag clears when lock is high in tracking. While it is set, lol or LOCK_TIMEOUT (512) updates in tracking without lock start a cold start.
 
-We capture with the acquisition bank below the TDC's range too. The stored ACQ code is restored exactly, and the bank moves the edge by about 3 ps a cycle an ACQ step, so a residual of up to 133 ps is brought within two steps in a handful of cycles. The tracking bank alone slews at most 8 units a cycle, about 7 ps at tt, and then leaves the edge up to a TDC step from the threshold, where only the integrator moves it.
+We capture with the acquisition bank below the TDC's range too. The bank moves the edge by about 3 ps a cycle an ACQ step, so a residual of up to 133 ps is brought within two steps in a handful of cycles, after which the stored ACQ code is restored exactly. The tracking bank alone slews at most 8 units a cycle, about 7 ps at tt, and then leaves the edge up to a TDC step from the threshold, where only the integrator moves it. The restore waits for the applied code to come within one code of the stored one, because the code applied at the restoring update still acts for one more cycle. Restored while the edge was still moving fast, the edge overshot and the wide integrator took up the excess, which left the loop a TDC step off for about 80 cycles at the fast parameters.
 
 ## Power-down
 
@@ -121,6 +123,6 @@ A CTRL write while the sequencer runs stops it (idle), unless bit 6 or 7 starts 
 | Run | Settled, worst of 16 | Best | Cycles, worst |
 |---|---|---|---|
 | cold start | 3.544 us | 3.480 us | 443 |
-| relock | 0.160 us | 0.048 us | 20 |
+| relock | 0.168 us | 0.048 us | 21 |
 
-In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 10 in recapture. The figures at the model's corners come from the model bench.
+In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture. The figures at the model's corners come from the model bench.
