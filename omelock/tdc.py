@@ -1,8 +1,8 @@
-"""Vernier TDC transfer, step and linearity from the TDC bench waveforms.
+"""Vernier TDC transfer: a swept FDIV phase on transistors, stage thresholds, step and linearity.
 
-The word is a thermometer in which q_i is 1 when the FDIV edge comes later than stage i's
-threshold, so the code (the number of ones) rises as FDIV moves later. The thresholds sit at
-(i - 16) dt, which puts FDIV - FREF = 0 on the boundary between codes 16 and 17.
+The word is a thermometer in which q_k is 1 when the FDIV edge comes later than stage k's
+threshold, so the code (the number of ones) rises as FDIV moves later. The thresholds sit near
+(k - 16) dt, which puts FDIV - FREF = 0 on the boundary between codes 16 and 17.
 """
 
 import os
@@ -12,73 +12,186 @@ from pathlib import Path
 
 import numpy as np
 
+from omelock import spice
 from omelock.waves import WaveError, crossings, read_wrdata
 
 STAGES = 32
 ZERO_CODE = 17
 WINDOW_PS = 64.0
 SWEEP_STEP_PS = 2.0
-TRANSFER_FILES = ("tdc_coarse.txt", "tdc_fine.txt")
-HOLD_FILE = "tdc_hold.txt"
+
+# SWEEP
+# FDIV - FREF at the sources, in ps. The fine part covers the +-64 ps window at the pins with
+# room for the skew of the two drivers, and the coarse parts reach past the last threshold at ss.
+FINE_SPAN_PS = 76
+FINE_STEP_PS = 2
+COARSE_SPAN_PS = 196
+COARSE_STEP_PS = 6
+
+# EVENT TIMING
+# Events follow each other before the last stage has decided, so several ride the lines at once.
+# Every stage must still find FDIV at the right level on its clock edge: FDIV falls after the
+# latest threshold has sampled, and the next FREF edge reaches the earliest threshold only after
+# that fall. REACH_S bounds the thresholds at every corner.
+REACH_S = 185e-12
+GUARD_S = 60e-12
+PULSE_MIN_S = 120e-12
+LOW_MIN_S = 120e-12
+REF_HIGH_S = 250e-12
+EDGE_S = 30e-12
+FIRST_S = 1e-9
+TAIL_S = 2.6e-9  # the last FREF edge reaches the far stages and their clocks fall
+SKEW_MAX_S = 60e-12  # pin phase against the planned one
+TRANSFER_WAVES = "tdc_transfer.txt"
 
 
 @dataclass
-class Event:
-    phase_ps: float  # FDIV - FREF at the TDC pins
-    word: tuple  # q0 first
-    decide_ns: float  # last q crossing after the FREF edge, 0 when no bit moved
+class Plan:
+    phases_s: np.ndarray  # FDIV - FREF at the sources
+    ref_rises_s: np.ndarray
+    div_falls_s: np.ndarray
+    stop_s: float
 
     @property
-    def code(self):
-        return sum(self.word)
+    def div_rises_s(self):
+        return self.ref_rises_s + self.phases_s
 
 
-def events(wave, vdd):
-    """One Event for every full FREF cycle in a waveform table.
+def sweep_phases_ps():
+    """Source phases of the sweep in ps, in the order they are applied."""
+    low = np.arange(-COARSE_SPAN_PS, -FINE_SPAN_PS, COARSE_STEP_PS)
+    fine = np.arange(-FINE_SPAN_PS, FINE_SPAN_PS + 1, FINE_STEP_PS)
+    return np.concatenate([low, fine, -low[::-1]]).astype(float)
 
-    The word is read at the end of the cycle, at the next FREF rising edge, which is no earlier
-    than the logic reads it. The decide time covers the whole cycle, so a bit that fails to hold
-    shows up as a late decision.
+
+def plan(phases_ps=None):
+    """FREF rises and FDIV falls for each phase, as close together as the stages allow."""
+    phases = (sweep_phases_ps() if phases_ps is None else np.asarray(phases_ps, dtype=float)) * 1e-12
+    rises, falls = [], []
+    start = FIRST_S
+    for index, phase in enumerate(phases):
+        fall = max(REACH_S + GUARD_S, phase + PULSE_MIN_S)
+        rises.append(start)
+        falls.append(start + fall)
+        if index + 1 < phases.size:
+            start += max(fall + REACH_S + GUARD_S, fall - phases[index + 1] + LOW_MIN_S, REF_HIGH_S + LOW_MIN_S)
+    return Plan(phases, np.array(rises), np.array(falls), start + REF_HIGH_S + TAIL_S)
+
+
+def clock_node(stage):
+    """The FREF line node that clocks a stage's flop inside the tdc cell."""
+    if not 0 <= stage < STAGES:
+        raise ValueError(f"no stage {stage}")
+    return f"xdut.rl{stage - 16}" if stage >= 16 else f"xdut.re{16 - stage}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{when:.6e} {level:.4g}" for when, level in points) + ")"
+
+
+def pulse_points(rises, falls, vdd):
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise, 0.0), (rise + EDGE_S, vdd), (fall, vdd), (fall + EDGE_S, 0.0)]
+    return points
+
+
+def vectors():
+    return (["v(ref)", "v(div)"] + [f"v(q{stage})" for stage in range(STAGES)]
+            + [f"v({clock_node(stage)})" for stage in range(STAGES)])
+
+
+def deck(header, netlist, vdd, sweep):
+    """The transfer deck: the tdc cell driven and loaded as in the top level."""
+    q = " ".join(f"q{stage}" for stage in range(STAGES))
+    saved = " ".join(vectors())
+    lines = [
+        "TDC transfer over a swept FDIV phase",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "",
+        "* CLOCK SOURCES",
+        "vref ref_src 0 " + pwl(pulse_points(sweep.ref_rises_s, sweep.ref_rises_s + REF_HIGH_S, vdd)),
+        "vdiv div_src 0 " + pwl(pulse_points(sweep.div_rises_s, sweep.div_falls_s, vdd)),
+        "",
+        "* FREF DRIVER",
+        "xrefa ref_n ref_src vdd vss sg13g2_inv_2",
+        "xrefb ref ref_n vdd vss sg13g2_inv_4",
+        "cwref ref vss 20f   ; FREF wire as in the top level",
+        "",
+        "* FDIV DRIVER",
+        "* div30's output inverter and its keeper gates, fed from a kit inverter in place of the slave gate",
+        "xdiva div_os div_src vdd vss sg13g2_inv_2",
+        "xdivp div div_os vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
+        "xdivn div div_os vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "xkeepp vdd div vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u",
+        "xkeepn vss div vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u",
+        "cwdiv div vss 10f   ; FDIV wire as in the top level",
+        "",
+        "* DEVICE UNDER TEST",
+        f"xdut ref div {q} vdd vss tdc",
+    ]
+    lines += [f"cq{stage} q{stage} vss 3f" for stage in range(STAGES)]
+    # A 10 ps step limit keeps the line timing within a ps of a 1 ps run.
+    lines += [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        f"tran 10p {sweep.stop_s:.6e} 0 10p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {TRANSFER_WAVES} {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_words(wave, vdd, sweep):
+    """Pin phases (s) and words (events x stages) of a transfer run.
+
+    Each stage's bit is read when its own clock falls after the event's edge, because the next
+    event has entered the lines before the far stages decide.
     """
-    for name in ("time", "v(ref)", "v(div)"):
+    for name in ["time"] + vectors():
         if name not in wave:
             raise WaveError(f"no vector {name}")
-    bits = [f"v(q{index})" for index in range(STAGES)]
-    missing = [name for name in bits if name not in wave]
-    if missing:
-        raise WaveError(f"no vector {missing[0]}")
-
     time = wave["time"]
     level = vdd / 2
-    rises = crossings(time, wave["v(ref)"], level, "rise")
-    div_rises = crossings(time, wave["v(div)"], level, "rise")
-    if rises.size < 2:
-        raise WaveError("fewer than two FREF edges")
+    count = sweep.phases_s.size
+    ref = crossings(time, wave["v(ref)"], level, "rise")
+    div = crossings(time, wave["v(div)"], level, "rise")
+    if ref.size != count or div.size != count:
+        raise WaveError(f"{ref.size} FREF and {div.size} FDIV edges at the pins, {count} planned")
+    phases = div - ref
+    slip = np.abs(phases - sweep.phases_s)
+    if np.max(slip) > SKEW_MAX_S:
+        raise WaveError(f"a pin phase is {np.max(slip) * 1e12:.1f} ps off the planned one")
 
-    found = []
-    for start, end in zip(rises[:-1], rises[1:]):
-        near = div_rises[np.abs(div_rises - start) < (end - start) / 2]
-        if near.size != 1:
-            raise WaveError(f"{near.size} FDIV edges near the FREF edge at {start * 1e9:.3f} ns")
-
-        word = []
-        settle = 0.0
-        inside = (time > start) & (time < end)
-        for name in bits:
-            word.append(int(np.interp(end, time, wave[name]) > level))
-            moves = crossings(time[inside], wave[name][inside], level, "both") if inside.sum() > 1 else []
-            if len(moves):
-                settle = max(settle, moves[-1] - start)
-        found.append(Event((near[0] - start) * 1e12, tuple(word), settle * 1e9))
-    return found
+    words = np.zeros((count, STAGES), dtype=int)
+    for stage in range(STAGES):
+        node = wave[f"v({clock_node(stage)})"]
+        rises = crossings(time, node, level, "rise")
+        falls = crossings(time, node, level, "fall")
+        if rises.size != count:
+            raise WaveError(f"stage {stage} is clocked {rises.size} times, {count} planned")
+        after = np.searchsorted(falls, rises)
+        if after[-1] >= falls.size or np.any(falls[after[:-1]] > rises[1:]):
+            raise WaveError(f"the clock of stage {stage} does not fall after each of its edges")
+        reads = falls[after]
+        words[:, stage] = np.interp(reads, time, wave[f"v(q{stage})"]) > level
+    return phases, words
 
 
-def read_events(folder, vdd):
-    """Events of the transfer runs and of the hold run of one bench folder."""
-    transfer = []
-    for name in TRANSFER_FILES:
-        transfer += events(read_wrdata(Path(folder) / name), vdd)
-    return transfer, events(read_wrdata(Path(folder) / HOLD_FILE), vdd)
+def bubbles(words):
+    """Number of words that are not a thermometer (ones from q0 up)."""
+    codes = words.sum(axis=1)
+    thermometer = np.arange(STAGES)[None, :] < codes[:, None]
+    return int(np.count_nonzero(np.any(words != thermometer, axis=1)))
 
 
 def thresholds(phases, codes):
@@ -154,49 +267,171 @@ def linearity(bounds, lsb):
     return dnl, float(np.max(np.abs(residual)) / lsb)
 
 
-def measure(found, hold=()):
-    """Figures of the TDC bench from its transfer events and its hold events.
+def stage_thresholds(phases, words):
+    """Threshold and bracket (s) of each stage's own bit, NaN where the bit does not switch once.
 
-    When the transfer has no usable slope (every stage flips at once), lsb_fit_ps, dnl_max_lsb and
-    inl_max_lsb are left out and the reason is kept under "note".
+    The threshold is the midpoint between the latest input at which the bit reads 0 and the earliest
+    at which it reads 1. A bit that reads 1 below an input where it reads 0 by more than two sweep
+    steps does not switch once and is left unresolved.
     """
-    phases = np.array([event.phase_ps for event in found])
-    codes = np.array([event.code for event in found])
-    check_sign(phases, codes)
-    bounds = thresholds(phases, codes)
-    for boundary in (1, ZERO_CODE, STAGES):
-        if boundary not in bounds:
-            raise WaveError(f"the sweep never crosses the boundary below code {boundary}")
-    decide = max(event.decide_ns for event in [*found, *hold])
-    figures = {
-        "step_ps": step_ps(phases, codes),
-        "offset_ps": bounds[ZERO_CODE][0],
-        "range_lo_ps": bounds[1][0],
-        "range_hi_ps": bounds[STAGES][0],
-        "decide_ns": decide,
+    phases = np.asarray(phases, dtype=float)
+    places = np.full(STAGES, np.nan)
+    brackets = np.full(STAGES, np.nan)
+    for stage in range(STAGES):
+        bit = np.asarray(words)[:, stage]
+        if bit.min() == bit.max():
+            continue
+        last_zero = phases[bit == 0].max()
+        first_one = phases[bit == 1].min()
+        if last_zero - first_one > 2 * SWEEP_STEP_PS * 1e-12 + 1e-15:
+            continue
+        places[stage] = (last_zero + first_one) / 2
+        brackets[stage] = abs(last_zero - first_one)
+    return places, brackets
+
+
+def analyse(phases, words):
+    """Transfer figures from pin phases (s) and words, in seconds and LSB.
+
+    step_s is the least-squares slope of the resolved thresholds against the stage, dnl the width of
+    each code between neighbouring thresholds less one step, inl each threshold's distance from that
+    line. A stage whose threshold lies outside the sweep, as in a TDC with a much larger step, is
+    placed on that line and listed under "extrapolated". Stages 15 to 17 must be resolved.
+    """
+    phases = np.asarray(phases, dtype=float)
+    words = np.asarray(words, dtype=int)
+    if phases.ndim != 1 or words.shape != (phases.size, STAGES):
+        raise WaveError("phases and words do not match")
+    check_sign(phases, words.sum(axis=1))
+    places, brackets = stage_thresholds(phases, words)
+    resolved = np.isfinite(places)
+    if not resolved[ZERO_CODE - 2:ZERO_CODE + 1].all():
+        raise WaveError("the stages around zero input do not switch once across the sweep")
+    index = np.arange(STAGES)
+    step, intercept = np.polyfit(index[resolved], places[resolved], 1)
+    places = np.where(resolved, places, intercept + step * index)
+    result = {
+        "thresholds_s": places.tolist(),
+        "brackets_s": brackets.tolist(),
+        "extrapolated": index[~resolved].tolist(),
+        "step_s": float(step),
+        "offset_s": float(places[ZERO_CODE - 1]),
+        "bubbles": bubbles(words),
     }
+    if step > 0:
+        result["dnl"] = (np.diff(places) / step - 1).tolist()
+        result["inl"] = ((places - intercept - step * index) / step).tolist()
+    return result
+
+
+def bench_figures(phases, words):
+    """Figures of the TDC bench; those that need a working slope are left out of a broken TDC."""
+    phases_ps = np.asarray(phases) * 1e12
+    codes = np.asarray(words).sum(axis=1)
+    result = analyse(phases, words)
+    places = np.array(result["thresholds_s"]) * 1e12
+    figures = {"step_ps": step_ps(phases_ps, codes), "offset_ps": places[ZERO_CODE - 1]}
+    for name, stage in (("range_lo_ps", 0), ("range_hi_ps", STAGES - 1)):
+        if stage not in result["extrapolated"]:
+            figures[name] = places[stage]
+    figures.update(unresolved=len(result["extrapolated"]), bubbles=result["bubbles"], events=phases_ps.size)
+    notes = []
+    if result["extrapolated"]:
+        notes.append(f"stages {result['extrapolated']} do not switch once inside the sweep")
     try:
-        lsb = lsb_fit_ps(phases, codes)
-        dnl, inl = linearity(bounds, lsb)
+        lsb = lsb_fit_ps(phases_ps, codes)
+        dnl, inl = linearity(thresholds(phases_ps, codes), lsb)
+        figures.update(lsb_fit_ps=lsb, dnl_max_lsb=dnl, inl_max_lsb=inl)
     except WaveError as error:
-        figures["note"] = f"no LSB fit and no linearity: {error}"
-        return figures
-    figures.update(lsb_fit_ps=lsb, dnl_max_lsb=dnl, inl_max_lsb=inl)
+        notes.append(f"no LSB fit and no linearity: {error}")
+    if notes:
+        figures["note"] = "; ".join(notes)
     return figures
 
 
+def run_transfer(header, netlist, vdd, folder, sweep=None):
+    """Write and run the transfer deck; return the pin phases, the words and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sweep = plan() if sweep is None else sweep
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise WaveError(f"{path}: no such file")
+    if not (folder / ".spiceinit").exists():
+        spice.write_spiceinit(folder)
+    path = folder / "tdc_transfer.sp"
+    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), float(vdd), sweep))
+    _, seconds = spice.run(path, folder)
+    phases, words = read_words(read_wrdata(folder / TRANSFER_WAVES), float(vdd), sweep)
+    return phases, words, seconds
+
+
+def transfer(header, netlist, vdd, folder):
+    """The TDC transfer on transistors as the top level drives it.
+
+    Returns thresholds_s (32, FDIV - FREF at which q[k] turns 1, positive = FDIV late), brackets_s
+    (the sweep's resolution at each), step_s, offset_s (16 to 17 ones), dnl and inl in LSB, bubbles
+    (non-thermometer words) and cpu_s.
+    """
+    phases, words, seconds = run_transfer(header, netlist, vdd, folder)
+    result = analyse(phases, words)
+    result["cpu_s"] = seconds
+    return result
+
+
+def events(wave, vdd):
+    """(phase_ps, code) for each full FREF cycle of a slow sweep whose word is read at the next FREF edge.
+
+    Kept for benches that run one event a cycle. The phase is FDIV - FREF at the pins.
+    """
+    for name in ("time", "v(ref)", "v(div)"):
+        if name not in wave:
+            raise WaveError(f"no vector {name}")
+    bits = [f"v(q{index})" for index in range(STAGES)]
+    missing = [name for name in bits if name not in wave]
+    if missing:
+        raise WaveError(f"no vector {missing[0]}")
+    time = wave["time"]
+    level = vdd / 2
+    rises = crossings(time, wave["v(ref)"], level, "rise")
+    div_rises = crossings(time, wave["v(div)"], level, "rise")
+    if rises.size < 2:
+        raise WaveError("fewer than two FREF edges")
+    found = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        near = div_rises[np.abs(div_rises - start) < (end - start) / 2]
+        if near.size != 1:
+            raise WaveError(f"{near.size} FDIV edges near the FREF edge at {start * 1e9:.3f} ns")
+        word = tuple(int(np.interp(end, time, wave[name]) > level) for name in bits)
+        found.append(Event((near[0] - start) * 1e12, word))
+    return found
+
+
+@dataclass
+class Event:
+    phase_ps: float
+    word: tuple  # q0 first
+
+    @property
+    def code(self):
+        return sum(self.word)
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("tdc: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"tdc: {' '.join(missing)} not set", file=sys.stderr)
         return 1
+    header, netlist, folder, vdd = (os.environ[name] for name in names)
     try:
-        figures = measure(*read_events(folder, float(vdd)))
-    except (WaveError, ValueError) as error:
+        phases, words, seconds = run_transfer(header, netlist, float(vdd), folder)
+        figures = bench_figures(phases, words)
+    except (WaveError, spice.SpiceError, ValueError) as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
     note = figures.pop("note", None)
+    figures["cpu_s"] = seconds
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if note:

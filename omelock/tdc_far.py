@@ -40,6 +40,24 @@ def events(data, vdd):
     return found
 
 
+def decide_s(data, vdd):
+    """Latest q crossing after a FREF edge that has an FDIV edge near it, while FREF is still high."""
+    reference = waves.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    divided = waves.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+    latest = None
+    for edge in reference:
+        if not np.any(np.abs(divided - edge) < 4e-9):
+            continue
+        inside = (data["time"] > edge) & (data["time"] < edge + SAMPLE_DELAY)
+        for stage in range(STAGES):
+            moves = waves.crossings(data["time"][inside], data[f"v(q{stage})"][inside], vdd / 2, "both")
+            if moves.size:
+                latest = max(latest or 0.0, moves[-1] - edge)
+    if latest is None:
+        raise waves.WaveError("no q bit moves after a FREF edge")
+    return latest
+
+
 def judge(found, drift=SEARCH_DRIFT):
     """Whether every event up to the search drift reads saturated with the right sign, and how far that holds."""
     if not found:
@@ -63,14 +81,17 @@ def main():
     try:
         if not np.isfinite(vdd):
             raise waves.WaveError("SIGNOFF_VDD is not set")
-        found = events(waves.read_wrdata(folder / "tdc_far.txt"), vdd)
+        data = waves.read_wrdata(folder / "tdc_far.txt")
+        found = events(data, vdd)
         sign_ok, reach = judge(found)
+        decide = decide_s(data, vdd)
     except waves.WaveError as error:
         print(f"tdc_far: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"far_events = {len(found)}")
     print(f"far_sign_ok = {sign_ok}")
     print(f"far_reach_ns = {reach * 1e9:.3f}")
+    print(f"decide_ns = {decide * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,21 +1,14 @@
 import numpy as np
 import pytest
 
-from omelock import tdc
+from omelock import spice, tdc
 from omelock.waves import WaveError
 
 VDD = 1.2
-PERIOD = 8e-9
 RAMP = 20e-12
-
-
-def coarse_phases():
-    early = -200 + 24 * np.arange(6)
-    return np.ravel(np.column_stack([early, -early]))
-
-
-def fine_phases():
-    return -64.0 + 2 * np.arange(65)
+SKEW = 7e-12
+STAGE_DELAY = 70e-12
+DECIDE = 50e-12
 
 
 def ramp(time, edges, levels):
@@ -32,43 +25,37 @@ def ramp(time, edges, levels):
     return np.interp(time, times, values)
 
 
-def table(phases_ps, bounds_ps, decide_ns=0.8, late_is_one=True, hold_slip=None):
-    """Waveform table of an ideal TDC with the given stage thresholds, one event per FREF cycle."""
-    phases = np.asarray(phases_ps) * 1e-12
-    count = phases.size
-    starts = 1e-9 + PERIOD * np.arange(count + 1)
-    decide = np.broadcast_to(np.asarray(decide_ns, dtype=float) * 1e-9, (count,))
-    marks = [starts, starts + PERIOD / 2, starts[:-1] + phases, starts[:-1] + phases + PERIOD / 2,
-             starts[:-1] + decide]
-    if hold_slip is not None:
-        marks.append(starts[:-1] + hold_slip)
-    points = np.concatenate([mark + offset for mark in marks for offset in (-RAMP, -RAMP / 2, 0, RAMP / 2, RAMP)])
-    time = np.unique(np.concatenate([[0.0], points, [starts[-1] + 1e-9]]))
-
-    wave = {"time": time}
-    wave["v(ref)"] = ramp(time, np.ravel(np.column_stack([starts, starts + PERIOD / 2])), [1, 0] * (count + 1))
-    wave["v(div)"] = ramp(time, np.ravel(np.column_stack([starts[:-1] + phases, starts[:-1] + phases + PERIOD / 2])),
-                          [1, 0] * count)
-    for index, bound in enumerate(bounds_ps):
-        late = np.asarray(phases_ps) > bound
-        bits = late if late_is_one else ~late
-        edges = list(starts[:-1] + decide)
-        levels = list(bits)
-        if hold_slip is not None and index == 0:
-            edges.append(starts[count // 2] + hold_slip)
-            levels.append(not bits[count // 2])
-        wave[f"v(q{index})"] = ramp(time, edges, levels)
-    return wave
+def pulses(time, rises, falls):
+    edges = np.ravel(np.column_stack([rises, falls]))
+    return ramp(time, edges, [1, 0] * len(rises))
 
 
 def uniform(step, offset=0.0):
     return [(index - 16) * step + offset for index in range(32)]
 
 
-def figures(bounds, **options):
-    found = tdc.events(table(coarse_phases(), bounds, **options), VDD)
-    found += tdc.events(table(fine_phases(), bounds, **options), VDD)
-    return tdc.measure(found)
+def run_wave(sweep, bounds_ps, late_is_one=True):
+    """Pins, stage clocks and bits of an ideal TDC with the given thresholds, pipelined as in the deck."""
+    ref = sweep.ref_rises_s
+    div = sweep.div_rises_s + SKEW
+    delays = [(abs(stage - 16) + 1) * STAGE_DELAY for stage in range(tdc.STAGES)]
+    marks = [ref, ref + tdc.REF_HIGH_S, div, sweep.div_falls_s]
+    marks += [ref + delay + shift for delay in delays for shift in (0, DECIDE, tdc.REF_HIGH_S)]
+    points = np.concatenate([mark + offset for mark in marks for offset in (-RAMP, -RAMP / 2, 0, RAMP / 2, RAMP)])
+    time = np.unique(np.concatenate([[0.0], points, [sweep.stop_s]]))
+    wave = {"time": time, "v(ref)": pulses(time, ref, ref + tdc.REF_HIGH_S),
+            "v(div)": pulses(time, div, sweep.div_falls_s)}
+    phases_ps = (div - ref) * 1e12
+    for stage, delay in enumerate(delays):
+        wave[f"v({tdc.clock_node(stage)})"] = pulses(time, ref + delay, ref + delay + tdc.REF_HIGH_S)
+        late = phases_ps > bounds_ps[stage]
+        wave[f"v(q{stage})"] = ramp(time, ref + delay + DECIDE, late if late_is_one else ~late)
+    return wave
+
+
+def measured(bounds_ps, late_is_one=True):
+    sweep = tdc.plan()
+    return tdc.read_words(run_wave(sweep, bounds_ps, late_is_one), VDD, sweep)
 
 
 def write(path, wave):
@@ -78,127 +65,193 @@ def write(path, wave):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_events_read_phase_and_word():
-    found = tdc.events(table([-20.0, 30.0], uniform(8.0, 1.0), decide_ns=0.9), VDD)
-    assert [event.phase_ps for event in found] == pytest.approx([-20.0, 30.0], abs=0.01)
-    assert [event.code for event in found] == [14, 20]
-    assert found[1].word[:20] == (1,) * 20 and found[1].word[20:] == (0,) * 12
-    assert found[1].decide_ns == pytest.approx(0.9, abs=0.02)
+# SWEEP PLAN
 
+def test_plan_keeps_every_stage_on_its_own_event():
+    sweep = tdc.plan()
+    rises, falls, phases = sweep.ref_rises_s, sweep.div_falls_s, sweep.phases_s
+    assert np.all(falls - rises >= tdc.REACH_S + tdc.GUARD_S - 1e-15)
+    assert np.all(falls - sweep.div_rises_s >= tdc.PULSE_MIN_S - 1e-15)
+    assert np.all(rises[1:] - falls[:-1] >= tdc.REACH_S + tdc.GUARD_S - 1e-15)
+    assert np.all(sweep.div_rises_s[1:] - falls[:-1] >= tdc.LOW_MIN_S - 1e-15)
+    assert sweep.stop_s > rises[-1] + tdc.REF_HIGH_S
+
+
+def test_plan_sweeps_the_window_finely_and_the_range_coarsely():
+    phases = tdc.sweep_phases_ps()
+    window = phases[np.abs(phases) <= tdc.WINDOW_PS + 10]
+    assert np.max(np.diff(np.sort(window))) == pytest.approx(2.0)
+    assert phases.min() == -196 and phases.max() == 196
+    assert np.all(np.diff(phases) > 0)
+
+
+def test_clock_nodes_follow_the_two_half_lines():
+    assert tdc.clock_node(0) == "xdut.re16"
+    assert tdc.clock_node(15) == "xdut.re1"
+    assert tdc.clock_node(16) == "xdut.rl0"
+    assert tdc.clock_node(31) == "xdut.rl15"
+    with pytest.raises(ValueError):
+        tdc.clock_node(32)
+
+
+def test_deck_drives_the_cell_by_name_from_vdd(tmp_path):
+    text = tdc.deck(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tdc.plan())
+    assert text.splitlines()[0] == "TDC transfer over a swept FDIV phase"
+    assert "vdd vdd 0 {vdd}" in text
+    assert "vss tdc\n" in text
+    assert ".lib" not in text and ".temp" not in text
+    assert "cwref ref vss 20f" in text and "cwdiv div vss 10f" in text
+
+
+# READING THE RUN
+
+def test_words_are_read_at_each_stage_clock():
+    phases, words = measured(uniform(8.0, 1.0))
+    sweep = tdc.plan()
+    assert phases == pytest.approx(sweep.phases_s + SKEW, abs=1e-13)
+    late = phases * 1e12 > 25.0
+    assert np.array_equal(words[:, 19], late.astype(int))
+    assert tdc.bubbles(words) == 0
+
+
+def test_a_missing_clock_node_fails():
+    sweep = tdc.plan()
+    wave = run_wave(sweep, uniform(8.0))
+    del wave["v(xdut.rl3)"]
+    with pytest.raises(WaveError):
+        tdc.read_words(wave, VDD, sweep)
+
+
+def test_a_lost_edge_fails():
+    sweep = tdc.plan()
+    wave = run_wave(sweep, uniform(8.0))
+    short = tdc.plan(tdc.sweep_phases_ps()[:-1])
+    with pytest.raises(WaveError):
+        tdc.read_words(wave, VDD, short)
+
+
+def test_a_phase_off_the_plan_fails():
+    sweep = tdc.plan()
+    wave = run_wave(sweep, uniform(8.0))
+    moved = tdc.Plan(sweep.phases_s + 100e-12, sweep.ref_rises_s, sweep.div_falls_s, sweep.stop_s)
+    with pytest.raises(WaveError):
+        tdc.read_words(wave, VDD, moved)
+
+
+def test_garbled_waves_fail(tmp_path):
+    path = tmp_path / tdc.TRANSFER_WAVES
+    path.write_text("time v(ref) v(div)\n0 0 0\n1e-9 0.6 nan\n2e-9 garbled 1\n")
+    with pytest.raises(WaveError):
+        tdc.read_words(tdc.read_wrdata(path), VDD, tdc.plan())
+
+
+# TRANSFER FIGURES
 
 def test_eight_picosecond_tdc():
-    result = figures(uniform(8.0, 1.0))
-    assert result["step_ps"] == pytest.approx(8.0)
-    assert result["offset_ps"] == pytest.approx(1.0, abs=0.05)
-    assert result["range_lo_ps"] == pytest.approx(-127.0, abs=12.5)
-    assert result["range_hi_ps"] == pytest.approx(121.0, abs=12.5)
-    assert result["lsb_fit_ps"] == pytest.approx(8.0, rel=0.03)
-    assert result["dnl_max_lsb"] < 0.15
-    assert result["inl_max_lsb"] < 0.15
-    assert result["decide_ns"] == pytest.approx(0.8, abs=0.02)
+    result = tdc.analyse(*measured(uniform(8.0, 1.0)))
+    assert result["step_s"] == pytest.approx(8e-12, rel=0.02)
+    assert result["offset_s"] == pytest.approx(1e-12, abs=1.05e-12)
+    assert np.array(result["thresholds_s"]) == pytest.approx(np.array(uniform(8.0, 1.0)) * 1e-12, abs=3.1e-12)
+    assert max(abs(value) for value in result["dnl"]) < 0.8
+    assert len(result["thresholds_s"]) == 32 and len(result["inl"]) == 32
+
+
+def test_bench_figures_of_an_eight_picosecond_tdc():
+    figures = tdc.bench_figures(*measured(uniform(8.0, 1.0)))
+    assert figures["step_ps"] == pytest.approx(8.0)
+    assert figures["offset_ps"] == pytest.approx(1.0, abs=1.05)
+    assert figures["range_lo_ps"] == pytest.approx(-127.0, abs=3.1)
+    assert figures["range_hi_ps"] == pytest.approx(121.0, abs=3.1)
+    assert figures["lsb_fit_ps"] == pytest.approx(8.0, rel=0.03)
+    assert figures["dnl_max_lsb"] < 0.3
+    assert figures["inl_max_lsb"] < 0.3
 
 
 def test_slow_and_fast_steps():
-    slow = figures(uniform(11.0, 1.0))
+    slow = tdc.bench_figures(*measured(uniform(11.0, 1.0)))
     assert slow["step_ps"] == pytest.approx(128 / 11)
-    assert slow["lsb_fit_ps"] == pytest.approx(11.0, rel=0.03)
-    fast = figures(uniform(5.5, 1.0))
+    fast = tdc.bench_figures(*measured(uniform(5.5, 1.0)))
     assert fast["step_ps"] == pytest.approx(128 / 23)
-    assert fast["lsb_fit_ps"] == pytest.approx(5.5, rel=0.03)
+    assert tdc.analyse(*measured(uniform(5.5, 1.0)))["step_s"] == pytest.approx(5.5e-12, rel=0.03)
 
 
 def test_late_offset_reads_positive():
-    result = figures(uniform(8.0, 5.0))
-    assert result["offset_ps"] == pytest.approx(5.0, abs=0.05)
+    assert tdc.analyse(*measured(uniform(8.0, 6.0)))["offset_s"] == pytest.approx(6e-12, abs=1.05e-12)
+    assert tdc.analyse(*measured(uniform(8.0, -6.0)))["offset_s"] == pytest.approx(-6e-12, abs=1.05e-12)
 
 
-def test_wide_code_shows_in_dnl():
-    bounds = uniform(8.0, 1.0)
-    bounds[20] += 4.0
-    result = figures(bounds)
-    assert result["dnl_max_lsb"] == pytest.approx(0.5, abs=0.15)
+def test_worst_code_width_in_either_order():
+    for wide, narrow in ((20, 10), (10, 20)):
+        bounds = uniform(8.0, 1.0)
+        bounds[wide] += 4.0
+        bounds[narrow] -= 2.0
+        figures = tdc.bench_figures(*measured(bounds))
+        assert figures["dnl_max_lsb"] == pytest.approx(0.5, abs=0.2)
 
 
 def test_stages_that_flip_together_give_a_large_step():
-    result = figures([3.0] * 32)
-    assert result["step_ps"] == pytest.approx(128.0)
-    assert result["offset_ps"] == pytest.approx(3.0, abs=1.05)
-    assert "lsb_fit_ps" not in result
-    assert "unsaturated" in result["note"]
-
-
-def test_stages_that_flip_together_with_swapped_sign_fail():
-    with pytest.raises(WaveError):
-        figures([3.0] * 32, late_is_one=False)
+    figures = tdc.bench_figures(*measured([3.0] * 32))
+    assert figures["step_ps"] == pytest.approx(128.0)
+    assert "lsb_fit_ps" not in figures
+    assert "unsaturated" in figures["note"]
 
 
 def test_swapped_sign_fails():
     with pytest.raises(WaveError):
-        figures(uniform(8.0, 1.0), late_is_one=False)
+        tdc.analyse(*measured(uniform(8.0, 1.0), late_is_one=False))
 
 
-def test_worst_decision_in_either_order():
-    for slow, other in ((3, 9), (9, 3)):
-        decide = np.full(12, 0.8)
-        decide[slow], decide[other] = 1.3, 1.0
-        found = tdc.events(table(coarse_phases(), uniform(8.0, 1.0), decide_ns=decide), VDD)
-        assert max(event.decide_ns for event in found) == pytest.approx(1.3, abs=0.02)
+def test_thresholds_outside_the_sweep_are_extrapolated_and_listed():
+    bounds = uniform(16.0, 1.0)
+    result = tdc.analyse(*measured(bounds))
+    assert result["extrapolated"] == [0, 1, 2, 3, 4, 29, 30, 31]
+    assert result["step_s"] == pytest.approx(16e-12, rel=0.03)
+    assert result["thresholds_s"][31] == pytest.approx(241e-12, abs=5e-12)
+    figures = tdc.bench_figures(*measured(bounds))
+    assert "range_hi_ps" not in figures and "range_lo_ps" not in figures
+    assert figures["unresolved"] == 8
+    assert "[0, 1, 2, 3, 4, 29, 30, 31]" in figures["note"]
 
 
-def test_bit_that_fails_to_hold_shows_as_late_decision():
-    found = tdc.events(table(fine_phases(), uniform(8.0, 1.0), hold_slip=6e-9), VDD)
-    assert max(event.decide_ns for event in found) == pytest.approx(6.0, abs=0.02)
+def test_stages_near_zero_that_never_switch_fail():
+    bounds = uniform(8.0, 1.0)
+    bounds[16] = 400.0
+    with pytest.raises(WaveError):
+        tdc.analyse(*measured(bounds))
+
+
+def test_a_bubble_is_counted():
+    bounds = uniform(8.0, 1.0)
+    bounds[5], bounds[6] = bounds[6], bounds[5]
+    phases, words = measured(bounds)
+    assert tdc.bubbles(words) >= 1
 
 
 def test_sweep_with_a_gap_fails():
-    phases = fine_phases()
+    phases = -64.0 + 2 * np.arange(65)
     with pytest.raises(WaveError):
         tdc.step_ps(phases[phases != 0.0], np.arange(phases.size - 1))
 
 
-def write_runs(folder, bounds, hold_decide_ns=0.8):
-    write(folder / "tdc_coarse.txt", table(coarse_phases(), bounds))
-    write(folder / "tdc_fine.txt", table(fine_phases(), bounds))
-    write(folder / "tdc_hold.txt", table([-200.0, 200.0, -200.0, 200.0], bounds, decide_ns=hold_decide_ns))
+# ENTRY POINTS
 
-
-def test_read_events_from_files(tmp_path):
-    write_runs(tmp_path, uniform(8.0, 1.0), hold_decide_ns=1.1)
-    result = tdc.measure(*tdc.read_events(tmp_path, VDD))
-    assert result["step_ps"] == pytest.approx(8.0)
-    assert result["decide_ns"] == pytest.approx(1.1, abs=0.02)
-
-
-@pytest.mark.parametrize("name", ["tdc_coarse.txt", "tdc_fine.txt", "tdc_hold.txt"])
-def test_missing_file_fails(tmp_path, name):
-    write_runs(tmp_path, uniform(8.0, 1.0))
-    (tmp_path / name).unlink()
+def test_transfer_without_a_header_fails(tmp_path):
     with pytest.raises(WaveError):
-        tdc.read_events(tmp_path, VDD)
+        tdc.transfer(tmp_path / "none.spice", tmp_path / "cells.spice", VDD, tmp_path)
 
 
-def test_garbled_file_fails(tmp_path):
-    write_runs(tmp_path, uniform(8.0, 1.0))
-    (tmp_path / "tdc_fine.txt").write_text("time v(ref) v(div)\n0 0 0\n1e-9 0.6 nan\n2e-9 garbled 1\n")
-    with pytest.raises(WaveError):
-        tdc.read_events(tmp_path, VDD)
-
-
-def test_missing_bit_fails():
-    wave = table(fine_phases(), uniform(8.0, 1.0))
-    del wave["v(q7)"]
-    with pytest.raises(WaveError):
-        tdc.events(wave, VDD)
+def test_transfer_reads_its_run(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    (tmp_path / ".spiceinit").write_text("")
+    write(tmp_path / tdc.TRANSFER_WAVES, run_wave(tdc.plan(), uniform(8.0, 1.0)))
+    monkeypatch.setattr(spice, "run", lambda deck, folder: ("", 12.5))
+    result = tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)
+    assert result["step_s"] == pytest.approx(8e-12, rel=0.02)
+    assert result["cpu_s"] == 12.5
+    assert (tmp_path / "tdc_transfer.sp").is_file()
 
 
 def test_main_without_a_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert tdc.main() == 1
-
-
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_runs(tmp_path, uniform(8.0, 1.0))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert tdc.main() == 0
-    assert "step_ps = 8\n" in capsys.readouterr().out

@@ -6,8 +6,9 @@ from omelock import tdc_far, waves
 VDD = 1.2
 
 
-def run(offsets, words):
+def run(offsets, words, decide=None):
     """A synthetic run: FREF every 8 ns, FDIV once every other cycle, and the q levels."""
+    decide = [1e-9] * len(offsets) if decide is None else decide
     time = np.arange(0.0, 16e-9 * len(offsets) + 10e-9, 5e-12)
     ref = np.zeros_like(time)
     div = np.zeros_like(time)
@@ -17,7 +18,7 @@ def run(offsets, words):
             ref[(time >= edge) & (time < edge + 4e-9)] = VDD
         edge = 2e-9 + 16e-9 * index
         div[(time >= edge + offset) & (time < edge + offset + 4e-9)] = VDD
-        window = (time >= edge + 1e-9) & (time < edge + 8e-9)
+        window = (time >= edge + decide[index]) & (time < edge + 8e-9)
         q[:ones, window] = VDD
     data = {"time": time, "v(ref)": ref, "v(div)": div}
     data.update({f"v(q{stage})": q[stage] for stage in range(tdc_far.STAGES)})
@@ -42,6 +43,19 @@ def test_a_wrong_sign_beyond_the_drift_only_limits_the_reach():
     found = tdc_far.events(run([1e-9, -1e-9, 3e-9, -3e-9, 3.5e-9, -3.5e-9], [32, 0, 32, 0, 32, 32]), VDD)
     assert tdc_far.judge(found) == (1, pytest.approx(3e-9, abs=2e-11))
     assert tdc_far.judge(found, drift=3.5e-9)[0] == 0
+
+
+def test_latest_decision_in_either_order():
+    for slow, fast in ((0, 2), (2, 0)):
+        decide = [1e-9, 1e-9, 1e-9]
+        decide[slow], decide[fast] = 1.6e-9, 1.2e-9
+        data = run([1e-9, -1e-9, 2e-9], [32, 0, 32], decide)
+        assert tdc_far.decide_s(data, VDD) == pytest.approx(1.6e-9, abs=1e-11)
+
+
+def test_no_decision_fails():
+    with pytest.raises(waves.WaveError):
+        tdc_far.decide_s(run([-1e-9, -2e-9], [0, 0]), VDD)
 
 
 def test_missing_inputs_fail(tmp_path):
