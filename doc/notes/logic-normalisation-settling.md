@@ -1,0 +1,14 @@
+# Gain normalisation read short of the true gain
+
+With the ramp of the plan (0.18 step a cycle, 80 cycles of settling, 32 of averaging) and G starting from the GAIN reset value of 16.0, the cold start measured G = 7.04 to 7.29 on the nominal parameters, 7 to 10 % under the 7.84 units a step that the plant's tracking unit and TDC step give (model, omelock.sequence.cold_start at 8 phases).
+
+## Cause
+
+The integrator had not settled. In the wide gear the loop is overdamped, and its slow pole lies near rho/alpha a cycle once the loop gain is high. With G twice the true value the time constant is about 31 cycles, so after 80 cycles I is still about 7 % short, and the reading taken in the second ramp adds its own shortfall to the first one's. Even at the right G the time constant is about 25 cycles, which leaves 4 to 5 %.
+
+## Fix
+
+- The cold start loads G from START_GAIN (8.0, the design value at tt) instead of the GAIN register, so the loop gain during normalisation stays within about 0.6 to 1.7 of nominal over the corners.
+- The ramps run at 0.14 step a cycle with 112 cycles of settling, and the park moves to 12 steps, so the edge still travels about 20 steps and stays inside the TDC's range.
+
+On the nominal parameters and on two copies scaled by hand to the slow and fast TDC steps (9.85 and 5.33 ps, with the tracking unit at 0.8 and 1.15 times and the tank at 1.04 and 0.96 times), the measured G then lands within -3.3 to +0.9 % on average over 6 phases, with a spread of 1 to 3 %, and the cold start takes about 70 cycles longer (model). The model bench repeats this with the fitted parameters at each corner.
