@@ -185,6 +185,7 @@ class Sequencer(lf.LoopLogic):
         n.mode, n.offset = MODE_HOLD, 0
         n.pvt, n.acq = self.settings["stored_pvt"], self.settings["stored_acq"]
         n.relock_pending, n.lock_wait = 1, 0
+        self.load_filter(n, lf.steer(self.gain, self.integ, 0)[0], self.integ)
 
     def enter_track(self, n):
         n.state, n.mode = TRACK, MODE_NARROW

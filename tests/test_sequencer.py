@@ -372,6 +372,12 @@ def test_relock_restores_the_stored_acq_code_exactly():
     assert controller.state == sq.TRACK and controller.mode == lf.MODE_NARROW
 
 
+def test_relock_loads_trk_from_the_stored_integrator():
+    controller = tracking(3, trk_code=16, lol=1)
+    controller.cycle(word(17))
+    assert controller.state == sq.RESTART and controller.trk_code == 8 + 3 and controller.residue == 0
+
+
 def test_relock_that_cannot_recapture_starts_a_cold_start():
     controller = in_state(sq.RECAPTURE, count=0)
     for _ in range(33):
@@ -449,6 +455,26 @@ def test_relock_within_budget_on_the_nominal_plant(phase):
     assert result.settled_s is not None and result.settled_s < 0.8e-6
     assert result.lock[-1] == 1 and result.state[-1] == sq.TRACK
     assert result.acq[-1] == result.controller.settings["stored_acq"]
+
+
+@pytest.mark.parametrize("hit", [300e-12, -300e-12])
+def test_phase_hit_in_lock_relocks(hit):
+    params = nominal()
+    controller = sq.Sequencer()
+    loop = sequence.Loop(params, controller, 0.0, seed=3)
+    loop.step(lf.ADDR_CTRL, sq.CTRL_START, we=True)
+    while not (controller.lock and controller.state == sq.TRACK):
+        loop.step()
+        assert len(loop.result.error_s) < sequence.COLD_START_CYCLES
+    loop.pll.error_s += hit
+    loop.result.start_cycle = len(loop.result.error_s)
+    for _ in range(300):
+        loop.step()
+    result = loop.result
+    states = set(result.state[result.start_cycle:])
+    assert sq.RESTART in states and sq.START not in states
+    assert result.settled_s is not None and result.settled_s < 0.5e-6
+    assert result.lock[-1] == 1
 
 
 def test_dco_that_cannot_reach_the_target_sets_cal_fail():

@@ -90,7 +90,7 @@ lol (the registered output) in tracking starts a relock, or a cold start when a 
 
 ## Relock
 
-A relock starts on a CTRL write with bit 7, on lol in tracking, or when pd falls after the sequencer had reached tracking. It loads PVT = STORED_PVT, ACQ = STORED_ACQ, O = 0 and mode hold, keeps TRK, I, r and G, sets a pending flag and the count to RESTART_CYCLES - 1.
+A relock starts on a CTRL write with bit 7, on lol in tracking, or when pd falls after the sequencer had reached tracking. It loads PVT = STORED_PVT, ACQ = STORED_ACQ, O = 0, mode hold, r = 0 and TRK = clamp(floor(G I + 1/2) + 8, 0, 16), the code that the stored I asks for, keeps I and G, and sets a pending flag and the count to RESTART_CYCLES - 1. TRK is reloaded because loss of lock usually finds it on a rail.
 
 | State | Code | Length (reset values) | Action |
 |---|---|---|---|
