@@ -10,9 +10,9 @@ import pytest
 from omelock import loopfilter as lf
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in (
-    "omelock_pkg.sv", "omelock_tdc_decode.sv", "omelock_loop_filter.sv", "omelock_lock_detect.sv",
-    "omelock_logic.sv")]
+PACKAGE = ROOT / "rtl" / "omelock_pkg.sv"
+RTL = [PACKAGE] + sorted(path for path in (ROOT / "rtl").glob("omelock_*.sv")
+                         if path not in (PACKAGE, ROOT / "rtl" / "omelock_cosim.sv"))
 ALPHA_WIDE = 2 * lf.coefficient(0.07) / 2 ** lf.COEF_FRAC
 RHO_WIDE = 4 * lf.coefficient(1.0e-3) / 2 ** lf.COEF_FRAC
 
