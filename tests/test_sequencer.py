@@ -38,6 +38,25 @@ def nominal():
     return plant.Parameters.load(NOMINAL)
 
 
+def stand_in(step_scale, unit_scale, tank_scale, centre_s=0.0):
+    """The nominal parameters scaled by hand toward a slow or fast corner."""
+    params = copy.deepcopy(nominal())
+    params.tdc_thresholds_s = [value * step_scale for value in params.tdc_thresholds_s]
+    params.c_trk_f = [value * unit_scale for value in params.c_trk_f]
+    params.c_max_f *= tank_scale
+    params.c_pvt_f = [value * tank_scale for value in params.c_pvt_f]
+    params.c_acq_f = [value * tank_scale for value in params.c_acq_f]
+    params.realign_centre_s = centre_s
+    return params
+
+
+STAND_INS = {
+    "slow": (9.85 / 7.1, 0.8, 1.04),
+    "fast": (5.33 / 7.1, 1.15, 0.96),
+    "fast, residual to 193 ps": (5.33 / 7.1, 1.15, 0.96, 60e-12),
+}
+
+
 def true_gain(params, pvt, acq):
     dco = plant.Dco(params)
     unit = dco.frequency_hz(pvt, acq, 9) - dco.frequency_hz(pvt, acq, 8)
@@ -477,6 +496,18 @@ def test_phase_hit_in_lock_relocks(hit):
     assert result.lock[-1] == 1
 
 
+@pytest.mark.parametrize("name", sorted(STAND_INS))
+def test_cold_start_and_relock_on_scaled_parameters(name):
+    params = stand_in(*STAND_INS[name])
+    for phase in (30e-12, 170e-12):
+        result = sequence.cold_start(params, phase, seed=9)
+        assert result.settled_s is not None and result.settled_s < 4.8e-6, (name, phase)
+        gain = result.gain[-1] / true_gain(params, result.pvt[-1], result.acq[-1])
+        assert 0.9 < gain < 1.1, (name, phase, gain)
+        result = sequence.relock(params, phase, seed=9)
+        assert result.settled_s is not None and result.settled_s < 0.8e-6, (name, phase)
+
+
 def test_dco_that_cannot_reach_the_target_sets_cal_fail():
     params = nominal()
     slow = copy.deepcopy(params)
@@ -489,13 +520,16 @@ def test_dco_that_cannot_reach_the_target_sets_cal_fail():
     assert set(result.pvt[-50:]) == {31} and set(result.acq[-50:]) == {31}
 
 
-def test_drift_in_lock_steps_acq_and_keeps_lock():
-    result = sequence.drift(nominal(), 5e3, cycles=1500)
+@pytest.mark.parametrize("hz_per_cycle", [2e3, -2e3])
+def test_drift_in_lock_steps_acq_and_keeps_lock(hz_per_cycle):
+    result = sequence.drift(nominal(), hz_per_cycle, cycles=4000)
     start_cycle = result.start_cycle
+    step = -1 if hz_per_cycle > 0 else 1
     assert result.controller.drift_steps >= 1
-    assert result.acq[-1] < result.acq[start_cycle]
+    assert (result.acq[-1] - result.acq[start_cycle]) * step >= 1
     assert min(result.lock[start_cycle:]) == 1
     assert set(result.state[start_cycle:]) == {sq.TRACK}
+    assert max(abs(error) for error in result.error_s[start_cycle:]) < 5e-12
 
 
 # SETTLED TIME

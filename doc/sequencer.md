@@ -127,4 +127,8 @@ A CTRL write while the sequencer runs stops it (idle), unless bit 6 or 7 starts 
 | cold start | 3.544 us | 3.480 us | 443 |
 | relock | 0.168 us | 0.048 us | 21 |
 
-In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture. The figures at the model's corners come from the model bench.
+In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture.
+
+In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or supply moves it) stepped ACQ once or twice in 4000 cycles without losing lock, and the error stayed under 2.4 ps through the steps (omelock.sequence.drift, model, nominal parameters). At 5 kHz a cycle the type-II loop lags a frequency ramp by about 6 ps, with or without the steps.
+
+tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model. The figures at the model's corners come from the model bench.
