@@ -216,7 +216,6 @@ class Sequencer(lf.LoopLogic):
         """Next sequencer state; returns the change of I that goes with an ACQ step in lock."""
         settings = self.settings
         state = self.state
-        n.last_error2 = error2
 
         if state == START:
             if self.count:
@@ -444,6 +443,7 @@ class Sequencer(lf.LoopLogic):
             addr = None
         n = copy.copy(self)
         n.ratio, n.filter_load = None, False
+        n.last_error2 = error2
         n.arm_count = max(self.arm_count - 1, 0)
 
         # SEQUENCER

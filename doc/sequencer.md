@@ -28,7 +28,7 @@ The filter's error is the measured error plus a phase offset O, signed Q6.16 in 
 |---|---|---|---|
 | start | 1 | START_CYCLES = 16 | PVT 16, ACQ 16, TRK 8, hold |
 | band | 2 | 5 bits x (3 + BAND_WINDOW) = 25 | PVT trial codes, hold |
-| acquire | 3 | about 30, plus about 35 a PVT step | ACQ type-I, hold |
+| acquire | 3 | about 30, plus about 15 a PVT step | ACQ type-I, hold |
 | park | 4 | PARK_CYCLES + 2^AVERAGE_LOG2 = 64 | wide, O stepped to the park |
 | ramp_out | 5 | RAMP_SETTLE + 2^AVERAGE_LOG2 = 144 | wide, O ramped |
 | ramp_back | 6 | 144 | wide, O ramped back |
@@ -49,16 +49,16 @@ We decide on the change of the error over the window rather than its sign, so th
 
 Entering the acquisition, PVT takes its code, ACQ = 16, arm is raised, and the count is set to 2. Updates that find the count above 0 only count down. From the realigned word on, every update runs:
 
-1. Rail evidence. top = (ACQ = 31 and e2 > 0 and e2 >= e2_last), bottom = (ACQ = 0 and e2 < 0 and e2 <= e2_last), where ACQ is the code now applied and e2_last the e2 of the previous update (kept in every update of every state). The rail count grows by one when top or bottom holds and clears otherwise. When it reaches ACQ_RAIL_CYCLES (8), PVT steps by +1 (top) or -1 (bottom) and the acquisition is entered again with ACQ = 16 and a new realignment. A step beyond 0 or 31 ends in cal_fail with cause 1.
+1. Rail evidence. top = (ACQ = 31 and e2 > 0 and e2 >= e2_last), bottom = (ACQ = 0 and e2 < 0 and e2 <= e2_last), where ACQ is the code now applied and e2_last the e2 of the previous update (a register loaded in every update). The rail count grows by one when top or bottom holds and clears otherwise. When it reaches ACQ_RAIL_CYCLES (8), PVT steps by +1 (top) or -1 (bottom) and the acquisition is entered again with ACQ = 16 and a new realignment. A step beyond 0 or 31 ends in cal_fail with cause 1.
 2. Type-I step. ACQ_next = clamp(16 + ((e2 + 1) >> 1), 0, 31), one ACQ step per TDC step.
 3. Settling. steady grows by one when |ACQ_next - ACQ| <= 1 and clears otherwise. When it reaches ACQ_SETTLE (8), the average begins with the next update.
-4. Average. The next 2^ACQ_AVERAGE_LOG2 (16) values of ACQ_next are summed into S. The update that adds the last one sets ACQ = (S + 2^(L-1)) >> L with L = ACQ_AVERAGE_LOG2, the rounded mean, and enters the park.
+4. Average. The next 2^ACQ_AVERAGE_LOG2 (16) values of ACQ_next are summed into S. The update that adds the last one sets ACQ = (S + (2^L >> 1)) >> L with L = ACQ_AVERAGE_LOG2, the rounded mean, and enters the park.
 
 The direction of the first ramp comes from the rounding: when S > ACQ * 2^L the DCO needs more than the rounded code, TRK will settle above mid-code, and the first ramp goes down (direction d = -1). Otherwise d = +1.
 
 ### Gain normalisation
 
-Entering the park from the acquisition loads I = 0 and r = 0 and keeps TRK. The mode becomes track_wide and O = -d * PARK_OFFSET (12 steps), so the loop pulls the edge to d * 12 steps from the TDC's zero. The park, ramp_out and ramp_back states share one window: the count is set to the settle length, updates with a count above 0 count down, and each of the following 2^AVERAGE_LOG2 updates adds the present I to a sum and records whether the present TRK is 0 or 16. The update that adds the last value closes the window with the mean m = (sum + 2^(A-1)) >> A, A = AVERAGE_LOG2.
+Entering the park from the acquisition loads I = 0 and r = 0 and keeps TRK. The mode becomes track_wide and O = -d * PARK_OFFSET (12 steps), so the loop pulls the edge to d * 12 steps from the TDC's zero. The park, ramp_out and ramp_back states share one window: the count is set to the settle length, updates with a count above 0 count down, and each of the following 2^AVERAGE_LOG2 updates adds the present I to a sum and records whether the present TRK is 0 or 16. The update that adds the last value closes the window with the mean m = (sum + (2^A >> 1)) >> A, A = AVERAGE_LOG2.
 
 - park: settle PARK_CYCLES (32). The mean is I_0, and ramp_out is entered with rate R_out.
 - ramp_out: every update sets O_next = O + d * R_out. Settle RAMP_SETTLE (112). If TRK touched a rail in the average, R_out is halved and the park is entered again (I kept), up to two times, after which cal_fail follows with cause 3. Otherwise the mean is I_1.
@@ -100,7 +100,7 @@ A relock starts on a CTRL write with bit 7, on lol in tracking, or when pd falls
 | recapture | 10 | 3 plus a few updates | ACQ type-I around STORED_ACQ until the word is near zero |
 | relock_wide | 11 | RELOCK_WIDE = 40 | wide gear, lock detector running |
 
-In recapture, the first update after the wait and every later one looks at the word. When it is not saturated, |e2| <= 2 * RELOCK_CAPTURE (2 steps) and the ACQ code now applied is within one code of STORED_ACQ, ACQ = STORED_ACQ exactly, the mode becomes track_wide, the count is set to RELOCK_WIDE - 1, and relock_wide follows. Otherwise ACQ_next = clamp(STORED_ACQ + ((e2 + 1) >> 1), 0, 31). After RELOCK_ACQ_LIMIT (32) such updates the relock has failed and a cold start begins. In relock_wide, lol starts a cold start, and the update that finds the count at 0 shifts to track_narrow and enters tracking.
+In recapture, the first update after the wait and every later one looks at the word. When it is not saturated, |e2| <= 2 * RELOCK_CAPTURE (2 steps) and the ACQ code now applied is within one code of STORED_ACQ, ACQ = STORED_ACQ exactly, the mode becomes track_wide, the count is set to RELOCK_WIDE - 1, and relock_wide follows. Otherwise ACQ_next = clamp(STORED_ACQ + ((e2 + 1) >> 1), 0, 31). Once RELOCK_ACQ_LIMIT (32) such updates have passed, the next update that does not restore ACQ starts a cold start instead, since the relock has failed. In relock_wide, lol starts a cold start, and the update that finds the count at 0 shifts to track_narrow and enters tracking.
 
 The pending flag clears when lock is high in tracking. While it is set, lol or LOCK_TIMEOUT (512) updates in tracking without lock start a cold start.
 
