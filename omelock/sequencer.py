@@ -261,7 +261,7 @@ class Sequencer(lf.LoopLogic):
         elif state == UNWIND:
             n.offset = self.unwound_offset()
             self.divide_step(n)
-            if n.divide_stage in (0, 3) and n.offset == 0:
+            if n.state == UNWIND and n.divide_stage in (0, 3) and n.offset == 0:
                 if self.count:
                     n.count = self.count - 1
                 else:

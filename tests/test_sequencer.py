@@ -306,6 +306,17 @@ def test_gain_out_of_range_fails(integ_back, cause):
     assert controller.gain == lf.gain_word(8.0)
 
 
+def test_gain_failure_is_not_overridden_by_the_narrow_shift():
+    controller = ramping(sq.RAMP_BACK, gain=lf.gain_word(8.0), rate_back=sq.rate_word(0.07),
+                         integ_out=lf.integ_word(0.12), integ=lf.integ_word(0.119), count=0, average_count=1,
+                         average_log2=0, rho_wide=0, alpha_wide=0)
+    controller.settings["narrow_delay"] = 0
+    controller.cycle(MID)
+    controller.offset = 0
+    divide_to_end(controller, sq.DIVIDE_CYCLES)
+    assert controller.state == sq.FAIL and controller.cause == sq.CAUSE_GAIN_RANGE
+
+
 def test_unwind_returns_the_offset_to_zero_at_its_rate():
     rate = sq.rate_word(0.18)
     start_offset = 5 * (1 << lf.OFFSET_FRAC) + 123

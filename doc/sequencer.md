@@ -77,7 +77,7 @@ Let D = d * (I_1 - I_2). When D <= 0 the sequencer fails with cause 2. Otherwise
 
 All three are floor quotients of non-negative operands. A divider of 24 quotient bits serves, provided it reports a quotient of 2^24 or more, which fails the range test in stage 1 and saturates in stages 2 and 3.
 
-The divider takes DIVIDE_CYCLES = 24 updates a quotient. The update that closes ramp_back latches the first operands with the divider count at 24, every unwind or tracking update lowers the count, and the update that brings it from 1 to 0 takes the quotient and latches the next operands. In every unwind update O moves toward 0 by UNWIND_RATE (0.18 step a cycle at most), stopping at 0. Once G has loaded (stage 2 done) and O = 0, the count of NARROW_DELAY (16) runs, and the update that finds it at 0 shifts to track_narrow and enters tracking, storing PVT and ACQ as STORED_PVT and STORED_ACQ. Stage 3 may still be running then.
+The divider takes DIVIDE_CYCLES = 24 updates a quotient. The update that closes ramp_back latches the first operands with the divider count at 24, every unwind or tracking update lowers the count, and the update that brings it from 1 to 0 takes the quotient and latches the next operands. In every unwind update O moves toward 0 by UNWIND_RATE (0.18 step a cycle at most), stopping at 0, and the divider steps. The closing of ramp_back sets the count to NARROW_DELAY (16). An unwind update whose new O is 0 and whose divider has passed stage 2 (G loaded, in this update or before) lowers the count, or, finding it at 0, shifts to track_narrow and enters tracking, storing PVT and ACQ as STORED_PVT and STORED_ACQ. Stage 3 may still be running then.
 
 ### Tracking
 
