@@ -12,3 +12,5 @@ The integrator had not settled. In the wide gear the loop is overdamped, and its
 - The ramps run at 0.14 step a cycle with 112 cycles of settling, and the park moves to 12 steps, so the edge still travels about 20 steps and stays inside the TDC's range.
 
 On the nominal parameters and on two copies scaled by hand to the slow and fast TDC steps (9.85 and 5.33 ps, with the tracking unit at 0.8 and 1.15 times and the tank at 1.04 and 0.96 times), the measured G then lands within -3.3 to +0.9 % on average over 6 phases, with a spread of 1 to 3 %, and the cold start takes about 70 cycles longer (model). The model bench repeats this with the fitted parameters at each corner.
+
+The reading still depends on how far START_GAIN is from the true gain. With the tracking unit scaled to 0.35 times the nominal (true G about 22, a loop gain of 0.36 of nominal during the ramps), the loop rings and G came out 9 to 12 % high in 3 runs. That is outside the corners we expect, but a corner file whose G lies beyond about 5 to 14 units a step must be checked against this.
