@@ -10,8 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # LOGIC CO-SIMULATION LIBRARY
-COSIM_SOURCES := rtl/omelock_pkg.sv rtl/omelock_tdc_decode.sv rtl/omelock_loop_filter.sv \
-                 rtl/omelock_lock_detect.sv rtl/omelock_logic.sv
+COSIM_SOURCES := rtl/omelock_pkg.sv $(filter-out rtl/omelock_pkg.sv rtl/omelock_cosim.sv,$(sort $(wildcard rtl/omelock_*.sv)))
 
 cosim: build/cosim/omelock_cosim.so
 

@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
 SOURCES = [ROOT / "rtl" / name for name in (
-    "omelock_pkg.sv", "omelock_tdc_decode.sv", "omelock_loop_filter.sv", "omelock_lock_detect.sv",
-    "omelock_logic.sv")]
+    "omelock_pkg.sv", "omelock_tdc_decode.sv", "omelock_seq_settings.sv", "omelock_divider.sv",
+    "omelock_sequencer.sv", "omelock_loop_filter.sv", "omelock_lock_detect.sv", "omelock_logic.sv")]
 TOPLEVEL = "omelock_logic"
 SEED = 20261
 ICARUS_VERSION = "version 13"

@@ -1,4 +1,4 @@
-// Loop logic of the PLL: TDC decoding, loop filter, lock detector and registers.
+// Loop logic of the PLL: TDC decoding, sequencer, loop filter, lock detector and registers.
 module omelock_logic
   import omelock_pkg::*;
 (
@@ -21,30 +21,39 @@ module omelock_logic
   output logic [DataWidth-1:0]  rdata
 );
 
-  // Two reference cycles of arm, so that one armed FREF_R edge falls well clear of the
-  // edge that raised arm.
-  localparam int unsigned ArmPulseCycles = 2;
-  localparam int unsigned ArmCountWidth  = $clog2(ArmPulseCycles + 1);
-
   logic [TdcStages-1:0]          tdc_sample;
   logic [OnesWidth-1:0]          ones;
   logic signed [ErrorWidth-1:0]  error2;
   logic                          saturated;
 
-  logic                          auto_gear_q, arm_hold_q, ones_early_q;
-  logic [ArmCountWidth-1:0]      arm_count_q, arm_count_d;
-  logic                          arm_hold_d, arm_q;
+  logic                          auto_gear_q, arm_hold_q, arm_hold_d, ones_early_q, arm_q;
   logic [CoefWidth-1:0]          alpha_narrow_q, rho_narrow_q, alpha_wide_q, rho_wide_q;
-  logic [GainWidth-1:0]          gain_q;
-  logic [BandWidth-1:0]          pvt_q, acq_q;
   logic [WideCountWidth-1:0]     wide_cycles_q;
+  logic [SeqIndexWidth-1:0]      seq_index_q;
   logic [DataWidth-1:0]          rdata_q, rdata_d;
 
-  logic                          write_ctrl, write_integ, write_gain;
-  logic [1:0]                    mode_wdata;
+  logic                          write_ctrl, write_integ, write_gain, write_pvt, write_acq;
+  logic                          write_setting, integ_accepted, gain_accepted;
+  logic [1:0]                    ctrl_mode;
+  logic                          ctrl_start, ctrl_relock, ctrl_arm_pulse;
   logic [IntegWidth-1:0]         integ_wdata;
+
+  settings_t                     settings;
+  logic [DataWidth-1:0]          setting_rdata;
+  logic                          owns_codes, active, narrow, shift, detect;
   logic [1:0]                    mode;
-  logic                          tracking;
+  logic signed [SeqOffsetWidth-1:0] offset;
+  logic signed [IntegWidth:0]    integ_change;
+  logic                          filter_load, rescale, arm_request;
+  logic [TrkWidth-1:0]           load_code;
+  logic signed [IntegWidth-1:0]  load_integ;
+  logic [RatioWidth-1:0]         ratio;
+  logic [GainWidth-1:0]          gain;
+  logic                          store_codes, store_acq, store_acq_integ;
+  logic [IntegWidth-1:0]         acq_integ_next;
+  logic [BandWidth-1:0]          pvt_next, acq_next;
+  seq_state_e                    state;
+  fail_cause_e                   cause;
   logic signed [IntegWidth-1:0]  integ;
   logic [TrkWidth-1:0]           trk_code;
 
@@ -70,11 +79,20 @@ module omelock_logic
   // REGISTER WRITES
   // Port connections below carry plain signals only. Icarus 13 misreads a wildcard-imported
   // package constant inside a port expression, and the name then stays wrong in the module.
-  assign write_ctrl  = we && (addr == AddrCtrl);
-  assign write_integ = we && (addr == AddrInteg);
-  assign write_gain  = we && (addr == AddrGain);
-  assign mode_wdata  = wdata[CtrlModeLsb+:2];
-  assign integ_wdata = wdata[IntegWidth-1:0];
+  assign write_ctrl     = we && (addr == AddrCtrl);
+  assign write_integ    = we && (addr == AddrInteg);
+  assign write_gain     = we && (addr == AddrGain);
+  assign write_pvt      = we && (addr == AddrPvt);
+  assign write_acq      = we && (addr == AddrAcq);
+  assign write_setting  = we && (addr == AddrSeqData);
+  assign integ_accepted = write_integ && !owns_codes;
+  assign gain_accepted  = write_gain && !owns_codes;
+  assign ctrl_mode      = wdata[CtrlModeLsb+:2];
+  assign ctrl_start     = wdata[CtrlStart];
+  assign ctrl_relock    = wdata[CtrlRelock];
+  assign ctrl_arm_pulse = wdata[CtrlArmPulse];
+  assign integ_wdata    = wdata[IntegWidth-1:0];
+  assign narrow         = (mode == ModeTrackNarrow);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -94,52 +112,97 @@ module omelock_logic
       rho_narrow_q   <= RhoNarrowReset;
       alpha_wide_q   <= AlphaWideReset;
       rho_wide_q     <= RhoWideReset;
-      gain_q         <= GainReset;
       wide_cycles_q  <= WideCyclesReset;
+      seq_index_q    <= '0;
     end else if (we) begin
       case (addr)
         AddrAlphaNarrow: alpha_narrow_q <= wdata[CoefWidth-1:0];
         AddrRhoNarrow:   rho_narrow_q   <= wdata[CoefWidth-1:0];
         AddrAlphaWide:   alpha_wide_q   <= wdata[CoefWidth-1:0];
         AddrRhoWide:     rho_wide_q     <= wdata[CoefWidth-1:0];
-        AddrGain:        gain_q         <= wdata[GainWidth-1:0];
         AddrWideCycles:  wide_cycles_q  <= wdata[WideCountWidth-1:0];
+        AddrSeqIndex:    seq_index_q    <= wdata[SeqIndexWidth-1:0];
         default: ;
       endcase
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      pvt_q <= BandMid;
-      acq_q <= BandMid;
-    end else if (we) begin
-      case (addr)
-        AddrPvt: pvt_q <= wdata[BandWidth-1:0];
-        AddrAcq: acq_q <= wdata[BandWidth-1:0];
-        default: ;
-      endcase
-    end
-  end
+  omelock_seq_settings u_settings (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .write           (write_setting),
+    .index           (seq_index_q),
+    .wdata           (wdata),
+    .store_codes     (store_codes),
+    .store_acq       (store_acq),
+    .pvt_next        (pvt_next),
+    .acq_next        (acq_next),
+    .store_acq_integ (store_acq_integ),
+    .acq_integ_next  (acq_integ_next),
+    .settings        (settings),
+    .rdata           (setting_rdata)
+  );
 
   // ARM
-  always_comb begin
-    arm_hold_d  = write_ctrl ? wdata[CtrlArmHold] : arm_hold_q;
-    arm_count_d = (arm_count_q == '0) ? '0 : arm_count_q - 1'b1;
-    if (write_ctrl && wdata[CtrlArmPulse]) begin
-      arm_count_d = ArmCountWidth'(ArmPulseCycles);
-    end
-  end
+  assign arm_hold_d = write_ctrl ? wdata[CtrlArmHold] : arm_hold_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      arm_count_q <= '0;
-      arm_q       <= 1'b0;
+      arm_q <= 1'b0;
     end else begin
-      arm_count_q <= arm_count_d;
-      arm_q       <= arm_hold_d || (arm_count_d != '0);
+      arm_q <= arm_hold_d || arm_request;
     end
   end
+
+  // SEQUENCER
+  omelock_sequencer u_sequencer (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .pd              (pd),
+    .error2          (error2),
+    .saturated       (saturated),
+    .lock            (lock),
+    .lol             (lol),
+    .trk_code        (trk_code),
+    .integ           (integ),
+    .settings        (settings),
+    .ctrl_we         (write_ctrl),
+    .ctrl_mode       (ctrl_mode),
+    .ctrl_start      (ctrl_start),
+    .ctrl_relock     (ctrl_relock),
+    .ctrl_arm_pulse  (ctrl_arm_pulse),
+    .auto_gear       (auto_gear_q),
+    .wide_cycles     (wide_cycles_q),
+    .gain_we         (write_gain),
+    .pvt_we          (write_pvt),
+    .acq_we          (write_acq),
+    .wdata           (wdata),
+    .owns_codes      (owns_codes),
+    .mode            (mode),
+    .active          (active),
+    .shift           (shift),
+    .detect          (detect),
+    .offset          (offset),
+    .integ_change    (integ_change),
+    .filter_load     (filter_load),
+    .load_code       (load_code),
+    .load_integ      (load_integ),
+    .rescale         (rescale),
+    .ratio           (ratio),
+    .gain            (gain),
+    .pvt             (pvt),
+    .acq             (acq),
+    .arm_request     (arm_request),
+    .store_codes     (store_codes),
+    .store_acq       (store_acq),
+    .store_acq_integ (store_acq_integ),
+    .acq_integ_next  (acq_integ_next),
+    .pvt_next        (pvt_next),
+    .acq_next        (acq_next),
+    .state           (state),
+    .cause           (cause),
+    .cal_fail        (cal_fail)
+  );
 
   // LOOP
   omelock_loop_filter u_filter (
@@ -147,21 +210,24 @@ module omelock_logic
     .rst_n        (rst_n),
     .error2       (error2),
     .saturated    (saturated),
-    .pd           (pd),
+    .active       (active),
+    .narrow       (narrow),
+    .shift        (shift),
+    .offset       (offset),
+    .integ_change (integ_change),
     .alpha_narrow (alpha_narrow_q),
     .rho_narrow   (rho_narrow_q),
     .alpha_wide   (alpha_wide_q),
     .rho_wide     (rho_wide_q),
-    .gain         (gain_q),
-    .auto_gear    (auto_gear_q),
-    .wide_cycles  (wide_cycles_q),
-    .mode_we      (write_ctrl),
-    .mode_wdata   (mode_wdata),
-    .integ_we     (write_integ),
+    .gain         (gain),
+    .load         (filter_load),
+    .load_code    (load_code),
+    .load_integ   (load_integ),
+    .rescale      (rescale),
+    .ratio        (ratio),
+    .integ_we     (integ_accepted),
     .integ_wdata  (integ_wdata),
-    .gain_we      (write_gain),
-    .mode         (mode),
-    .tracking     (tracking),
+    .gain_we      (gain_accepted),
     .integ        (integ),
     .trk_code     (trk_code),
     .trk          (trk)
@@ -170,7 +236,7 @@ module omelock_logic
   omelock_lock_detect u_lock (
     .clk       (clk),
     .rst_n     (rst_n),
-    .enable    (tracking),
+    .enable    (detect),
     .error2    (error2),
     .saturated (saturated),
     .lock      (lock),
@@ -192,12 +258,16 @@ module omelock_logic
       AddrRhoNarrow:   rdata_d = DataWidth'(rho_narrow_q);
       AddrAlphaWide:   rdata_d = DataWidth'(alpha_wide_q);
       AddrRhoWide:     rdata_d = DataWidth'(rho_wide_q);
-      AddrGain:        rdata_d = DataWidth'(gain_q);
-      AddrInteg:       rdata_d = DataWidth'(integ);
-      AddrPvt:         rdata_d = DataWidth'(pvt_q);
-      AddrAcq:         rdata_d = DataWidth'(acq_q);
+      AddrGain:        rdata_d = DataWidth'(gain);
+      AddrInteg:       rdata_d = DataWidth'($unsigned(integ));
+      AddrPvt:         rdata_d = DataWidth'(pvt);
+      AddrAcq:         rdata_d = DataWidth'(acq);
       AddrWideCycles:  rdata_d = DataWidth'(wide_cycles_q);
       AddrTrk:         rdata_d = DataWidth'(trk_code);
+      AddrSeqState:    rdata_d = DataWidth'({cause, state});
+      AddrSeqIndex:    rdata_d = DataWidth'(seq_index_q);
+      AddrSeqData:     rdata_d = setting_rdata;
+      AddrOffset:      rdata_d = DataWidth'(offset[OffsetWidth-1:0]);
       default: ;
     endcase
   end
@@ -211,9 +281,6 @@ module omelock_logic
   end
 
   assign arm      = arm_q;
-  assign pvt      = pvt_q;
-  assign acq      = acq_q;
-  assign cal_fail = 1'b0;
   assign rdata    = rdata_q;
 
 endmodule

@@ -2,120 +2,173 @@
 module omelock_loop_filter
   import omelock_pkg::*;
 (
-  input  logic                          clk,
-  input  logic                          rst_n,
+  input  logic                            clk,
+  input  logic                            rst_n,
 
-  input  logic signed [ErrorWidth-1:0]  error2,
-  input  logic                          saturated,
-  input  logic                          pd,
+  input  logic signed [ErrorWidth-1:0]    error2,
+  input  logic                            saturated,
 
-  input  logic [CoefWidth-1:0]          alpha_narrow,
-  input  logic [CoefWidth-1:0]          rho_narrow,
-  input  logic [CoefWidth-1:0]          alpha_wide,
-  input  logic [CoefWidth-1:0]          rho_wide,
-  input  logic [GainWidth-1:0]          gain,
-  input  logic                          auto_gear,
-  input  logic [WideCountWidth-1:0]     wide_cycles,
+  input  logic                            active,
+  input  logic                            narrow,
+  input  logic                            shift,
+  input  logic signed [SeqOffsetWidth-1:0] offset,
+  input  logic signed [IntegWidth:0]      integ_change,
 
-  input  logic                          mode_we,
-  input  logic [1:0]                    mode_wdata,
-  input  logic                          integ_we,
-  input  logic [IntegWidth-1:0]         integ_wdata,
-  input  logic                          gain_we,
+  input  logic [CoefWidth-1:0]            alpha_narrow,
+  input  logic [CoefWidth-1:0]            rho_narrow,
+  input  logic [CoefWidth-1:0]            alpha_wide,
+  input  logic [CoefWidth-1:0]            rho_wide,
+  input  logic [GainWidth-1:0]            gain,
 
-  output logic [1:0]                    mode,
-  output logic                          tracking,
-  output logic signed [IntegWidth-1:0]  integ,
-  output logic [TrkWidth-1:0]           trk_code,
-  output logic [TrkUnits-1:0]           trk
+  input  logic                            load,
+  input  logic [TrkWidth-1:0]             load_code,
+  input  logic signed [IntegWidth-1:0]    load_integ,
+  input  logic                            rescale,
+  input  logic [RatioWidth-1:0]           ratio,
+  input  logic                            integ_we,
+  input  logic [IntegWidth-1:0]           integ_wdata,
+  input  logic                            gain_we,
+
+  output logic signed [IntegWidth-1:0]    integ,
+  output logic [TrkWidth-1:0]             trk_code,
+  output logic [TrkUnits-1:0]             trk
 );
 
-  localparam int unsigned GainCoefWidth = GainWidth + CoefWidth;
-  localparam int unsigned ProductWidth  = GainCoefWidth + ErrorWidth + 3;
-  localparam int unsigned StepWidth     = CoefWidth + ErrorWidth + 2;
-  localparam int unsigned SumWidth      = StepWidth + 1;
+  // Every product c e_q >> 15 splits into c e2 + (c O >> 15), exactly, because e2 2^15 is
+  // a multiple of 2^15. The second term and G times everything but alpha e2 come from
+  // registers a full cycle earlier, so only the short product with the sampled error sits
+  // in the half cycle after the falling-edge sample.
+  localparam int unsigned CoefOffsetWidth = CoefWidth + SeqOffsetWidth + 1;
+  localparam int unsigned BaseWidth       = CoefOffsetWidth - ErrorShift + 2;
+  localparam int unsigned GainCoefWidth   = GainWidth + CoefWidth;
+  localparam int unsigned ProductWidth    = GainWidth + BaseWidth + 4;
+  localparam int unsigned StepWidth       = CoefWidth + ErrorWidth + 2;
+  localparam int unsigned SumWidth        = BaseWidth + 2;
+  localparam int unsigned ScaledWidth     = IntegWidth + RatioWidth + 1;
 
   localparam logic signed [ProductWidth-1:0] RoundHalf = ProductWidth'(1) << (ProductFrac - 1);
   localparam logic signed [SumWidth-1:0] IntegMax = SumWidth'((1 << (IntegWidth - 1)) - 1);
   localparam logic signed [SumWidth-1:0] IntegMin = -SumWidth'(1 << (IntegWidth - 1));
   localparam logic signed [ProductWidth-1:0] SteerMin = -ProductWidth'(TrkMid);
   localparam logic signed [ProductWidth-1:0] SteerMax = ProductWidth'(TrkUnits - TrkMid);
+  localparam logic signed [ScaledWidth-1:0] ScaledMax = ScaledWidth'((1 << (IntegWidth - 1)) - 1);
+  localparam logic signed [ScaledWidth-1:0] ScaledMin = -ScaledWidth'(1 << (IntegWidth - 1));
 
-  logic [1:0]                      mode_q, mode_d;
-  logic [WideCountWidth-1:0]       wide_count_q, wide_count_d;
-  logic signed [IntegWidth-1:0]    integ_q, integ_d;
-  logic [TrkWidth-1:0]             trk_code_q, trk_code_d;
-  logic [TrkUnits-1:0]             trk_q, trk_d;
-  logic signed [ResidueWidth-1:0]  residue_q, residue_d;
+  logic signed [IntegWidth-1:0]     integ_q, integ_d;
+  logic signed [ResidueWidth-1:0]   residue_q, residue_d;
+  logic [TrkWidth-1:0]              trk_code_q, trk_code_d;
+  logic [TrkUnits-1:0]              trk_q, trk_d;
 
-  logic                            wide, narrow, active, shift;
-  logic [CoefWidth-1:0]            alpha, rho;
-  logic [GainCoefWidth-1:0]        gain_alpha;
-  logic signed [ProductWidth-1:0]  proportional, integral, rounded, steer;
-  logic signed [CoefWidth:0]       alpha_delta;
-  logic signed [StepWidth-1:0]     step, bump;
-  logic signed [SumWidth-1:0]      integ_sum;
-  logic                            on_rail;
+  logic [CoefWidth-1:0]             alpha, rho;
+  logic signed [CoefWidth:0]        alpha_delta;
+  logic [GainCoefWidth-1:0]         gain_alpha;
+  logic signed [CoefOffsetWidth-1:0] alpha_offset, rho_offset, delta_offset;
+  logic signed [BaseWidth-1:0]      base;
+  logic signed [ProductWidth-1:0]   proportional, integral, rounded, steer;
+  logic signed [StepWidth-1:0]      step, bump;
+  logic signed [SumWidth-1:0]       integ_start, integ_sum;
+  logic signed [ScaledWidth-1:0]    scaled;
+  logic signed [SeqOffsetWidth:0]   error_q;
+  logic                             error_positive, error_negative, on_rail;
+  logic [TrkWidth-1:0]              code_new;
+  logic signed [IntegWidth-1:0]     integ_new;
+  logic signed [ResidueWidth-1:0]   residue_new;
 
-  // GEAR
-  assign wide   = (mode_q == ModeTrackWide);
-  assign narrow = (mode_q == ModeTrackNarrow);
-  assign active = (wide || narrow) && !pd;
-  assign alpha  = narrow ? alpha_narrow : alpha_wide;
-  assign rho    = narrow ? rho_narrow : rho_wide;
+  assign alpha       = narrow ? alpha_narrow : alpha_wide;
+  assign rho         = narrow ? rho_narrow : rho_wide;
+  assign alpha_delta = $signed({1'b0, alpha_wide}) - $signed({1'b0, alpha_narrow});
 
-  always_comb begin
-    mode_d = mode_q;
-    if (mode_we) begin
-      mode_d = mode_wdata;
-    end else if (active && wide && auto_gear &&
-                 (WideCountWidth + 1)'(wide_count_q) + 1'b1 >= (WideCountWidth + 1)'(wide_cycles)) begin
-      mode_d = ModeTrackNarrow;
-    end
-    shift = active && wide && (mode_d == ModeTrackNarrow);
-  end
-
-  always_comb begin
-    wide_count_d = wide_count_q;
-    if (mode_we || !wide) begin
-      wide_count_d = '0;
-    end else if (active && !(&wide_count_q)) begin
-      wide_count_d = wide_count_q + 1'b1;
-    end
-  end
+  // OFFSET TERMS
+  assign alpha_offset = $signed({1'b0, alpha}) * offset;
+  assign rho_offset   = $signed({1'b0, rho}) * offset;
+  assign delta_offset = alpha_delta * offset;
+  assign integ_start  = SumWidth'(integ_q) + SumWidth'(integ_change);
+  assign base         = BaseWidth'(alpha_offset >>> ErrorShift) + BaseWidth'(integ_start);
 
   // TRACKING CODE
-  // G alpha, G I and the residue come from registers a full cycle earlier. Only the short
-  // product with the error sits in the half cycle after the falling-edge sample.
   assign gain_alpha   = GainCoefWidth'(gain) * GainCoefWidth'(alpha);
   assign proportional = $signed({1'b0, gain_alpha}) * error2;
-  assign integral     = $signed({1'b0, gain}) * integ_q + ProductWidth'(residue_q);
+  assign integral     = $signed({1'b0, gain}) * base + ProductWidth'(residue_q);
   assign rounded      = proportional + integral + RoundHalf;
   assign steer        = rounded >>> ProductFrac;
 
-  // RESIDUE
   // v - floor(v + 1/2) is the low ProductFrac bits of v + 1/2 less one half, which is
   // those bits with the top one inverted. It is taken before the clamp.
-  always_comb begin
-    residue_d = residue_q;
-    if (active) begin
-      residue_d = $signed({~rounded[ProductFrac-1], rounded[ProductFrac-2:0]});
-    end
-    if (integ_we || gain_we) begin
-      residue_d = '0;
-    end
-  end
+  assign residue_new = $signed({~rounded[ProductFrac-1], rounded[ProductFrac-2:0]});
 
   always_comb begin
     if (steer < SteerMin) begin
-      trk_code_d = '0;
+      code_new = '0;
     end else if (steer > SteerMax) begin
-      trk_code_d = TrkWidth'(TrkUnits);
+      code_new = TrkWidth'(TrkUnits);
     end else begin
-      trk_code_d = TrkWidth'(steer + ProductWidth'(TrkMid));
+      code_new = TrkWidth'(steer + ProductWidth'(TrkMid));
     end
-    if (!active) begin
-      trk_code_d = trk_code_q;
+  end
+
+  // INTEGRATOR
+  // The rail test takes the sign of e_q = e2 2^15 + O, the error the filter acts on.
+  assign error_q        = (SeqOffsetWidth + 1)'($signed({error2, ErrorShift'(0)})) +
+                          (SeqOffsetWidth + 1)'(offset);
+  assign error_positive = (error_q > 0);
+  assign error_negative = (error_q < 0);
+  assign on_rail = ((trk_code_q == TrkWidth'(TrkUnits)) && error_positive) ||
+                   ((trk_code_q == '0) && error_negative);
+  assign step = $signed({1'b0, rho}) * error2;
+  assign bump = alpha_delta * error2;
+
+  always_comb begin
+    integ_sum = integ_start;
+    if (!saturated && !on_rail) begin
+      integ_sum = integ_sum + SumWidth'(step) + SumWidth'(rho_offset >>> ErrorShift);
+    end
+    if (shift) begin
+      integ_sum = integ_sum + SumWidth'(bump) + SumWidth'(delta_offset >>> ErrorShift);
+    end
+    if (integ_sum > IntegMax) begin
+      integ_new = IntegWidth'(IntegMax);
+    end else if (integ_sum < IntegMin) begin
+      integ_new = IntegWidth'(IntegMin);
+    end else begin
+      integ_new = IntegWidth'(integ_sum);
+    end
+  end
+
+  // NEXT STATE
+  // Order of precedence: the filter's update, a load by the sequencer, the rescale as G
+  // loads, then a register write.
+  always_comb begin
+    integ_d    = integ_q;
+    residue_d  = residue_q;
+    trk_code_d = trk_code_q;
+    if (active) begin
+      integ_d    = integ_new;
+      residue_d  = residue_new;
+      trk_code_d = code_new;
+    end
+    if (load) begin
+      integ_d    = load_integ;
+      residue_d  = '0;
+      trk_code_d = load_code;
+    end
+
+    scaled = (ScaledWidth'(integ_d) * $signed({1'b0, ratio})) >>> RatioFrac;
+    if (rescale) begin
+      if (scaled > ScaledMax) begin
+        integ_d = IntegWidth'(ScaledMax);
+      end else if (scaled < ScaledMin) begin
+        integ_d = IntegWidth'(ScaledMin);
+      end else begin
+        integ_d = IntegWidth'(scaled);
+      end
+    end
+
+    if (integ_we) begin
+      integ_d   = integ_wdata;
+      residue_d = '0;
+    end
+    if (gain_we) begin
+      residue_d = '0;
     end
   end
 
@@ -125,47 +178,7 @@ module omelock_loop_filter
     end
   end
 
-  // INTEGRATOR
-  // The rail test uses the code now applied to the bank, so I stops the cycle after TRK lands.
-  assign on_rail = ((trk_code_q == TrkWidth'(TrkUnits)) && (error2 > 0)) ||
-                   ((trk_code_q == '0) && (error2 < 0));
-  assign step = $signed({1'b0, rho}) * error2;
-  assign alpha_delta = $signed({1'b0, alpha_wide}) - $signed({1'b0, alpha_narrow});
-  assign bump = alpha_delta * error2;
-
-  always_comb begin
-    integ_sum = SumWidth'(integ_q);
-    if (!saturated && !on_rail) begin
-      integ_sum = integ_sum + SumWidth'(step);
-    end
-    if (shift) begin
-      integ_sum = integ_sum + SumWidth'(bump);
-    end
-
-    if (integ_we) begin
-      integ_d = integ_wdata;
-    end else if (!active) begin
-      integ_d = integ_q;
-    end else if (integ_sum > IntegMax) begin
-      integ_d = IntegWidth'(IntegMax);
-    end else if (integ_sum < IntegMin) begin
-      integ_d = IntegWidth'(IntegMin);
-    end else begin
-      integ_d = IntegWidth'(integ_sum);
-    end
-  end
-
   // STATE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      mode_q       <= ModeHold;
-      wide_count_q <= '0;
-    end else begin
-      mode_q       <= mode_d;
-      wide_count_q <= wide_count_d;
-    end
-  end
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integ_q <= '0;
@@ -192,8 +205,6 @@ module omelock_loop_filter
     end
   end
 
-  assign mode     = mode_q;
-  assign tracking = active;
   assign integ    = integ_q;
   assign trk_code = trk_code_q;
   assign trk      = trk_q;

@@ -8,16 +8,15 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 from omelock import loopfilter as lf
 from omelock import plant
+from omelock import sequencer as sq
 
 PERIOD_NS = 8
 DRIVE_DELAY_NS = 1
 OUTPUTS = ("arm", "pvt", "acq", "trk", "lock", "lol", "cal_fail", "rdata")
-READABLE = (lf.ADDR_CTRL, lf.ADDR_STATUS, lf.ADDR_ALPHA_NARROW, lf.ADDR_RHO_NARROW, lf.ADDR_ALPHA_WIDE,
-            lf.ADDR_RHO_WIDE, lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ,
-            lf.ADDR_WIDE_CYCLES, lf.ADDR_TRK)
+READABLE = tuple(range(1 << lf.ADDR_WIDTH))
 NOMINAL = plant.CASES / "plant_nominal.json"
-CTRL_START = 1 << 6
-CTRL_RELOCK = 1 << 7
+CTRL_START = sq.CTRL_START
+CTRL_RELOCK = sq.CTRL_RELOCK
 
 
 def corner_parameters(corner):
@@ -100,6 +99,7 @@ class Sample:
     cal_fail: int
     mode: int
     integ: int
+    state: int
 
 
 class LoopBench:
@@ -110,7 +110,7 @@ class LoopBench:
         self.params = params
         self.pll = plant.Pll(params, seed=seed)
         self.tdc = plant.Tdc(params, seed=seed)
-        self.model = model if model is not None else lf.LoopLogic()
+        self.model = model if model is not None else sq.Sequencer()
         self.random = random.Random(seed)
         self.cycle = 0
         self.edge_error_s = self.pll.error_s
@@ -118,6 +118,7 @@ class LoopBench:
         self.arm_seen = [0, 0]       # arm after the last two edges, older first
         self.powered_down = False
         self.realign_phase_s = None  # fixed phase of FREF to the clock, or random per realignment
+        self.realign_target_s = None # a residual chosen outright
         self.extra_error_s = 0.0     # phase hit added at the next edge
         self.trace = []
         self.realigned_at = []       # samples whose error is a fresh realignment residual
@@ -144,13 +145,21 @@ class LoopBench:
             del seen["rdata"], wanted["rdata"]
         wrong = {name: (seen[name], wanted[name]) for name in seen if seen[name] != wanted[name]}
         if wrong:
-            raise Mismatch(f"cycle {self.cycle}: (rtl, model) differ in {wrong}")
+            state = sq.STATE_NAMES.get(getattr(self.model, "state", sq.IDLE), "?")
+            raise Mismatch(f"cycle {self.cycle} in {state}: (rtl, model) differ in {wrong}")
 
     def realign_residual(self):
-        phase = self.realign_phase_s
-        if phase is None:
-            phase = self.random.uniform(0.0, self.params.realign_grid_s)
-        return self.pll.realign(phase)
+        """FREF's phase to the DCO clock moves with the edge error, as in omelock.sequence."""
+        if self.realign_target_s is not None:
+            grid = self.params.realign_grid_s
+            offset = (self.realign_target_s - self.params.realign_centre_s) / grid
+            if not -0.5 < offset <= 0.5:
+                raise ValueError("the realignment cannot leave that residual")
+            return self.pll.realign(grid * (0.5 - offset))
+        start = self.realign_phase_s
+        if start is None:
+            start = self.random.uniform(0.0, self.params.realign_grid_s)
+        return self.pll.realign(start - self.pll.error_s)
 
     async def step(self, addr=None, wdata=0, we=False, pd=False):
         """One reference cycle: word of this edge in, outputs of the next edge compared."""
@@ -166,7 +175,7 @@ class LoopBench:
 
         self.trace.append(Sample(self.cycle, self.edge_error_s, word, expected.trk_code, expected.pvt,
                                  expected.acq, expected.arm, expected.lock, expected.lol, expected.cal_fail,
-                                 self.model.mode, self.model.integ))
+                                 self.model.mode, self.model.integ, self.model.state))
 
         # PLANT
         # The codes read at the last edge acted over the period that ends at this one.

@@ -187,10 +187,13 @@ async def relock_after_power_down(dut):
 async def residual_beyond_tdc_range(dut, corner):
     """A realignment residual past the TDC's reach saturates the word, and the loop still pulls in."""
     params = parameters(corner)
-    reach = params.tdc_thresholds_s[-1]
-    fraction = 0.5 - (reach + 0.5 * params.tdc_step_s - params.realign_centre_s) / params.realign_grid_s
-    assert 0 <= fraction <= 1, "the realignment cannot leave a residual beyond the TDC's reach"
-    bench = await start_in_track(dut, params, phase_s=fraction * params.realign_grid_s)
+    target = params.tdc_thresholds_s[-1] + 0.5 * params.tdc_step_s
+    bench = LoopBench(dut, params)
+    bench.realign_target_s = target
+    await bench.reset()
+    pvt, acq, integ = stored_codes(params)
+    await bench.preset(pvt, acq, integ, true_gain(params, pvt, acq))
+    await bench.track(arm=True)
     await bench.run(4)
     first = bench.trace[bench.realigned_at[0]]
     assert first.word == (1 << 32) - 1, f"first realigned error {first.error_s / PS:.1f} ps did not saturate"
