@@ -4,7 +4,7 @@ BLOCK_BENCHES := bias dco tdc tdc_far div2 div30
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup test cosim cosim-smoke benches loop logic signoff pending clean
+.PHONY: setup test cosim cosim-smoke benches model loop logic signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -12,13 +12,18 @@ setup:
 # LOGIC CO-SIMULATION LIBRARY
 COSIM_SOURCES := rtl/omelock_pkg.sv $(filter-out rtl/omelock_pkg.sv rtl/omelock_cosim.sv,$(sort $(wildcard rtl/omelock_*.sv)))
 
-cosim: build/cosim/omelock_cosim.so
+cosim: build/cosim/omelock_cosim.so build/bench/fref_source
 
 # vlnggen names the library after the first source ending in .v, hence the link.
 build/cosim/omelock_cosim.so: $(COSIM_SOURCES) rtl/omelock_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	ln -s ../../rtl/omelock_cosim.sv build/cosim/omelock_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module omelock_cosim $(addprefix ../../,$(COSIM_SOURCES)) omelock_cosim.v
+
+# The loop bench's reference source runs in Icarus, because it needs timed edges.
+build/bench/fref_source: benches/fref_source.sv
+	mkdir -p build/bench
+	iverilog -g2012 -o $@ $<
 
 cosim-smoke: build/cosim/omelock_cosim.so
 	ngspice -b tests/cases/cosim_smoke.sp
@@ -31,6 +36,17 @@ test: setup cosim
 # BENCHES AT ONE CORNER
 benches:
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# MODEL AT EVERY CORNER
+# Each run leaves the parameters it fitted in its run folder; they become the logic bench's inputs.
+MODEL_CORNERS := tt ss ff
+MODEL_RUNS := build/signoff/omelock.sim.model/spec/model
+
+model:
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		cp $(MODEL_RUNS)/$$corner/model_params.json tests/cases/model_$$corner.json || exit 1; \
+	done
 
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)

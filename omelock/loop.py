@@ -58,37 +58,95 @@ def thermometer(count, width=TRK_UNITS):
     return [1 if index < count else 0 for index in range(width)]
 
 
-# DCO ALONE
-def dco_deck(corner, pvt, acq, trk, name):
-    lines = [corner.preamble(f"dco at pvt {pvt} acq {acq} trk {trk}")]
-    controls = bits(pvt, PVT_BITS) + bits(acq, ACQ_BITS) + thermometer(trk)
-    names = ([f"pvt_n{k}" for k in range(PVT_BITS)] + [f"acq_n{k}" for k in range(ACQ_BITS)]
-             + [f"trk_d{k}" for k in range(TRK_UNITS)])
-    sources = ([f"pvt{k}" for k in range(PVT_BITS)] + [f"acq{k}" for k in range(ACQ_BITS)]
-               + [f"trk{k}" for k in range(TRK_UNITS)])
-    lines.append("vdd vdd 0 {vdd}")
-    lines.append("vpd pd 0 0")
-    for source, level in zip(sources, controls):
-        lines.append(f"v{source} {source} 0 {'{vdd}' if level else 0}")
-    for index in range(PVT_BITS):
-        lines.append(f"xdpvt{index} pvt_n{index} pvt{index} vdd 0 sg13g2_inv_1")
-    for index in range(ACQ_BITS):
-        lines.append(f"xdacq{index} acq_n{index} acq{index} vdd 0 sg13g2_inv_1")
-    for index in range(TRK_UNITS):
-        lines.append(f"xdtrk{index} trk_d{index} trk{index} vdd 0 sg13g2_buf_1")
+# OSCILLATOR AS IN THE TOP LEVEL
+REFERENCE_PATH = ("tdc", "div30", "retime")
+
+
+def top_level_lines(path=None):
+    """Ports and body lines of the omelock subcircuit, continuation lines joined."""
+    path = Path(path) if path else spice.ROOT / "cells" / "omelock.spice"
+    joined = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    heads = [index for index, line in enumerate(joined) if line.lower().startswith(".subckt omelock ")]
+    if len(heads) != 1:
+        raise LoopError(f"{path}: no single .subckt omelock")
+    head = heads[0]
+    ends = next((index for index in range(head, len(joined)) if joined[index].lower().startswith(".ends")), None)
+    if ends is None:
+        raise LoopError(f"{path}: .subckt omelock has no .ends")
+    return joined[head].split()[2:], joined[head + 1:ends]
+
+
+def instance_nodes(line):
+    fields = [field for field in line.split() if "=" not in field]
+    kind = fields[0][0].lower()
+    if kind == "x":
+        return fields[1:-1], fields[-1]
+    if kind in "cr":
+        return fields[1:3], None
+    raise LoopError(f"unexpected element in the top level: {line}")
+
+
+def oscillator_cell(path=None):
+    """The top level less its reference path (retime, div30, TDC and their wires).
+
+    The bias block, bank drivers, DCO, div2 and every c2c stay exactly as in the top level,
+    so the search sees the loads and bias currents that set the DCO there.
+    """
+    ports, body = top_level_lines(path)
+    kept = []
+    for line in body:
+        _, cell = instance_nodes(line)
+        if cell not in REFERENCE_PATH:
+            kept.append(line)
+    active = set()
+    for line in kept:
+        nodes, cell = instance_nodes(line)
+        if cell is not None:
+            active.update(nodes)
+    kept = [line for line in kept if instance_nodes(line)[1] is not None
+            or all(node in active or node in ("vdd", "vss") for node in instance_nodes(line)[0])]
+    used = set()
+    for line in kept:
+        used.update(instance_nodes(line)[0])
+    oscillator_ports = [port for port in ports if port in used]
+    for needed in ["pd", "vdd", "vss"] + [f"pvt{k}" for k in range(PVT_BITS)] + [f"acq{k}" for k in range(ACQ_BITS)]:
+        if needed not in oscillator_ports:
+            raise LoopError(f"the top level's oscillator has no port {needed}")
+    text = "\n".join([".subckt omelock_oscillator " + " ".join(oscillator_ports)] + kept + [".ends omelock_oscillator"])
+    return oscillator_ports, text + "\n"
+
+
+def oscillator_deck(corner, pvt, acq, trk, name):
+    ports, cell = oscillator_cell()
+    controls = dict(zip([f"pvt{k}" for k in range(PVT_BITS)], bits(pvt, PVT_BITS)))
+    controls.update(zip([f"acq{k}" for k in range(ACQ_BITS)], bits(acq, ACQ_BITS)))
+    controls.update(zip([f"trk{k}" for k in range(TRK_UNITS)], thermometer(trk)))
+    lines = [corner.preamble(f"oscillator of the top level at pvt {pvt} acq {acq} trk {trk}"), cell,
+             f".include {spice.ROOT / 'benches' / 'lane_load.spice'}",
+             "vdd vdd 0 {vdd}", "vfix vfix 0 {vdd}", "vpd pd 0 0"]
+    for control, level in controls.items():
+        lines.append(f"v{control} {control} 0 {'{vdd}' if level else 0}")
+    nodes = [{"vss": "0"}.get(port, port) for port in ports]
+    lines.append("xdut " + " ".join(nodes) + " omelock_oscillator")
+    for port in ports:
+        if port.startswith("lane"):
+            lines.append(f"xl_{port} {port} vfix 0 lane_load")
     lines += [
-        "xbias itail ibias_div2 ibias_i ibias_q spare4 spare5 pd vdd 0 bias",
-        "xcoil outp outn vdd coil",
-        "xdco outp outn " + " ".join(names) + " itail vdd 0 dco",
-        "xdiv2 outp outn ip in qp qn ibias_div2 vdd 0 div2",
-        ".ic v(outp)={vdd+0.05} v(outn)={vdd-0.05}",
+        ".ic v(xdut.outp)={vdd+0.05} v(xdut.outn)={vdd-0.05}",
+        ".options klu",
         ".control",
         "set num_threads=1",
-        "save v(outp) v(outn)",
+        "save v(xdut.outp) v(xdut.outn)",
         f"tran 2.5p 5n 0 {STEP:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(outp,outn)",
+        f"wrdata {name}.txt v(xdut.outp,xdut.outn)",
         ".endc",
         ".end",
     ]
@@ -98,12 +156,12 @@ def dco_deck(corner, pvt, acq, trk, name):
 def dco_frequency(corner, pvt, acq, trk):
     name = f"dco_{pvt}_{acq}_{trk}"
     deck = corner.folder / f"{name}.sp"
-    deck.write_text(dco_deck(corner, pvt, acq, trk, name))
+    deck.write_text(oscillator_deck(corner, pvt, acq, trk, name))
     spice.run(deck, corner.folder)
     data = waves.read_wrdata(corner.folder / f"{name}.txt")
     time_axis = data["time"]
     keep = time_axis > 2.5e-9
-    edges = waves.crossings(time_axis[keep], data["v(outp,outn)"][keep], 0.0, "rise")
+    edges = waves.crossings(time_axis[keep], data["v(xdut.outp,xdut.outn)"][keep], 0.0, "rise")
     if edges.size < 12:
         raise LoopError(f"{name}: the DCO did not oscillate ({edges.size} edges after 2.5 ns)")
     return waves.frequency(edges)
@@ -222,10 +280,11 @@ def lock_held(times, lock, end):
 
 
 # LOGIC HOOK-UP
-INPUTS = (["clk", "rst_n", "pd", "we"] + [f"addr{k}" for k in reversed(range(4))]
+INPUTS = (["clk", "rst_n", "pd_d", "we"] + [f"addr{k}" for k in reversed(range(4))]
           + [f"wdata{k}" for k in reversed(range(24))] + [f"q{k}_d" for k in reversed(range(TDC_STAGES))])
-OUTPUTS = (["arm_d"] + [f"pvt{k}_d" for k in reversed(range(PVT_BITS))] + [f"acq{k}_d" for k in reversed(range(ACQ_BITS))]
-           + [f"trk{k}_d" for k in reversed(range(TRK_UNITS))] + ["lock_d", "lol_d", "cal_fail_d"])
+BANK = ([f"pvt{k}" for k in reversed(range(PVT_BITS))] + [f"acq{k}" for k in reversed(range(ACQ_BITS))]
+        + [f"trk{k}" for k in reversed(range(TRK_UNITS))])
+OUTPUTS = ["arm"] + BANK + ["lock", "lol", "cal_fail"]
 
 
 def register_rows(steps, changes):
@@ -235,18 +294,36 @@ def register_rows(steps, changes):
     cycle k changes at changes[k], a moment clear of both FREF edges after rising edge k, and a
     negative cycle at time zero.
     """
+    return timed_rows([(0.0 if cycle < 0 else changes[cycle], reset_n, power_down, write)
+                       for cycle, reset_n, power_down, write in steps])
+
+
+def timed_rows(steps):
+    """d_source rows for rst_n, pd, we, addr[3:0], wdata[23:0] from (time, rst_n, pd, write)."""
     rows = []
-    for cycle, reset_n, power_down, write in steps:
+    for when, reset_n, power_down, write in steps:
         address, data = write if write else (0, 0)
         states = [reset_n, power_down, 1 if write else 0] + [(address >> k) & 1 for k in reversed(range(4))]
         states += [((data & 0xFFFFFF) >> k) & 1 for k in reversed(range(24))]
-        when = 0.0 if cycle < 0 else changes[cycle]
         rows.append(f"{when:.6e} " + " ".join(f"{state}s" for state in states))
     return rows
 
 
-def logic_lines(library, vectors, vdd):
-    """The co-simulated logic, its bridges and the analog copies of its outputs."""
+def bank_levels(pvt, acq, trk=TRK_MID):
+    """Logic level of every bank output, in the order of BANK."""
+    levels = dict(zip([f"pvt{k}" for k in range(PVT_BITS)], bits(pvt, PVT_BITS)))
+    levels.update(zip([f"acq{k}" for k in range(ACQ_BITS)], bits(acq, ACQ_BITS)))
+    levels.update(zip([f"trk{k}" for k in range(TRK_UNITS)], thermometer(trk)))
+    return [levels[name] for name in BANK]
+
+
+def logic_lines(library, vectors, vdd, hold=None):
+    """The co-simulated logic, its bridges and the analog copies of its outputs.
+
+    hold is None or (levels, file): the bank outputs then show the preset levels from the
+    operating point on, until the hold file releases them to the logic.
+    """
+    outputs = ["arm_d"] + [f"{name}_l" if hold else f"{name}_d" for name in BANK] + ["lock_d", "lol_d", "cal_fail_d"]
     lines = [
         "* LOGIC",
         "aclk [fref] [clk] ref_bridge",
@@ -256,13 +333,31 @@ def logic_lines(library, vectors, vdd):
         f".model q_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         "aregs [" + " ".join(INPUTS[1:32]) + "] regs_source",
         f'.model regs_source d_source(input_file="{vectors}")',
-        "alogic [" + " ".join(INPUTS) + "] [" + " ".join(OUTPUTS) + "] logic",
+        "alogic [" + " ".join(INPUTS) + "] [" + " ".join(outputs) + "] logic",
         f'.model logic d_cosim simulation="{library}" delay=100p',
-        "aout [" + " ".join(name for name in OUTPUTS) + "] [" + " ".join(name[:-2] for name in OUTPUTS) + "] out_bridge",
+        "apd [pd_d] [pd] out_bridge",
+        "aout [" + " ".join(name + "_d" for name in OUTPUTS) + "] [" + " ".join(OUTPUTS) + "] out_bridge",
         f".model out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)",
         "btrk trk_count 0 v = (" + " + ".join(f"v(trk{k})" for k in range(TRK_UNITS)) + f")/{vdd}",
+        "bones ones 0 v = (" + " + ".join(f"v(q{k})" for k in range(TDC_STAGES)) + f")/{vdd}",
         "",
     ]
+    if hold:
+        levels, hold_file = hold
+        # The d_cosim outputs stay low through the operating point, so the stored codes reach
+        # the banks through these gates until the logic's own registers hold the same codes.
+        lines += ["* PRESET HOLD", "ahold [hold hold_n] hold_source",
+                  f'.model hold_source d_source(input_file="{hold_file}")',
+                  ".model hold_or d_or(rise_delay=1p fall_delay=1p input_load=1f)",
+                  ".model hold_and d_and(rise_delay=1p fall_delay=1p input_load=1f)"]
+        for name, level in zip(BANK, levels):
+            if level:
+                lines.append(f"ahold_{name} [{name}_l hold] {name}_d hold_or")
+            else:
+                lines.append(f"ahold_{name} [{name}_l hold_n] {name}_d hold_and")
+        lines += ["bpvt_code pvt_code 0 v = (" + " + ".join(f"{1 << k}*v(pvt{k})" for k in range(PVT_BITS)) + f")/{vdd}",
+                  "bacq_code acq_code 0 v = (" + " + ".join(f"{1 << k}*v(acq{k})" for k in range(ACQ_BITS)) + f")/{vdd}",
+                  ""]
     return lines
 
 
@@ -292,6 +387,13 @@ def cosim_library():
     if not library.is_file():
         raise LoopError(f"{library} is missing: run make cosim first")
     return library
+
+
+def fref_source_binary():
+    binary = spice.ROOT / "build" / "bench" / "fref_source"
+    if not binary.is_file():
+        raise LoopError(f"{binary} is missing: run make cosim first")
+    return binary
 
 
 # SETTLING RUN: BEHAVIOURAL OSCILLATOR AND DIVIDERS
@@ -363,22 +465,53 @@ def edge_table(data, vdd, names):
     return [waves.crossings(data["time"], data[name], vdd / 2, "rise") for name in names]
 
 
-def settle_run(corner, preset, tracking, step_ps, cycles):
+def words_at(data, fref_falls, reference):
+    """Ones of the TDC word as the logic samples it, at the FREF falling edge after each reference edge."""
+    falls = np.asarray(fref_falls, dtype=float)
+    index = np.searchsorted(falls, reference)
+    if np.any(index >= falls.size):
+        raise LoopError("a reference edge has no falling edge after it")
+    return np.rint(np.interp(falls[index] - 20e-12, data["time"], data["v(ones)"])).astype(int)
+
+
+def tdc_offset(errors_ps, ones, step_ps):
+    """Pin error at the boundary between 16 and 17 ones, from pairs of pin error and word.
+
+    Each unsaturated pair places the boundary at e - (ones - 16.5) step; the mean over the pairs
+    is taken. Pairs on a saturated word tell nothing and are left out.
+    """
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    ones = np.asarray(ones, dtype=float)
+    if errors_ps.size != ones.size:
+        raise LoopError("errors and words differ in number")
+    usable = (ones > 0) & (ones < TDC_STAGES)
+    if not np.any(usable):
+        raise LoopError("every TDC word is saturated, so no offset can be read")
+    return float(np.mean(errors_ps[usable] - (ones[usable] - 16.5) * step_ps))
+
+
+def settle_run(corner, preset, tracking, step_ps, tdc_step_ps, cycles):
     deck = corner.folder / "settle.sp"
     deck.write_text(settle_deck(corner, preset, tracking, step_ps, cycles))
     _, seconds = spice.run(deck, corner.folder)
     data = waves.read_wrdata(corner.folder / "settle.txt")
     fref, fdiv = edge_table(data, corner.vdd, ["v(fref)", "v(fdiv)"])
-    errors = pair_edges(fref, fdiv)
+    falls = waves.crossings(data["time"], data["v(fref)"], corner.vdd / 2, "fall")
+    errors = pair_edges(fref, fdiv) * 1e12
+    ones = words_at(data, falls, fref)
     end = data["time"][-1]
     rose = lock_held(data["time"], data["v(lock)"], end)
     held_cycles = 0 if rose is None else int((end - rose) * F_REF)
-    tail = errors[-32:] * 1e12
+    tail = errors[-32:]
+    offset = tdc_offset(errors[-32:], ones[-32:], tdc_step_ps)
     figures = {
         "settle_locked": 1 if rose is not None and held_cycles >= HELD_CYCLES else 0,
         "settle_held_cycles": held_cycles,
         "settle_error_rms_ps": float(np.sqrt(np.mean((tail - tail.mean()) ** 2))),
         "settle_error_mean_ps": float(tail.mean()),
+        "settle_tdc_offset_ps": offset,
+        "settle_error_less_offset_ps": float(tail.mean()) - offset,
+        "settle_ones_mean": float(np.mean(ones[-32:])),
         "settle_trk_final": float(data["v(trk_count)"][-1]),
         "settle_cpu_s": seconds,
     }
@@ -387,63 +520,170 @@ def settle_run(corner, preset, tracking, step_ps, cycles):
     return figures
 
 
+# TDC TRANSFER AS THE TOP LEVEL DRIVES IT
+TRANSFER_PERIOD = 2.2e-9
+TRANSFER_SPAN_PS = 64.0
+TRANSFER_STEP_PS = 4.0
+
+
+def transfer_deck(corner):
+    """The TDC cell with FREF through the bench's kit inverters and FDIV through kit cells.
+
+    FDIV ramps across the middle of the range by TRANSFER_STEP_PS a cycle, on 2.2 ns cycles
+    with short pulses as in the TDC bench.
+    """
+    phases = np.arange(-TRANSFER_SPAN_PS, TRANSFER_SPAN_PS + 1e-9, TRANSFER_STEP_PS) * 1e-12
+    first = 1e-9
+    rise = 30e-12
+    starts = first + TRANSFER_PERIOD * np.arange(phases.size + 1)
+    ref, div = ["0 0"], ["0 0"]
+    for index, start in enumerate(starts):
+        ref += [f"{start:.6e} 0", f"{start + rise:.6e} {corner.vdd}", f"{start + 0.6e-9:.6e} {corner.vdd}",
+                f"{start + 0.6e-9 + rise:.6e} 0"]
+        if index < phases.size:
+            edge = start + phases[index]
+            div += [f"{edge:.6e} 0", f"{edge + rise:.6e} {corner.vdd}", f"{edge + 0.8e-9:.6e} {corner.vdd}",
+                    f"{edge + 0.8e-9 + rise:.6e} 0"]
+    q = " ".join(f"q{k}" for k in range(TDC_STAGES))
+    lines = [corner.preamble("TDC transfer as the top level drives it"), "vdd vdd 0 {vdd}",
+             "vref ref_src 0 pwl(" + " ".join(ref) + ")",
+             "vdiv div_src 0 pwl(" + " ".join(div) + ")",
+             "xref1 ref_n ref_src vdd 0 sg13g2_inv_2",
+             "xref2 ref ref_n vdd 0 sg13g2_inv_4",
+             "cwref ref 0 20f",
+             "xdiv1 div_n div_src vdd 0 sg13g2_inv_1",
+             "xdiv2 div div_n vdd 0 sg13g2_inv_2",
+             "cwdiv div 0 10f",
+             f"xtdc ref div {q} vdd 0 tdc"]
+    lines += [f"cq{k} q{k} 0 3f" for k in range(TDC_STAGES)]
+    vectors = "v(ref) v(div) " + " ".join(f"v(q{k})" for k in range(TDC_STAGES))
+    # A 10 ps step limit keeps the line timing within a ps (see the TDC's own notes).
+    lines += [".options klu", ".control", "set num_threads=1", f"save {vectors}",
+              f"tran 10p {starts[-1] + 1.5e-9:.6e} 0 10p",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata transfer.txt {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transfer_fit(phases_ps, codes):
+    """TDC step and offset from a swept transfer: a line through the code boundaries.
+
+    The boundary between k - 1 and k ones is placed midway between the inputs that bracket it;
+    the step is the slope of the boundaries against k and the offset the fitted boundary 17.
+    """
+    from omelock import tdc
+    found = tdc.thresholds(np.asarray(phases_ps, dtype=float), np.asarray(codes))
+    if len(found) < 4:
+        raise LoopError(f"the transfer crosses only {len(found)} code boundaries")
+    levels = np.array(sorted(found))
+    places = np.array([found[level][0] for level in levels])
+    slope, intercept = np.polyfit(levels, places, 1)
+    if slope <= 0:
+        raise LoopError("the TDC word does not grow as FDIV comes later")
+    return float(slope), float(slope * 17 + intercept)
+
+
+def tdc_transfer(corner):
+    from omelock import tdc
+    deck = corner.folder / "transfer.sp"
+    deck.write_text(transfer_deck(corner))
+    _, seconds = spice.run(deck, corner.folder)
+    events = tdc.events(waves.read_wrdata(corner.folder / "transfer.txt"), corner.vdd)
+    step, offset = transfer_fit([event.phase_ps for event in events], [event.code for event in events])
+    return {"tdc_step_ps": step, "tdc_transfer_offset_ps": offset, "tdc_cpu_s": seconds}
+
+
 # TEN CYCLES ON TRANSISTORS
-# Arm rises at edge ARM_CYCLE + 1, div30 realigns on the next FREF edge, and the first
-# realigned FDIV edge meets FREF edge ARM_CYCLE + 3, where tracking starts.
-ARM_CYCLE = 3
-TRACK_CYCLE = 5
-PRESET_PERIOD = 3e-9
-FIRST_TRACKED_EDGE = TRACK_CYCLE + 1
+# The preset writes ride on short FREF cycles, because every nanosecond of this run costs the
+# same: GAIN, PVT and ACQ, then CTRL with the arm pulse. div30 realigns on the next edge, from
+# which FREF runs at 125 MHz, and its first realigned FDIV edge meets the edge after that.
+PRESET_RISES = (1e-9, 2e-9, 3e-9, 4e-9)
+PRESET_WIDTH = 0.5e-9
+REALIGN_EDGE = 7e-9
+HOLD_RELEASE = 3.6e-9
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_STEP_STEPS = 4
+STEP_STEPS = 3
 LANES = 4
 
 
-def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
-    """The whole top level on transistors, started from stored codes and realigned."""
+def fixed_edges():
+    """Rising edges and widths of FREF up to the edge that the first realigned FDIV edge meets."""
+    rises = list(PRESET_RISES) + [REALIGN_EDGE, REALIGN_EDGE + 1 / F_REF]
+    widths = [PRESET_WIDTH] * len(PRESET_RISES) + [0.5 / F_REF] * 2
+    return np.array(rises), np.array(widths)
+
+
+def transistor_schedule(preset):
+    """Register rows as (time, rst_n, pd, write) for the transistor run."""
     from omelock import loopfilter as logic
-    # INTEG resets to zero, so the preset skips it to keep the run short.
-    writes = [write for write in preset_writes(preset, logic.MODE_HOLD, auto_gear=False)[:-1]
-              if write[0] != logic.ADDR_INTEG]
     arm = (logic.ADDR_CTRL, logic.ctrl_word(logic.MODE_HOLD, arm_pulse=True, ones_early=preset.ones_early))
     track = (logic.ADDR_CTRL, logic.ctrl_word(logic.MODE_WIDE, ones_early=preset.ones_early))
-    schedule = dict(enumerate(writes))
-    schedule.update({ARM_CYCLE: arm, TRACK_CYCLE: track})
-    steps = [(-1, 0, 0, None)]
-    for cycle in range(TRACK_CYCLE + 2):
-        steps.append((cycle, 1, 0, schedule.get(cycle)))
-    # The preset writes ride on short FREF cycles, because every nanosecond of this run costs the
-    # same; the reference runs at 125 MHz from the arming edge on, as div30 needs.
-    last = FIRST_TRACKED_EDGE + TRANSISTOR_CYCLES
-    arming = ARM_CYCLE + 1
-    edges = np.concatenate([first_rise + PRESET_PERIOD * np.arange(arming + 1),
-                            first_rise + PRESET_PERIOD * arming + np.arange(1, last - arming + 1) / F_REF])
-    short = np.arange(edges.size) < arming
-    widths = np.where(short, PRESET_PERIOD / 2, 0.5 / F_REF)
-    changes = edges + np.where(short, 0.75 * PRESET_PERIOD, 0.25 / F_REF)
+    writes = [(logic.ADDR_GAIN, logic.gain_word(preset.gain)), (logic.ADDR_PVT, preset.pvt),
+              (logic.ADDR_ACQ, preset.acq), arm]
+    rises, _ = fixed_edges()
+    rows = [(0.0, 0, 0, None), (0.3e-9, 1, 0, writes[0])]
+    for rise, write in zip(rises[:3], writes[1:]):
+        rows.append((rise + 0.6e-9, 1, 0, write))
+    rows.append((rises[3] + 0.6e-9, 1, 0, None))
+    # The wide gear is written on the first tracked edge, so the word of the realigned edge is
+    # never used and TRK first moves on the word of the step.
+    last_fixed = rises[-1]
+    rows.append((last_fixed + 2e-9, 1, 0, track))
+    rows.append((last_fixed + 1 / F_REF + 2e-9, 1, 0, None))
+    return rows
+
+
+def fref_source_schedule(step_s, cycles=TRANSISTOR_CYCLES):
+    """Contents of fref_source.txt: fixed edges, the window for the realigned FDIV edge, and the tracked edges.
+
+    The tracked FREF edges come step_s later than the FDIV edges of a DCO exactly on frequency.
+    """
+    rises, widths = fixed_edges()
+    femto = 1e15
+    lines = [str(rises.size)] + [f"{round(rise * femto)} {round(width * femto)}" for rise, width in zip(rises, widths)]
+    last = rises[-1]
+    lines.append(f"{round((last - 2e-9) * femto)} {round((last + 2e-9) * femto)} {round(femto / F_REF)} "
+                 f"{round(step_s * femto)} {cycles}")
+    return "\n".join(lines) + "\n"
+
+
+def transistor_deck(corner, preset, step_s):
+    """The whole top level on transistors, started from the stored codes and realigned."""
     vectors = corner.folder / "transistor_regs.vec"
-    vectors.write_text("\n".join(register_rows(steps, changes)) + "\n")
-    edges[FIRST_TRACKED_EDGE:] += step_ps * 1e-12
+    vectors.write_text("\n".join(timed_rows(transistor_schedule(preset))) + "\n")
+    hold_file = corner.folder / "transistor_hold.vec"
+    hold_file.write_text(f"0 1s 0s\n{HOLD_RELEASE:.6e} 0s 1s\n")
+    (corner.folder / "fref_source.txt").write_text(fref_source_schedule(step_s))
     pvt = " ".join(f"pvt{k}" for k in range(PVT_BITS))
     acq = " ".join(f"acq{k}" for k in range(ACQ_BITS))
     trk = " ".join(f"trk{k}" for k in range(TRK_UNITS))
     q = " ".join(f"q{k}" for k in range(TDC_STAGES))
     lanes = " ".join(f"lane{k}_i lane{k}_ib lane{k}_q lane{k}_qb" for k in range(LANES))
-    lines = [corner.preamble("closed loop on transistors, ten reference cycles"),
+    rises, _ = fixed_edges()
+    stop = rises[-1] + (TRANSISTOR_CYCLES + 0.25) / F_REF
+    lines = [corner.preamble("closed loop on transistors, ten reference cycles from lock"),
              f".include {spice.ROOT / 'benches' / 'lane_load.spice'}",
              "vdd vdd 0 {vdd}",
-             "vfix vfix 0 {vdd}"]
-    lines += [line.replace(" vdd 0 ", " vfix 0 ") for line in fref_lines(edges, corner.vdd, widths=widths)]
-    lines += [
-        "* IP",
-        f"xdut fref pd arm {pvt} {acq} {trk} {q} fdiv {lanes} vdd 0 omelock",
-        "* LANE SAMPLERS",
-    ]
+             "vfix vfix 0 {vdd}",
+             "* REFERENCE",
+             "afref_pins [fdiv fref] [fdiv_seen fref_seen] ref_bridge",
+             "afref [fdiv_seen fref_seen] [fref_drive] fref_source",
+             # Two d_cosim instances that both register as irreversible 1 crash ngspice 45. An
+             # output delay longer than any time step keeps d_cosim from cutting a step back behind
+             # the source's own time; the source times that delay with its drivers.
+             f'.model fref_source d_cosim simulation="ivlng" sim_args=["{fref_source_binary()}"] delay=100p '
+             "irreversible=2",
+             "afref_out [fref_drive] [fref_src] fref_bridge",
+             f".model fref_bridge dac_bridge(out_low=0 out_high={corner.vdd} t_rise=30p t_fall=30p)",
+             "xfref1 fref_n fref_src vfix 0 sg13g2_inv_2",
+             "xfref2 fref fref_n vfix 0 sg13g2_inv_4",
+             "* IP",
+             f"xdut fref pd arm {pvt} {acq} {trk} {q} fdiv {lanes} vdd 0 omelock",
+             "* LANE SAMPLERS"]
     for name in lanes.split():
         lines.append(f"xl_{name} {name} vfix 0 lane_load")
     lines.append("")
-    lines += logic_lines(cosim_library(), vectors, corner.vdd)
-    stop = edges[-1] + 2e-9
+    lines += logic_lines(cosim_library(), vectors, corner.vdd, hold=(bank_levels(preset.pvt, preset.acq), hold_file))
+    vectors_saved = "v(fref) v(fdiv) v(xdut.ck_i) v(trk_count) v(ones) v(lock) v(pvt_code) v(acq_code)"
     # ngspice cuts trtol to 1 once XSPICE devices are present; xtrtol restores the default, so the
     # DCO steps at the ceiling of 50 steps a cycle exactly as in the DCO search.
     lines += [
@@ -453,45 +693,109 @@ def transistor_deck(corner, preset, step_ps, first_rise=2e-9):
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
-        "save v(fref) v(fdiv) v(xdut.ck_i) v(trk_count) v(lock) vdd#branch",
+        f"save {vectors_saved} vdd#branch",
         f"tran 2.5p {stop:.6e} 0 {STEP:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata transistor.txt v(fref) v(fdiv) v(xdut.ck_i) v(trk_count) v(lock) i(vdd)",
+        f"wrdata transistor.txt {vectors_saved} i(vdd)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", edges
+    return "\n".join(lines) + "\n"
 
 
-def transistor_run(corner, preset):
-    step_ps = TRANSISTOR_STEP_STEPS * DT_DESIGN * 1e12
-    text, edges = transistor_deck(corner, preset, step_ps)
-    deck = corner.folder / "transistor.sp"
-    deck.write_text(text)
-    log, seconds = spice.run(deck, corner.folder)
-    data = waves.read_wrdata(corner.folder / "transistor.txt")
-    fref, fdiv, clock = edge_table(data, corner.vdd, ["v(fref)", "v(fdiv)", "v(xdut.ck_i)"])
-    tracked = fref[FIRST_TRACKED_EDGE:]
+@dataclass
+class Tracked:
+    """Per-cycle record of the tracked window: pin error, TDC word and TRK in force after each edge."""
+    errors_ps: np.ndarray
+    ones: np.ndarray
+    units: np.ndarray
+
+
+def tracked_window(data, vdd):
+    fref, fdiv, clock = edge_table(data, vdd, ["v(fref)", "v(fdiv)", "v(xdut.ck_i)"])
+    falls = waves.crossings(data["time"], data["v(fref)"], vdd / 2, "fall")
+    rises, _ = fixed_edges()
+    tracked = fref[fref > rises[-1] + 0.5 / F_REF]
     if tracked.size < TRANSISTOR_CYCLES:
         raise LoopError(f"only {tracked.size} tracked FREF edges in the transistor run")
-    errors = pair_edges(tracked, fdiv) * 1e12
-    units = np.interp(tracked + 2e-9, data["time"], data["v(trk_count)"])
+    tracked = tracked[:TRANSISTOR_CYCLES]
+    record = Tracked(pair_edges(tracked, fdiv) * 1e12, words_at(data, falls, tracked),
+                     np.interp(tracked + 2e-9, data["time"], data["v(trk_count)"]))
+    return record, tracked, fdiv, clock
+
+
+def dco_frequency_in_run(clock, start, end):
+    """DCO frequency from the I clock (half the DCO) between two times."""
+    inside = clock[(clock > start) & (clock < end)]
+    if inside.size < 20:
+        raise LoopError("too few I clock edges to time the DCO")
+    return 2 * waves.frequency(inside)
+
+
+def transistor_run(corner, preset, tdc_step_s, tracking):
+    step_s = STEP_STEPS * tdc_step_s
+    deck = corner.folder / "transistor.sp"
+    deck.write_text(transistor_deck(corner, preset, step_s))
+    log, seconds = spice.run(deck, corner.folder)
+    data = waves.read_wrdata(corner.folder / "transistor.txt")
+    record, tracked, fdiv, clock = tracked_window(data, corner.vdd)
+    tdc_step_ps = tdc_step_s * 1e12
+    step_ps = step_s * 1e12
+    offset = tdc_offset(record.errors_ps, record.ones, tdc_step_ps)
+
+    # HELD CODES
+    after = data["time"] >= 0
+    pvt_codes = np.rint(data["v(pvt_code)"][after])
+    acq_codes = np.rint(data["v(acq_code)"][after])
+    codes_held = bool(np.all(pvt_codes == preset.pvt) and np.all(acq_codes == preset.acq))
+
+    # CHECKS
     window = fdiv[(fdiv > tracked[0] - 4e-9) & (fdiv < tracked[-1] + 4e-9)]
     counts = counts_per_period(window, clock)
-    last = (data["time"] > tracked[-5]) & (data["time"] <= tracked[-1])
-    current = -np.trapezoid(data["i(vdd)"][last], data["time"][last]) / (data["time"][last][-1] - data["time"][last][0])
-    return {
-        "count_ok": int(counts.size >= TRANSISTOR_CYCLES - 1 and np.all(counts == 30)),
-        "correction_ok": int(correction_ok(errors, units, TRK_MID, DT_DESIGN * 1e12)),
-        "first_error_ps": float(errors[0]),
-        "last_error_ps": float(errors[-1]),
-        "trk_min": float(units.min()),
-        "trk_max": float(units.max()),
-        "power_mw": current * corner.vdd * 1e3,
+    count_ok = counts.size >= TRANSISTOR_CYCLES - 1 and bool(np.all(counts == 30))
+    start_ok = abs(record.errors_ps[0] + step_ps) <= tdc_step_ps
+    rails = bool(np.any(np.rint(record.units) <= 0) or np.any(np.rint(record.units) >= TRK_UNITS))
+    lock_window = LOCK_WINDOW_STEPS * tdc_step_ps
+    ends_locked = abs(record.errors_ps[-1] - offset) <= lock_window
+    f_preset = dco_frequency_in_run(clock, REALIGN_EDGE + 1e-9, tracked[0] + 1e-9)
+
+    figures = {
+        "codes_held": int(codes_held),
+        "count_ok": int(count_ok),
+        "start_ok": int(start_ok),
+        "trk_on_rail": int(rails),
+        "ends_locked": int(ends_locked),
+        "step_ps": -step_ps,
+        "first_error_ps": float(record.errors_ps[0]),
+        "last_error_ps": float(record.errors_ps[-1]),
+        "tdc_offset_ps": offset,
+        "last_error_less_offset_ps": float(record.errors_ps[-1]) - offset,
+        "trk_min": float(record.units.min()),
+        "trk_max": float(record.units.max()),
+        "dco_f_preset_ghz": f_preset / 1e9,
         "transistor_cpu_s": seconds,
         "transistor_steps": float(time_steps(log)),
     }
+    for index, (error, ones, units) in enumerate(zip(record.errors_ps, record.ones, record.units)):
+        figures[f"cycle{index}_error_ps"] = float(error)
+        figures[f"cycle{index}_ones"] = int(ones)
+        figures[f"cycle{index}_trk"] = float(units)
+
+    # POWER IN LOCK
+    last = (data["time"] > tracked[-5]) & (data["time"] <= tracked[-1])
+    in_lock = np.all(np.abs(record.errors_ps[-5:] - offset) <= lock_window) and not rails
+    if in_lock:
+        current = -np.trapezoid(data["i(vdd)"][last], data["time"][last]) / (data["time"][last][-1] - data["time"][last][0])
+        figures["power_mw"] = current * corner.vdd * 1e3
+
+    # MODEL REPLAY
+    if not rails:
+        replay = replay_errors(record.errors_ps[0] * 1e-12, record.errors_ps.size, preset.gain,
+                               dco_model(tracking, f_preset), tdc_step_s, offset * 1e-12)
+        figures["model_error_pct"] = model_error_pct(record.errors_ps, np.asarray(replay) * 1e12, step_ps)
+    figures["transistor_locked"] = int(codes_held and count_ok and start_ok and not rails and ends_locked)
+    return figures
 
 
 def time_steps(log):
@@ -501,18 +805,55 @@ def time_steps(log):
     raise LoopError("the transistor run's log does not give its number of time points")
 
 
+# MODEL REPLAY
+def dco_model(tracking, f_preset):
+    """DCO frequency against tracking units: the fitted shape, moved to the frequency measured at TRK 8."""
+    shift = f_preset - np.polyval(tracking[::-1], TRK_MID)
+    return lambda units: np.polyval(tracking[::-1], units) + shift
+
+
+def replay_errors(first_error_s, cycles, gain, frequency, tdc_step_s, tdc_offset_s):
+    """Per-cycle FDIV - FREF of the phase-domain loop from the same start as the transistor run.
+
+    The bit-true loop logic is in the wide gear from the first tracked edge with I = 0 and TRK at
+    mid-code; TRK set from the word of edge n is in force from edge n + 1 to n + 2.
+    """
+    from omelock import loopfilter as logic
+    state = logic.LoopLogic(gain=logic.gain_word(gain), mode=logic.MODE_WIDE, auto_gear=False,
+                            ones_early=TDC_ONES_EARLY)
+    thresholds = tdc_offset_s + (np.arange(TDC_STAGES) - 16) * tdc_step_s
+    errors = [first_error_s]
+    units = TRK_MID
+    for _ in range(cycles - 1):
+        error = errors[-1]
+        errors.append(error + DIVIDE / frequency(units) - 1 / F_REF)
+        ones = int(np.sum(error > thresholds))
+        units = state.cycle(logic.tdc_word(ones)).trk_code
+    return errors
+
+
+def model_error_pct(measured_ps, modelled_ps, step_ps):
+    """RMS difference of two per-cycle error records as a percentage of the phase step."""
+    measured_ps = np.asarray(measured_ps, dtype=float)
+    modelled_ps = np.asarray(modelled_ps, dtype=float)
+    if measured_ps.size != modelled_ps.size or measured_ps.size < 4:
+        raise LoopError("the records to compare must be equal and hold four or more cycles")
+    if step_ps == 0:
+        raise LoopError("a zero phase step gives no scale")
+    return float(100 * np.sqrt(np.mean((measured_ps - modelled_ps) ** 2)) / abs(step_ps))
+
+
 # BENCH
-DT_DESIGN = 8e-12
 TDC_ONES_EARLY = False  # the TDC gives more ones as FDIV comes later
-STEP_STEPS = 3
 SETTLE_CYCLES = 104
 HELD_CYCLES = 16
+LOCK_WINDOW_STEPS = 2
 
 
-def loop_gain(first, dt=DT_DESIGN):
+def loop_gain(first, tdc_step_s):
     """G = 1/s, with s the drift per reference cycle, in TDC steps, that one tracking unit causes."""
     drift = first / F_TARGET / F_REF
-    return dt / drift
+    return tdc_step_s / drift
 
 
 def report(figures):
@@ -525,24 +866,28 @@ def main():
     spice.write_spiceinit(corner.folder)
     figures = {}
 
-    cpu = child_cpu()
-    pvt, acq, _ = search_codes(lambda p, a, t: dco_frequency(corner, p, a, t))
-    counts = [0, TRK_MID, TRK_UNITS]
-    tracking = fit_tracking(counts, [dco_frequency(corner, pvt, acq, count) for count in counts])
+    # Both block runs need only the corner, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transfer = pool.submit(tdc_transfer, corner)
+        started = child_cpu()
+        pvt, acq, _ = search_codes(lambda p, a, t: dco_frequency(corner, p, a, t))
+        counts = [0, TRK_MID, TRK_UNITS]
+        tracking = fit_tracking(counts, [dco_frequency(corner, pvt, acq, count) for count in counts])
+        figures.update(transfer.result())
     figures.update(dco_pvt=pvt, dco_acq=acq, dco_f_mid_ghz=np.polyval(tracking[::-1], TRK_MID) / 1e9,
-                   dco_trk_unit_mhz=tracking[1] / 1e6, dco_cpu_s=child_cpu() - cpu)
-    preset = Preset(pvt, acq, loop_gain(tracking[1]), TDC_ONES_EARLY)
+                   dco_trk_unit_mhz=tracking[1] / 1e6, dco_cpu_s=child_cpu() - started - figures["tdc_cpu_s"])
+    tdc_step_s = figures["tdc_step_ps"] * 1e-12
+    preset = Preset(pvt, acq, loop_gain(tracking[1], tdc_step_s), TDC_ONES_EARLY)
     figures["gain"] = preset.gain
 
-    # The two runs share nothing but the preset, so they run side by side in their own files.
+    # The two loop runs share nothing but the preset, so they run side by side in their own files.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle = pool.submit(settle_run, corner, preset, tracking, STEP_STEPS * DT_DESIGN * 1e12, SETTLE_CYCLES)
-        transistor = pool.submit(transistor_run, corner, preset)
+        settle = pool.submit(settle_run, corner, preset, tracking, STEP_STEPS * figures["tdc_step_ps"],
+                             figures["tdc_step_ps"], SETTLE_CYCLES)
+        transistor = pool.submit(transistor_run, corner, preset, tdc_step_s, tracking)
         figures.update(settle.result())
-        transistor = transistor.result()
-    figures.update(transistor)
-    figures["locked"] = int(figures["settle_locked"] == 1 and transistor["count_ok"] == 1
-                            and transistor["correction_ok"] == 1)
+        figures.update(transistor.result())
+    figures["locked"] = int(figures["settle_locked"] == 1 and figures["transistor_locked"] == 1)
     report(figures)
 
 

@@ -77,3 +77,147 @@ def test_register_rows_follow_their_change_times():
     assert rows[0].split()[2] == "1s"
     with pytest.raises(IndexError):
         loop.register_rows([(2, 1, 0, None)], [4.25e-9])
+
+
+# OSCILLATOR DECK
+def test_oscillator_cell_drops_the_reference_path(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt omelock fref pd pvt0 pvt1 pvt2 pvt3 pvt4 acq0 acq1 acq2 acq3 acq4 fdiv lane0_i vdd vss\n"
+                   "xbias itail pd vdd vss bias\n"
+                   "xdco outp outn pvt0 pvt1 pvt2 pvt3 pvt4 acq0 acq1 acq2 acq3\n+ acq4 itail vdd vss dco\n"
+                   "xci0 outp outn lane0_i ck_i vdd vss c2c\n"
+                   "cwcki ck_i vss 10f  ; c2c to div30\n"
+                   "cwfref fref vss 20f\n"
+                   "xret fref ck_i fref_r vdd vss retime\n"
+                   "xdiv30 ck_i fref_r fdiv vdd vss div30\n"
+                   ".ends omelock\n")
+    ports, text = loop.oscillator_cell(top)
+    assert "fref" not in ports and "fdiv" not in ports and "lane0_i" in ports
+    assert "cwcki" in text and "cwfref" not in text and "xret" not in text and "xdiv30" not in text
+    assert "acq3 acq4 itail" in text
+    top.write_text(top.read_text().replace("xbias itail pd", "xbias itail"))
+    with pytest.raises(loop.LoopError):
+        loop.oscillator_cell(top)
+
+
+# TDC WORD AND OFFSET
+def staircase(errors_ps, offset_ps, step_ps):
+    thresholds = offset_ps + (np.arange(32) - 16) * step_ps
+    return np.array([int(np.sum(error > thresholds)) for error in errors_ps])
+
+
+def test_offset_from_pairs_recovers_a_known_offset():
+    errors = np.linspace(-30.0, 12.0, 40)
+    assert loop.tdc_offset(errors, staircase(errors, 4.0, 7.0), 7.0) == pytest.approx(4.0, abs=0.5)
+    assert loop.tdc_offset(errors, staircase(errors, -9.0, 7.0), 7.0) == pytest.approx(-9.0, abs=0.5)
+
+
+def test_offset_needs_unsaturated_words():
+    with pytest.raises(loop.LoopError):
+        loop.tdc_offset([300.0, 400.0], [32, 32], 7.0)
+    with pytest.raises(loop.LoopError):
+        loop.tdc_offset([1.0, 2.0], [16], 7.0)
+
+
+def test_transfer_fit_gives_step_and_offset():
+    phases = np.arange(-64.0, 64.1, 4.0)
+    step, offset = loop.transfer_fit(phases, staircase(phases, 3.0, 7.2))
+    assert step == pytest.approx(7.2, rel=0.05)
+    assert offset == pytest.approx(3.0, abs=2.0)
+    step, offset = loop.transfer_fit(phases, staircase(phases, -5.0, 14.4))
+    assert step == pytest.approx(14.4, rel=0.05)
+    assert offset == pytest.approx(-5.0, abs=2.0)
+    with pytest.raises(loop.LoopError):
+        loop.transfer_fit(phases, 32 - staircase(phases, 3.0, 7.2))
+
+
+def test_words_are_read_before_each_falling_edge():
+    time = np.linspace(0, 20e-9, 2001)
+    ones = np.where(time < 6e-9, 16.0, 19.0)
+    data = {"time": time, "v(ones)": ones}
+    assert list(loop.words_at(data, [4e-9, 12e-9], [0.0, 8e-9])) == [16, 19]
+    with pytest.raises(loop.LoopError):
+        loop.words_at(data, [4e-9], [0.0, 8e-9])
+
+
+# MODEL REPLAY
+def tracking_shape():
+    return (7.5e9 - 8 * 0.85e6, 0.85e6, 0.0)
+
+
+def test_replay_pulls_a_step_in():
+    step = 7e-12
+    gain = loop.loop_gain(0.85e6, step)
+    errors = loop.replay_errors(-3 * step, 10, gain, loop.dco_model(tracking_shape(), 7.5e9), step, 0.0)
+    assert errors[0] == pytest.approx(-3 * step)
+    assert errors[1] == pytest.approx(-3 * step, abs=1e-15)
+    assert abs(errors[-1]) < abs(errors[0]) / 2
+    assert errors[2] > errors[1]
+
+
+def test_replay_follows_a_known_frequency_offset():
+    step = 7e-12
+    offset = 2e6
+    frozen = loop.replay_errors(0.0, 2, 1.0, loop.dco_model(tracking_shape(), 7.5e9 + offset), step, 0.0)
+    assert frozen[1] == pytest.approx(loop.DIVIDE / (7.5e9 + offset) - 1 / loop.F_REF, rel=1e-9)
+    assert frozen[1] < 0
+    slow = loop.replay_errors(0.0, 2, 1.0, loop.dco_model(tracking_shape(), 7.5e9 - offset), step, 0.0)
+    assert slow[1] == pytest.approx(-frozen[1], rel=1e-3)
+
+
+def test_half_the_loop_gain_misses_the_comparison():
+    step = 7e-12
+    gain = loop.loop_gain(0.85e6, step)
+    dco = loop.dco_model(tracking_shape(), 7.5e9)
+    measured = np.array(loop.replay_errors(-3 * step, 10, gain, dco, step, 0.0)) * 1e12
+    same = np.array(loop.replay_errors(-3 * step, 10, gain, dco, step, 0.0)) * 1e12
+    half = np.array(loop.replay_errors(-3 * step, 10, gain / 2, dco, step, 0.0)) * 1e12
+    assert loop.model_error_pct(measured, same, -21.0) == pytest.approx(0.0)
+    assert loop.model_error_pct(measured, half, -21.0) > 20
+    assert loop.model_error_pct(half, measured, -21.0) > 20
+
+
+def test_model_error_scales_with_the_step():
+    measured = np.array([-21.0, -21.0, -15.0, -9.0, -5.0])
+    modelled = measured + 2.1
+    assert loop.model_error_pct(measured, modelled, -21.0) == pytest.approx(10.0)
+    assert loop.model_error_pct(measured, modelled, 42.0) == pytest.approx(5.0)
+    with pytest.raises(loop.LoopError):
+        loop.model_error_pct(measured, modelled[:3], -21.0)
+    with pytest.raises(loop.LoopError):
+        loop.model_error_pct(measured, modelled, 0.0)
+
+
+# TRANSISTOR RUN SCHEDULE
+def test_fref_source_schedule_places_the_window_on_the_last_fixed_edge():
+    lines = loop.fref_source_schedule(21e-12).splitlines()
+    rises, widths = loop.fixed_edges()
+    assert int(lines[0]) == rises.size
+    assert [int(line.split()[0]) for line in lines[1:-1]] == [round(rise * 1e15) for rise in rises]
+    opening, closing, period, shift, count = (int(field) for field in lines[-1].split())
+    assert opening < rises[-1] * 1e15 < closing
+    assert period == 8_000_000 and shift == 21_000 and count == loop.TRANSISTOR_CYCLES
+    assert np.all(np.diff(rises) > widths[:-1])
+
+
+def test_transistor_schedule_writes_before_arming_and_tracks_on_the_first_tracked_edge():
+    from omelock import loopfilter as logic
+    preset = loop.Preset(19, 5, 9.5, False)
+    rows = loop.transistor_schedule(preset)
+    rises, _ = loop.fixed_edges()
+    writes = [(when, write) for when, _, _, write in rows if write]
+    addresses = [write[0] for _, write in writes]
+    assert addresses == [logic.ADDR_GAIN, logic.ADDR_PVT, logic.ADDR_ACQ, logic.ADDR_CTRL, logic.ADDR_CTRL]
+    assert writes[1][1][1] == 19 and writes[2][1][1] == 5
+    assert writes[3][1][1] & logic.CTRL_ARM_PULSE
+    assert writes[4][1][1] & 3 == logic.MODE_WIDE
+    assert rises[-1] < writes[4][0] < rises[-1] + 1 / loop.F_REF
+    assert writes[2][0] < loop.HOLD_RELEASE < rises[3]
+    assert all(pd == 0 for _, _, pd, _ in rows)
+
+
+def test_bank_levels_follow_the_port_order():
+    levels = dict(zip(loop.BANK, loop.bank_levels(19, 5)))
+    assert [levels[f"pvt{k}"] for k in range(5)] == [1, 1, 0, 0, 1]
+    assert [levels[f"acq{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
+    assert sum(levels[f"trk{k}"] for k in range(16)) == 8

@@ -1,28 +1,68 @@
 # Closed-loop bench
 
-The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one corner and prints whether it locks. A settling run of the whole loop on transistors would take far more than 30 minutes a corner: the top level holds about 1,700 PSP devices at about 70 ms of CPU a time step (3,037 s for the 42,273 steps of the ten transistor cycles at tt), and a settled lock needs about 100 reference cycles at 375 steps a nanosecond. We therefore use the specification's two-run form, and each figure names its run.
+The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one corner and prints whether it holds lock. A settling run of the whole loop on transistors would take far more than the bench's budget: the top level holds about 1,700 PSP devices at about 70 ms of CPU a time step, and a settled lock needs about 100 reference cycles. We therefore use two runs, and each figure names its run. The first two steps are block runs that set up the loop, and they run side by side, as do the two loop runs after them.
 
 ## Steps
 
-1. **DCO search.** The bench simulates the DCO cell alone, loaded by div2 and fed by the bias cell and the kit's bank drivers, exactly as in the top level. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of v(outp) - v(outn) from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
-2. **Gain word.** G = dt / s, where s is the phase drift a reference cycle, in ps, that one tracking unit causes at the fitted gain. dt is the design step of 8 ps, because gain normalisation is not built yet.
-3. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is preset with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts 3 design steps (24 ps) late. The run lasts 104 reference cycles.
-4. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures, the co-simulated logic and FREF through kit inverters. The run starts from its operating point with the tank kicked apart. G and the stored codes are written on four short FREF cycles of 3 ns, because every nanosecond of this run costs the same. From the arming edge on, FREF runs at 125 MHz: arm rises at 14 ns, div30 realigns on the next edge, and the wide gear tracks from the first realigned FDIV edge at 30 ns. From that edge on, FREF comes 4 design steps (32 ps) later, which is the phase step. Ten reference cycles follow, and the run ends at 112 ns.
+1. **DCO search.** The deck is the top level less its reference path (retime, div30, TDC and their wires), cut out of cells/omelock.spice when the bench runs, so the bias block, bank drivers, DCO, div2 and all ten c2c load each other exactly as in the top level, and the lane outputs carry the same sampler fixtures as in the transistor run. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of the tank from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
+2. **TDC transfer.** The TDC cell, with FREF through the same kit inverters and wire as in the transistor run and FDIV through two kit inverters and the top level's wire, sees FDIV swept from -64 to +64 ps in 4 ps steps on 2.2 ns cycles. A line through the code boundaries gives the step dt and the boundary between 16 and 17 ones.
+3. **Gain word.** G = dt / s, where s is the phase drift a reference cycle that one tracking unit causes at the fitted gain. dt is the measured step until gain normalisation is built.
+4. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is written with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts three measured TDC steps late. The run lasts 104 reference cycles.
+5. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures and the co-simulated logic, described below.
 
-The two runs share only the preset, so they run side by side.
+## Transistor run
+
+The stored codes and TRK 8 are on the bank inputs at the operating point, so the switch nodes of the banks start settled. d_cosim leaves its outputs low through the operating point, so each bank bit passes a gate that a hold line from a d_source forces to the stored level until the logic's own registers hold the same codes (see the design note on stored codes at the operating point). pd is low throughout and reaches the IP through its own bridge at the supply. The tank is kicked 100 mV apart.
+
+FREF comes from a co-simulated source (benches/fref_source.sv, compiled by `make cosim` with Icarus) through two kit inverters on the bench supply. It gives these edges:
+
+| Edge | Time | Use |
+|---|---|---|
+| 0 to 2 | 1, 2, 3 ns | G, PVT and ACQ written, on 0.5 ns pulses |
+| 3 | 4 ns | CTRL with the arm pulse (hold mode) |
+| 4 | 7 ns | div30 realigns; FREF runs at 125 MHz from here |
+| 5 | 15 ns | the first realigned FDIV edge meets it; its word is not used |
+| 6 to 15 | from the first realigned FDIV edge | tracked edges, see below |
+
+The source waits for the first FDIV rising edge within 2 ns of edge 5 and places the tracked edges n = 1 to 10 at that edge plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 6, so TRK first moves on the word of edge 6 and is in force from edge 7. The run ends a quarter period after edge 15, at about 97 ns.
+
+A transistor run is locked (transistor_locked = 1) only when all of these hold:
+- codes_held: the PVT and ACQ pins show the stored codes from the operating point to the end;
+- start_ok: the first tracked error is the step within one TDC step;
+- count_ok: every FDIV period in the tracked window holds exactly 30 rising edges of the I clock;
+- trk_on_rail = 0: TRK never reads 0 or 16 in the tracked window;
+- ends_locked: the last error, less the TDC offset of this run, is within the lock detector's window of two TDC steps.
+
+power_mw is the mean vdd current times vdd over the last four tracked cycles (the IP's supply only; the FREF drivers and lane samplers are on a bench supply). It is printed only when those cycles lie inside the lock window and TRK is off its rails.
+
+## Model comparison
+
+The replay starts the phase-domain loop from the first tracked error of the transistor run and steps it once a reference cycle: the bit-true copy of the logic (omelock.loopfilter) in the wide gear with the same G, a staircase TDC with the measured step and the offset of this run, and a DCO whose frequency at TRK 8 is the one measured from the I clock in this run between the realignment and the first tracked edge, with the fitted tracking gain about it. model_error_pct is the rms difference of the per-cycle FDIV - FREF error between the transistor run and the replay over the ten tracked cycles, as a percentage of the step. It is not printed when TRK touches a rail, so the row then fails.
+
+## TDC offset in the loop
+
+Both loop runs read the TDC word as the logic samples it, just before each FREF falling edge. Each pair of pin error and word places the boundary between 16 and 17 ones at the error less (ones - 16.5) steps, and the mean over the unsaturated pairs is the offset as that run drives the TDC. The settling run takes it over its last 32 cycles, the transistor run over its ten tracked cycles.
 
 ## Figures
 
 | Figure | Run | Meaning |
 |---|---|---|
-| locked | both | 1 when settle_locked, count_ok and correction_ok are all 1 |
+| locked | both | 1 when settle_locked and transistor_locked are both 1 |
 | settle_locked | settling | the logic's lock output asserted and stayed high for at least 16 cycles to the end of the run |
 | settle_lock_us | settling | time of the last rise of lock |
-| settle_error_rms_ps, settle_error_mean_ps | settling | FDIV - FREF at the TDC pins over the last 32 cycles |
-| count_ok | transistors | every FDIV period in the tracked window holds exactly 30 rising edges of the I clock at div30's input |
-| correction_ok | transistors | wherever the phase error exceeds one design step, the tracking code in the next cycle has moved from 8 in the correcting direction (up when FDIV is late), and the error at the end is smaller than at the step |
-| power_mw | transistors | mean vdd current times vdd over the last four tracked cycles (the IP's supply only; FREF drivers and lane samplers are on a bench supply) |
+| settle_error_mean_ps, settle_error_rms_ps | settling | FDIV - FREF at the TDC pins over the last 32 cycles |
+| settle_tdc_offset_ps, settle_error_less_offset_ps | settling | the TDC offset as this run drives it, and the settled error less it |
+| transistor_locked, codes_held, start_ok, count_ok, trk_on_rail, ends_locked | transistors | see above |
+| first_error_ps, last_error_ps, step_ps | transistors | pin errors at the first and last tracked edge, and the intended step |
+| tdc_offset_ps, last_error_less_offset_ps | transistors | the TDC offset in this run, and the last error less it |
+| cycleN_error_ps, cycleN_ones, cycleN_trk | transistors | per tracked cycle: pin error, TDC word and TRK in force after the edge |
+| dco_f_preset_ghz | transistors | DCO frequency at the stored codes and TRK 8, from the I clock |
+| power_mw | transistors | supply power in lock |
+| model_error_pct | transistors and model | see the model comparison |
 | dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes and the fitted tracking gain |
+| tdc_step_ps, tdc_transfer_offset_ps | TDC transfer | step and 16/17 boundary |
+| gain | | G written to the logic |
+| dco_cpu_s, tdc_cpu_s, settle_cpu_s, transistor_cpu_s | each run | CPU time of the ngspice runs |
 
 The co-simulated logic's power is not in power_mw; the flow will report it.
 
