@@ -26,7 +26,11 @@ CASES = {
         "ramp_into_rail", "relock_after_power_down", "residual_beyond_tdc_range/corner=nominal",
         "residual_beyond_tdc_range/corner=ff", "garbled_and_refused_writes", "reset_in_lock",
         "cold_start/corner=nominal", "cold_start/corner=tt", "cold_start/corner=ss", "cold_start/corner=ff",
-        "relock_from_stored_codes", "cal_fail_when_dco_cannot_reach", "drift_in_lock_steps_acq",
+        "relock_after_power_down_sequenced/corner=nominal", "relock_after_power_down_sequenced/corner=tt",
+        "relock_after_power_down_sequenced/corner=ss", "relock_after_power_down_sequenced/corner=ff",
+        "relock_from_stored_codes", "relock_beyond_tdc_range/corner=nominal", "relock_beyond_tdc_range/corner=ff",
+        "phase_hit_relocks", "cal_fail_when_dco_cannot_reach", "drift_in_lock_steps_acq",
+        "sequencer_settings_clamped", "owned_codes_refused_while_running",
     ],
 }
 

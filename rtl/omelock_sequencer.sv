@@ -243,7 +243,7 @@ module omelock_sequencer
     bit_d             = bit_q;
     offset_d          = offset_q;
     descending_d      = descending_q;
-    last_error2_d     = last_error2_q;
+    last_error2_d     = error2;
     band_reference_d  = band_reference_q;
     rail_count_d      = rail_count_q;
     steady_d          = steady_q;
@@ -297,8 +297,6 @@ module omelock_sequencer
         go_start = 1'b1;
       end
     end else if (running) begin
-      last_error2_d = error2;
-
       // Divider, advanced by every unwind and tracking update.
       if (((state_q == StateUnwind) || (state_q == StateTrack)) && (divide_stage_q != StageIdle)) begin
         divider_step   = 1'b1;
@@ -523,7 +521,8 @@ module omelock_sequencer
 
         StateUnwind: begin
           offset_d = unwound;
-          if (((divide_stage_d == StageIdle) || (divide_stage_d == StageAcqInteg)) && (unwound == '0)) begin
+          if ((state_d == StateUnwind) && ((divide_stage_d == StageIdle) || (divide_stage_d == StageAcqInteg)) &&
+              (unwound == '0)) begin
             if (count_q != '0) begin
               count_d = count_q - 1'b1;
             end else begin

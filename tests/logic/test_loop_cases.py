@@ -4,6 +4,7 @@ import cocotb
 from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 
 from omelock import loopfilter as lf
+from omelock import sequencer as sq
 
 from closed_loop import (CTRL_RELOCK, CTRL_START, DRIVE_DELAY_NS, PERIOD_NS, LoopBench, corner_parameters, drive,
                          nominal_parameters, stored_codes, true_gain, unit_hz, unknown_outputs)
@@ -282,14 +283,39 @@ async def cold_start(dut, corner):
 
 # RELOCK
 
-@cocotb.test()
-async def relock_from_stored_codes(dut):
-    """After a cold start and a power-down with the DCO stopped, relock keeps PVT and ACQ and locks again."""
-    params = nominal_parameters()
-    bench = LoopBench(dut, params)
+async def cold_start_to_lock(bench):
     await bench.reset()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     await lock_and_hold(bench, COLD_START_LIMIT)
+    assert bench.model.state == sq.TRACK
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+async def relock_after_power_down_sequenced(dut, corner):
+    """After a cold start, pd with the DCO stopped, then pd low: the sequencer relocks on the stored codes."""
+    params = parameters(corner)
+    for index, fraction in enumerate(STARTING_PHASES):
+        bench = LoopBench(dut, params, seed=index + 1)
+        bench.realign_phase_s = fraction * params.realign_grid_s
+        await cold_start_to_lock(bench)
+        codes = bench.codes[:2]
+        await bench.run(50, pd=True)
+        assert bench.model.state == sq.RESTART and not bench.trace[-1].lock
+        start = bench.cycle
+        taken = await lock_and_hold(bench, RELOCK_LIMIT)
+        assert bench.codes[:2] == codes, f"relock moved the stored codes from {codes} to {bench.codes[:2]}"
+        assert not any(sample.state in sq.COLD_STATES for sample in bench.trace[start:]), "relock fell back"
+        dut._log.info("%s phase %.2f: relock lock in %d cycles", corner, fraction, taken)
+        settled(bench, dut, "relock")
+
+
+@cocotb.test()
+async def relock_from_stored_codes(dut):
+    """A relock written by hand after a power-down keeps PVT and ACQ and locks again."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await cold_start_to_lock(bench)
     codes = bench.codes[:2]
     await bench.run(50, pd=True)
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_RELOCK)
@@ -297,6 +323,41 @@ async def relock_from_stored_codes(dut):
     assert bench.codes[:2] == codes, f"relock moved the stored codes from {codes} to {bench.codes[:2]}"
     dut._log.info("relock in %d cycles", taken)
     settled(bench, dut, "relock")
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["nominal", "ff"])
+async def relock_beyond_tdc_range(dut, corner):
+    """A relock whose realignment leaves the edge past the TDC's reach recaptures with ACQ and locks."""
+    params = parameters(corner)
+    bench = LoopBench(dut, params)
+    await cold_start_to_lock(bench)
+    codes = bench.codes[:2]
+    await bench.run(20, pd=True)
+    bench.realign_target_s = params.tdc_thresholds_s[-1] + 0.5 * params.tdc_step_s
+    start = bench.cycle
+    taken = await lock_and_hold(bench, RELOCK_LIMIT)
+    first = bench.trace[next(cycle for cycle in bench.realigned_at if cycle >= start)]
+    assert first.word == (1 << 32) - 1, f"realigned error {first.error_s / PS:.1f} ps did not saturate"
+    assert bench.codes[:2] == codes
+    assert any(sample.state == sq.RECAPTURE for sample in bench.trace[start:])
+    dut._log.info("%s: relock from %.1f ps in %d cycles", corner, first.error_s / PS, taken)
+    settled(bench, dut, corner)
+
+
+@cocotb.test()
+async def phase_hit_relocks(dut):
+    """Under the sequencer a hit past the TDC's reach raises lol, and the relock locks again."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await cold_start_to_lock(bench)
+    bench.extra_error_s = 40 * params.tdc_step_s
+    taken = await bench.run_until(lambda sample: sample.lol, LOL_LIMIT)
+    assert taken is not None, "no lol after the hit"
+    await bench.step()
+    assert bench.model.state == sq.RESTART, f"lol led to {sq.STATE_NAMES[bench.model.state]}"
+    relocked = await lock_and_hold(bench, RELOCK_LIMIT)
+    dut._log.info("lol %d cycles after the hit, lock again %d cycles later", taken, relocked)
 
 
 # CALIBRATION FAILURE
@@ -324,6 +385,9 @@ async def cal_fail_when_dco_cannot_reach(dut):
     await bench.run(64)
     assert all((sample.pvt, sample.acq, sample.trk_code) == held and sample.cal_fail and not sample.lock
                for sample in bench.trace[-64:]), "codes moved or cal_fail dropped after the failure"
+    await bench.step(addr=sq.ADDR_SEQ_STATE)
+    cause = (int(dut.rdata.value) >> 5) & 0x7
+    assert cause == sq.CAUSE_PVT_RAIL, f"cal_fail cause {cause}"
     dut._log.info("cal_fail %d cycles after start with PVT %d ACQ %d TRK %d", taken, *held)
 
 
@@ -351,3 +415,47 @@ async def drift_in_lock_steps_acq(dut):
     assert bench.codes[1] >= acq + 2, f"ACQ moved from {acq} to {bench.codes[1]} only"
     assert 0 < bench.codes[2] < lf.TRK_UNITS
     dut._log.info("ACQ %d to %d over the drift, TRK %d at the end", acq, bench.codes[1], bench.codes[2])
+
+
+# SEQUENCER REGISTERS
+
+@cocotb.test()
+async def sequencer_settings_clamped(dut):
+    """Each setting takes a write cut to its width and clamped to its range; indices past the table read 0."""
+    bench = LoopBench(dut, nominal_parameters())
+    await bench.reset()
+    full = (1 << lf.DATA_WIDTH) - 1
+    for index in range(1 << sq.SEQ_INDEX_WIDTH):
+        await bench.write(sq.ADDR_SEQ_INDEX, index)
+        await bench.step(addr=sq.ADDR_SEQ_DATA)
+        await bench.step(addr=sq.ADDR_SEQ_DATA)
+        reset_value = int(dut.rdata.value)
+        for value in (0, full, 1 << 23, 3):
+            await bench.write(sq.ADDR_SEQ_DATA, value)
+            await bench.step(addr=sq.ADDR_SEQ_DATA)
+            await bench.step(addr=sq.ADDR_SEQ_DATA)
+            seen = int(dut.rdata.value)
+            if index < len(sq.SETTINGS):
+                setting = sq.SETTINGS[index]
+                wanted = min(max(value & ((1 << setting.width) - 1), setting.low), setting.high)
+                assert reset_value == setting.reset or value != 0, f"{setting.name} reset {reset_value}"
+            else:
+                wanted = 0
+            assert seen == wanted, f"index {index} took {value:#x} as {seen:#x}, not {wanted:#x}"
+
+
+@cocotb.test()
+async def owned_codes_refused_while_running(dut):
+    """While the sequencer runs, writes of GAIN, INTEG, PVT and ACQ change nothing."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await bench.reset()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    await bench.run_until(lambda sample: sample.state == sq.PARK, COLD_START_LIMIT)
+    for addr, value in ((lf.ADDR_GAIN, 0x123), (lf.ADDR_INTEG, 0x7FFFFF), (lf.ADDR_PVT, 3), (lf.ADDR_ACQ, 29)):
+        before = (bench.model.gain, bench.model.pvt, bench.model.acq)
+        await bench.write(addr, value)
+        after = (bench.model.gain, bench.model.pvt, bench.model.acq)
+        assert before == after, f"write to {addr:#x} taken while running"
+        assert bench.model.integ != lf.to_signed(0x7FFFFF, lf.INTEG_WIDTH)
+    await lock_and_hold(bench, COLD_START_LIMIT)
