@@ -41,6 +41,8 @@ class Parameters:
     ref_jitter_s: float         # rms FREF edge jitter
     tdc_noise_s: float          # rms input-referred TDC noise
     bank_ratio: float = 1.0     # deviation just after a code change over the step, 1 for a plain lag
+    trk_tau_s: float = 0.0      # the same for the tracking bank; 0 takes bank_tau_s and bank_ratio
+    trk_ratio: float = 1.0
     details: dict = field(default_factory=dict)
 
     @property
@@ -66,7 +68,7 @@ class Parameters:
         if not source:
             raise PlantError(f"{origin}: neither generated_by nor written_by is given")
         names = {item.name for item in fields(cls)} - {"source"}
-        optional = {"bank_ratio", "details"}
+        optional = {"bank_ratio", "trk_tau_s", "trk_ratio", "details"}
         missing = sorted(names - set(data) - optional)
         unknown = sorted(set(data) - names)
         if missing:
@@ -96,11 +98,12 @@ class Parameters:
             positive(name)
         if not isinstance(self.divide, int) or self.divide <= 0:
             raise PlantError(f"{origin}: divide must be a positive integer")
-        for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s", "bank_ratio"):
+        for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s", "bank_ratio", "trk_tau_s",
+                     "trk_ratio"):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise PlantError(f"{origin}: {name} must be a finite number")
-            if name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s") and value < 0:
+            if name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "trk_tau_s") and value < 0:
                 raise PlantError(f"{origin}: {name} must not be negative")
         numbers("c_pvt_f", PVT_BITS)
         numbers("c_acq_f", ACQ_BITS)
@@ -112,7 +115,7 @@ class Parameters:
             raise PlantError(f"{origin}: every bank bit must remove capacitance")
         if self.c_max_f - sum(self.c_pvt_f) - sum(self.c_acq_f) - self.c_trk_f[-1] <= 0:
             raise PlantError(f"{origin}: the banks remove more than the whole tank capacitance")
-        if np.any(np.diff(self.tdc_thresholds_s) <= 0):
+        if np.any(np.diff(self.tdc_thresholds_s) < 0) or self.tdc_thresholds_s[-1] <= self.tdc_thresholds_s[0]:
             raise PlantError(f"{origin}: TDC thresholds must rise with the stage")
         if not isinstance(self.details, dict):
             raise PlantError(f"{origin}: details must be an object")
@@ -200,26 +203,37 @@ class Pll:
         self.dco = Dco(params)
         self.random = np.random.default_rng(seed)
         self.period_s = 1 / params.f_ref_hz
+        self.codes = (pvt, acq, trk)
         self.code_hz = self.dco.frequency_hz(pvt, acq, trk)
-        self.deviation_hz = 0.0          # bank settling still to come, decays with bank_tau_s
+        self.deviation_hz = [0.0, 0.0]   # settling still to come from the PVT and ACQ banks, and from TRK
         self.frequency_offset_hz = 0.0   # drift of supply or temperature, added to every code
         self.error_s = 0.0
         self.running = True
         self.cycles = 0
 
     @property
+    def settling(self):
+        """Time constant and step ratio of the PVT and ACQ banks, then of the tracking bank."""
+        params = self.params
+        if params.trk_tau_s > 0:
+            return (params.bank_tau_s, params.bank_ratio), (params.trk_tau_s, params.trk_ratio)
+        return (params.bank_tau_s, params.bank_ratio), (params.bank_tau_s, params.bank_ratio)
+
+    @property
     def frequency_now_hz(self):
-        return self.code_hz + self.deviation_hz
+        return self.code_hz + sum(self.deviation_hz)
+
+    def frequency_at(self, time, f_code, deviation):
+        return f_code + sum(value * math.exp(-time / tau) for value, (tau, _) in zip(deviation, self.settling))
 
     def cycles_between(self, start_s, stop_s, f_before, f_code, deviation):
         """DCO cycles from start_s to stop_s; the codes change at 0, where the frequency becomes
-        f_code + deviation exp(-t / bank_tau_s)."""
-        tau = self.params.bank_tau_s
-
+        f_code plus each bank's deviation decaying with its own time constant."""
         def phase(time):
             if time <= 0:
                 return f_before * time
-            return f_code * time + deviation * tau * (1 - math.exp(-time / tau))
+            return f_code * time + sum(value * tau * (1 - math.exp(-time / tau))
+                                       for value, (tau, _) in zip(deviation, self.settling))
 
         return phase(stop_s) - phase(start_s)
 
@@ -229,22 +243,26 @@ class Pll:
         if not self.running:
             return self.error_s
         params = self.params
-        tau = params.bank_tau_s
         f_before = self.frequency_now_hz
+        f_banks = self.dco.frequency_hz(pvt, acq, self.codes[2]) + self.frequency_offset_hz
         f_code = self.dco.frequency_hz(pvt, acq, trk) + self.frequency_offset_hz
-        deviation = self.deviation_hz + (self.code_hz - f_code) * params.bank_ratio
+        (_, bank_ratio), (_, trk_ratio) = self.settling
+        deviation = [self.deviation_hz[0] + (self.code_hz - f_banks) * bank_ratio,
+                     self.deviation_hz[1] + (f_banks - f_code) * trk_ratio]
 
         # Solve for the next FDIV edge: params.divide DCO cycles after the present one.
         start = self.error_s
         edge = self.period_s + start
         for _ in range(self.NEWTON_STEPS):
             short = params.divide - self.cycles_between(start, edge, f_before, f_code, deviation)
-            edge += short / (f_code + deviation * math.exp(-max(edge, 0.0) / tau))
+            edge += short / self.frequency_at(max(edge, 0.0), f_code, deviation)
         error = edge - self.period_s
         error += params.dco_walk_s * self.random.standard_normal()
 
+        self.codes = (pvt, acq, trk)
         self.code_hz = f_code
-        self.deviation_hz = deviation * math.exp(-self.period_s / tau)
+        self.deviation_hz = [value * math.exp(-self.period_s / tau)
+                             for value, (tau, _) in zip(deviation, self.settling)]
         self.error_s = self.wrap(error)
         return self.error_s + params.ref_jitter_s * self.random.standard_normal()
 

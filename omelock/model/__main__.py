@@ -1,0 +1,27 @@
+import sys
+
+from omelock import spice, waves
+from omelock.model import blocks, estimate, fit, lock, noise
+
+
+def main():
+    corner = blocks.Corner.from_environment()
+    spice.write_spiceinit(corner.folder)
+    runs = estimate.block_runs(corner)
+    params = estimate.parameters(corner, runs)
+    params.save(corner.folder / estimate.PARAMETER_FILE)
+    figures = estimate.figures(params, runs)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in estimate.notes(params, runs):
+        print(f"model: {line}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, fit.FitError, noise.NoiseError, lock.LockError, spice.SpiceError,
+            waves.WaveError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

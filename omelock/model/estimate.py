@@ -1,0 +1,320 @@
+import math
+import resource
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from omelock import dco as dco_bench
+from omelock import loopfilter as logic
+from omelock import plant, spice, waves
+from omelock.model import blocks, fit, lock, noise, response, spur
+
+PARAMETER_FILE = "model_params.json"
+NOISE_PHASES = 8
+START_PHASES = 4
+KICK_GUARD = 5e-12
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# BLOCK RUNS
+def tdc_transfer(corner):
+    """The TDC transfer sweep on transistors, as the TDC bench measures it."""
+    from omelock import tdc
+    if not hasattr(tdc, "transfer"):
+        raise blocks.BlockError("omelock.tdc has no transfer sweep to take the TDC thresholds from")
+    folder = corner.folder / "tdc"
+    folder.mkdir(exist_ok=True)
+    spice.write_spiceinit(folder)
+    return tdc.transfer(corner.header, corner.netlist, corner.vdd, folder)
+
+
+def bias_points(corner, count=NOISE_PHASES):
+    """outp and outn at count evenly spaced phases of the last full cycle of the mid-code run."""
+    time, value, outp, outn = blocks.code_wave(corner, blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
+    rising = waves.crossings(time, value, 0.0, "rise")
+    if rising.size < 3:
+        raise blocks.BlockError("the mid-code run has too few cycles for the bias points")
+    start, stop = rising[-2], rising[-1]
+    moments = start + (stop - start) * np.arange(count) / count
+    return np.interp(moments, time, outp), np.interp(moments, time, outn)
+
+
+def block_runs(corner):
+    """Every block simulation the model needs, two at a time."""
+    started = cpu_seconds()
+    runs = {}
+    mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transfer = pool.submit(tdc_transfer, corner)
+        first = pool.submit(blocks.dco_frequency, corner, *mid)
+        codes = {code: pool.submit(blocks.dco_frequency, corner, *code) for code in blocks.FIT_CODES if code != mid}
+        settling = pool.submit(blocks.settling_trace, corner, "settling", blocks.SETTLE_FROM, blocks.SETTLE_TO)
+        trk_settling = pool.submit(blocks.settling_trace, corner, "trk_settling", blocks.TRK_SETTLE_FROM,
+                                   blocks.TRK_SETTLE_TO)
+        startup = pool.submit(blocks.startup_run, corner)
+        switching = pool.submit(blocks.switching_noise, corner)
+        coil = pool.submit(blocks.noise_spectrum, corner, "coil", blocks.coil_noise_deck(corner, "coil"))
+
+        first.result()
+        kicks = pool.submit(blocks.kick_run, corner, blocks.code_rising(corner, *mid))
+        outp, outn = bias_points(corner)
+        points = [pool.submit(blocks.noise_spectrum, corner, f"bias{index}",
+                              blocks.bias_noise_deck(corner, f"bias{index}", p, n))
+                  for index, (p, n) in enumerate(zip(outp, outn))]
+
+        runs["table"] = [(*mid, first.result()[0])] + [(*code, future.result()[0]) for code, future in codes.items()]
+        runs["settling"] = settling.result()[:2]
+        runs["trk_settling"] = trk_settling.result()[:2]
+        runs["startup"] = startup.result()[:2]
+        runs["switching"] = switching.result()[0]
+        runs["coil"] = coil.result()[:2]
+        runs["kicks"] = kicks.result()[:2]
+        runs["bias"] = [future.result()[:2] for future in points]
+        runs["tdc"] = transfer.result()
+    runs["cpu_runs_s"] = cpu_seconds() - started
+    return runs
+
+
+# PARAMETERS
+def tank_frequency(tank, inductance, pvt, acq, trk):
+    capacitance = tank["c_max_f"] - sum(((pvt >> k) & 1) * value for k, value in enumerate(tank["c_pvt_f"]))
+    capacitance -= sum(((acq >> k) & 1) * value for k, value in enumerate(tank["c_acq_f"]))
+    capacitance -= tank["c_trk_f"][trk]
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def dco_sensitivity(runs):
+    """Kick phases and h = delta phi / delta q from the kick run."""
+    data, kicks = runs["kicks"]
+    value = data["v(outp)"] - data["v(outn)"]
+    edges = waves.crossings(data["time"], value, 0.0, "both")
+    rising = waves.crossings(data["time"], value, 0.0, "rise")
+    start = kicks[0] - 3 * blocks.CYCLE
+    return noise.phase_sensitivity(edges[edges > start], rising[rising > start], kicks, blocks.KICK_CHARGE,
+                                   KICK_GUARD)
+
+
+def dco_noise(runs, f_carrier):
+    """Sensitivity, white and flicker densities at the bias points, and S_phi at the offsets."""
+    phases, sensitivity = dco_sensitivity(runs)
+    bias_phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    h = noise.periodic_interp(bias_phases, phases, sensitivity)
+    coil_frequency, coil_density = runs["coil"]
+    coil_white = float(np.interp(f_carrier, coil_frequency, coil_density))
+    white, spectra = [], []
+    for frequency, density in runs["bias"]:
+        carrier = float(np.interp(math.log(f_carrier), np.log(frequency), density))
+        white.append(carrier + coil_white)
+        spectra.append((frequency, density, carrier))
+
+    def flicker(offset):
+        return [max(float(np.interp(math.log(offset), np.log(frequency), density)) - carrier, 0.0)
+                for frequency, density, carrier in spectra]
+
+    offsets = noise.offsets_grid()
+    s_phi = noise.dco_phase_noise(offsets, h, white, flicker)
+    white_only = noise.dco_phase_noise([1e6], h, white, lambda offset: [0.0] * NOISE_PHASES)[0]
+    return offsets, s_phi, white_only, {"isf_h_rms": float(np.sqrt(np.mean(sensitivity ** 2))),
+                                        "coil_white_a2hz": coil_white,
+                                        "bias_white_a2hz_mean": float(np.mean(white))}
+
+
+def edge_jitter(frequency, density, slew):
+    """rms edge jitter: the output noise integrated over the sweep, over the slew at the crossing."""
+    return math.sqrt(np.trapezoid(density, frequency)) / abs(slew)
+
+
+def buffer_jitter(runs, vdd):
+    data, _ = runs["kicks"]
+    div2_slew = blocks.edge_slew(data["time"], data["v(ip)"] - data["v(in)"], 0.0)
+    stage = [f"v({node})" for node in blocks.C2C_STAGE]
+    c2c_slew = blocks.edge_slew(data["time"], data[stage[0]] - data[stage[1]], 0.0)
+    c2c = edge_jitter(*runs["switching"]["c2c"], c2c_slew)
+    # div30 is taken as its clock's c2c plus one stage like it, because a standalone run of the
+    # TSPC ring gives no FDIV edge to take a slew from (its preset does not take there).
+    return {
+        "div2": edge_jitter(*runs["switching"]["div2"], div2_slew),
+        "c2c": c2c,
+        "div30": math.sqrt(2) * c2c,
+    }
+
+
+def parameters(corner, runs):
+    """plant.Parameters fitted to the block runs of this corner."""
+    inductance = fit.coil_inductance()
+    tank = fit.fit_tank(runs["table"], inductance)
+    before = tank_frequency(tank, inductance, *blocks.SETTLE_FROM)
+    after = tank_frequency(tank, inductance, *blocks.SETTLE_TO)
+    tau, ratio = fit.bank_settling(*runs["settling"], before, after)
+    trk_before = tank_frequency(tank, inductance, *blocks.TRK_SETTLE_FROM)
+    trk_after = tank_frequency(tank, inductance, *blocks.TRK_SETTLE_TO)
+    trk_tau, trk_ratio = fit.bank_settling(*runs["trk_settling"], trk_before, trk_after)
+    thresholds = fit.tdc_thresholds(runs["tdc"])
+    startup = dco_bench.startup_time(*runs["startup"])
+
+    f_carrier = blocks.F_REF * blocks.DIVIDE
+    _, _, white_1mhz, dco_details = dco_noise(runs, f_carrier)
+    walk = noise.walk_per_cycle(white_1mhz, 1e6, f_carrier, blocks.F_REF)
+    buffers = buffer_jitter(runs, corner.vdd)
+    offsets = noise.offsets_grid()
+    reference = noise.integrated_jitter(offsets, noise.reference_noise(offsets), blocks.F_REF)
+    output_period = 2 / f_carrier
+
+    details = {
+        "fit_residual_hz": tank["residual_hz"],
+        "settling_step": [list(blocks.SETTLE_FROM), list(blocks.SETTLE_TO)],
+        "trk_settling_step": [list(blocks.TRK_SETTLE_FROM), list(blocks.TRK_SETTLE_TO)],
+        "tdc_transfer": {key: value for key, value in runs["tdc"].items() if key != "thresholds_s"
+                         and isinstance(value, (int, float))},
+        "edge_jitter_s": buffers,
+        "realign": "assumed: half-period grid of the output period, centred on FREF; not from a run",
+        "div30": "assumed: FDIV edge jitter is sqrt(2) times the c2c's; no div30 run",
+        **dco_details,
+    }
+    return plant.Parameters(
+        corner=corner.name,
+        source=f"make model (python3 -m omelock.model), from transistor runs at corner {corner.name}",
+        f_ref_hz=blocks.F_REF, divide=blocks.DIVIDE, inductance_h=inductance,
+        c_max_f=tank["c_max_f"], c_pvt_f=tank["c_pvt_f"], c_acq_f=tank["c_acq_f"], c_trk_f=tank["c_trk_f"],
+        bank_tau_s=tau, bank_ratio=ratio, trk_tau_s=trk_tau, trk_ratio=trk_ratio, startup_s=startup, tdc_thresholds_s=thresholds,
+        realign_centre_s=0.0, realign_grid_s=output_period / 2,
+        dco_walk_s=walk, ref_jitter_s=reference, tdc_noise_s=buffers["div30"], details=details)
+
+
+# FIGURES
+def loop_coefficients():
+    filter_logic = logic.LoopLogic()
+    scale = 1 << logic.COEF_FRAC
+    return filter_logic.alpha_narrow / scale, filter_logic.rho_narrow / scale
+
+
+def jitter_by_source(params, runs):
+    """Integrated jitter at the output from each source, in seconds, through the linear loop."""
+    alpha, rho = loop_coefficients()
+    f_ref, f_dco = params.f_ref_hz, params.f_target_hz
+    f_out = f_dco / 2
+    offsets = noise.offsets_grid()
+    closed = np.abs(response.discrete_response(offsets, alpha, rho, f_ref)) ** 2
+    error = np.abs(1 - response.discrete_response(offsets, alpha, rho, f_ref)) ** 2
+    pvt, acq = lock.lock_codes(params)
+    unit = lock.tracking_unit_hz(params, pvt, acq)
+    _, s_dco, _, _ = dco_noise(runs, f_dco)
+    edges = params.details["edge_jitter_s"]
+    tdc_level = 2 * noise.tdc_floor(params.tdc_step_s, 1 / f_out, f_ref)
+    spectra = {
+        "dco": s_dco / 4 * error,
+        "tdc": np.full_like(offsets, tdc_level) * closed,
+        "trk": np.full_like(offsets, noise.tracking_quantisation(unit, f_dco, f_ref, f_out)) * error,
+        "ref": noise.reference_noise(offsets) * (f_out / f_ref) ** 2 * closed,
+        "div30": np.full_like(offsets, noise.white_edge_noise(edges["div30"], f_ref, f_out)) * closed,
+        "div2": np.full_like(offsets, noise.white_edge_noise(edges["div2"], f_out, f_out)),
+        "c2c": np.full_like(offsets, noise.white_edge_noise(edges["c2c"], f_out, f_out)),
+    }
+    return {name: noise.integrated_jitter(offsets, density, f_out) for name, density in spectra.items()}
+
+
+def sequences(params):
+    """Worst cold start and relock over several starting phases, or None where not built."""
+    try:
+        from omelock import sequence
+    except ImportError:
+        return None
+    if not hasattr(sequence, "cold_start") or not hasattr(sequence, "relock"):
+        return None
+    period = 1 / params.f_ref_hz
+    found = {}
+    for name, run in (("cold_start", sequence.cold_start), ("relock", sequence.relock)):
+        worst = None
+        for index in range(START_PHASES):
+            result = run(params, start_phase_s=period * index / START_PHASES, seed=index + 1)
+            settled = result.settled_s
+            time = math.inf if settled is None else settled
+            if worst is None or time > worst[0]:
+                worst = (time, result)
+        found[name] = worst
+    return found
+
+
+def figures(params, runs):
+    started = cpu_seconds()
+    result = {}
+    details = params.details
+    dco = plant.Dco(params)
+    pvt, acq = lock.lock_codes(params)
+    unit = lock.tracking_unit_hz(params, pvt, acq)
+
+    # DCO AND TDC
+    result.update(
+        dco_l_nh=params.inductance_h * 1e9,
+        dco_f_min_ghz=dco.frequency_hz(0, 0, 0) / 1e9,
+        dco_f_max_ghz=dco.frequency_hz(31, 31, 16) / 1e9,
+        dco_pvt_step_mhz=(dco.frequency_hz(17, 16, 8) - dco.frequency_hz(16, 16, 8)) / 1e6,
+        dco_acq_step_mhz=(dco.frequency_hz(16, 17, 8) - dco.frequency_hz(16, 16, 8)) / 1e6,
+        dco_trk_unit_mhz=unit / 1e6,
+        dco_fit_residual_mhz=details["fit_residual_hz"] / 1e6,
+        dco_bank_tau_ns=params.bank_tau_s * 1e9,
+        dco_bank_ratio=params.bank_ratio,
+        dco_trk_tau_ns=params.trk_tau_s * 1e9,
+        dco_trk_ratio=params.trk_ratio,
+        dco_startup_ns=params.startup_s * 1e9,
+        dco_walk_fs=params.dco_walk_s * 1e15,
+        lock_pvt=pvt, lock_acq=acq,
+        tdc_step_ps=params.tdc_step_s * 1e12,
+        tdc_offset_ps=params.tdc_offset_s * 1e12,
+    )
+
+    # LOOP
+    alpha, rho = loop_coefficients()
+    gain = lock.normalised_gain(params, pvt, acq)
+    loop_gain = gain * lock.drift_per_unit(params, unit)
+    linear_bandwidth, linear_peaking = response.linear_figures(alpha, rho, params.f_ref_hz, loop_gain)
+    quantised = lock.quantised_figures(params)
+    result.update(
+        gain=gain,
+        bandwidth_linear_mhz=linear_bandwidth / 1e6,
+        peaking_linear_db=linear_peaking,
+        bandwidth_mhz=lock.worst_bandwidth(quantised) / 1e6,
+        bandwidth_min_mhz=min(item[1] for item in quantised) / 1e6,
+        bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
+        peaking_db=max(item[2] for item in quantised),
+    )
+    trace = lock.wander(params, 0.5)
+    result.update(lock_error_rms_ps=float(np.std(trace.error_s)) * 1e12,
+                  lock_error_mean_ps=float(np.mean(trace.error_s - params.tdc_offset_s)) * 1e12)
+
+    # JITTER
+    sources = jitter_by_source(params, runs)
+    for name, value in sources.items():
+        result[f"jitter_{name}_ps"] = value * 1e12
+    result["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
+
+    # SPUR
+    level, frequency, _ = spur.largest_spur(params)
+    result.update(ref_spur_dbc=level, ref_spur_offset_mhz=frequency / 1e6)
+
+    # COLD START AND RELOCK
+    found = sequences(params)
+    if found is not None:
+        for name, (time, run) in found.items():
+            result[f"{name}_us"] = time * 1e6
+            for step, cycles in run.steps().items():
+                result[f"{name}_{step}_cycles"] = cycles
+    runs["sequences_built"] = found is not None
+
+    result["model_cpu_s"] = runs["cpu_runs_s"] + cpu_seconds() - started
+    return result
+
+
+def notes(params, runs):
+    lines = ["jitter_ps is an estimate from simulated sensitivities and device noise, through the linear loop",
+             "the reference is an assumed typical 125 MHz crystal oscillator, not a measured part",
+             "G is computed as gain normalisation would land it; the sequencer's normalisation is not run here",
+             params.details["realign"], params.details["div30"]]
+    if not runs.get("sequences_built"):
+        lines.append("cold_start_us and relock_us are not printed: omelock.sequence (cold_start, relock) is not built")
+    return lines

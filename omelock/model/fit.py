@@ -1,0 +1,128 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from omelock.plant import ACQ_BITS, PVT_BITS, TRK_UNITS
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+COIL = ROOT / "models" / "coil.spice"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class FitError(ValueError):
+    """Block results that the model cannot be fitted to."""
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)\w*", text.lower())
+    if not match:
+        raise FitError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def coil_inductance(path=COIL):
+    """Differential inductance of the coil model: its series inductors between the two ends."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: no coil model")
+    total = 0.0
+    for line in path.read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower().startswith("l") and len(fields) >= 4:
+            total += spice_number(fields[3])
+    if total <= 0:
+        raise FitError(f"{path}: no inductor found")
+    return total
+
+
+def tank_capacitance(frequency, inductance):
+    """C = 1 / (L (2 pi f)^2), the resonance of an LC tank."""
+    return 1 / (inductance * (2 * math.pi * np.asarray(frequency, dtype=float)) ** 2)
+
+
+def design_row(pvt, acq, trk):
+    """Coefficients of c_max, the PVT bits, the ACQ bits, the unit and the curvature of the tracking bank."""
+    return ([1.0] + [-float((pvt >> k) & 1) for k in range(PVT_BITS)]
+            + [-float((acq >> k) & 1) for k in range(ACQ_BITS)] + [-float(trk), -float(trk * trk)])
+
+
+def fit_tank(table, inductance):
+    """Bank capacitances from the frequencies at a set of codes.
+
+    The tank follows C(code) = c_max - sum of the bits' capacitances - (u t + w t^2) for t
+    tracking units, with C from the resonance. Returns a dict of the fitted capacitances and the
+    rms frequency residual.
+    """
+    if len(table) < 2 + PVT_BITS + ACQ_BITS + 2:
+        raise FitError(f"{len(table)} codes are too few for the tank fit")
+    rows = np.array([design_row(*row[:3]) for row in table])
+    frequency = np.array([row[3] for row in table], dtype=float)
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise FitError("a code frequency is not a positive number")
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise FitError("the codes do not separate every bank bit")
+    solution, *_ = np.linalg.lstsq(rows, tank_capacitance(frequency, inductance), rcond=None)
+    c_max, c_pvt, c_acq = solution[0], solution[1:1 + PVT_BITS], solution[1 + PVT_BITS:1 + PVT_BITS + ACQ_BITS]
+    unit, curvature = solution[-2:]
+    units = np.arange(TRK_UNITS + 1)
+    c_trk = unit * units + curvature * units ** 2
+    if np.any(c_pvt <= 0) or np.any(c_acq <= 0) or np.any(np.diff(c_trk) <= 0):
+        raise FitError("a fitted bank bit does not raise the frequency")
+    fitted = 1 / (2 * math.pi * np.sqrt(inductance * (rows @ solution)))
+    return {
+        "c_max_f": float(c_max),
+        "c_pvt_f": [float(value) for value in c_pvt],
+        "c_acq_f": [float(value) for value in c_acq],
+        "c_trk_f": [float(value) for value in c_trk],
+        "residual_hz": float(np.sqrt(np.mean((fitted - frequency) ** 2))),
+    }
+
+
+def settling_decay(time, deviation):
+    """Amplitude and time constant of deviation = A exp(-t / tau), fitted over the trace."""
+    time = np.asarray(time, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    if time.size < 4 or time.size != deviation.size:
+        raise FitError("a settling fit needs four or more cycles")
+    scale = np.max(np.abs(deviation))
+    if scale == 0 or not np.isfinite(scale):
+        raise FitError("the settling trace has no deviation to fit")
+    nanoseconds = time * 1e9
+    try:
+        (amplitude, tau), _ = curve_fit(lambda t, a, tau: a * np.exp(-t / tau), nanoseconds, deviation / scale,
+                                        p0=(1.0, 2.0), bounds=([-np.inf, 0.01], [np.inf, 1000.0]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"the settling trace does not fit one exponential: {error}") from None
+    return float(amplitude * scale), float(tau * 1e-9)
+
+
+def bank_settling(time, frequency, f_before, f_after, skip=0.3e-9):
+    """Settling of the banks after a step from f_before to f_after.
+
+    Returns the time constant and the ratio of the deviation's amplitude to the step, which is 1
+    for a bank that simply lags and larger when the switch nodes overshoot.
+    """
+    time = np.asarray(time, dtype=float)
+    keep = time >= skip
+    amplitude, tau = settling_decay(time[keep], np.asarray(frequency)[keep] - f_after)
+    step = f_before - f_after
+    if step == 0:
+        raise FitError("the settling step does not move the frequency")
+    return tau, amplitude / step
+
+
+def tdc_thresholds(transfer):
+    """The 32 thresholds from the TDC transfer sweep, checked to rise."""
+    try:
+        thresholds = [float(value) for value in transfer["thresholds_s"]]
+    except (KeyError, TypeError, ValueError):
+        raise FitError("the TDC transfer gives no thresholds_s") from None
+    if len(thresholds) != 32 or not all(math.isfinite(value) for value in thresholds):
+        raise FitError("the TDC transfer must give 32 finite thresholds")
+    # Two stages can flip between the same two swept inputs (a missing code), so ties are kept.
+    if np.any(np.diff(thresholds) < 0) or thresholds[-1] <= thresholds[0]:
+        raise FitError("the TDC thresholds do not rise with the stage")
+    return thresholds

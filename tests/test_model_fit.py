@@ -1,0 +1,110 @@
+import math
+
+import numpy as np
+import pytest
+
+from omelock.model import blocks, fit
+
+INDUCTANCE = 1.02e-9
+C_MAX = 540e-15
+C_PVT = [5.1e-15 * 2 ** k * (1 + 0.03 * k) for k in range(5)]
+C_ACQ = [0.37e-15 * 2 ** k for k in range(5)]
+UNIT, CURVATURE = 0.11e-15, -0.6e-18
+
+
+def frequency(pvt, acq, trk):
+    capacitance = C_MAX - sum(((pvt >> k) & 1) * C_PVT[k] for k in range(5))
+    capacitance -= sum(((acq >> k) & 1) * C_ACQ[k] for k in range(5)) + UNIT * trk + CURVATURE * trk ** 2
+    return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * capacitance))
+
+
+def table(codes=blocks.FIT_CODES):
+    return [(*code, frequency(*code)) for code in codes]
+
+
+def test_fit_recovers_the_tank():
+    tank = fit.fit_tank(table(), INDUCTANCE)
+    assert tank["c_max_f"] == pytest.approx(C_MAX, rel=1e-9)
+    assert np.allclose(tank["c_pvt_f"], C_PVT, rtol=1e-6)
+    assert np.allclose(tank["c_acq_f"], C_ACQ, rtol=1e-6)
+    assert tank["c_trk_f"][16] == pytest.approx(16 * UNIT + 256 * CURVATURE, rel=1e-6)
+    assert tank["residual_hz"] < 1.0
+
+
+def test_fit_of_noisy_frequencies_stays_close():
+    noisy = [(*row[:3], row[3] + 50e3 * (-1) ** index) for index, row in enumerate(table())]
+    tank = fit.fit_tank(noisy, INDUCTANCE)
+    assert np.allclose(tank["c_pvt_f"], C_PVT, rtol=0.02)
+    assert 10e3 < tank["residual_hz"] < 100e3
+
+
+def test_fit_needs_every_bit():
+    codes = [code for code in blocks.FIT_CODES[:-4] if code[0] != blocks.PVT_MID ^ 4]
+    codes += [blocks.FIT_CODES[-2], blocks.FIT_CODES[-1], blocks.FIT_CODES[0], blocks.FIT_CODES[0]]
+    with pytest.raises(fit.FitError):
+        fit.fit_tank(table(codes), INDUCTANCE)
+    with pytest.raises(fit.FitError):
+        fit.fit_tank(table()[:5], INDUCTANCE)
+
+
+def test_fit_refuses_a_bank_that_slows_the_dco():
+    swapped = [(pvt, acq, trk, frequency(31 - pvt, acq, trk)) for pvt, acq, trk, _ in table()]
+    with pytest.raises(fit.FitError):
+        fit.fit_tank(swapped, INDUCTANCE)
+
+
+def test_fit_refuses_a_garbled_frequency():
+    rows = table()
+    rows[3] = (*rows[3][:3], float("nan"))
+    with pytest.raises(fit.FitError):
+        fit.fit_tank(rows, INDUCTANCE)
+
+
+def test_coil_inductance(tmp_path):
+    assert fit.coil_inductance() == pytest.approx(1.02e-9)
+    path = tmp_path / "coil.spice"
+    path.write_text(".subckt coil a b ct\nra a b 2\n.ends coil\n")
+    with pytest.raises(fit.FitError):
+        fit.coil_inductance(path)
+    with pytest.raises(fit.FitError):
+        fit.coil_inductance(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("ratio", [1.0, -4.0])
+def test_bank_settling(ratio):
+    before, after, tau = 7.40e9, 7.44e9, 1.5e-9
+    time = np.linspace(0, 6e-9, 45)
+    trace = after + (before - after) * ratio * np.exp(-time / tau)
+    found_tau, found_ratio = fit.bank_settling(time, trace, before, after)
+    assert found_tau == pytest.approx(tau, rel=1e-3)
+    assert found_ratio == pytest.approx(ratio, rel=1e-3)
+
+
+def test_bank_settling_needs_a_step():
+    time = np.linspace(0, 6e-9, 45)
+    with pytest.raises(fit.FitError):
+        fit.bank_settling(time, np.full(45, 7.4e9), 7.4e9, 7.4e9)
+    with pytest.raises(fit.FitError):
+        fit.bank_settling(time[:3], np.full(3, 7.4e9), 7.3e9, 7.4e9)
+
+
+def test_tdc_thresholds():
+    rising = [(k - 16) * 7e-12 for k in range(32)]
+    assert fit.tdc_thresholds({"thresholds_s": rising}) == rising
+    for bad in ({}, {"thresholds_s": rising[:31]}, {"thresholds_s": rising[::-1]},
+                {"thresholds_s": rising[:31] + [float("nan")]}):
+        with pytest.raises(fit.FitError):
+            fit.tdc_thresholds(bad)
+
+
+def test_ports_and_instances(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt div30 ck ckb arm\n+ fdiv vdd vss\nm1 a b c d nch\n.ends div30\n")
+    assert blocks.ports(netlist, "div30") == ["ck", "ckb", "arm", "fdiv", "vdd", "vss"]
+    line = blocks.instance(netlist, "div30", "x1", {"ck": "c", "ckb": "cb", "arm": "0", "fdiv": "f",
+                                                     "vdd": "vdd", "vss": "0"})
+    assert line == "x1 c cb 0 f vdd 0 div30"
+    with pytest.raises(blocks.BlockError):
+        blocks.instance(netlist, "div30", "x1", {"ck": "c"})
+    with pytest.raises(blocks.BlockError):
+        blocks.ports(netlist, "tdc")

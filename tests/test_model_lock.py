@@ -1,0 +1,90 @@
+import math
+
+import numpy as np
+import pytest
+
+from omelock import loopfilter as logic
+from omelock import plant
+from omelock.model import lock, response, spur
+
+NOMINAL = plant.CASES / "plant_nominal.json"
+
+
+@pytest.fixture
+def params():
+    return plant.Parameters.load(NOMINAL)
+
+
+def shifted(params, offset):
+    params.tdc_thresholds_s = [value + offset for value in params.tdc_thresholds_s]
+    return params
+
+
+def settled_error(params, seed, lag=24e-12, cycles=160):
+    """The settling run's start in the model: wide gear with the automatic shift, lag at the first edge."""
+    pvt, acq = lock.lock_codes(params)
+    loop = lock.LockedLoop(params, 0.0, seed=seed, pvt=pvt, acq=acq)
+    loop.logic.mode, loop.logic.auto_gear, loop.logic.integ = logic.MODE_WIDE, True, 0
+    loop.pll.error_s = lag
+    trace = loop.run(np.zeros(cycles))
+    return float(np.mean(trace.error_s[-12:]))
+
+
+def test_normalised_gain(params):
+    pvt, acq = lock.lock_codes(params)
+    unit = lock.tracking_unit_hz(params, pvt, acq)
+    drift = unit / params.f_target_hz / params.f_ref_hz
+    assert lock.normalised_gain(params, pvt, acq) == pytest.approx(params.tdc_step_s / drift, abs=1 / 256)
+
+
+def test_lock_codes_sit_near_the_target(params):
+    pvt, acq = lock.lock_codes(params)
+    dco = plant.Dco(params)
+    assert abs(dco.frequency_hz(pvt, acq, 8) - params.f_target_hz) < 2e6
+
+
+@pytest.mark.parametrize("offset", [0.0, -15e-12, 12e-12])
+def test_settled_error_follows_the_tdc_offset(params, offset):
+    """The loop holds the FDIV edge at the TDC's zero, so a settled pin error is the TDC offset as driven."""
+    shifted(params, offset)
+    errors = [settled_error(params, seed) for seed in range(3)]
+    assert np.all(np.abs(np.array(errors) - params.tdc_offset_s) < params.tdc_step_s)
+
+
+def test_tone_gain_reads_a_known_ratio():
+    index = np.arange(2000)
+    reference = np.sin(2 * math.pi * 0.01 * index)
+    edges = 0.5 * np.sin(2 * math.pi * 0.01 * index - 0.3)
+    assert lock.tone_gain(edges, reference, 0.01 * 125e6, 125e6) == pytest.approx(0.5, rel=1e-3)
+    assert lock.tone_gain(reference, edges, 0.01 * 125e6, 125e6) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_quantised_loop_with_fine_tracking_and_a_dithered_tdc_follows_the_linear_loop(params):
+    """TDC noise of half a step makes the TDC's mean gain 1/dt and a tracking bank 5 times finer
+    makes rounding small, so the tone must see the linear loop."""
+    params.c_trk_f = [value / 5 for value in params.c_trk_f]
+    params.dco_walk_s, params.tdc_noise_s, params.bank_tau_s = 0.0, 0.5 * params.tdc_step_s, 1e-12
+    tones = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6)
+    measured = lock.quantised_response(params, 0.0, tones=tones)
+    pvt, acq = lock.lock_codes(params)
+    unit = lock.tracking_unit_hz(params, pvt, acq)
+    loop_gain = lock.normalised_gain(params, pvt, acq) * lock.drift_per_unit(params, unit)
+    linear = np.abs(response.discrete_response(np.array(tones), 0.07, 1e-3, params.f_ref_hz, loop_gain))
+    assert measured == pytest.approx(linear, rel=0.15)
+
+
+def test_worst_bandwidth_is_the_furthest_from_target():
+    figures = [(0.0, 1.8e6, 1.0), (0.5, 2.6e6, 1.2)]
+    assert lock.worst_bandwidth(figures) == 2.6e6
+    assert lock.worst_bandwidth(figures[::-1]) == 2.6e6
+    assert lock.worst_bandwidth([(0.0, 1.3e6, 1.0), (0.5, 2.6e6, 1.2)]) == 1.3e6
+
+
+def test_tone_amplitude_and_sideband():
+    index = np.arange(4096)
+    frequency, amplitude = spur.tone_amplitudes(2e-12 * np.cos(2 * math.pi * 256 / 4096 * index))
+    assert frequency[np.argmax(amplitude)] == pytest.approx(256 / 4096)
+    assert amplitude.max() == pytest.approx(2e-12, rel=1e-3)
+    assert spur.sideband_dbc(2e-12, 3.75e9) == pytest.approx(20 * math.log10(math.pi * 3.75e9 * 2e-12))
+    with pytest.raises(ValueError):
+        spur.tone_amplitudes([1.0, 2.0])
