@@ -17,25 +17,49 @@ SEED = 20261
 ICARUS_VERSION = "version 13"
 
 # Every case the bench must report, as module.test.
+CORNERS = ("nominal", "scaled_ss", "scaled_ff", "tt", "ss", "ff")
+FAST_CORNERS = ("nominal", "scaled_ff", "ff")
+
+
+def cases_over(name, corners):
+    return [f"{name}/corner={corner}" for corner in corners]
+
+
 CASES = {
     "test_omelock_logic": ["reset_leaves_no_unknown", "random_tdc_matches_model"],
     "test_loop_cases": [
-        "track_from_stored_codes/corner=nominal", "track_from_stored_codes/corner=tt",
-        "track_from_stored_codes/corner=ss", "track_from_stored_codes/corner=ff",
+        *cases_over("track_from_stored_codes", CORNERS),
         "latency_is_one_cycle", "phase_hit_gives_loss_of_lock", "gear_shift_during_transient",
-        "ramp_into_rail", "relock_after_power_down", "residual_beyond_tdc_range/corner=nominal",
-        "residual_beyond_tdc_range/corner=ff", "garbled_and_refused_writes", "reset_in_lock",
-        "cold_start/corner=nominal", "cold_start/corner=tt", "cold_start/corner=ss", "cold_start/corner=ff",
-        "relock_after_power_down_sequenced/corner=nominal", "relock_after_power_down_sequenced/corner=tt",
-        "relock_after_power_down_sequenced/corner=ss", "relock_after_power_down_sequenced/corner=ff",
-        "relock_from_stored_codes", "relock_beyond_tdc_range/corner=nominal", "relock_beyond_tdc_range/corner=ff",
+        "ramp_into_rail", "relock_after_power_down", *cases_over("residual_beyond_tdc_range", FAST_CORNERS),
+        "garbled_and_refused_writes", "reset_in_lock",
+        *cases_over("cold_start", CORNERS),
+        *cases_over("relock_after_power_down_sequenced", CORNERS),
+        "relock_from_stored_codes", *cases_over("relock_beyond_tdc_range", FAST_CORNERS),
         "phase_hit_relocks", "cal_fail_when_dco_cannot_reach", "drift_in_lock_steps_acq",
         "sequencer_settings_clamped", "owned_codes_refused_while_running",
     ],
 }
 
-# Failing cases that stay in the bench, with the reason. They are printed but not counted.
-LISTED_MISSES = {}
+MODEL_CORNERS = ("tt", "ss", "ff")
+PARAMETER_FILE = ROOT / "tests" / "cases" / "model_{corner}.json"
+
+
+def listed_misses(cases=CASES):
+    """Failing cases that stay in the bench, with the reason; printed but not counted.
+
+    A case at a corner of the model is listed only while that corner's parameter file is
+    missing, so it counts again as soon as make model has written the file.
+    """
+    misses = {}
+    for corner in MODEL_CORNERS:
+        path = Path(str(PARAMETER_FILE).format(corner=corner))
+        if path.is_file():
+            continue
+        reason = f"{path.relative_to(ROOT)} is not written yet (make model), so the case cannot run"
+        for key in case_names(cases):
+            if key.endswith(f"/corner={corner}"):
+                misses[key] = reason
+    return misses
 
 
 class BenchError(RuntimeError):
@@ -78,7 +102,7 @@ def read_results(path, expected):
     return outcomes
 
 
-def count_failures(outcomes, listed=LISTED_MISSES):
+def count_failures(outcomes, listed):
     """Report lines and the number of failed cases that are not listed misses."""
     lines, failures = [], 0
     for key, (passed, message) in outcomes.items():
@@ -143,7 +167,7 @@ def main():
     except BenchError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
-    lines, failures = count_failures(outcomes)
+    lines, failures = count_failures(outcomes, listed_misses())
     for line in lines:
         print(line)
     print(f"run time {time.monotonic() - start:.0f} s")

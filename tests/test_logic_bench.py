@@ -75,6 +75,17 @@ def test_case_reported_twice_fails_the_bench(tmp_path):
 
 def test_every_listed_miss_is_a_case_with_a_reason():
     names = bench.case_names()
-    for key, reason in bench.LISTED_MISSES.items():
+    for key, reason in bench.listed_misses().items():
         assert key in names
         assert reason.strip()
+
+
+def test_corner_cases_are_listed_only_while_their_file_is_missing(tmp_path, monkeypatch):
+    (tmp_path / "model_ss.json").write_text("{}")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    monkeypatch.setattr(bench, "PARAMETER_FILE", tmp_path / "model_{corner}.json")
+    misses = bench.listed_misses(CASES)
+    assert "test_a.two/corner=tt" in misses and "model_tt.json" in misses["test_a.two/corner=tt"]
+    cases = {"test_a": ["one/corner=ss", "two/corner=ff", "three"]}
+    misses = bench.listed_misses(cases)
+    assert sorted(misses) == ["test_a.two/corner=ff"]

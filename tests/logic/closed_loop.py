@@ -1,3 +1,4 @@
+import copy
 import math
 import random
 from dataclasses import dataclass
@@ -26,6 +27,36 @@ def corner_parameters(corner):
 
 def nominal_parameters():
     return plant.Parameters.load(NOMINAL)
+
+
+# Nominal parameters scaled by hand toward the slow and fast corners: TDC step 9.85 and
+# 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times. Stand-ins for
+# tests, not corners of the model.
+STAND_INS = {
+    "scaled_ss": (9.85 / 7.1, 0.8, 1.04),
+    "scaled_ff": (5.33 / 7.1, 1.15, 0.96),
+}
+
+
+def stand_in_parameters(name):
+    step_scale, unit_scale, tank_scale = STAND_INS[name]
+    params = copy.deepcopy(nominal_parameters())
+    params.tdc_thresholds_s = [value * step_scale for value in params.tdc_thresholds_s]
+    params.c_trk_f = [value * unit_scale for value in params.c_trk_f]
+    params.c_max_f *= tank_scale
+    params.c_pvt_f = [value * tank_scale for value in params.c_pvt_f]
+    params.c_acq_f = [value * tank_scale for value in params.c_acq_f]
+    params.check(name)
+    return params
+
+
+def parameters(corner):
+    """nominal, a stand-in, or a corner of the model (a missing file fails the case)."""
+    if corner == "nominal":
+        return nominal_parameters()
+    if corner in STAND_INS:
+        return stand_in_parameters(corner)
+    return corner_parameters(corner)
 
 
 # PLANT ARITHMETIC

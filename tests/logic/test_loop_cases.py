@@ -6,8 +6,8 @@ from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 from omelock import loopfilter as lf
 from omelock import sequencer as sq
 
-from closed_loop import (CTRL_RELOCK, CTRL_START, DRIVE_DELAY_NS, PERIOD_NS, LoopBench, corner_parameters, drive,
-                         nominal_parameters, stored_codes, true_gain, unit_hz, unknown_outputs)
+from closed_loop import (CTRL_RELOCK, CTRL_START, DRIVE_DELAY_NS, PERIOD_NS, LoopBench, drive, nominal_parameters,
+                         parameters, stored_codes, true_gain, unit_hz, unknown_outputs)
 
 PS = 1e-12
 LOCK_LIMIT = 400          # cycles from the start of tracking to the lock output
@@ -17,10 +17,6 @@ STARTING_PHASES = (0.1, 0.35, 0.6, 0.85)   # of the realignment grid
 COLD_START_LIMIT = 625 + 64 + 32            # 5 us, the lock detector's 64 cycles, margin
 RELOCK_LIMIT = 125 + 64 + 32                # 1 us, the same
 CAL_FAIL_LIMIT = 1000
-
-
-def parameters(corner):
-    return nominal_parameters() if corner == "nominal" else corner_parameters(corner)
 
 
 async def start_in_track(dut, params, seed=1, phase_s=None, wide_cycles=None):
@@ -50,7 +46,7 @@ def settled(bench, dut, label):
 # TRACKING FROM STORED CODES
 
 @cocotb.test()
-@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+@cocotb.parametrize(corner=["nominal", "scaled_ss", "scaled_ff", "tt", "ss", "ff"])
 async def track_from_stored_codes(dut, corner):
     """From stored codes and a realignment at several phases, the loop locks and holds the phase."""
     params = parameters(corner)
@@ -184,7 +180,7 @@ async def relock_after_power_down(dut):
 # REALIGNMENT BEYOND THE TDC RANGE
 
 @cocotb.test()
-@cocotb.parametrize(corner=["nominal", "ff"])
+@cocotb.parametrize(corner=["nominal", "scaled_ff", "ff"])
 async def residual_beyond_tdc_range(dut, corner):
     """A realignment residual past the TDC's reach saturates the word, and the loop still pulls in."""
     params = parameters(corner)
@@ -265,7 +261,7 @@ async def reset_in_lock(dut):
 # COLD START
 
 @cocotb.test()
-@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+@cocotb.parametrize(corner=["nominal", "scaled_ss", "scaled_ff", "tt", "ss", "ff"])
 async def cold_start(dut, corner):
     """From reset the sequencer searches, acquires, normalises and locks, from several starting phases."""
     params = parameters(corner)
@@ -291,7 +287,7 @@ async def cold_start_to_lock(bench):
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=["nominal", "tt", "ss", "ff"])
+@cocotb.parametrize(corner=["nominal", "scaled_ss", "scaled_ff", "tt", "ss", "ff"])
 async def relock_after_power_down_sequenced(dut, corner):
     """After a cold start, pd with the DCO stopped, then pd low: the sequencer relocks on the stored codes."""
     params = parameters(corner)
@@ -326,7 +322,7 @@ async def relock_from_stored_codes(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(corner=["nominal", "ff"])
+@cocotb.parametrize(corner=["nominal", "scaled_ff", "ff"])
 async def relock_beyond_tdc_range(dut, corner):
     """A relock whose realignment leaves the edge past the TDC's reach recaptures with ACQ and locks."""
     params = parameters(corner)
