@@ -23,21 +23,26 @@ SWEEP_STEP_PS = 2.0
 # SWEEP
 # FDIV - FREF at the sources, in ps. The fine part covers the +-64 ps window at the pins with
 # room for the skew of the two drivers, and the coarse parts reach past the last threshold at ss.
-FINE_SPAN_PS = 76
+FINE_LOW_PS = -60
+FINE_HIGH_PS = 74
 FINE_STEP_PS = 2
 COARSE_SPAN_PS = 196
-COARSE_STEP_PS = 6
+COARSE_STEP_PS = 8
 
 # EVENT TIMING
 # Events follow each other before the last stage has decided, so several ride the lines at once.
 # Every stage must still find FDIV at the right level on its clock edge: FDIV falls after the
 # latest threshold has sampled, and the next FREF edge reaches the earliest threshold only after
-# that fall. REACH_S bounds the thresholds at every corner.
+# that fall. REACH_S bounds the thresholds at every corner. A high level on the slow line grows
+# by up to 11 ps a cell at ss, which BROADEN_S allows for at the far stages. Each low level lasts
+# at least SETTLE_S, because the FDIV input buffer, loaded by the offset trim, carries a shorter
+# level into the delay of the next rising edge.
 REACH_S = 185e-12
 GUARD_S = 60e-12
-PULSE_MIN_S = 120e-12
-LOW_MIN_S = 120e-12
-REF_HIGH_S = 250e-12
+BROADEN_S = 180e-12
+SETTLE_S = 300e-12
+HIGH_MIN_S = 150e-12
+REF_HIGH_S = 300e-12
 EDGE_S = 30e-12
 FIRST_S = 1e-9
 TAIL_S = 2.6e-9  # the last FREF edge reaches the far stages and their clocks fall
@@ -59,9 +64,10 @@ class Plan:
 
 def sweep_phases_ps():
     """Source phases of the sweep in ps, in the order they are applied."""
-    low = np.arange(-COARSE_SPAN_PS, -FINE_SPAN_PS, COARSE_STEP_PS)
-    fine = np.arange(-FINE_SPAN_PS, FINE_SPAN_PS + 1, FINE_STEP_PS)
-    return np.concatenate([low, fine, -low[::-1]]).astype(float)
+    low = np.arange(-COARSE_SPAN_PS, FINE_LOW_PS, COARSE_STEP_PS)
+    fine = np.arange(FINE_LOW_PS, FINE_HIGH_PS + 1, FINE_STEP_PS)
+    high = np.arange(COARSE_SPAN_PS, FINE_HIGH_PS, -COARSE_STEP_PS)[::-1]
+    return np.concatenate([low, fine, high]).astype(float)
 
 
 def plan(phases_ps=None):
@@ -70,11 +76,12 @@ def plan(phases_ps=None):
     rises, falls = [], []
     start = FIRST_S
     for index, phase in enumerate(phases):
-        fall = max(REACH_S + GUARD_S, phase + PULSE_MIN_S)
+        fall = max(REACH_S + GUARD_S, phase + HIGH_MIN_S)
         rises.append(start)
         falls.append(start + fall)
         if index + 1 < phases.size:
-            start += max(fall + REACH_S + GUARD_S, fall - phases[index + 1] + LOW_MIN_S, REF_HIGH_S + LOW_MIN_S)
+            start += max(fall + REACH_S + GUARD_S + BROADEN_S, fall - phases[index + 1] + SETTLE_S,
+                         REF_HIGH_S + SETTLE_S)
     return Plan(phases, np.array(rises), np.array(falls), start + REF_HIGH_S + TAIL_S)
 
 
@@ -85,15 +92,13 @@ def clock_node(stage):
     return f"xdut.rl{stage - 16}" if stage >= 16 else f"xdut.re{16 - stage}"
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{when:.6e} {level:.4g}" for when, level in points) + ")"
-
-
-def pulse_points(rises, falls, vdd):
+def source(name, node, rises, falls, vdd, stop):
+    """A pulse train as a behavioural source of time, held low after its last pulse."""
     points = [(0.0, 0.0)]
     for rise, fall in zip(rises, falls):
         points += [(rise, 0.0), (rise + EDGE_S, vdd), (fall, vdd), (fall + EDGE_S, 0.0)]
-    return points
+    points.append((stop + 1e-9, 0.0))
+    return f"{name} {node} 0 v=pwl(time, " + ", ".join(f"{when:.6e}, {level:.4g}" for when, level in points) + ")"
 
 
 def vectors():
@@ -113,8 +118,10 @@ def deck(header, netlist, vdd, sweep):
         "vss vss 0 0",
         "",
         "* CLOCK SOURCES",
-        "vref ref_src 0 " + pwl(pulse_points(sweep.ref_rises_s, sweep.ref_rises_s + REF_HIGH_S, vdd)),
-        "vdiv div_src 0 " + pwl(pulse_points(sweep.div_rises_s, sweep.div_falls_s, vdd)),
+        "* A pwl voltage source would put a breakpoint on each of its corners, and the short steps after",
+        "* them cost a third of the run, so the trains come from behavioural sources of time.",
+        source("bref", "ref_src", sweep.ref_rises_s, sweep.ref_rises_s + REF_HIGH_S, vdd, sweep.stop_s),
+        source("bdiv", "div_src", sweep.div_rises_s, sweep.div_falls_s, vdd, sweep.stop_s),
         "",
         "* FREF DRIVER",
         "xrefa ref_n ref_src vdd vss sg13g2_inv_2",
@@ -268,11 +275,13 @@ def linearity(bounds, lsb):
 
 
 def stage_thresholds(phases, words):
-    """Threshold and bracket (s) of each stage's own bit, NaN where the bit does not switch once.
+    """Threshold and bracket (s) of each stage's own bit, NaN where it is not resolved.
 
     The threshold is the midpoint between the latest input at which the bit reads 0 and the earliest
-    at which it reads 1. A bit that reads 1 below an input where it reads 0 by more than two sweep
-    steps does not switch once and is left unresolved.
+    at which it reads 1; a bit that reads 1 below an input where it reads 0 by more than two sweep
+    steps does not switch once. Thresholds are taken outward from stage 16 while they do not fall
+    back, so a stage beyond the sweep stops its half-line. Such a stage can show a clean but false
+    switch, because its clock then meets another event's FDIV pulse.
     """
     phases = np.asarray(phases, dtype=float)
     places = np.full(STAGES, np.nan)
@@ -287,6 +296,14 @@ def stage_thresholds(phases, words):
             continue
         places[stage] = (last_zero + first_one) / 2
         brackets[stage] = abs(last_zero - first_one)
+
+    middle = ZERO_CODE - 1
+    for order in (range(middle + 1, STAGES), range(middle - 1, -1, -1)):
+        previous = middle
+        for stage in order:
+            if not (places[stage] - places[previous]) * (stage - previous) >= 0:
+                places[stage] = brackets[stage] = np.nan
+            previous = stage
     return places, brackets
 
 
@@ -325,25 +342,30 @@ def analyse(phases, words):
 
 
 def bench_figures(phases, words):
-    """Figures of the TDC bench; those that need a working slope are left out of a broken TDC."""
+    """Figures of the TDC bench; those that need working stages are left out of a broken TDC."""
     phases_ps = np.asarray(phases) * 1e12
     codes = np.asarray(words).sum(axis=1)
-    result = analyse(phases, words)
-    places = np.array(result["thresholds_s"]) * 1e12
-    figures = {"step_ps": step_ps(phases_ps, codes), "offset_ps": places[ZERO_CODE - 1]}
-    for name, stage in (("range_lo_ps", 0), ("range_hi_ps", STAGES - 1)):
-        if stage not in result["extrapolated"]:
-            figures[name] = places[stage]
-    figures.update(unresolved=len(result["extrapolated"]), bubbles=result["bubbles"], events=phases_ps.size)
+    check_sign(phases_ps, codes)
+    figures = {"step_ps": step_ps(phases_ps, codes), "events": phases_ps.size, "bubbles": bubbles(words)}
+    bounds = thresholds(phases_ps, codes)
+    if ZERO_CODE not in bounds:
+        raise WaveError(f"the sweep never crosses the boundary below code {ZERO_CODE}")
+    figures["offset_ps"] = bounds[ZERO_CODE][0]
     notes = []
-    if result["extrapolated"]:
-        notes.append(f"stages {result['extrapolated']} do not switch once inside the sweep")
     try:
+        result = analyse(phases, words)
+        places = np.array(result["thresholds_s"]) * 1e12
+        for name, stage in (("range_lo_ps", 0), ("range_hi_ps", STAGES - 1)):
+            if stage not in result["extrapolated"]:
+                figures[name] = places[stage]
+        figures["unresolved"] = len(result["extrapolated"])
+        if result["extrapolated"]:
+            notes.append(f"stages {result['extrapolated']} do not switch once inside the sweep")
         lsb = lsb_fit_ps(phases_ps, codes)
-        dnl, inl = linearity(thresholds(phases_ps, codes), lsb)
+        dnl, inl = linearity(bounds, lsb)
         figures.update(lsb_fit_ps=lsb, dnl_max_lsb=dnl, inl_max_lsb=inl)
     except WaveError as error:
-        notes.append(f"no LSB fit and no linearity: {error}")
+        notes.append(f"no range, LSB fit or linearity: {error}")
     if notes:
         figures["note"] = "; ".join(notes)
     return figures
@@ -351,7 +373,7 @@ def bench_figures(phases, words):
 
 def run_transfer(header, netlist, vdd, folder, sweep=None):
     """Write and run the transfer deck; return the pin phases, the words and the CPU seconds."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sweep = plan() if sweep is None else sweep
     for path in (header, netlist):

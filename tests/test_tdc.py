@@ -6,7 +6,7 @@ from omelock.waves import WaveError
 
 VDD = 1.2
 RAMP = 20e-12
-SKEW = 7e-12
+SKEW = -7e-12
 STAGE_DELAY = 70e-12
 DECIDE = 50e-12
 
@@ -71,16 +71,18 @@ def test_plan_keeps_every_stage_on_its_own_event():
     sweep = tdc.plan()
     rises, falls, phases = sweep.ref_rises_s, sweep.div_falls_s, sweep.phases_s
     assert np.all(falls - rises >= tdc.REACH_S + tdc.GUARD_S - 1e-15)
-    assert np.all(falls - sweep.div_rises_s >= tdc.PULSE_MIN_S - 1e-15)
-    assert np.all(rises[1:] - falls[:-1] >= tdc.REACH_S + tdc.GUARD_S - 1e-15)
-    assert np.all(sweep.div_rises_s[1:] - falls[:-1] >= tdc.LOW_MIN_S - 1e-15)
+    assert np.all(falls - sweep.div_rises_s >= tdc.HIGH_MIN_S - 1e-15)
+    assert np.all(rises[1:] - falls[:-1] >= tdc.REACH_S + tdc.GUARD_S + tdc.BROADEN_S - 1e-15)
+    assert np.all(sweep.div_rises_s[1:] - falls[:-1] >= tdc.SETTLE_S - 1e-15)
+    assert np.all(rises[1:] - rises[:-1] - tdc.REF_HIGH_S >= tdc.SETTLE_S - 1e-15)
     assert sweep.stop_s > rises[-1] + tdc.REF_HIGH_S
 
 
 def test_plan_sweeps_the_window_finely_and_the_range_coarsely():
     phases = tdc.sweep_phases_ps()
-    window = phases[np.abs(phases) <= tdc.WINDOW_PS + 10]
-    assert np.max(np.diff(np.sort(window))) == pytest.approx(2.0)
+    window = phases[(phases >= tdc.FINE_LOW_PS) & (phases <= tdc.FINE_HIGH_PS)]
+    assert np.max(np.diff(window)) == pytest.approx(2.0)
+    assert tdc.FINE_LOW_PS <= -tdc.WINDOW_PS + 10 and tdc.FINE_HIGH_PS >= tdc.WINDOW_PS + 10
     assert phases.min() == -196 and phases.max() == 196
     assert np.all(np.diff(phases) > 0)
 
@@ -106,10 +108,10 @@ def test_deck_drives_the_cell_by_name_from_vdd(tmp_path):
 # READING THE RUN
 
 def test_words_are_read_at_each_stage_clock():
-    phases, words = measured(uniform(8.0, 1.0))
+    phases, words = measured(uniform(8.0, 2.0))
     sweep = tdc.plan()
     assert phases == pytest.approx(sweep.phases_s + SKEW, abs=1e-13)
-    late = phases * 1e12 > 25.0
+    late = phases * 1e12 > 26.0
     assert np.array_equal(words[:, 19], late.astype(int))
     assert tdc.bubbles(words) == 0
 
@@ -148,31 +150,31 @@ def test_garbled_waves_fail(tmp_path):
 # TRANSFER FIGURES
 
 def test_eight_picosecond_tdc():
-    result = tdc.analyse(*measured(uniform(8.0, 1.0)))
+    result = tdc.analyse(*measured(uniform(8.0, 2.0)))
     assert result["step_s"] == pytest.approx(8e-12, rel=0.02)
-    assert result["offset_s"] == pytest.approx(1e-12, abs=1.05e-12)
-    assert np.array(result["thresholds_s"]) == pytest.approx(np.array(uniform(8.0, 1.0)) * 1e-12, abs=3.1e-12)
+    assert result["offset_s"] == pytest.approx(2e-12, abs=1.05e-12)
+    assert np.array(result["thresholds_s"]) == pytest.approx(np.array(uniform(8.0, 2.0)) * 1e-12, abs=3.1e-12)
     assert max(abs(value) for value in result["dnl"]) < 0.8
     assert len(result["thresholds_s"]) == 32 and len(result["inl"]) == 32
 
 
 def test_bench_figures_of_an_eight_picosecond_tdc():
-    figures = tdc.bench_figures(*measured(uniform(8.0, 1.0)))
+    figures = tdc.bench_figures(*measured(uniform(8.0, 2.0)))
     assert figures["step_ps"] == pytest.approx(8.0)
-    assert figures["offset_ps"] == pytest.approx(1.0, abs=1.05)
-    assert figures["range_lo_ps"] == pytest.approx(-127.0, abs=3.1)
-    assert figures["range_hi_ps"] == pytest.approx(121.0, abs=3.1)
+    assert figures["offset_ps"] == pytest.approx(2.0, abs=1.05)
+    assert figures["range_lo_ps"] == pytest.approx(-126.0, abs=3.1)
+    assert figures["range_hi_ps"] == pytest.approx(122.0, abs=3.1)
     assert figures["lsb_fit_ps"] == pytest.approx(8.0, rel=0.03)
     assert figures["dnl_max_lsb"] < 0.3
     assert figures["inl_max_lsb"] < 0.3
 
 
 def test_slow_and_fast_steps():
-    slow = tdc.bench_figures(*measured(uniform(11.0, 1.0)))
+    slow = tdc.bench_figures(*measured(uniform(11.0, 2.0)))
     assert slow["step_ps"] == pytest.approx(128 / 11)
-    fast = tdc.bench_figures(*measured(uniform(5.5, 1.0)))
+    fast = tdc.bench_figures(*measured(uniform(5.5, 2.0)))
     assert fast["step_ps"] == pytest.approx(128 / 23)
-    assert tdc.analyse(*measured(uniform(5.5, 1.0)))["step_s"] == pytest.approx(5.5e-12, rel=0.03)
+    assert tdc.analyse(*measured(uniform(5.5, 2.0)))["step_s"] == pytest.approx(5.5e-12, rel=0.03)
 
 
 def test_late_offset_reads_positive():
@@ -182,7 +184,7 @@ def test_late_offset_reads_positive():
 
 def test_worst_code_width_in_either_order():
     for wide, narrow in ((20, 10), (10, 20)):
-        bounds = uniform(8.0, 1.0)
+        bounds = uniform(8.0, 2.0)
         bounds[wide] += 4.0
         bounds[narrow] -= 2.0
         figures = tdc.bench_figures(*measured(bounds))
@@ -198,30 +200,38 @@ def test_stages_that_flip_together_give_a_large_step():
 
 def test_swapped_sign_fails():
     with pytest.raises(WaveError):
-        tdc.analyse(*measured(uniform(8.0, 1.0), late_is_one=False))
+        tdc.analyse(*measured(uniform(8.0, 2.0), late_is_one=False))
 
 
 def test_thresholds_outside_the_sweep_are_extrapolated_and_listed():
-    bounds = uniform(16.0, 1.0)
+    bounds = uniform(16.0, 2.0)
     result = tdc.analyse(*measured(bounds))
-    assert result["extrapolated"] == [0, 1, 2, 3, 4, 29, 30, 31]
+    assert result["extrapolated"] == [0, 1, 2, 3, 28, 29, 30, 31]
     assert result["step_s"] == pytest.approx(16e-12, rel=0.03)
-    assert result["thresholds_s"][31] == pytest.approx(241e-12, abs=5e-12)
+    assert result["thresholds_s"][31] == pytest.approx(242e-12, abs=5e-12)
     figures = tdc.bench_figures(*measured(bounds))
     assert "range_hi_ps" not in figures and "range_lo_ps" not in figures
     assert figures["unresolved"] == 8
-    assert "[0, 1, 2, 3, 4, 29, 30, 31]" in figures["note"]
+    assert "[0, 1, 2, 3, 28, 29, 30, 31]" in figures["note"]
+
+
+def test_a_false_switch_beyond_the_range_is_not_taken():
+    phases, words = measured(uniform(8.0, 2.0))
+    words[:, 30] = phases > -20e-12
+    result = tdc.analyse(phases, words)
+    assert result["extrapolated"] == [30, 31]
+    assert result["thresholds_s"][30] == pytest.approx(114e-12, abs=3e-12)
 
 
 def test_stages_near_zero_that_never_switch_fail():
-    bounds = uniform(8.0, 1.0)
+    bounds = uniform(8.0, 2.0)
     bounds[16] = 400.0
     with pytest.raises(WaveError):
         tdc.analyse(*measured(bounds))
 
 
 def test_a_bubble_is_counted():
-    bounds = uniform(8.0, 1.0)
+    bounds = uniform(8.0, 2.0)
     bounds[5], bounds[6] = bounds[6], bounds[5]
     phases, words = measured(bounds)
     assert tdc.bubbles(words) >= 1
@@ -244,7 +254,7 @@ def test_transfer_reads_its_run(tmp_path, monkeypatch):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     (tmp_path / ".spiceinit").write_text("")
-    write(tmp_path / tdc.TRANSFER_WAVES, run_wave(tdc.plan(), uniform(8.0, 1.0)))
+    write(tmp_path / tdc.TRANSFER_WAVES, run_wave(tdc.plan(), uniform(8.0, 2.0)))
     monkeypatch.setattr(spice, "run", lambda deck, folder: ("", 12.5))
     result = tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)
     assert result["step_s"] == pytest.approx(8e-12, rel=0.02)
