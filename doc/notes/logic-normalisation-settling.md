@@ -14,3 +14,5 @@ The integrator had not settled. In the wide gear the loop is overdamped, and its
 On the nominal parameters and on two copies scaled by hand to the slow and fast TDC steps (9.85 and 5.33 ps, with the tracking unit at 0.8 and 1.15 times and the tank at 1.04 and 0.96 times), the measured G then lands within -3.3 to +0.9 % on average over 6 phases, with a spread of 1 to 3 %, and the cold start takes about 70 cycles longer (model). The model bench repeats this with the fitted parameters at each corner.
 
 The reading still depends on how far START_GAIN is from the true gain. With the tracking unit scaled to 0.35 times the nominal (true G about 22, a loop gain of 0.36 of nominal during the ramps), the loop rings and G came out 9 to 12 % high in 3 runs. That is outside the corners we expect, but a corner file whose G lies beyond about 5 to 14 units a step must be checked against this.
+
+Noise sets a second limit. With TDC noise of 2 ps rms and a DCO walk of 0.5 ps rms a cycle (4 and 5 times the nominal file's), the standard deviation of G over 10 cold starts grew to 4 to 8 %, and single runs were off by up to 20 % at the fast stand-in. The DCO's white frequency noise averaged over 32 cycles leaves about 0.5 / (7.1 x sqrt(32)) = 0.012 steps a cycle, about 6 % of the 0.21 steps a cycle between the two ramps, and it wanders too slowly for a 64-cycle average at a lower rate to do better (we tried 0.12 step a cycle with 64 cycles, model). The walk that the model fits at each corner therefore decides whether normalisation lands within 10 %.
