@@ -1,12 +1,15 @@
 # Loop filter logic
 
-The loop logic (rtl/omelock_logic.sv) decodes the TDC word, runs the type-II filter of the architecture's Loop section in two gears, drives the tracking bank as a 16-unit thermometer and reports lock. It runs on FREF. The register map and the fixed-point rules are in Logic registers, and omelock.loopfilter is the bit-true copy that the model and the testbenches use.
+The loop logic (rtl/omelock_logic.sv) decodes the TDC word, runs the type-II filter of the architecture's Loop section in two gears, drives the tracking bank as a 16-unit thermometer, reports lock and runs the sequencer. It runs on FREF. The register map and the fixed-point rules are in Logic registers, the sequence in Loop sequencer, and omelock.loopfilter and omelock.sequencer are the bit-true copies that the model and the testbenches use.
 
 | Module | Contents |
 |---|---|
-| omelock_pkg | widths, formats, addresses, reset values |
+| omelock_pkg | widths, formats, addresses, states, settings, reset values |
 | omelock_tdc_decode | bubble correction, ones count, signed error, saturation |
-| omelock_loop_filter | gear and mode, TRK, integrator with anti-windup and bumpless shift |
+| omelock_loop_filter | TRK with the carried residue, integrator with anti-windup, bump, phase offset, loads and rescale |
+| omelock_sequencer | states, gear and mode, PVT, ACQ, G, arm, phase offset, divider control (see Sequencer RTL) |
+| omelock_divider | restoring divider, one quotient bit an update |
+| omelock_seq_settings | the settings behind SEQ_INDEX and SEQ_DATA, with clamped writes |
 | omelock_lock_detect | lock and loss of lock |
 | omelock_logic | falling-edge TDC sample, registers, arm, top level |
 | omelock_cosim | flat ports for ngspice d_cosim (see Logic co-simulation) |
@@ -15,7 +18,9 @@ The loop logic (rtl/omelock_logic.sv) decodes the TDC word, runs the type-II fil
 
 The TDC word is sampled on the falling edge of FREF, 4 ns after the edges were compared, and everything else runs on the rising edge. TRK therefore changes exactly one reference cycle after the TDC edge that caused it, as the model assumes.
 
-We split G y into G alpha e2 and G I. G alpha, G I and the carried residue come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one 44-bit sum, the rounding and the clamp follow the falling-edge sample. The product is exact, so the split does not change a single bit of TRK.
+We split G y into G alpha e2 and G (floor(alpha O / 2^15) + I). Because e2 2^15 is a multiple of 2^15, floor(alpha e_q / 2^15) equals alpha e2 + floor(alpha O / 2^15) exactly, and the same holds for rho and the bump. G alpha, the second term and the carried residue come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one sum, the rounding and the clamp follow the falling-edge sample. The split does not change a single bit of TRK.
+
+One path does not follow this pattern. On the update where normalisation loads G, the new I is the filter's own result times G_old / G_new, so a 24 by 21 bit product follows the sample on that path. The flow's timing at the slow corner will show whether it fits in the half cycle.
 
 ## Rounding residue
 
@@ -27,20 +32,18 @@ Every inner stage takes the majority of itself and its two neighbours before the
 
 ## Lock detector
 
-The detector runs only while the filter tracks (mode wide or narrow and pd low). It is cleared otherwise.
+The detector runs only while the filter tracks (mode wide or narrow and pd low) and the sequencer is idle, tracking or in the wide gear of a relock. It is cleared otherwise.
 
 - lock is set after 64 consecutive updates with |e| <= 2 steps. It stays set until lol rises or tracking stops.
 - lol is high while the last 4 words were saturated, or while at least 16 of the last 32 updates had |e| > 8 steps. It is a level, not a sticky flag, and it clears lock.
 
-cal_fail is tied low. The sequencer, band search and gain normalisation are not written yet.
-
 ## arm
 
-arm follows CTRL.arm_hold, and a write with arm_pulse set raises it for two reference cycles. One cycle would leave the armed FREF_R edge racing the FREF edge that raised arm, since arm changes on that same edge.
+arm follows CTRL.arm_hold, and a write with arm_pulse set, or a sequencer step that realigns, raises it for two reference cycles. One cycle would leave the armed FREF_R edge racing the FREF edge that raised arm, since arm changes on that same edge.
 
 ## Tests
 
-`python3 -m pytest tests/test_loopfilter.py` (24 tests, about 17 s on this machine) covers the copy, the RTL under Icarus 13 and the co-simulation library.
+`python3 -m pytest tests/test_loopfilter.py` (29 tests, about 4 s on this machine) covers the copy, the RTL under Icarus 13 and the co-simulation library.
 
 | Test | What it shows |
 |---|---|
@@ -52,11 +55,11 @@ arm follows CTRL.arm_hold, and a write with arm_pulse set raises it for two refe
 | bumpless shift | y after the automatic shift equals y of a copy that stayed wide, bit for bit |
 | gear count, lock after 64, lol after 4 saturated and after 16 of 32 | exact cycle of each event |
 | cocotb reset test | no x or z on any output during reset or in 64 cycles after it |
-| cocotb random test | 3200 cycles, seed 20261, every output and rdata compared with the copy each cycle |
+| cocotb random test | 4400 cycles, seed 20261, every output and rdata compared with the sequencer copy each cycle |
 | co-simulation smoke | see Logic co-simulation, Smoke test |
 
-The random test alternates closed-loop segments (a phase that drifts by 1/14.25 step per tracking unit, with a frequency offset and noise) with open-loop segments of slewing and saturated words, random register writes and a pd pulse. In the last run it passed with 5 automatic gear shifts, 679 cycles in lock, 983 with lol, 442 at TRK = 0, 851 at TRK = 16, 354 saturated words and 254 cycles in hold. It fails if any of these counts is zero.
+The random test alternates closed-loop segments (a phase that drifts by 1/14.25 step per tracking unit, with a frequency offset and noise) with open-loop segments of slewing and saturated words, random register writes and a pd pulse, and ends with 1200 cycles of a cold start on a toy DCO that has both banks. In the last run it passed with 7 automatic gear shifts, 1107 cycles in lock, 989 with lol, 713 at TRK = 0, 530 at TRK = 16, 529 saturated words, 563 in hold and 1376 with the sequencer running, through every state but fail. It fails if any of these counts is zero. The closed-loop cases of the logic bench (Logic bench) run the same comparison around the plant.
 
-We checked by hand, in a copy of the project, that the random test fails with the integrator sign flipped and with the upper rail test reversed, and that the reset test fails with the TRK flops left out of reset. These patches are not part of the project.
+We checked by hand, in a copy of the project, that the random test of the first filter failed with the integrator sign flipped and with the upper rail test reversed, and that the reset test failed with the TRK flops left out of reset. These patches are not part of the project.
 
-A yosys synthesis with its generic cells (`synth -top omelock_logic`) gave about 9,000 cells and no latches. The kit's flow has not been run on this logic.
+A yosys run of the present RTL through proc, flatten and opt (read_slang) found no latches. A full generic synthesis did not finish within 10 minutes on this machine, and the kit's flow has not been run on this logic.

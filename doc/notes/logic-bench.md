@@ -1,0 +1,65 @@
+# Logic bench
+
+The logic bench runs omelock_logic in Icarus 13 under cocotb, closed around the phase-domain plant (omelock.plant) and stepped alongside the bit-true copy of the logic (omelock.sequencer.Sequencer). Every reference cycle the plant's edge error becomes a TDC word, the word goes to the RTL and to the copy, and every output of the RTL (arm, pvt, acq, trk, lock, lol, cal_fail and rdata) is compared with the copy's. The codes then go back to the plant. rdata walks through all sixteen addresses, one a cycle, so the sequencer state, the offset, I, G and the settings are compared too. A case fails at the first cycle that differs, and also when its own check of the loop's behaviour fails.
+
+## Timing
+
+| Event | When |
+|---|---|
+| TDC word of FREF edge k | driven 1 ns after edge k, sampled by the RTL on the falling edge |
+| outputs of update k | read at edge k + 1 and compared with the copy |
+| PVT, ACQ, TRK of update k | act on the DCO over the period that ends at edge k + 2 |
+| arm raised by update a | FREF_R of edge a + 2 presets div30, and edge a + 3 carries the realigned residual |
+
+This is the timing that omelock.sequence uses. The realignment takes FREF's phase to the DCO clock as the case's starting phase less the edge error at that moment, also as omelock.sequence does, so the residual moves with the error just as a real divider's would. Two cases set the residual outright, just past the TDC's last threshold.
+
+## Parameters
+
+Cases run on tests/cases/plant_nominal.json (hand-written design values), on two stand-ins scaled from it toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times, named scaled_ss and scaled_ff), and on the model's own files tests/cases/model_tt.json, model_ss.json and model_ff.json. The stand-ins are test inputs, not corners of the model.
+
+## Figure
+
+`python3 -m omelock.logic_bench`, started in the project root, builds the RTL in $SIGNOFF_DIR (or build/logic_bench when run by hand), runs every case, and prints one line a case and `failures = N`. N counts the failed cases that are not listed misses. A listed miss is printed with its reason and not counted. A compile error, a simulator crash, a missing or unreadable results file, a case without a result or a result for an unlisted case makes the bench exit with 1 and print no figure.
+
+The only listed misses are the cases at tt, ss and ff while the model's parameter file for that corner is missing. The list is built when the bench runs, so such a case counts again as soon as make model has written its file.
+
+cocotb names a parametrised case by index instead of by value when a value is longer than ten characters, and the bench then reports no result for the names it expects. The stand-ins therefore have short names.
+
+## Cases
+
+| Case | Checks beyond the comparison |
+|---|---|
+| reset_leaves_no_unknown | no X or Z on any output in reset and in 64 cycles after it |
+| random_tdc_matches_model | 4400 cycles of closed-loop, slewing, saturated and bubbled words, random writes (CTRL with start and relock, settings, codes), two pd pulses, and a sequencer run on a toy DCO; fails unless lock, lol, both rails, saturation, hold and the sequencer all occur |
+| track_from_stored_codes | preset codes, G and I, four starting phases: lock within 400 cycles, held for 128, mean error within a TDC step |
+| latency_is_one_cycle | TRK moves exactly one period after the edge of the word that moved it |
+| phase_hit_gives_loss_of_lock | a hit of 40 steps raises lol within 8 cycles, lock drops, and lock returns |
+| gear_shift_during_transient | the automatic shift falls while the error is above two steps, and the error does not grow after it |
+| ramp_into_rail | a frequency ramp past the tracking range: TRK on its rail for more than 20 cycles with I unchanged, TDC saturated, TRK off the rail within 40 cycles after the ramp returns, lock again |
+| relock_after_power_down | pd for 50 cycles by hand: codes and I frozen, lock and lol low, lock again after arm and the wide gear |
+| residual_beyond_tdc_range | a realignment residual just past the TDC's reach saturates the word, and the loop locks |
+| garbled_and_refused_writes | writes to read-only and unused addresses, fields with every upper bit set, X on wdata without a strobe, mode 3 as hold |
+| reset_in_lock | reset while locked sets every output to its reset value at once, with no X |
+| cold_start | a start write from reset at four starting phases: lock within 721 cycles and held, no cal_fail, mean error within a step |
+| relock_after_power_down_sequenced | after a cold start, 50 cycles of pd with the DCO stopped: the sequencer waits in restart, relocks on the same PVT and ACQ within 221 cycles and never falls back to a cold start |
+| relock_from_stored_codes | the same with a relock written to CTRL |
+| relock_beyond_tdc_range | a relock whose residual saturates the TDC recaptures with ACQ and locks |
+| phase_hit_relocks | under the sequencer, lol after a hit starts a relock, which locks |
+| cal_fail_when_dco_cannot_reach | a DCO whose top code is 2 % short of 7.5 GHz: cal_fail with cause 1, codes held for 64 cycles |
+| drift_in_lock_steps_acq | a drift worth three ACQ steps over 3000 cycles: ACQ moves by at least two, lock holds throughout |
+| sequencer_settings_clamped | every index with 0, all ones, 2^23 and 3 written: each reads back cut and clamped as the register map says, indices past the table read 0 |
+| owned_codes_refused_while_running | GAIN, INTEG, PVT and ACQ writes during a cold start are refused, and the start still locks |
+
+## Results
+
+From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note): failures = 0, with the 11 cases at tt, ss and ff listed as misses because no model parameter file was there. The run took 26 s, and `signoff sim signoff/omelock.toml logic --corner tt` took 27 s of wall time.
+
+| Parameters | Cold start to lock output (cycles, four phases) | Relock after pd to lock output (cycles) |
+|---|---|---|
+| nominal | 558 to 586 | 77 to 79 |
+| scaled_ss | 551 to 581 | 75 to 78 |
+| scaled_ff | 549 to 601 | 80 to 85 |
+
+These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
+
+We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 24.
