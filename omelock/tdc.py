@@ -380,7 +380,7 @@ def run_transfer(header, netlist, vdd, folder, sweep=None):
         if not Path(path).is_file():
             raise WaveError(f"{path}: no such file")
     if not (folder / ".spiceinit").exists():
-        spice.write_spiceinit(folder)
+        spice.write_spiceinit(folder, ["set norefvalue"])
     path = folder / "tdc_transfer.sp"
     path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), float(vdd), sweep))
     _, seconds = spice.run(path, folder)
