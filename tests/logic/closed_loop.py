@@ -140,13 +140,14 @@ class LoopBench:
         self.dut = dut
         self.params = params
         self.pll = plant.Pll(params, seed=seed)
-        self.tdc = plant.Tdc(params, seed=seed)
+        self.tdc = plant.Tdc(params, seed=seed + 1)
         self.model = model if model is not None else sq.Sequencer()
         self.random = random.Random(seed)
         self.cycle = 0
         self.edge_error_s = self.pll.error_s
         self.codes = (lf.BAND_MID, lf.BAND_MID, lf.TRK_MID)
         self.arm_seen = [0, 0]       # arm after the last two edges, older first
+        self.arm_before = 0
         self.powered_down = False
         self.realign_phase_s = None  # fixed phase of FREF to the clock, or random per realignment
         self.realign_target_s = None # a residual chosen outright
@@ -220,10 +221,12 @@ class LoopBench:
         self.extra_error_s = 0.0
 
         # Armed after edge n-1, the retime catches FREF at edge n and div30 presets, so the
-        # first realigned FDIV edge meets FREF at edge n+1.
-        if self.arm_seen[0] and not self.powered_down:
+        # first realigned FDIV edge meets FREF at edge n+1. Later presets of the same arm
+        # pulse find the divider already aligned.
+        if self.arm_seen[0] and not self.arm_before and not self.powered_down:
             self.edge_error_s = self.realign_residual()
             self.realigned_at.append(self.cycle + 1)
+        self.arm_before = self.arm_seen[0]
         self.arm_seen = [self.arm_seen[1], expected.arm]
         self.codes = (expected.pvt, expected.acq, expected.trk_code)
         self.cycle += 1
@@ -257,6 +260,14 @@ class LoopBench:
         await self.write(lf.ADDR_CTRL, lf.ctrl_word(mode, auto_gear=auto_gear, arm_pulse=arm))
 
     # FIGURES
+    def state_counts(self, last):
+        """Cycles in each sequencer state over the last cycles, for failure messages."""
+        counts = {}
+        for sample in self.trace[-last:]:
+            name = sq.STATE_NAMES.get(sample.state, str(sample.state))
+            counts[name] = counts.get(name, 0) + 1
+        return ", ".join(f"{name} {count}" for name, count in counts.items())
+
     def errors_s(self, last):
         return [sample.error_s for sample in self.trace[-last:]]
 

@@ -31,7 +31,7 @@ async def start_in_track(dut, params, seed=1, phase_s=None, wide_cycles=None):
 
 async def lock_and_hold(bench, limit=LOCK_LIMIT):
     taken = await bench.run_until(lambda sample: sample.lock, limit)
-    assert taken is not None, f"no lock within {limit} cycles"
+    assert taken is not None, f"no lock within {limit} cycles ({bench.state_counts(limit)})"
     await bench.run(HOLD_CYCLES)
     assert all(sample.lock for sample in bench.trace[-HOLD_CYCLES:]), "lock dropped while held"
     return taken

@@ -11,7 +11,7 @@ The logic bench runs omelock_logic in Icarus 13 under cocotb, closed around the 
 | PVT, ACQ, TRK of update k | act on the DCO over the period that ends at edge k + 2 |
 | arm raised by update a | FREF_R of edge a + 2 presets div30, and edge a + 3 carries the realigned residual |
 
-This is the timing that omelock.sequence uses. The realignment takes FREF's phase to the DCO clock as the case's starting phase less the edge error at that moment, also as omelock.sequence does, so the residual moves with the error just as a real divider's would. Two cases set the residual outright, just past the TDC's last threshold.
+This is the timing that omelock.sequence uses. Only the first preset of an arm pulse moves the edge, since the second finds the divider already aligned. The realignment takes FREF's phase to the DCO clock as the case's starting phase less the edge error at that moment, also as omelock.sequence does, so the residual moves with the error just as a real divider's would. Two cases set the residual outright, just past the TDC's last threshold.
 
 ## Parameters
 
