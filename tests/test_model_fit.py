@@ -73,19 +73,35 @@ def test_coil_inductance(tmp_path):
 @pytest.mark.parametrize("ratio", [1.0, -4.0])
 def test_bank_settling(ratio):
     before, after, tau = 7.40e9, 7.44e9, 1.5e-9
-    time = np.linspace(0, 6e-9, 45)
-    trace = after + (before - after) * ratio * np.exp(-time / tau)
-    found_tau, found_ratio = fit.bank_settling(time, trace, before, after)
+    time = np.linspace(-1e-9, 6e-9, 52)
+    drift = 3e6 * np.exp(-(time + 1.5e-9) / 1.2e-9)
+    reference = after - drift
+    trace = np.where(time > 0, after + (before - after) * ratio * np.exp(-time / tau), before) - drift
+    found_tau, found_ratio = fit.bank_settling(time, trace, time, reference, after - before)
     assert found_tau == pytest.approx(tau, rel=1e-3)
     assert found_ratio == pytest.approx(ratio, rel=1e-3)
+    assert fit.bank_settling(time, trace, time, reference, before - after)[1] == pytest.approx(-ratio, rel=1e-3)
+
+
+def test_bank_that_settles_at_once():
+    time = np.linspace(0, 6e-9, 45)
+    reference = np.full(45, 7.44e9)
+    assert fit.bank_settling(time, reference + 1e3, time, reference, 4e7)[1] == 0.0
 
 
 def test_bank_settling_needs_a_step():
     time = np.linspace(0, 6e-9, 45)
     with pytest.raises(fit.FitError):
-        fit.bank_settling(time, np.full(45, 7.4e9), 7.4e9, 7.4e9)
+        fit.bank_settling(time, np.full(45, 7.4e9), time, np.full(45, 7.4e9), 0.0)
     with pytest.raises(fit.FitError):
-        fit.bank_settling(time[:3], np.full(3, 7.4e9), 7.3e9, 7.4e9)
+        fit.bank_settling(time[:3], np.full(3, 7.4e9), time, np.full(45, 7.4e9), 1e6)
+
+
+def test_window_bias():
+    time = np.linspace(0, 6e-9, 60)
+    assert fit.window_bias(time, np.full(60, 7.44e9), 7.40e9) == pytest.approx(7.44 / 7.40)
+    with pytest.raises(fit.FitError):
+        fit.window_bias(time[:2], np.full(2, 7.44e9), 7.40e9)
 
 
 def test_tdc_thresholds():

@@ -37,8 +37,8 @@ FIT_CODES = ([(PVT_MID, ACQ_MID, TRK_MID)]
 # SETTLING RUN
 SETTLE_FROM = (PVT_MID - 1, ACQ_MID, TRK_MID)     # every PVT bit moves at the step
 SETTLE_TO = (PVT_MID, ACQ_MID, TRK_MID)
-TRK_SETTLE_FROM = (PVT_MID, ACQ_MID, 0)           # every tracking unit moves at the step
-TRK_SETTLE_TO = (PVT_MID, ACQ_MID, TRK_UNITS)
+TRK_SETTLE_FROM = (PVT_MID, ACQ_MID, 0)           # half the tracking bank moves at the step
+TRK_SETTLE_TO = (PVT_MID, ACQ_MID, TRK_MID)
 SETTLE_AT = 1.5e-9
 SETTLE_STOP = 7.5e-9
 EDGE = 30e-12
@@ -159,11 +159,11 @@ def transient(name, stop, step, vectors, extra=()):
             f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
 
 
-def code_deck(corner, pvt, acq, trk, name, waves_saved=("v(outp)", "v(outn)")):
+def code_deck(corner, pvt, acq, trk, name, waves_saved=("v(outp)", "v(outn)"), stop=WINDOW[1]):
     lines = [corner.preamble(f"dco at pvt {pvt} acq {acq} trk {trk}")]
     lines += oscillator_lines(corner, pvt, acq, trk)
     lines.append(KICK)
-    lines += transient(name, WINDOW[1], STEP, list(waves_saved))
+    lines += transient(name, stop, STEP, list(waves_saved))
     return "\n".join(lines) + "\n"
 
 
@@ -187,10 +187,10 @@ def code_name(pvt, acq, trk):
     return f"code_{pvt}_{acq}_{trk}"
 
 
-def dco_frequency(corner, pvt, acq, trk):
-    """Frequency of the DCO at one code, and the CPU seconds of its run."""
+def dco_frequency(corner, pvt, acq, trk, stop=WINDOW[1]):
+    """Frequency of the DCO at one code over the window, and the CPU seconds of its run."""
     name = code_name(pvt, acq, trk)
-    data, seconds = run_deck(corner, name, code_deck(corner, pvt, acq, trk, name))
+    data, seconds = run_deck(corner, name, code_deck(corner, pvt, acq, trk, name, stop=stop))
     return window_frequency(data["time"], data["v(outp)"] - data["v(outn)"]), seconds
 
 
@@ -252,6 +252,15 @@ def settling_trace(corner, name, before, after):
     data, seconds = run_deck(corner, name, settling_deck(corner, name, before, after))
     time, frequency = cycle_frequencies(data["time"], data["v(outp,outn)"])
     return time - SETTLE_AT, frequency, seconds
+
+
+def reference_trace(corner, pvt, acq, trk):
+    """Cycle times (from SETTLE_AT) and frequencies of a long code run with no step."""
+    time, value = code_wave(corner, pvt, acq, trk)[:2]
+    if time[-1] < SETTLE_STOP * 0.99:
+        raise BlockError("the reference code run is shorter than the settling runs")
+    cycle_time, frequency = cycle_frequencies(time, value)
+    return cycle_time - SETTLE_AT, frequency
 
 
 # IMPULSE SENSITIVITY

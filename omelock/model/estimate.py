@@ -51,7 +51,7 @@ def block_runs(corner):
     mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
     with ThreadPoolExecutor(max_workers=2) as pool:
         transfer = pool.submit(tdc_transfer, corner)
-        first = pool.submit(blocks.dco_frequency, corner, *mid)
+        first = pool.submit(blocks.dco_frequency, corner, *mid, stop=blocks.SETTLE_STOP)
         codes = {code: pool.submit(blocks.dco_frequency, corner, *code) for code in blocks.FIT_CODES if code != mid}
         settling = pool.submit(blocks.settling_trace, corner, "settling", blocks.SETTLE_FROM, blocks.SETTLE_TO)
         trk_settling = pool.submit(blocks.settling_trace, corner, "trk_settling", blocks.TRK_SETTLE_FROM,
@@ -68,6 +68,7 @@ def block_runs(corner):
                   for index, (p, n) in enumerate(zip(outp, outn))]
 
         runs["table"] = [(*mid, first.result()[0])] + [(*code, future.result()[0]) for code, future in codes.items()]
+        runs["reference"] = blocks.reference_trace(corner, *mid)
         runs["settling"] = settling.result()[:2]
         runs["trk_settling"] = trk_settling.result()[:2]
         runs["startup"] = startup.result()[:2]
@@ -147,13 +148,17 @@ def buffer_jitter(runs, vdd):
 def parameters(corner, runs):
     """plant.Parameters fitted to the block runs of this corner."""
     inductance = fit.coil_inductance()
-    tank = fit.fit_tank(runs["table"], inductance)
-    before = tank_frequency(tank, inductance, *blocks.SETTLE_FROM)
-    after = tank_frequency(tank, inductance, *blocks.SETTLE_TO)
-    tau, ratio = fit.bank_settling(*runs["settling"], before, after)
-    trk_before = tank_frequency(tank, inductance, *blocks.TRK_SETTLE_FROM)
-    trk_after = tank_frequency(tank, inductance, *blocks.TRK_SETTLE_TO)
-    trk_tau, trk_ratio = fit.bank_settling(*runs["trk_settling"], trk_before, trk_after)
+    mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
+    bias = fit.window_bias(*runs["reference"], dict(((row[:3], row[3]) for row in runs["table"]))[mid])
+    tank = fit.fit_tank([(*row[:3], row[3] * bias) for row in runs["table"]], inductance)
+
+    def step(before, after):
+        return tank_frequency(tank, inductance, *after) - tank_frequency(tank, inductance, *before)
+
+    tau, ratio = fit.bank_settling(*runs["settling"], *runs["reference"],
+                                   step(blocks.SETTLE_FROM, blocks.SETTLE_TO))
+    trk_tau, trk_ratio = fit.bank_settling(*runs["trk_settling"], *runs["reference"],
+                                           step(blocks.TRK_SETTLE_FROM, blocks.TRK_SETTLE_TO))
     thresholds = fit.tdc_thresholds(runs["tdc"])
     startup = dco_bench.startup_time(*runs["startup"])
 
@@ -167,6 +172,7 @@ def parameters(corner, runs):
 
     details = {
         "fit_residual_hz": tank["residual_hz"],
+        "window_bias": bias,
         "settling_step": [list(blocks.SETTLE_FROM), list(blocks.SETTLE_TO)],
         "trk_settling_step": [list(blocks.TRK_SETTLE_FROM), list(blocks.TRK_SETTLE_TO)],
         "tdc_transfer": {key: value for key, value in runs["tdc"].items() if key != "thresholds_s"
@@ -240,6 +246,13 @@ def sequences(params):
     return found
 
 
+def settle_units(params, unit):
+    """Deviation left one reference cycle after the settling run's PVT step, in tracking units."""
+    dco = plant.Dco(params)
+    step = dco.frequency_hz(*blocks.SETTLE_TO) - dco.frequency_hz(*blocks.SETTLE_FROM)
+    return abs(params.bank_ratio * step * math.exp(-1 / params.f_ref_hz / params.bank_tau_s)) / unit
+
+
 def figures(params, runs):
     started = cpu_seconds()
     result = {}
@@ -257,10 +270,12 @@ def figures(params, runs):
         dco_acq_step_mhz=(dco.frequency_hz(16, 17, 8) - dco.frequency_hz(16, 16, 8)) / 1e6,
         dco_trk_unit_mhz=unit / 1e6,
         dco_fit_residual_mhz=details["fit_residual_hz"] / 1e6,
+        dco_window_bias_ppm=(details["window_bias"] - 1) * 1e6,
         dco_bank_tau_ns=params.bank_tau_s * 1e9,
         dco_bank_ratio=params.bank_ratio,
         dco_trk_tau_ns=params.trk_tau_s * 1e9,
         dco_trk_ratio=params.trk_ratio,
+        dco_settle_units=settle_units(params, unit),
         dco_startup_ns=params.startup_s * 1e9,
         dco_walk_fs=params.dco_walk_s * 1e15,
         lock_pvt=pvt, lock_acq=acq,
@@ -268,14 +283,34 @@ def figures(params, runs):
         tdc_offset_ps=params.tdc_offset_s * 1e12,
     )
 
+    # COLD START AND RELOCK
+    found = sequences(params)
+    if found is not None:
+        for name, (time, run) in found.items():
+            # A run that never settles prints its own length, a bound the row fails by.
+            settled = math.isfinite(time)
+            result[f"{name}_us"] = (time if settled else len(run.error_s) * run.period_s) * 1e6
+            result[f"{name}_settled"] = int(settled)
+            for step, cycles in run.steps().items():
+                result[f"{name}_{step}_cycles"] = cycles
+    runs["sequences_built"] = found is not None
+
     # LOOP
+    # G is the one the sequencer's normalisation left at the end of the slowest cold start, when
+    # that cold start settled; otherwise it is computed as normalisation would land it.
     alpha, rho = loop_coefficients()
     gain = lock.normalised_gain(params, pvt, acq)
+    normalised = found is not None and math.isfinite(found["cold_start"][0])
+    if normalised:
+        gain = found["cold_start"][1].gain[-1]
+    runs["gain_normalised"] = normalised
     loop_gain = gain * lock.drift_per_unit(params, unit)
     linear_bandwidth, linear_peaking = response.linear_figures(alpha, rho, params.f_ref_hz, loop_gain)
-    quantised = lock.quantised_figures(params)
+    quantised = lock.quantised_figures(params, gain=gain)
     result.update(
         gain=gain,
+        gain_from_normalisation=int(normalised),
+        loop_gain=loop_gain,
         bandwidth_linear_mhz=linear_bandwidth / 1e6,
         peaking_linear_db=linear_peaking,
         bandwidth_mhz=lock.worst_bandwidth(quantised) / 1e6,
@@ -283,7 +318,7 @@ def figures(params, runs):
         bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
         peaking_db=max(item[2] for item in quantised),
     )
-    trace = lock.wander(params, 0.5)
+    trace = lock.wander(params, 0.5, gain=gain)
     result.update(lock_error_rms_ps=float(np.std(trace.error_s)) * 1e12,
                   lock_error_mean_ps=float(np.mean(trace.error_s - params.tdc_offset_s)) * 1e12)
 
@@ -297,15 +332,6 @@ def figures(params, runs):
     level, frequency, _ = spur.largest_spur(params)
     result.update(ref_spur_dbc=level, ref_spur_offset_mhz=frequency / 1e6)
 
-    # COLD START AND RELOCK
-    found = sequences(params)
-    if found is not None:
-        for name, (time, run) in found.items():
-            result[f"{name}_us"] = time * 1e6
-            for step, cycles in run.steps().items():
-                result[f"{name}_{step}_cycles"] = cycles
-    runs["sequences_built"] = found is not None
-
     result["model_cpu_s"] = runs["cpu_runs_s"] + cpu_seconds() - started
     return result
 
@@ -313,7 +339,8 @@ def figures(params, runs):
 def notes(params, runs):
     lines = ["jitter_ps is an estimate from simulated sensitivities and device noise, through the linear loop",
              "the reference is an assumed typical 125 MHz crystal oscillator, not a measured part",
-             "G is computed as gain normalisation would land it; the sequencer's normalisation is not run here",
+             ("G comes from the sequencer's gain normalisation in the slowest cold start" if runs.get("gain_normalised")
+              else "G is computed as gain normalisation would land it, because no cold start settled"),
              params.details["realign"], params.details["div30"]]
     if not runs.get("sequences_built"):
         lines.append("cold_start_us and relock_us are not printed: omelock.sequence (cold_start, relock) is not built")

@@ -10,6 +10,8 @@ from omelock.plant import ACQ_BITS, PVT_BITS, TRK_UNITS
 ROOT = Path(__file__).resolve().parent.parent.parent
 COIL = ROOT / "models" / "coil.spice"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SETTLED = 0.02       # a bank whose deviation stays under this share of its step counts as settled at once
+SETTLED_TAU = 10e-12
 
 
 class FitError(ValueError):
@@ -99,19 +101,34 @@ def settling_decay(time, deviation):
     return float(amplitude * scale), float(tau * 1e-9)
 
 
-def bank_settling(time, frequency, f_before, f_after, skip=0.3e-9):
-    """Settling of the banks after a step from f_before to f_after.
+def bank_settling(time, frequency, reference_time, reference, step, skip=0.8e-9):
+    """Settling of the banks after a code step of the given size (final minus first frequency).
 
-    Returns the time constant and the ratio of the deviation's amplitude to the step, which is 1
-    for a bank that simply lags and larger when the switch nodes overshoot.
+    The deviation is the stepped run less a run held at the final code from the same start, so
+    the slow drift that follows the start-up kick cancels. The first skip after the step, where
+    the driver edge couples straight into the tank, is left out. Returns the time constant and the
+    ratio of the deviation's amplitude to -step, which is 1 for a bank that simply lags.
     """
     time = np.asarray(time, dtype=float)
-    keep = time >= skip
-    amplitude, tau = settling_decay(time[keep], np.asarray(frequency)[keep] - f_after)
-    step = f_before - f_after
+    keep = (time >= skip) & (time <= np.max(reference_time))
+    if np.count_nonzero(keep) < 4:
+        raise FitError("a settling fit needs four or more cycles after the step")
+    deviation = np.asarray(frequency, dtype=float)[keep] - np.interp(time[keep], reference_time, reference)
     if step == 0:
         raise FitError("the settling step does not move the frequency")
-    return tau, amplitude / step
+    if np.max(np.abs(deviation)) < SETTLED * abs(step):
+        return SETTLED_TAU, 0.0
+    amplitude, tau = settling_decay(time[keep], deviation)
+    return tau, amplitude / -step
+
+
+def window_bias(reference_time, reference, window_frequency, tail=1e-9):
+    """Ratio of the settled frequency (the last tail of a long run) to the same code's window frequency."""
+    reference_time = np.asarray(reference_time, dtype=float)
+    late = reference_time >= reference_time[-1] - tail
+    if np.count_nonzero(late) < 3:
+        raise FitError("the reference run has too few cycles in its tail")
+    return float(np.mean(np.asarray(reference)[late]) / window_frequency)
 
 
 def tdc_thresholds(transfer):

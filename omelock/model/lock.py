@@ -102,11 +102,11 @@ def tone_cycles(frequency, f_ref):
     return int(round(periods * f_ref / frequency))
 
 
-def quantised_response(params, position, seed=1, tones=TONES_HZ, amplitude=TONE_S):
+def quantised_response(params, position, seed=1, tones=TONES_HZ, amplitude=TONE_S, gain=None):
     """|H| at each tone frequency from the quantised loop in lock with its noise."""
     gains = []
     for number, frequency in enumerate(tones):
-        loop = LockedLoop(params, position, seed=seed + number)
+        loop = LockedLoop(params, position, seed=seed + number, gain=gain)
         loop.run(np.zeros(WARM_UP))
         cycles = tone_cycles(frequency, params.f_ref_hz)
         reference = amplitude * np.sin(2 * math.pi * frequency / params.f_ref_hz * np.arange(cycles))
@@ -117,11 +117,11 @@ def quantised_response(params, position, seed=1, tones=TONES_HZ, amplitude=TONE_
     return np.array(gains)
 
 
-def quantised_figures(params, positions=POSITIONS, tones=TONES_HZ):
+def quantised_figures(params, positions=POSITIONS, tones=TONES_HZ, gain=None):
     """Bandwidth and peaking at each position; a response that never falls to -3 dB raises."""
     figures = []
     for position in positions:
-        magnitude = quantised_response(params, position, tones=tones)
+        magnitude = quantised_response(params, position, tones=tones, gain=gain)
         figures.append((position, response.bandwidth(tones, magnitude), response.peaking_db(magnitude)))
     return figures
 
@@ -131,9 +131,9 @@ def worst_bandwidth(figures, target=2e6):
     return max((bandwidth for _, bandwidth, _ in figures), key=lambda value: abs(value - target))
 
 
-def wander(params, position, cycles=4000, seed=7):
-    """rms and mean of the pin error in lock, and the TRK codes used, with no tone."""
-    loop = LockedLoop(params, position, seed=seed)
+def wander(params, position, cycles=4000, seed=7, gain=None):
+    """The pin error, FDIV edge and TRK code of each cycle in lock, with no tone."""
+    loop = LockedLoop(params, position, seed=seed, gain=gain)
     loop.run(np.zeros(WARM_UP))
     trace = loop.run(np.zeros(cycles))
     return trace
