@@ -12,7 +12,6 @@ TESTS = ROOT / "tests" / "logic"
 SOURCES = [ROOT / "rtl" / name for name in (
     "omelock_pkg.sv", "omelock_tdc_decode.sv", "omelock_seq_settings.sv", "omelock_divider.sv",
     "omelock_sequencer.sv", "omelock_loop_filter.sv", "omelock_lock_detect.sv", "omelock_logic.sv")]
-TOPLEVEL = "omelock_logic"
 SEED = 20261
 ICARUS_VERSION = "version 13"
 
@@ -24,6 +23,12 @@ FAST_CORNERS = ("nominal", "scaled_ff", "ff")
 def cases_over(name, corners):
     return [f"{name}/corner={corner}" for corner in corners]
 
+
+TOPLEVELS = {
+    "test_omelock_logic": "omelock_logic",
+    "test_loop_cases": "omelock_logic",
+    "test_loop_filter_unit": "omelock_loop_filter",
+}
 
 CASES = {
     "test_omelock_logic": ["reset_leaves_no_unknown", "random_tdc_matches_model"],
@@ -38,6 +43,7 @@ CASES = {
         "phase_hit_relocks", "cal_fail_when_dco_cannot_reach", "drift_in_lock_steps_acq",
         "sequencer_settings_clamped", "owned_codes_refused_while_running",
     ],
+    "test_loop_filter_unit": ["filter_matches_copy"],
 }
 
 MODEL_CORNERS = ("tt", "ss", "ff")
@@ -127,31 +133,38 @@ def check_icarus():
 
 
 def run_cases(folder, cases=CASES, testcase=None):
+    """Builds each top level once and runs its modules; returns (results file, expected cases) pairs."""
     from cocotb_tools.runner import get_runner
 
     check_icarus()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    results = folder / "logic_results.xml"
-    results.unlink(missing_ok=True)
     for entry in (str(TESTS), str(ROOT)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=SOURCES, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build", always=True,
-                     timescale=("1ns", "1ps"), log_file=folder / "build.log")
-    except subprocess.CalledProcessError as error:
-        raise BenchError(f"the RTL did not compile ({error.returncode}), see {folder / 'build.log'}") from None
 
-    # The runner exits the process when the simulator fails, so that is caught here.
-    try:
-        runner.test(test_module=list(cases), hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(results), seed=SEED, testcase=testcase,
-                    log_file=folder / "cases.log")
-    except SystemExit as error:
-        raise BenchError(f"the simulator failed ({error.code}), see {folder / 'cases.log'}") from None
-    return results
+    runs = []
+    for toplevel in dict.fromkeys(TOPLEVELS[module] for module in cases):
+        modules = [module for module in cases if TOPLEVELS[module] == toplevel]
+        build = folder / f"sim_{toplevel}"
+        results = folder / f"{toplevel}_results.xml"
+        results.unlink(missing_ok=True)
+        runner = get_runner("icarus")
+        try:
+            runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=build, always=True,
+                         timescale=("1ns", "1ps"), log_file=folder / f"{toplevel}_build.log")
+        except subprocess.CalledProcessError as error:
+            raise BenchError(f"{toplevel} did not compile ({error.returncode}), see {toplevel}_build.log") from None
+
+        # The runner exits the process when the simulator fails, so that is caught here.
+        try:
+            runner.test(test_module=modules, hdl_toplevel=toplevel, build_dir=build, test_dir=folder,
+                        results_xml=str(results), seed=SEED, testcase=testcase,
+                        log_file=folder / f"{toplevel}_cases.log")
+        except SystemExit as error:
+            raise BenchError(f"the simulator failed ({error.code}), see {toplevel}_cases.log") from None
+        runs.append((results, case_names({module: cases[module] for module in modules})))
+    return runs
 
 
 def main():
@@ -161,9 +174,10 @@ def main():
     folder = args.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
 
     start = time.monotonic()
+    outcomes = {}
     try:
-        results = run_cases(folder)
-        outcomes = read_results(results, case_names())
+        for results, expected in run_cases(folder):
+            outcomes.update(read_results(results, expected))
     except BenchError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1

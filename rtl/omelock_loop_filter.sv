@@ -44,7 +44,8 @@ module omelock_loop_filter
   localparam int unsigned ProductWidth    = GainWidth + BaseWidth + 4;
   localparam int unsigned StepWidth       = CoefWidth + ErrorWidth + 2;
   localparam int unsigned SumWidth        = BaseWidth + 2;
-  localparam int unsigned ScaledWidth     = IntegWidth + RatioWidth + 1;
+  localparam int unsigned ScaledWidth     = SumWidth + RatioWidth + 2;
+  localparam int unsigned RhoRatioWidth   = CoefWidth + RatioWidth + 2;
 
   localparam logic signed [ProductWidth-1:0] RoundHalf = ProductWidth'(1) << (ProductFrac - 1);
   localparam logic signed [SumWidth-1:0] IntegMax = SumWidth'((1 << (IntegWidth - 1)) - 1);
@@ -67,7 +68,12 @@ module omelock_loop_filter
   logic signed [ProductWidth-1:0]   proportional, integral, rounded, steer;
   logic signed [StepWidth-1:0]      step, bump;
   logic signed [SumWidth-1:0]       integ_start, integ_sum;
-  logic signed [ScaledWidth-1:0]    scaled;
+  logic signed [RatioWidth:0]       ratio_signed;
+  logic signed [RhoRatioWidth-1:0]  rho_ratio;
+  logic signed [SumWidth-1:0]       stepped_base;
+  logic signed [ScaledWidth-1:0]    held_product, stepped_product, top_product, bottom_product;
+  logic signed [ScaledWidth-1:0]    load_product, product, scaled;
+  logic                             stepping;
   logic signed [SeqOffsetWidth:0]   error_q;
   logic                             error_positive, error_negative, on_rail;
   logic [TrkWidth-1:0]              code_new;
@@ -117,9 +123,11 @@ module omelock_loop_filter
   assign step = $signed({1'b0, rho}) * error2;
   assign bump = alpha_delta * error2;
 
+  assign stepping = !saturated && !on_rail;
+
   always_comb begin
     integ_sum = integ_start;
-    if (!saturated && !on_rail) begin
+    if (stepping) begin
       integ_sum = integ_sum + SumWidth'(step) + SumWidth'(rho_offset >>> ErrorShift);
     end
     if (shift) begin
@@ -132,6 +140,37 @@ module omelock_loop_filter
     end else begin
       integ_new = IntegWidth'(integ_sum);
     end
+  end
+
+  // RESCALE
+  // I times G_old / G_new, on the update where G loads, is built from products of registered
+  // values and one short product with the sampled error, like TRK, rather than by multiplying
+  // the filter's result. The bump never meets a rescale, since only an idle sequencer shifts
+  // with the bump, and neither does an ACQ step, which waits for the divider.
+  assign ratio_signed    = $signed({1'b0, ratio});
+  assign rho_ratio       = $signed({1'b0, rho}) * ratio_signed;
+  assign stepped_base    = integ_start + SumWidth'(rho_offset >>> ErrorShift);
+  assign held_product    = ScaledWidth'(integ_start) * ratio_signed;
+  assign stepped_product = ScaledWidth'(stepped_base) * ratio_signed + ScaledWidth'(rho_ratio) * error2;
+  assign top_product     = ScaledWidth'(IntegMax) * ratio_signed;
+  assign bottom_product  = ScaledWidth'(IntegMin) * ratio_signed;
+  assign load_product    = ScaledWidth'(load_integ) * ratio_signed;
+
+  always_comb begin
+    if (load) begin
+      product = load_product;
+    end else if (!active) begin
+      product = held_product;
+    end else if (integ_sum > IntegMax) begin
+      product = top_product;
+    end else if (integ_sum < IntegMin) begin
+      product = bottom_product;
+    end else if (stepping) begin
+      product = stepped_product;
+    end else begin
+      product = held_product;
+    end
+    scaled = product >>> RatioFrac;
   end
 
   // NEXT STATE
@@ -152,7 +191,6 @@ module omelock_loop_filter
       trk_code_d = load_code;
     end
 
-    scaled = (ScaledWidth'(integ_d) * $signed({1'b0, ratio})) >>> RatioFrac;
     if (rescale) begin
       if (scaled > ScaledMax) begin
         integ_d = IntegWidth'(ScaledMax);

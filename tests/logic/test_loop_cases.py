@@ -111,7 +111,8 @@ async def gear_shift_during_transient(dut):
     """The automatic shift falls while the phase still moves, and the phase does not jump at it."""
     params = nominal_parameters()
     bench = await start_in_track(dut, params, phase_s=0.05 * params.realign_grid_s, wide_cycles=6)
-    await bench.run_until(lambda sample: sample.mode == lf.MODE_NARROW, 20)
+    taken = await bench.run_until(lambda sample: sample.mode == lf.MODE_NARROW, 20)
+    assert taken is not None, "no automatic shift"
     shift = len(bench.trace) - 1
     error_at_shift = abs(bench.trace[shift].error_s)
     assert error_at_shift > 2 * params.tdc_step_s, f"shift at {error_at_shift / PS:.1f} ps is not in a transient"
