@@ -49,17 +49,19 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 | drift_in_lock_steps_acq | a drift worth three ACQ steps over 3000 cycles: ACQ moves by at least two, lock holds throughout |
 | sequencer_settings_clamped | every index with 0, all ones, 2^23 and 3 written: each reads back cut and clamped as the register map says, indices past the table read 0 |
 | owned_codes_refused_while_running | GAIN, INTEG, PVT and ACQ writes during a cold start are refused, and the start still locks |
+| filter_matches_copy | omelock_loop_filter alone, 6000 updates of random error, offset, coefficients, G, loads, rescales and writes against the filter step of the copy; fails unless some rescales end at a clamp |
 
 ## Results
 
-From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note): failures = 0, with the 11 cases at tt, ss and ff listed as misses because no model parameter file was there. The run took 26 s, and `signoff sim signoff/omelock.toml logic --corner tt` took 27 s of wall time.
+From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note, tt parameters from make model): failures = 0, with the 8 cases at ss and ff listed as misses because their model parameter files were not there. The run took 28 s of wall time.
 
 | Parameters | Cold start to lock output (cycles, four phases) | Relock after pd to lock output (cycles) |
 |---|---|---|
-| nominal | 558 to 586 | 77 to 79 |
-| scaled_ss | 551 to 581 | 75 to 78 |
-| scaled_ff | 549 to 601 | 80 to 85 |
+| nominal | 549 to 556 | 77 to 80 |
+| scaled_ss | 551 to 553 | 76 to 78 |
+| scaled_ff | 553 to 563 | 71 to 80 |
+| tt (model) | 550 to 556 | 71 to 80 |
 
 These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
-We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 24.
+We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 28.

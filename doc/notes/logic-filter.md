@@ -20,7 +20,7 @@ The TDC word is sampled on the falling edge of FREF, 4 ns after the edges were c
 
 We split G y into G alpha e2 and G (floor(alpha O / 2^15) + I). Because e2 2^15 is a multiple of 2^15, floor(alpha e_q / 2^15) equals alpha e2 + floor(alpha O / 2^15) exactly, and the same holds for rho and the bump. G alpha, the second term and the carried residue come from flops that were set a full cycle earlier, so only a 35 by 7 bit product, one sum, the rounding and the clamp follow the falling-edge sample. The split does not change a single bit of TRK.
 
-One path does not follow this pattern. On the update where normalisation loads G, the new I is the filter's own result times G_old / G_new, so a 24 by 21 bit product follows the sample on that path. The flow's timing at the slow corner will show whether it fits in the half cycle.
+On the update where normalisation loads G, the new I is the filter's own result times G_old / G_new. Multiplying the result would put a 24 by 21 bit product after the sample, so the filter forms the candidates instead: I and I + (rho O >> 15) times the ratio, the two clamp values times the ratio, and the loaded I times the ratio, all from registers, plus (rho times the ratio) times e2 after the sample. The update's own conditions (saturation, the rail test, the clamp) then pick one. The bump and an ACQ step never fall on that update, since only an idle sequencer shifts with the bump and an ACQ step waits for the divider. The flow has not timed either path yet.
 
 ## Rounding residue
 
