@@ -388,6 +388,29 @@ async def cal_fail_when_dco_cannot_reach(dut):
     dut._log.info("cal_fail %d cycles after start with PVT %d ACQ %d TRK %d", taken, *held)
 
 
+@cocotb.test()
+async def cal_fail_when_gain_out_of_range(dut):
+    """A measured G below GAIN_MIN ends normalisation in cal_fail with cause 2, codes held."""
+    params = nominal_parameters()
+    bench = LoopBench(dut, params)
+    await bench.reset()
+    await bench.write(sq.ADDR_SEQ_INDEX, sq.SETTING_INDEX["gain_min"])
+    await bench.write(sq.ADDR_SEQ_DATA, (1 << lf.GAIN_WIDTH) - 1)
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    taken = await bench.run_until(lambda sample: sample.cal_fail, CAL_FAIL_LIMIT)
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_LIMIT} cycles ({bench.state_counts(CAL_FAIL_LIMIT)})"
+    held = bench.codes
+    await bench.run(64)
+    assert all((sample.pvt, sample.acq, sample.trk_code) == held and sample.cal_fail
+               for sample in bench.trace[-64:]), "codes moved or cal_fail dropped after the failure"
+    await bench.step(addr=sq.ADDR_SEQ_STATE)
+    cause = (int(dut.rdata.value) >> 5) & 0x7
+    assert cause == sq.CAUSE_GAIN_RANGE, f"cal_fail cause {cause}"
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True))
+    assert not bench.trace[-1].cal_fail and bench.model.state == sq.IDLE, "a CTRL write did not leave fail"
+    dut._log.info("cal_fail with cause 2 %d cycles after start", taken)
+
+
 # DRIFT IN LOCK
 
 @cocotb.test()

@@ -46,6 +46,7 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 | relock_beyond_tdc_range | a relock whose residual saturates the TDC recaptures with ACQ and locks |
 | phase_hit_relocks | under the sequencer, lol after a hit starts a relock, which locks |
 | cal_fail_when_dco_cannot_reach | a DCO whose top code is 2 % short of 7.5 GHz: cal_fail with cause 1, codes held for 64 cycles |
+| cal_fail_when_gain_out_of_range | GAIN_MIN set to its top: normalisation ends in cal_fail with cause 2, codes held for 64 cycles, and a CTRL write returns the sequencer to idle |
 | drift_in_lock_steps_acq | a drift worth three ACQ steps over 3000 cycles: ACQ moves by at least two, lock holds throughout |
 | sequencer_settings_clamped | every index with 0, all ones, 2^23 and 3 written: each reads back cut and clamped as the register map says, indices past the table read 0 |
 | owned_codes_refused_while_running | GAIN, INTEG, PVT and ACQ writes during a cold start are refused, and the start still locks |
