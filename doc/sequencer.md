@@ -131,4 +131,6 @@ In those cold starts the sequencer spends 16 cycles in start, 25 in the band sea
 
 In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or supply moves it) stepped ACQ once or twice in 4000 cycles without losing lock, and the error stayed under 2.4 ps through the steps (omelock.sequence.drift, model, nominal parameters). At 5 kHz a cycle the type-II loop lags a frequency ramp by about 6 ps, with or without the steps.
 
-tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model. The figures at the model's corners come from the model bench.
+tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model.
+
+With tests/cases/model_tt.json (written by `make model` from the transistor runs at tt, with the realignment on its half-period grid), the same command gave cold starts of 3.480 to 3.528 us and relocks of 0.048 to 0.168 us over 16 phases, and G from 7.05 to 7.29 against 7.43 units a step from the fitted tracking unit and the mean TDC step (model). The model bench gives the figures at every corner.
