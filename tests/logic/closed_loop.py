@@ -232,6 +232,12 @@ class LoopBench:
         self.cycle += 1
         return expected
 
+    def power_up_dco(self):
+        """A DCO just started, with div30 in an arbitrary state, as before a cold start."""
+        self.pll.power_down()
+        self.pll.power_up()
+        self.edge_error_s = self.pll.error_s
+
     async def write(self, addr, wdata):
         return await self.step(addr, wdata, we=True)
 

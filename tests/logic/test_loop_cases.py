@@ -270,6 +270,7 @@ async def cold_start(dut, corner):
         bench = LoopBench(dut, params, seed=index + 1)
         bench.realign_phase_s = fraction * params.realign_grid_s
         await bench.reset()
+        bench.power_up_dco()
         await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
         taken = await lock_and_hold(bench, COLD_START_LIMIT)
         assert not any(sample.cal_fail for sample in bench.trace), "cal_fail on a DCO that reaches 7.5 GHz"
@@ -282,6 +283,7 @@ async def cold_start(dut, corner):
 
 async def cold_start_to_lock(bench):
     await bench.reset()
+    bench.power_up_dco()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     await lock_and_hold(bench, COLD_START_LIMIT)
     assert bench.model.state == sq.TRACK
@@ -375,6 +377,7 @@ async def cal_fail_when_dco_cannot_reach(dut):
     params = out_of_reach(nominal_parameters())
     bench = LoopBench(dut, params)
     await bench.reset()
+    bench.power_up_dco()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     taken = await bench.run_until(lambda sample: sample.cal_fail, CAL_FAIL_LIMIT)
     assert taken is not None, f"no cal_fail within {CAL_FAIL_LIMIT} cycles"
@@ -396,6 +399,7 @@ async def cal_fail_when_gain_out_of_range(dut):
     await bench.reset()
     await bench.write(sq.ADDR_SEQ_INDEX, sq.SETTING_INDEX["gain_min"])
     await bench.write(sq.ADDR_SEQ_DATA, (1 << lf.GAIN_WIDTH) - 1)
+    bench.power_up_dco()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     taken = await bench.run_until(lambda sample: sample.cal_fail, CAL_FAIL_LIMIT)
     assert taken is not None, f"no cal_fail within {CAL_FAIL_LIMIT} cycles ({bench.state_counts(CAL_FAIL_LIMIT)})"
@@ -411,6 +415,49 @@ async def cal_fail_when_gain_out_of_range(dut):
     dut._log.info("cal_fail with cause 2 %d cycles after start", taken)
 
 
+def fine_tracking(params, scale):
+    """The same DCO with tracking units scale times as large, so that the ramps reach the rail."""
+    fine = dataclasses.replace(params, c_trk_f=[value * scale for value in params.c_trk_f])
+    fine.check("fine tracking")
+    return fine
+
+
+@cocotb.test()
+async def normalisation_ramp_repeats_after_rail(dut):
+    """With a tracking unit 0.3 of nominal the second ramp touches a rail, runs again at half rate, and locks."""
+    bench = LoopBench(dut, fine_tracking(nominal_parameters(), 0.3))
+    bench.realign_phase_s = 0.3 * bench.params.realign_grid_s
+    await bench.reset()
+    bench.power_up_dco()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    await lock_and_hold(bench, 2 * COLD_START_LIMIT)
+    window = bench.model.settings["ramp_settle"] + (1 << bench.model.settings["average_log2"])
+    back = sum(sample.state == sq.RAMP_BACK for sample in bench.trace)
+    assert back > window, f"ramp_back ran {back} cycles, a single window"
+    assert not any(sample.cal_fail for sample in bench.trace)
+    dut._log.info("ramp_back ran %d cycles, %d windows", back, back // window)
+
+
+@cocotb.test()
+async def cal_fail_when_ramps_clip(dut):
+    """With a tracking unit 0.2 of nominal every ramp back clips: cal_fail with cause 3, codes held."""
+    bench = LoopBench(dut, fine_tracking(nominal_parameters(), 0.2))
+    bench.realign_phase_s = 0.3 * bench.params.realign_grid_s
+    await bench.reset()
+    bench.power_up_dco()
+    await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
+    taken = await bench.run_until(lambda sample: sample.cal_fail, CAL_FAIL_LIMIT)
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_LIMIT} cycles ({bench.state_counts(CAL_FAIL_LIMIT)})"
+    held = bench.codes
+    await bench.run(64)
+    assert all((sample.pvt, sample.acq, sample.trk_code) == held and sample.cal_fail
+               for sample in bench.trace[-64:]), "codes moved or cal_fail dropped after the failure"
+    await bench.step(addr=sq.ADDR_SEQ_STATE)
+    cause = (int(dut.rdata.value) >> 5) & 0x7
+    assert cause == sq.CAUSE_RAMP_RAIL, f"cal_fail cause {cause}"
+    dut._log.info("cal_fail with cause 3 %d cycles after start", taken)
+
+
 # DRIFT IN LOCK
 
 @cocotb.test()
@@ -419,6 +466,7 @@ async def drift_in_lock_steps_acq(dut):
     params = nominal_parameters()
     bench = LoopBench(dut, params)
     await bench.reset()
+    bench.power_up_dco()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     await lock_and_hold(bench, COLD_START_LIMIT)
     pvt, acq, _ = bench.codes
@@ -470,6 +518,7 @@ async def owned_codes_refused_while_running(dut):
     params = nominal_parameters()
     bench = LoopBench(dut, params)
     await bench.reset()
+    bench.power_up_dco()
     await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
     await bench.run_until(lambda sample: sample.state == sq.PARK, COLD_START_LIMIT)
     for addr, value in ((lf.ADDR_GAIN, 0x123), (lf.ADDR_INTEG, 0x7FFFFF), (lf.ADDR_PVT, 3), (lf.ADDR_ACQ, 29)):

@@ -40,13 +40,15 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 | residual_beyond_tdc_range | a realignment residual just past the TDC's reach saturates the word, and the loop locks |
 | garbled_and_refused_writes | writes to read-only and unused addresses, fields with every upper bit set, X on wdata without a strobe, mode 3 as hold |
 | reset_in_lock | reset while locked sets every output to its reset value at once, with no X |
-| cold_start | a start write from reset at four starting phases: lock within 721 cycles and held, no cal_fail, mean error within a step |
+| cold_start | a DCO just started and a start write, at four starting phases: lock within 721 cycles and held, no cal_fail, mean error within a step |
 | relock_after_power_down_sequenced | after a cold start, 50 cycles of pd with the DCO stopped: the sequencer waits in restart, relocks on the same PVT and ACQ within 221 cycles and never falls back to a cold start |
 | relock_from_stored_codes | the same with a relock written to CTRL |
 | relock_beyond_tdc_range | a relock whose residual saturates the TDC recaptures with ACQ and locks |
 | phase_hit_relocks | under the sequencer, lol after a hit starts a relock, which locks |
 | cal_fail_when_dco_cannot_reach | a DCO whose top code is 2 % short of 7.5 GHz: cal_fail with cause 1, codes held for 64 cycles |
 | cal_fail_when_gain_out_of_range | GAIN_MIN set to its top: normalisation ends in cal_fail with cause 2, codes held for 64 cycles, and a CTRL write returns the sequencer to idle |
+| normalisation_ramp_repeats_after_rail | tracking units 0.3 of nominal: TRK touches a rail in the second ramp, the window runs again at half rate, and the start locks |
+| cal_fail_when_ramps_clip | tracking units 0.2 of nominal: three clipped ramps end in cal_fail with cause 3, codes held |
 | drift_in_lock_steps_acq | a drift worth three ACQ steps over 3000 cycles: ACQ moves by at least two, lock holds throughout |
 | sequencer_settings_clamped | every index with 0, all ones, 2^23 and 3 written: each reads back cut and clamped as the register map says, indices past the table read 0 |
 | owned_codes_refused_while_running | GAIN, INTEG, PVT and ACQ writes during a cold start are refused, and the start still locks |
