@@ -88,3 +88,23 @@ def test_tone_amplitude_and_sideband():
     assert spur.sideband_dbc(2e-12, 3.75e9) == pytest.approx(20 * math.log10(math.pi * 3.75e9 * 2e-12))
     with pytest.raises(ValueError):
         spur.tone_amplitudes([1.0, 2.0])
+
+
+class Run:
+    def __init__(self, settled_s):
+        self.settled_s = settled_s
+
+
+@pytest.mark.parametrize("times", [[1e-6, 3e-6, 2e-6, 0.5e-6], [3e-6, 1e-6, 0.5e-6, 2e-6]])
+def test_slowest_start_is_taken(params, times):
+    from omelock.model import estimate
+    queue = iter(times)
+    time, result = estimate.slowest(lambda params, start_phase_s, seed: Run(next(queue)), params)
+    assert time == 3e-6 and result.settled_s == 3e-6
+
+
+def test_a_start_that_never_settles_is_the_slowest(params):
+    from omelock.model import estimate
+    queue = iter([1e-6, None, 2e-6, 0.5e-6])
+    time, result = estimate.slowest(lambda params, start_phase_s, seed: Run(next(queue)), params)
+    assert time == math.inf and result.settled_s is None

@@ -197,3 +197,35 @@ def test_walk_is_seeded(params):
         pll = plant.Pll(params, seed=seed)
         traces.append([pll.cycle(16, 16, 8) for _ in range(5)])
     assert traces[0] == traces[1] != traces[2]
+
+
+def test_tracking_bank_settles_on_its_own(params):
+    quiet(params)
+    params.trk_tau_s, params.trk_ratio = 1e-12, 0.0
+    codes = codes_near(params, params.f_target_hz)
+    pvt, acq, trk = codes[0], codes[1], round(codes[2])
+    dco = plant.Dco(params)
+
+    step = plant.Pll(params, pvt=pvt, acq=acq, trk=trk)
+    error = step.cycle(pvt, acq, trk + 2)
+    expected = params.divide / dco.frequency_hz(pvt, acq, trk + 2) - params.divide / dco.frequency_hz(pvt, acq, trk)
+    assert error == pytest.approx(expected, rel=1e-4)
+
+    bank = plant.Pll(params, pvt=pvt, acq=acq, trk=trk)
+    lagging = bank.cycle(pvt, acq + 1, trk)
+    settled = params.divide / dco.frequency_hz(pvt, acq + 1, trk) - params.divide / dco.frequency_hz(pvt, acq, trk)
+    lag = (dco.frequency_hz(pvt, acq + 1, trk) - dco.frequency_hz(pvt, acq, trk)) * params.bank_tau_s / params.f_target_hz
+    assert lagging - settled == pytest.approx(lag, rel=0.05)
+
+
+def test_bank_ratio_scales_the_lag(params):
+    quiet(params)
+    codes = codes_near(params, params.f_target_hz)
+    pvt, acq, trk = codes[0], codes[1], round(codes[2])
+    errors = []
+    for ratio in (1.0, -2.0):
+        params.bank_ratio = ratio
+        pll = plant.Pll(params, pvt=pvt, acq=acq, trk=trk)
+        errors.append(pll.cycle(pvt, acq + 1, trk))
+    baseline = params.divide / plant.Dco(params).frequency_hz(pvt, acq + 1, trk) - params.divide / plant.Dco(params).frequency_hz(pvt, acq, trk)
+    assert errors[1] - baseline == pytest.approx(-2.0 * (errors[0] - baseline), rel=0.02)

@@ -6,7 +6,7 @@ import numpy as np
 
 from omelock import dco as dco_bench
 from omelock import loopfilter as logic
-from omelock import plant, spice, waves
+from omelock import plant, sequence, tdc, waves
 from omelock.model import blocks, fit, lock, noise, response, spur
 
 PARAMETER_FILE = "model_params.json"
@@ -24,13 +24,7 @@ def cpu_seconds():
 # BLOCK RUNS
 def tdc_transfer(corner):
     """The TDC transfer sweep on transistors, as the TDC bench measures it."""
-    from omelock import tdc
-    if not hasattr(tdc, "transfer"):
-        raise blocks.BlockError("omelock.tdc has no transfer sweep to take the TDC thresholds from")
-    folder = corner.folder / "tdc"
-    folder.mkdir(exist_ok=True)
-    spice.write_spiceinit(folder)
-    return tdc.transfer(corner.header, corner.netlist, corner.vdd, folder)
+    return tdc.transfer(corner.header, corner.netlist, corner.vdd, corner.folder / "tdc")
 
 
 def bias_points(corner, count=NOISE_PHASES):
@@ -224,26 +218,24 @@ def jitter_by_source(params, runs):
     return {name: noise.integrated_jitter(offsets, density, f_out) for name, density in spectra.items()}
 
 
-def sequences(params):
-    """Worst cold start and relock over several starting phases, or None where not built."""
-    try:
-        from omelock import sequence
-    except ImportError:
-        return None
-    if not hasattr(sequence, "cold_start") or not hasattr(sequence, "relock"):
-        return None
+def slowest(run, params, phases=START_PHASES):
+    """Settling time and result of the slowest run over evenly spaced FREF starting phases.
+
+    A run that never settles counts as infinitely slow.
+    """
     period = 1 / params.f_ref_hz
-    found = {}
-    for name, run in (("cold_start", sequence.cold_start), ("relock", sequence.relock)):
-        worst = None
-        for index in range(START_PHASES):
-            result = run(params, start_phase_s=period * index / START_PHASES, seed=index + 1)
-            settled = result.settled_s
-            time = math.inf if settled is None else settled
-            if worst is None or time > worst[0]:
-                worst = (time, result)
-        found[name] = worst
-    return found
+    worst = None
+    for index in range(phases):
+        result = run(params, start_phase_s=period * index / phases, seed=index + 1)
+        time = math.inf if result.settled_s is None else result.settled_s
+        if worst is None or time > worst[0]:
+            worst = (time, result)
+    return worst
+
+
+def sequences(params):
+    """Worst cold start and relock over several starting phases."""
+    return {"cold_start": slowest(sequence.cold_start, params), "relock": slowest(sequence.relock, params)}
 
 
 def settle_units(params, unit):
@@ -285,22 +277,20 @@ def figures(params, runs):
 
     # COLD START AND RELOCK
     found = sequences(params)
-    if found is not None:
-        for name, (time, run) in found.items():
-            # A run that never settles prints its own length, a bound the row fails by.
-            settled = math.isfinite(time)
-            result[f"{name}_us"] = (time if settled else len(run.error_s) * run.period_s) * 1e6
-            result[f"{name}_settled"] = int(settled)
-            for step, cycles in run.steps().items():
-                result[f"{name}_{step}_cycles"] = cycles
-    runs["sequences_built"] = found is not None
+    for name, (time, run) in found.items():
+        # A run that never settles prints its own length, a bound the row fails by.
+        settled = math.isfinite(time)
+        result[f"{name}_us"] = (time if settled else len(run.error_s) * run.period_s) * 1e6
+        result[f"{name}_settled"] = int(settled)
+        for step, cycles in run.steps().items():
+            result[f"{name}_{step}_cycles"] = cycles
 
     # LOOP
     # G is the one the sequencer's normalisation left at the end of the slowest cold start, when
     # that cold start settled; otherwise it is computed as normalisation would land it.
     alpha, rho = loop_coefficients()
     gain = lock.normalised_gain(params, pvt, acq)
-    normalised = found is not None and math.isfinite(found["cold_start"][0])
+    normalised = math.isfinite(found["cold_start"][0])
     if normalised:
         gain = found["cold_start"][1].gain[-1]
     runs["gain_normalised"] = normalised
@@ -342,6 +332,4 @@ def notes(params, runs):
              ("G comes from the sequencer's gain normalisation in the slowest cold start" if runs.get("gain_normalised")
               else "G is computed as gain normalisation would land it, because no cold start settled"),
              params.details["realign"], params.details["div30"]]
-    if not runs.get("sequences_built"):
-        lines.append("cold_start_us and relock_us are not printed: omelock.sequence (cold_start, relock) is not built")
     return lines
