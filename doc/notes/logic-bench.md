@@ -56,14 +56,14 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 
 ## Results
 
-From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note, tt parameters from make model): failures = 0, with the 8 cases at ss and ff listed as misses because their model parameter files were not there. The run took 28 s of wall time.
+From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note, tt parameters from make model): failures = 0, with the 8 cases at ss and ff listed as misses because their model parameter files were not there. The run took 29 s of wall time.
 
 | Parameters | Cold start to lock output (cycles, four phases) | Relock after pd to lock output (cycles) |
 |---|---|---|
-| nominal | 549 to 556 | 77 to 80 |
-| scaled_ss | 551 to 553 | 76 to 78 |
-| scaled_ff | 553 to 563 | 71 to 80 |
-| tt (model) | 550 to 556 | 71 to 80 |
+| nominal | 551 to 556 | 71 to 80 |
+| scaled_ss | 549 to 552 | 71 to 76 |
+| scaled_ff | 551 to 557 | 75 to 83 |
+| tt (model) | 549 to 555 | 71 to 78 |
 
 These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
