@@ -264,7 +264,10 @@ module omelock_logic
       AddrAcq:         rdata_d = DataWidth'(acq);
       AddrWideCycles:  rdata_d = DataWidth'(wide_cycles_q);
       AddrTrk:         rdata_d = DataWidth'(trk_code);
-      AddrSeqState:    rdata_d = DataWidth'({cause, state});
+      AddrSeqState: begin
+        rdata_d[SeqCauseLsb-1:0]  = state;
+        rdata_d[SeqCauseLsb+:2]   = cause;
+      end
       AddrSeqIndex:    rdata_d = DataWidth'(seq_index_q);
       AddrSeqData:     rdata_d = setting_rdata;
       AddrOffset:      rdata_d = DataWidth'(offset[OffsetWidth-1:0]);

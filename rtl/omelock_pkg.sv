@@ -110,7 +110,6 @@ package omelock_pkg;
   localparam int unsigned RealignWait     = 2;   // updates after the one that raises arm
   localparam int unsigned ArmPulseCycles  = 2;
   localparam int unsigned CountWidth      = 8;
-  localparam int unsigned RailMarginWidth = 4;
   localparam int unsigned RampRetries     = 2;
   localparam int unsigned DivideCycles    = 24;  // one quotient bit an update
   localparam int unsigned QuotientWidth   = DivideCycles;
@@ -151,8 +150,6 @@ package omelock_pkg;
     logic [7:0]             narrow_delay;
     logic [GainWidth-1:0]   start_gain;
   } settings_t;
-
-  localparam int unsigned SettingCount = 26;
 
   localparam logic [SeqIndexWidth-1:0] SetStartCycles    = 5'd0;
   localparam logic [SeqIndexWidth-1:0] SetRestartCycles  = 5'd1;
