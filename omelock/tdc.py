@@ -48,6 +48,7 @@ FIRST_S = 1e-9
 TAIL_S = 2.6e-9  # the last FREF edge reaches the far stages and their clocks fall
 SKEW_MAX_S = 60e-12  # pin phase against the planned one
 TRANSFER_WAVES = "tdc_transfer.txt"
+UNREAD = -1
 
 
 @dataclass
@@ -162,7 +163,8 @@ def read_words(wave, vdd, sweep):
     """Pin phases (s) and words (events x stages) of a transfer run.
 
     Each stage's bit is read when its own clock falls after the event's edge, because the next
-    event has entered the lines before the far stages decide.
+    event has entered the lines before the far stages decide. A stage whose clock does not carry
+    every event, as when its line swallows the short pulses, reads UNREAD throughout.
     """
     for name in ["time"] + vectors():
         if name not in wave:
@@ -184,21 +186,32 @@ def read_words(wave, vdd, sweep):
         node = wave[f"v({clock_node(stage)})"]
         rises = crossings(time, node, level, "rise")
         falls = crossings(time, node, level, "fall")
-        if rises.size != count:
-            raise WaveError(f"stage {stage} is clocked {rises.size} times, {count} planned")
         after = np.searchsorted(falls, rises)
-        if after[-1] >= falls.size or np.any(falls[after[:-1]] > rises[1:]):
-            raise WaveError(f"the clock of stage {stage} does not fall after each of its edges")
+        if rises.size != count or after[-1] >= falls.size or np.any(falls[after[:-1]] > rises[1:]):
+            words[:, stage] = UNREAD
+            continue
         reads = falls[after]
         words[:, stage] = np.interp(reads, time, wave[f"v(q{stage})"]) > level
     return phases, words
 
 
+def codes_of(words):
+    """Number of ones in each word, unread stages left out."""
+    return (np.asarray(words) == 1).sum(axis=1)
+
+
+def unread(words):
+    """Stages that read UNREAD."""
+    return [stage for stage in range(STAGES) if np.any(np.asarray(words)[:, stage] == UNREAD)]
+
+
 def bubbles(words):
-    """Number of words that are not a thermometer (ones from q0 up)."""
-    codes = words.sum(axis=1)
-    thermometer = np.arange(STAGES)[None, :] < codes[:, None]
-    return int(np.count_nonzero(np.any(words != thermometer, axis=1)))
+    """Number of words that are not a thermometer (ones from q0 up) over the stages read."""
+    words = np.asarray(words)
+    read = [stage for stage in range(STAGES) if stage not in unread(words)]
+    ones = words[:, read] == 1
+    thermometer = np.arange(len(read))[None, :] < ones.sum(axis=1)[:, None]
+    return int(np.count_nonzero(np.any(ones != thermometer, axis=1)))
 
 
 def thresholds(phases, codes):
@@ -288,7 +301,7 @@ def stage_thresholds(phases, words):
     brackets = np.full(STAGES, np.nan)
     for stage in range(STAGES):
         bit = np.asarray(words)[:, stage]
-        if bit.min() == bit.max():
+        if bit.min() == bit.max() or bit.min() == UNREAD:
             continue
         last_zero = phases[bit == 0].max()
         first_one = phases[bit == 1].min()
@@ -319,7 +332,7 @@ def analyse(phases, words):
     words = np.asarray(words, dtype=int)
     if phases.ndim != 1 or words.shape != (phases.size, STAGES):
         raise WaveError("phases and words do not match")
-    check_sign(phases, words.sum(axis=1))
+    check_sign(phases, codes_of(words))
     places, brackets = stage_thresholds(phases, words)
     resolved = np.isfinite(places)
     if not resolved[ZERO_CODE - 2:ZERO_CODE + 1].all():
@@ -334,6 +347,7 @@ def analyse(phases, words):
         "step_s": float(step),
         "offset_s": float(places[ZERO_CODE - 1]),
         "bubbles": bubbles(words),
+        "unread": unread(words),
     }
     if step > 0:
         result["dnl"] = (np.diff(places) / step - 1).tolist()
@@ -344,9 +358,10 @@ def analyse(phases, words):
 def bench_figures(phases, words):
     """Figures of the TDC bench; those that need working stages are left out of a broken TDC."""
     phases_ps = np.asarray(phases) * 1e12
-    codes = np.asarray(words).sum(axis=1)
+    codes = codes_of(words)
     check_sign(phases_ps, codes)
-    figures = {"step_ps": step_ps(phases_ps, codes), "events": phases_ps.size, "bubbles": bubbles(words)}
+    figures = {"step_ps": step_ps(phases_ps, codes), "events": phases_ps.size, "bubbles": bubbles(words),
+               "unread": len(unread(words))}
     bounds = thresholds(phases_ps, codes)
     if ZERO_CODE not in bounds:
         raise WaveError(f"the sweep never crosses the boundary below code {ZERO_CODE}")
@@ -392,8 +407,10 @@ def transfer(header, netlist, vdd, folder):
     """The TDC transfer on transistors as the top level drives it.
 
     Returns thresholds_s (32, FDIV - FREF at which q[k] turns 1, positive = FDIV late), brackets_s
-    (the sweep's resolution at each), step_s, offset_s (16 to 17 ones), dnl and inl in LSB, bubbles
-    (non-thermometer words) and cpu_s.
+    (the sweep's resolution at each), extrapolated (stages placed on the fitted line), step_s,
+    offset_s (16 to 17 ones), dnl and inl in LSB, bubbles (non-thermometer words), unread (stages
+    whose clock lost events) and cpu_s. The events overlap, and the thresholds sit about 2 ps
+    earlier than those of isolated events (tt and ss).
     """
     phases, words, seconds = run_transfer(header, netlist, vdd, folder)
     result = analyse(phases, words)

@@ -116,6 +116,19 @@ def test_words_are_read_at_each_stage_clock():
     assert tdc.bubbles(words) == 0
 
 
+def test_a_stage_whose_clock_loses_events_is_unread():
+    sweep = tdc.plan()
+    wave = run_wave(sweep, uniform(8.0, 2.0))
+    wave["v(xdut.rl14)"] = np.where(wave["time"] < 20e-9, wave["v(xdut.rl14)"], 0.0)
+    phases, words = tdc.read_words(wave, VDD, sweep)
+    assert tdc.unread(words) == [30]
+    assert tdc.bubbles(words) == 0
+    result = tdc.analyse(phases, words)
+    assert result["extrapolated"] == [30, 31]
+    assert result["unread"] == [30]
+    assert tdc.bench_figures(phases, words)["unread"] == 1
+
+
 def test_a_missing_clock_node_fails():
     sweep = tdc.plan()
     wave = run_wave(sweep, uniform(8.0))
