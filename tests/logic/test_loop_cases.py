@@ -17,6 +17,7 @@ STARTING_PHASES = (0.1, 0.35, 0.6, 0.85)   # of the realignment grid
 COLD_START_LIMIT = 625 + 64 + 32            # 5 us, the lock detector's 64 cycles, margin
 RELOCK_LIMIT = 125 + 64 + 32                # 1 us, the same
 CAL_FAIL_LIMIT = 1000
+GAIN_TOLERANCE = 0.10                       # normalisation lands within 10 % of 1/s
 
 
 async def start_in_track(dut, params, seed=1, phase_s=None, wide_cycles=None):
@@ -274,8 +275,11 @@ async def cold_start(dut, corner):
         await bench.write(lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD, auto_gear=True) | CTRL_START)
         taken = await lock_and_hold(bench, COLD_START_LIMIT)
         assert not any(sample.cal_fail for sample in bench.trace), "cal_fail on a DCO that reaches 7.5 GHz"
-        dut._log.info("%s phase %.2f: lock %d cycles after start, PVT %d ACQ %d", corner, fraction, taken,
-                      bench.codes[0], bench.codes[1])
+        gain = bench.model.gain / (1 << lf.GAIN_FRAC)
+        wanted = true_gain(params, *bench.codes[:2])
+        dut._log.info("%s phase %.2f: lock %d cycles after start, PVT %d ACQ %d, G %.3f against %.3f", corner,
+                      fraction, taken, bench.codes[0], bench.codes[1], gain, wanted)
+        assert abs(gain / wanted - 1) < GAIN_TOLERANCE, f"normalised G {gain:.3f} against {wanted:.3f}"
         settled(bench, dut, corner)
 
 

@@ -40,7 +40,7 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 | residual_beyond_tdc_range | a realignment residual just past the TDC's reach saturates the word, and the loop locks |
 | garbled_and_refused_writes | writes to read-only and unused addresses, fields with every upper bit set, X on wdata without a strobe, mode 3 as hold |
 | reset_in_lock | reset while locked sets every output to its reset value at once, with no X |
-| cold_start | a DCO just started and a start write, at four starting phases: lock within 721 cycles and held, no cal_fail, mean error within a step |
+| cold_start | a DCO just started and a start write, at four starting phases: lock within 721 cycles and held, no cal_fail, normalised G within 10 % of 1/s at the codes found, mean error within a step |
 | relock_after_power_down_sequenced | after a cold start, 50 cycles of pd with the DCO stopped: the sequencer waits in restart, relocks on the same PVT and ACQ within 221 cycles and never falls back to a cold start |
 | relock_from_stored_codes | the same with a relock written to CTRL |
 | relock_beyond_tdc_range | a relock whose residual saturates the TDC recaptures with ACQ and locks |
@@ -65,6 +65,6 @@ From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true cop
 | scaled_ff | 551 to 557 | 75 to 83 |
 | tt (model) | 549 to 555 | 71 to 78 |
 
-These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
+The normalised G came out 0.3 to 6.3 % from 1/s at the codes found (nominal 0.4 to 3.7 %, scaled_ss 0.3 to 1.0 %, scaled_ff 2.4 to 6.3 %, tt 2.6 to 3.2 %), low in every run but two. These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
 We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 31.
