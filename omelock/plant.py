@@ -1,5 +1,3 @@
-"""Phase-domain plant of the loop: DCO banks, TDC word and the FDIV edge, one reference cycle a step."""
-
 import json
 import math
 from dataclasses import dataclass, field, fields

@@ -1,5 +1,4 @@
 import os
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -153,17 +152,17 @@ def saved_nodes(vectors):
     return nodes
 
 
-def transient(name, stop, step, vectors, extra=()):
-    return [*extra, ".control", "set num_threads=1", "save " + " ".join(saved_nodes(vectors)),
+def transient(name, stop, step, vectors):
+    return [".control", "set num_threads=1", "save " + " ".join(saved_nodes(vectors)),
             f"tran {step / 4:.4e} {stop:.4e} 0 {step:.4e}", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
 
 
-def code_deck(corner, pvt, acq, trk, name, waves_saved=("v(outp)", "v(outn)"), stop=WINDOW[1]):
+def code_deck(corner, pvt, acq, trk, name, stop=WINDOW[1]):
     lines = [corner.preamble(f"dco at pvt {pvt} acq {acq} trk {trk}")]
     lines += oscillator_lines(corner, pvt, acq, trk)
     lines.append(KICK)
-    lines += transient(name, stop, STEP, list(waves_saved))
+    lines += transient(name, stop, STEP, ["v(outp)", "v(outn)"])
     return "\n".join(lines) + "\n"
 
 
@@ -203,14 +202,6 @@ def code_wave(corner, pvt, acq, trk):
     """Time, differential, outp and outn of a code run already made in the corner's folder."""
     data = waves.read_wrdata(corner.folder / f"{code_name(pvt, acq, trk)}.txt")
     return data["time"], data["v(outp)"] - data["v(outn)"], data["v(outp)"], data["v(outn)"]
-
-
-def measure_codes(corner, codes=FIT_CODES, workers=2):
-    """Frequencies at every code, runs side by side; returns a list of (pvt, acq, trk, f) and the CPU seconds."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda code: dco_frequency(corner, *code), codes))
-    table = [(*code, frequency) for code, (frequency, _) in zip(codes, results)]
-    return table, sum(seconds for _, seconds in results)
 
 
 # BANK SETTLING
