@@ -108,3 +108,18 @@ def test_a_start_that_never_settles_is_the_slowest(params):
     queue = iter([1e-6, None, 2e-6, 0.5e-6])
     time, result = estimate.slowest(lambda params, start_phase_s, seed: Run(next(queue)), params)
     assert time == math.inf and result.settled_s is None
+
+
+def test_settled_error_of_the_loop_benchs_settling_run():
+    """The settling run at tt held the pin error where the TDC, as that run drives it, has its zero."""
+    import json
+    case = json.loads((plant.CASES / "settle_tt.json").read_text())
+    params = plant.Parameters.for_corner(case["corner"])
+    shifted(params, case["settle_tdc_offset_ps"] * 1e-12 - params.tdc_offset_s)
+    for seed in range(3):
+        pvt, acq = lock.lock_codes(params)
+        loop = lock.LockedLoop(params, 0.0, seed=seed, pvt=pvt, acq=acq)
+        loop.logic.mode, loop.logic.auto_gear, loop.logic.integ = logic.MODE_WIDE, True, 0
+        loop.pll.error_s = case["lag_steps"] * params.tdc_step_s
+        trace = loop.run(np.zeros(case["cycles"]))
+        assert np.mean(trace.error_s[-32:]) * 1e12 == pytest.approx(case["settle_error_mean_ps"], abs=1.5)
