@@ -8,6 +8,9 @@ clag lag vss 1p
 rlag lag vss 1e18
 .ic v(lag)={lag0}
 bfdiv raw vss v = v(vdd,vss)/2*(1 + tanh(sharp*sin(6.283185307179586*fref*(time - t0 - v(lag,vss)*1e-12))))
+* OUTPUT STAGE
+* Sized like div30's output inverter, so the TDC sees the FDIV edge of the top level.
 xbuf1 mid raw vdd vss sg13g2_inv_2
-xbuf2 fdiv mid vdd vss sg13g2_inv_2
+xbufp fdiv mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=5.74u pd=5.74u
+xbufn fdiv mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends fdiv_model

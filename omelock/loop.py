@@ -309,6 +309,15 @@ def timed_rows(steps):
     return rows
 
 
+def reset_rows():
+    """rst_n low, high, then low again before the first write.
+
+    The Verilated logic starts every input at 0, so a reset held from time zero gives no
+    falling edge, and the logic's asynchronous reset would never act.
+    """
+    return [(0.0, 0, 0, None), (0.2e-9, 1, 0, None), (0.25e-9, 0, 0, None)]
+
+
 def bank_levels(pvt, acq, trk=TRK_MID):
     """Logic level of every bank output, in the order of BANK."""
     levels = dict(zip([f"pvt{k}" for k in range(PVT_BITS)], bits(pvt, PVT_BITS)))
@@ -422,11 +431,11 @@ def settle_deck(corner, preset, tracking, step_ps, cycles, first_rise=4e-9):
     from omelock import loopfilter as logic
     zero, first, second = tracking
     writes = preset_writes(preset, logic.MODE_WIDE, auto_gear=True)
-    steps = [(-1, 0, 0, None)] + [(1 + n, 1, 0, write) for n, write in enumerate(writes)]
+    steps = [(1 + n, 1, 0, write) for n, write in enumerate(writes)]
     steps.append((1 + len(writes), 1, 0, None))
     edges = first_rise + np.arange(cycles) / F_REF
     vectors = corner.folder / "settle_regs.vec"
-    vectors.write_text("\n".join(register_rows(steps, edges + 2e-9)) + "\n")
+    vectors.write_text("\n".join(timed_rows(reset_rows()) + register_rows(steps, edges + 2e-9)) + "\n")
     model = spice.ROOT / "benches" / "fdiv_model.spice"
     trk = " ".join(f"trk{k}" for k in range(TRK_UNITS))
     q = " ".join(f"q{k}" for k in range(TDC_STAGES))
@@ -450,11 +459,11 @@ def settle_deck(corner, preset, tracking, step_ps, cycles, first_rise=4e-9):
         ".options klu",
         ".control",
         "set num_threads=1",
-        "save v(fref) v(fdiv) v(lock) v(trk_count) v(xmodel.lag)",
+        "save v(fref) v(fdiv) v(lock) v(trk_count) v(ones) v(xmodel.lag)",
         f"tran 5p {stop:.6e} 0 100p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata settle.txt v(fref) v(fdiv) v(lock) v(trk_count) v(xmodel.lag)",
+        "wrdata settle.txt v(fref) v(fdiv) v(lock) v(trk_count) v(ones) v(xmodel.lag)",
         ".endc",
         ".end",
     ]
@@ -494,16 +503,21 @@ def settle_run(corner, preset, tracking, step_ps, tdc_step_ps, cycles):
     deck = corner.folder / "settle.sp"
     deck.write_text(settle_deck(corner, preset, tracking, step_ps, cycles))
     _, seconds = spice.run(deck, corner.folder)
+    return settle_figures(corner, tdc_step_ps, seconds)
+
+
+def settle_figures(corner, tdc_step_ps, seconds):
     data = waves.read_wrdata(corner.folder / "settle.txt")
     fref, fdiv = edge_table(data, corner.vdd, ["v(fref)", "v(fdiv)"])
     falls = waves.crossings(data["time"], data["v(fref)"], corner.vdd / 2, "fall")
     errors = pair_edges(fref, fdiv) * 1e12
-    ones = words_at(data, falls, fref)
+    sampled = fref < falls.max()  # the run ends before the last edge's word is taken
+    ones = words_at(data, falls, fref[sampled])
     end = data["time"][-1]
     rose = lock_held(data["time"], data["v(lock)"], end)
     held_cycles = 0 if rose is None else int((end - rose) * F_REF)
     tail = errors[-32:]
-    offset = tdc_offset(errors[-32:], ones[-32:], tdc_step_ps)
+    offset = tdc_offset(errors[sampled][-32:], ones[-32:], tdc_step_ps)
     figures = {
         "settle_locked": 1 if rose is not None and held_cycles >= HELD_CYCLES else 0,
         "settle_held_cycles": held_cycles,
@@ -521,75 +535,11 @@ def settle_run(corner, preset, tracking, step_ps, tdc_step_ps, cycles):
 
 
 # TDC TRANSFER AS THE TOP LEVEL DRIVES IT
-TRANSFER_PERIOD = 2.2e-9
-TRANSFER_SPAN_PS = 64.0
-TRANSFER_STEP_PS = 4.0
-
-
-def transfer_deck(corner):
-    """The TDC cell with FREF through the bench's kit inverters and FDIV through kit cells.
-
-    FDIV ramps across the middle of the range by TRANSFER_STEP_PS a cycle, on 2.2 ns cycles
-    with short pulses as in the TDC bench.
-    """
-    phases = np.arange(-TRANSFER_SPAN_PS, TRANSFER_SPAN_PS + 1e-9, TRANSFER_STEP_PS) * 1e-12
-    first = 1e-9
-    rise = 30e-12
-    starts = first + TRANSFER_PERIOD * np.arange(phases.size + 1)
-    ref, div = ["0 0"], ["0 0"]
-    for index, start in enumerate(starts):
-        ref += [f"{start:.6e} 0", f"{start + rise:.6e} {corner.vdd}", f"{start + 0.6e-9:.6e} {corner.vdd}",
-                f"{start + 0.6e-9 + rise:.6e} 0"]
-        if index < phases.size:
-            edge = start + phases[index]
-            div += [f"{edge:.6e} 0", f"{edge + rise:.6e} {corner.vdd}", f"{edge + 0.8e-9:.6e} {corner.vdd}",
-                    f"{edge + 0.8e-9 + rise:.6e} 0"]
-    q = " ".join(f"q{k}" for k in range(TDC_STAGES))
-    lines = [corner.preamble("TDC transfer as the top level drives it"), "vdd vdd 0 {vdd}",
-             "vref ref_src 0 pwl(" + " ".join(ref) + ")",
-             "vdiv div_src 0 pwl(" + " ".join(div) + ")",
-             "xref1 ref_n ref_src vdd 0 sg13g2_inv_2",
-             "xref2 ref ref_n vdd 0 sg13g2_inv_4",
-             "cwref ref 0 20f",
-             "xdiv1 div_n div_src vdd 0 sg13g2_inv_1",
-             "xdiv2 div div_n vdd 0 sg13g2_inv_2",
-             "cwdiv div 0 10f",
-             f"xtdc ref div {q} vdd 0 tdc"]
-    lines += [f"cq{k} q{k} 0 3f" for k in range(TDC_STAGES)]
-    vectors = "v(ref) v(div) " + " ".join(f"v(q{k})" for k in range(TDC_STAGES))
-    # A 10 ps step limit keeps the line timing within a ps (see the TDC's own notes).
-    lines += [".options klu", ".control", "set num_threads=1", f"save {vectors}",
-              f"tran 10p {starts[-1] + 1.5e-9:.6e} 0 10p",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata transfer.txt {vectors}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def transfer_fit(phases_ps, codes):
-    """TDC step and offset from a swept transfer: a line through the code boundaries.
-
-    The boundary between k - 1 and k ones is placed midway between the inputs that bracket it;
-    the step is the slope of the boundaries against k and the offset the fitted boundary 17.
-    """
-    from omelock import tdc
-    found = tdc.thresholds(np.asarray(phases_ps, dtype=float), np.asarray(codes))
-    if len(found) < 4:
-        raise LoopError(f"the transfer crosses only {len(found)} code boundaries")
-    levels = np.array(sorted(found))
-    places = np.array([found[level][0] for level in levels])
-    slope, intercept = np.polyfit(levels, places, 1)
-    if slope <= 0:
-        raise LoopError("the TDC word does not grow as FDIV comes later")
-    return float(slope), float(slope * 17 + intercept)
-
-
 def tdc_transfer(corner):
     from omelock import tdc
-    deck = corner.folder / "transfer.sp"
-    deck.write_text(transfer_deck(corner))
-    _, seconds = spice.run(deck, corner.folder)
-    events = tdc.events(waves.read_wrdata(corner.folder / "transfer.txt"), corner.vdd)
-    step, offset = transfer_fit([event.phase_ps for event in events], [event.code for event in events])
-    return {"tdc_step_ps": step, "tdc_transfer_offset_ps": offset, "tdc_cpu_s": seconds}
+    result = tdc.transfer(corner.header, corner.netlist, corner.vdd, corner.folder / "tdc")
+    return {"tdc_step_ps": result["step_s"] * 1e12, "tdc_transfer_offset_ps": result["offset_s"] * 1e12,
+            "tdc_cpu_s": result["cpu_s"]}
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -620,7 +570,7 @@ def transistor_schedule(preset):
     writes = [(logic.ADDR_GAIN, logic.gain_word(preset.gain)), (logic.ADDR_PVT, preset.pvt),
               (logic.ADDR_ACQ, preset.acq), arm]
     rises, _ = fixed_edges()
-    rows = [(0.0, 0, 0, None), (0.3e-9, 1, 0, writes[0])]
+    rows = reset_rows() + [(0.3e-9, 1, 0, writes[0])]
     for rise, write in zip(rises[:3], writes[1:]):
         rows.append((rise + 0.6e-9, 1, 0, write))
     rows.append((rises[3] + 0.6e-9, 1, 0, None))
@@ -720,7 +670,8 @@ def tracked_window(data, vdd):
     if tracked.size < TRANSISTOR_CYCLES:
         raise LoopError(f"only {tracked.size} tracked FREF edges in the transistor run")
     tracked = tracked[:TRANSISTOR_CYCLES]
-    record = Tracked(pair_edges(tracked, fdiv) * 1e12, words_at(data, falls, tracked),
+    # The run ends before the last edge's word is taken, so that edge has no word.
+    record = Tracked(pair_edges(tracked, fdiv) * 1e12, words_at(data, falls, tracked[tracked < falls.max()]),
                      np.interp(tracked + 2e-9, data["time"], data["v(trk_count)"]))
     return record, tracked, fdiv, clock
 
@@ -738,11 +689,18 @@ def transistor_run(corner, preset, tdc_step_s, tracking):
     deck = corner.folder / "transistor.sp"
     deck.write_text(transistor_deck(corner, preset, step_s))
     log, seconds = spice.run(deck, corner.folder)
+    figures = transistor_figures(corner, preset, tdc_step_s, tracking)
+    figures.update(transistor_cpu_s=seconds, transistor_steps=float(time_steps(log)))
+    return figures
+
+
+def transistor_figures(corner, preset, tdc_step_s, tracking):
+    step_s = STEP_STEPS * tdc_step_s
     data = waves.read_wrdata(corner.folder / "transistor.txt")
     record, tracked, fdiv, clock = tracked_window(data, corner.vdd)
     tdc_step_ps = tdc_step_s * 1e12
     step_ps = step_s * 1e12
-    offset = tdc_offset(record.errors_ps, record.ones, tdc_step_ps)
+    offset = tdc_offset(record.errors_ps[:record.ones.size], record.ones, tdc_step_ps)
 
     # HELD CODES
     after = data["time"] >= 0
@@ -774,13 +732,12 @@ def transistor_run(corner, preset, tdc_step_s, tracking):
         "trk_min": float(record.units.min()),
         "trk_max": float(record.units.max()),
         "dco_f_preset_ghz": f_preset / 1e9,
-        "transistor_cpu_s": seconds,
-        "transistor_steps": float(time_steps(log)),
     }
-    for index, (error, ones, units) in enumerate(zip(record.errors_ps, record.ones, record.units)):
+    for index, (error, units) in enumerate(zip(record.errors_ps, record.units)):
         figures[f"cycle{index}_error_ps"] = float(error)
-        figures[f"cycle{index}_ones"] = int(ones)
         figures[f"cycle{index}_trk"] = float(units)
+        if index < record.ones.size:
+            figures[f"cycle{index}_ones"] = int(record.ones[index])
 
     # POWER IN LOCK
     last = (data["time"] > tracked[-5]) & (data["time"] <= tracked[-1])
@@ -881,19 +838,27 @@ def main():
     figures["gain"] = preset.gain
 
     # The two loop runs share nothing but the preset, so they run side by side in their own files.
+    # A run that fails leaves the other's figures printed, and the bench still exits non-zero.
+    failures = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle = pool.submit(settle_run, corner, preset, tracking, STEP_STEPS * figures["tdc_step_ps"],
-                             figures["tdc_step_ps"], SETTLE_CYCLES)
-        transistor = pool.submit(transistor_run, corner, preset, tdc_step_s, tracking)
-        figures.update(settle.result())
-        figures.update(transistor.result())
-    figures["locked"] = int(figures["settle_locked"] == 1 and figures["transistor_locked"] == 1)
+        runs = {"settling run": pool.submit(settle_run, corner, preset, tracking, STEP_STEPS * figures["tdc_step_ps"],
+                                            figures["tdc_step_ps"], SETTLE_CYCLES),
+                "transistor run": pool.submit(transistor_run, corner, preset, tdc_step_s, tracking)}
+        for name, run in runs.items():
+            try:
+                figures.update(run.result())
+            except (LoopError, spice.SpiceError, waves.WaveError) as error:
+                failures.append(f"{name}: {error}")
+    if not failures:
+        figures["locked"] = int(figures["settle_locked"] == 1 and figures["transistor_locked"] == 1)
     report(figures)
+    if failures:
+        raise LoopError("; ".join(failures))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, spice.SpiceError, waves.WaveError) as error:
+    except (LoopError, spice.SpiceError, waves.WaveError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -119,18 +119,6 @@ def test_offset_needs_unsaturated_words():
         loop.tdc_offset([1.0, 2.0], [16], 7.0)
 
 
-def test_transfer_fit_gives_step_and_offset():
-    phases = np.arange(-64.0, 64.1, 4.0)
-    step, offset = loop.transfer_fit(phases, staircase(phases, 3.0, 7.2))
-    assert step == pytest.approx(7.2, rel=0.05)
-    assert offset == pytest.approx(3.0, abs=2.0)
-    step, offset = loop.transfer_fit(phases, staircase(phases, -5.0, 14.4))
-    assert step == pytest.approx(14.4, rel=0.05)
-    assert offset == pytest.approx(-5.0, abs=2.0)
-    with pytest.raises(loop.LoopError):
-        loop.transfer_fit(phases, 32 - staircase(phases, 3.0, 7.2))
-
-
 def test_words_are_read_before_each_falling_edge():
     time = np.linspace(0, 20e-9, 2001)
     ones = np.where(time < 6e-9, 16.0, 19.0)
@@ -221,3 +209,12 @@ def test_bank_levels_follow_the_port_order():
     assert [levels[f"pvt{k}"] for k in range(5)] == [1, 1, 0, 0, 1]
     assert [levels[f"acq{k}"] for k in range(5)] == [1, 0, 1, 0, 0]
     assert sum(levels[f"trk{k}"] for k in range(16)) == 8
+
+
+def test_reset_gives_a_falling_edge_before_the_first_write():
+    rows = loop.transistor_schedule(loop.Preset(19, 5, 9.5, False))
+    levels = [reset_n for _, reset_n, _, _ in rows]
+    times = [when for when, _, _, _ in rows]
+    assert times == sorted(times)
+    first_write = next(index for index, row in enumerate(rows) if row[3])
+    assert 1 in levels[:first_write] and levels[first_write - 1] == 0 and levels[first_write] == 1

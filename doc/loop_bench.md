@@ -5,7 +5,7 @@ The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one c
 ## Steps
 
 1. **DCO search.** The deck is the top level less its reference path (retime, div30, TDC and their wires), cut out of cells/omelock.spice when the bench runs, so the bias block, bank drivers, DCO, div2 and all ten c2c load each other exactly as in the top level, and the lane outputs carry the same sampler fixtures as in the transistor run. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of the tank from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
-2. **TDC transfer.** The TDC cell, with FREF through the same kit inverters and wire as in the transistor run and FDIV through two kit inverters and the top level's wire, sees FDIV swept from -64 to +64 ps in 4 ps steps on 2.2 ns cycles. A line through the code boundaries gives the step dt and the boundary between 16 and 17 ones.
+2. **TDC transfer.** The TDC module's own transfer run (omelock.tdc.transfer) drives the TDC cell as the top level does, FREF through kit inverters and FDIV through a copy of div30's output stage, each with the top level's wire, and gives the step dt and the boundary between 16 and 17 ones.
 3. **Gain word.** G = dt / s, where s is the phase drift a reference cycle that one tracking unit causes at the fitted gain. dt is the measured step until gain normalisation is built.
 4. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is written with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts three measured TDC steps late. The run lasts 104 reference cycles.
 5. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures and the co-simulated logic, described below.
