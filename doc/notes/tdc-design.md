@@ -21,53 +21,64 @@ q_i is 1 when the FDIV edge comes later than stage i's threshold. The code, the 
 |---|---|---|
 | ref | in | FREF, CMOS, rising edge |
 | div | in | FDIV, CMOS, rising edge |
-| q0 to q31 | out | thermometer word, q_i high when FDIV is later than (i - 16) dt, decided 1.45 ns (tt) or 1.95 ns (ss) after the FREF edge and held until the next FREF rising edge |
+| q0 to q31 | out | thermometer word, q_i high when FDIV is later than (i - 16) dt, decided 1.42 ns (tt), 1.84 ns (ss) or 1.08 ns (ff) after the FREF edge and held while FREF is high |
 | vdd, vss | supply | |
 
 ## Testbench
 
-The testbench (benches/tdc.sp) drives ref and div through the kit's or2_1, inv_1 and inv_2 with 30 ps source edges, loads them with the top level's 20 fF and 10 fF of wire, and loads each q with 3 fF for the bridge and wire. FDIV comes from two pulse trains in series that fire on alternate FREF cycles, each stepping its own phase each time it fires. The deck makes three runs in one ngspice process:
+The TDC bench is a command bench (omelock/tdc.py). It writes one transfer deck into the run folder, through the corner's header and the listed tdc netlist, runs it, and prints the figures. The model and loop benches call the same sweep as `omelock.tdc.transfer(header, netlist, vdd, folder)`, which returns the 32 stage thresholds, the mean step, the offset and the linearity.
 
-- a coarse run of 12 cycles at 2.2 ns, alternating from -200 and +200 ps inward in 24 ps steps, so every stage toggles;
-- a fine run of 73 cycles at 2.2 ns, one ramp from -56 to +88 ps at the sources in 2 ps steps, which is about -70 to +74 ps at the pins at tt because the FREF pin carries more wire;
-- a hold run of 4 cycles at 8 ns and half duty, alternating -200 and +200 ps.
+The deck drives the tdc cell as the top level does:
+- FREF from a source through sg13g2_inv_2 and sg13g2_inv_4, as the loop bench's reference, with the top level's 20 fF of wire;
+- FDIV through a copy of div30's output inverter (4 um PMOS, 2 um NMOS, and its keeper gates), fed from a kit inverter in place of the slave gate, with 10 fF of wire;
+- each q loaded with 3 fF for the bridge and wire.
 
-The post script (omelock/tdc.py) measures the phase of each event between the ref and div pins at vdd/2 and reads the word at the next FREF rising edge, which is later than the logic's sample on the FREF falling edge. It fails on a missing run file, a missing bit, a cycle without exactly one FDIV edge, a window that is not swept at 2 ps from end to end, and a code that falls as FDIV gets later.
+FDIV - FREF is swept over 101 events: 8 ps steps from -196 to -68 ps and from 76 to 196 ps at the sources, and 2 ps steps from -60 to 74 ps, which covers the -64..+64 ps window at the pins with the 4 to 8 ps by which FDIV reaches its pin earlier than the source phase says. Events follow each other 0.67 to 0.76 ns apart, so two or three ride the lines at once, and each stage's bit is read when its own clock falls, 300 ps after it rose. The schedule that keeps every stage on its own event is given in the note on the TDC sweep with overlapping events. The sources are behavioural functions of time, because a pwl source puts a breakpoint on each of its 800 corners and the short steps after them cost a third of the run. The run uses a 10 ps step limit (see the note on the default time step).
+
+The post script measures the phase of each event between the ref and div pins at vdd/2. It fails on a missing vector, a pin edge count or phase that does not match the plan, a window that is not swept at 2 ps from end to end, a code that falls as FDIV gets later, and stages 15 to 17 that do not switch once. A stage whose clock loses events is counted as unread and left out of the codes.
 
 | Figure | Definition |
 |---|---|
 | step_ps | 128 ps / (number of distinct codes seen with input inside -64..+64 ps, less 1) |
 | offset_ps | input at the boundary between codes 16 and 17 |
-| range_lo_ps, range_hi_ps | input at the first (0 to 1) and last (31 to 32) boundary |
+| range_lo_ps, range_hi_ps | threshold of stage 0 and of stage 31, printed only when that stage switches once inside the sweep |
 | lsb_fit_ps | 1 / slope of a least-squares line of code against input over points with codes 1 to 31 |
-| dnl_max_lsb, inl_max_lsb | worst DNL and INL over the boundaries inside the window that the 2 ps sweep resolves, INL against a line of slope lsb_fit_ps through their centroid |
-| decide_ns | latest crossing of any q in a cycle, after that cycle's FREF edge, over all three runs |
+| dnl_max_lsb, inl_max_lsb | worst DNL and INL over the code boundaries inside the window that the 2 ps sweep resolves, INL against a line of slope lsb_fit_ps through their centroid |
+| unresolved | stages whose threshold is not taken from the sweep (outward from stage 16, a stage must switch once and not fall back) |
+| bubbles | events whose word is not a thermometer |
+| unread | stages whose clock lost events in the sweep |
+| cpu_s | CPU seconds of the ngspice run |
 
-A boundary is placed midway between the two inputs that bracket it, so the boundaries in the window are known to 1 ps and those outside it to 12 ps, and the DNL and INL carry up to 0.25 LSB of that resolution.
+A threshold is placed midway between the two inputs that bracket its bit, so the thresholds in the window are known to 1 ps and those outside it to 4 ps, and the DNL and INL carry up to 0.3 LSB of that resolution. transfer() places a stage that is not resolved on the fitted line and lists it under "extrapolated".
+
+The hold of the word at the real 8 ns cycle is covered by the tdc_far bench, which reads every word at the FREF falling edge, 4 ns after the rising edge, and prints decide_ns, the latest q crossing after a FREF edge.
 
 ## Results
 
-Schematic simulation, `signoff sim signoff/omelock.toml tdc --corner CORNER`, with the CPU of the whole run.
+Schematic simulation, `signoff sim signoff/omelock.toml tdc --corner CORNER`, with the CPU of the ngspice run (cpu_s) on a machine shared with other runs.
 
-| Corner | step_ps | lsb_fit_ps | offset_ps | range_lo_ps | range_hi_ps | dnl_max_lsb | inl_max_lsb | decide_ns | CPU |
+| Corner | step_ps | lsb_fit_ps | offset_ps | range_lo_ps | range_hi_ps | dnl_max_lsb | inl_max_lsb | bubbles | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7.11 | 7.15 | 2.6 | -130 | 126 | 0.20 | 0.40 | 1.45 | 13.3 min |
-| ss | 9.85 | 10.12 | 0.6 | -160 | 168 | 0.21 | 0.18 | 1.95 | 12.2 min |
-| ff | 5.33 | 5.44 | 1.3 | -102 | 86 | 0.30 | 0.34 | 1.21 | not read |
+| tt | 7.11 | 6.91 | -2.4 | -111.4 | 104.2 | 0.21 | 0.18 | 0 | 213 s |
+| ss | 9.14 | 9.91 | -5.1 | -161.8 | 158.6 | 0.21 | 0.19 | 0 | 152 s |
+| ff | 5.57 | 5.40 | -2.5 | -93.1 | 82.5 | 0.27 | 0.26 | 0 | 232 s |
 
-The step at ss is 9.85 ps against the specification's 12 ps. We sized the step for about 7.2 ps at tt rather than 8 ps because step_ps moves in quanta of 128/k ps. A TDC with dt near 11.5 ps at ss can see 11 or 10 boundaries in the window depending on where they fall, and 10 gives 12.8 ps.
+The step at ss is 9.14 ps against the specification's 12 ps. step_ps moves in quanta of 128/k ps, which is why it can sit on either side of lsb_fit_ps. We sized the step for about 7.2 ps at tt rather than 8 ps, because a TDC with dt near 11.5 ps at ss can see 11 or 10 boundaries in the window depending on where they fall, and 10 gives 12.8 ps.
 
-The range figures come from the coarse run and carry its 12 ps resolution. The DNL figures are set mostly by the 2 ps sweep, because the measured code widths at tt alternate between about 6 and 8 ps around a 7.15 ps LSB. The hold run read the full word correctly at the end of every 8 ns cycle at tt and ss.
+The offsets come from the overlapped sweep and sit about 2 ps below those of isolated events (see the note on the TDC sweep with overlapping events). The DNL figures are set mostly by the 2 ps sweep. tdc_far read the full word correctly 4 ns after every FREF edge at tt, ss and ff, and gave decide_ns = 1.42, 1.84 and 1.08 ns. Its run took 71 s (tt), 119 s (ss, on a loaded machine) and 87 s (ff) of CPU.
 
-## Planted fault
+## Planted faults
 
-tests/faults/tdc_fast_line.patch sizes the fast cell's gate load like the slow cell's. Applied to a copy of the project, the same bench at tt gave step_ps = 64 ps, so tdc_step fails. Every stage switched between 2.6 and 4.6 ps of input, three codes were seen in the window, and the run took 15.1 minutes of CPU.
+| Patch | Change | Run on a patched copy | Result |
+|---|---|---|---|
+| tests/faults/tdc_fast_line.patch | the fast cell's gate load sized like the slow cell's | tdc bench at tt, 190 s CPU | step_ps = 64 ps, so tdc_step fails |
+| tests/faults/tdc_delay_length.patch | every device of the slow cell drawn at twice its length | tdc bench at tt, ss and ff, 155 to 180 s CPU | step_s from transfer() of 87 ps (tt), 116 ps (ss) and 67 ps (ff), from stages 14 to 18, 15 to 17 and 13 to 18 |
+
+The second fault is aimed at the model's jitter row, whose TDC floor grows with dt squared. Under it the thresholds lie far outside the sweep and the schedule's reach, so the words hold bubbles and the far FREF clocks lose events (3 stages at tt, 9 at ss). transfer() takes the step from the stages around zero that switch once and lists the others as extrapolated, and the bench's own step_ps (18.3, 10.7 and 21.3 ps) comes from garbled codes.
 
 ## Open problems
 
-- The ff corner has not been run yet, so the range and step at ff are not known. The range is smallest there.
-- The bench takes 12 to 13 minutes of CPU a corner, against the 5 minutes planned, and the planted fault runs it again at every corner. The cost is in the device evaluations (see the note on the TDC bench cost).
-- The far stages decide 1.95 ns after the FREF edge at ss, more than the 1.5 ns planned for the word. The logic reads the word on the FREF falling edge 4 ns after the rising edge, so the loop still has 2 ns of margin, but faster cells would be needed to meet 1.5 ns at ss.
-- q floats while FREF is low. The hold run covers 4 cycles at tt and ss, and coupling from top-level wires onto a floating q has not been looked at.
+- The far stages decide 1.84 ns after the FREF edge at ss (tdc_far, decide_ns), more than the 1.5 ns planned for the word. The logic reads the word on the FREF falling edge 4 ns after the rising edge, so the loop keeps about 2 ns of margin.
+- q floats while FREF is low. tdc_far holds the word for 4 ns over eight events at each corner, and coupling from top-level wires onto a floating q has not been looked at.
+- The thresholds beyond the window carry 4 ps of resolution, and the overlapped sweep agrees with isolated 8 ns events only where that was run (stages 14 to 17 at tt).
 - No mismatch samples have been run, so the DNL under mismatch is not known.
-- INL is 0.40 LSB at tt against 0.18 LSB at ss. We have not checked how much of it comes from a difference in step between the two half-lines.

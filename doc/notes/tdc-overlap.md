@@ -11,6 +11,15 @@ To bring the TDC bench near 5 minutes of CPU a corner, the transfer sweep now st
 
 The schedule (omelock/tdc.py, plan) keeps every low level of FDIV and FREF at least 300 ps, keeps FDIV high past the latest threshold, and lets the next FREF edge reach the earliest threshold only 180 ps after the previous FDIV fall would, on top of the 185 ps reach and a 60 ps guard. Events are now 0.67 to 0.76 ns apart. The post script fails when the pin edges do not match the plan, and it resolves stage thresholds outward from stage 16, so a far stage that misreads stops its half-line instead of giving a false threshold.
 
-## What remains
+## Agreement with isolated events
 
-Against a sweep with 2.6 ns between events (so that every node settles), the overlapped sweep places the middle thresholds about 2 ps earlier in FDIV: 2.0 ps at tt (stages 12 to 19) and 2.3 ps at ss (stages 14 to 18), with the steps between them equal to within the 2 ps resolution. The offset from the overlapped sweep therefore sits about 2 ps below that of isolated events. We have not found which node carries the shorter FREF low time into the decision. The top level runs FREF with 4 ns low levels, closer to the isolated case.
+A bit's threshold depends on how long FREF was low before the edge and on how long the flop evaluates before its bit is read. We swept stages 14 to 17 at tt (transfer deck, 2 ps steps at the sources) with four timings:
+
+| Events | FREF low | Read after | Stage 14 | Stage 15 | Stage 16 | Stage 17 |
+|---|---|---|---|---|---|---|
+| 8 ns cycle, as in the top level | 4 ns | 4 ns | -18.1 | -10.1 | -2.5 | 3.6 |
+| 2.6 ns cycle | 2.3 ns | 0.25 ns | -14.3 | -10.2 | -0.3 | 6.2 |
+| 2.6 ns cycle | 0.3 ns | 2.3 ns | -18.1 | -12.5 | -4.7 | 1.9 |
+| overlapped sweep of the bench | 0.37 to 0.46 ns | 0.3 ns | -16.4 | -10.1 | -2.4 | 3.6 |
+
+A longer low level moves the thresholds by about +2 ps and a later read by about -2 ps, so the overlapped sweep, with both short, lands within the 2 ps resolution of the top level's timing at tt. At ss a 2.6 ns sweep with a 0.3 ns read placed stages 14 to 18 2.2 ps later than the overlapped sweep, the same difference as at tt. We have not run isolated 8 ns events at ss or ff.
