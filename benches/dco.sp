@@ -1,6 +1,8 @@
-DCO tuning, amplitude and start-up
+DCO tuning, bank settling, amplitude, start-up and device voltages
 
 .param pvt=16 acq=16 trk=8
+.param pvtto=16 acqto=16 trkto=8
+.param tstep=1n
 .param kick=7m
 
 vdd vdd 0 {vdd}
@@ -13,69 +15,71 @@ xdiv outp outn ip in qp qn idiv vdd 0 div2
 xbias itail idiv iout2 iout3 iout4 iout5 0 vdd 0 bias
 
 * C2C INPUT LOAD
-cip ip 0 5f
-cin in 0 5f
-cqp qp 0 5f
-cqn qn 0 5f
+* Five c2c inputs on each div2 output, 11.5 fF each at 3.75 GHz (AC of one c2c at tt).
+cip ip 0 57f
+cin in 0 57f
+cqp qp 0 57f
+cqn qn 0 57f
 
 * BANK DRIVERS
-vpvt0 pvtcode0 0 {vdd*(floor(pvt/1)-2*floor(pvt/2))}
+* Each code input holds pvt, acq and trk until tstep and then moves to pvtto, acqto and trkto with a 30 ps edge.
+vpvt0 pvtcode0 0 pwl(0 {vdd*(floor(pvt/1)-2*floor(pvt/2))} {tstep} {vdd*(floor(pvt/1)-2*floor(pvt/2))} {tstep+30p} {vdd*(floor(pvtto/1)-2*floor(pvtto/2))})
 xpvt0 pvt0 pvtcode0 vdd 0 sg13g2_inv_1
-vpvt1 pvtcode1 0 {vdd*(floor(pvt/2)-2*floor(pvt/4))}
+vpvt1 pvtcode1 0 pwl(0 {vdd*(floor(pvt/2)-2*floor(pvt/4))} {tstep} {vdd*(floor(pvt/2)-2*floor(pvt/4))} {tstep+30p} {vdd*(floor(pvtto/2)-2*floor(pvtto/4))})
 xpvt1 pvt1 pvtcode1 vdd 0 sg13g2_inv_1
-vpvt2 pvtcode2 0 {vdd*(floor(pvt/4)-2*floor(pvt/8))}
+vpvt2 pvtcode2 0 pwl(0 {vdd*(floor(pvt/4)-2*floor(pvt/8))} {tstep} {vdd*(floor(pvt/4)-2*floor(pvt/8))} {tstep+30p} {vdd*(floor(pvtto/4)-2*floor(pvtto/8))})
 xpvt2 pvt2 pvtcode2 vdd 0 sg13g2_inv_1
-vpvt3 pvtcode3 0 {vdd*(floor(pvt/8)-2*floor(pvt/16))}
+vpvt3 pvtcode3 0 pwl(0 {vdd*(floor(pvt/8)-2*floor(pvt/16))} {tstep} {vdd*(floor(pvt/8)-2*floor(pvt/16))} {tstep+30p} {vdd*(floor(pvtto/8)-2*floor(pvtto/16))})
 xpvt3 pvt3 pvtcode3 vdd 0 sg13g2_inv_1
-vpvt4 pvtcode4 0 {vdd*(floor(pvt/16)-2*floor(pvt/32))}
+vpvt4 pvtcode4 0 pwl(0 {vdd*(floor(pvt/16)-2*floor(pvt/32))} {tstep} {vdd*(floor(pvt/16)-2*floor(pvt/32))} {tstep+30p} {vdd*(floor(pvtto/16)-2*floor(pvtto/32))})
 xpvt4 pvt4 pvtcode4 vdd 0 sg13g2_inv_1
-vacq0 acqcode0 0 {vdd*(floor(acq/1)-2*floor(acq/2))}
+vacq0 acqcode0 0 pwl(0 {vdd*(floor(acq/1)-2*floor(acq/2))} {tstep} {vdd*(floor(acq/1)-2*floor(acq/2))} {tstep+30p} {vdd*(floor(acqto/1)-2*floor(acqto/2))})
 xacq0 acq0 acqcode0 vdd 0 sg13g2_inv_1
-vacq1 acqcode1 0 {vdd*(floor(acq/2)-2*floor(acq/4))}
+vacq1 acqcode1 0 pwl(0 {vdd*(floor(acq/2)-2*floor(acq/4))} {tstep} {vdd*(floor(acq/2)-2*floor(acq/4))} {tstep+30p} {vdd*(floor(acqto/2)-2*floor(acqto/4))})
 xacq1 acq1 acqcode1 vdd 0 sg13g2_inv_1
-vacq2 acqcode2 0 {vdd*(floor(acq/4)-2*floor(acq/8))}
+vacq2 acqcode2 0 pwl(0 {vdd*(floor(acq/4)-2*floor(acq/8))} {tstep} {vdd*(floor(acq/4)-2*floor(acq/8))} {tstep+30p} {vdd*(floor(acqto/4)-2*floor(acqto/8))})
 xacq2 acq2 acqcode2 vdd 0 sg13g2_inv_1
-vacq3 acqcode3 0 {vdd*(floor(acq/8)-2*floor(acq/16))}
+vacq3 acqcode3 0 pwl(0 {vdd*(floor(acq/8)-2*floor(acq/16))} {tstep} {vdd*(floor(acq/8)-2*floor(acq/16))} {tstep+30p} {vdd*(floor(acqto/8)-2*floor(acqto/16))})
 xacq3 acq3 acqcode3 vdd 0 sg13g2_inv_1
-vacq4 acqcode4 0 {vdd*(floor(acq/16)-2*floor(acq/32))}
+vacq4 acqcode4 0 pwl(0 {vdd*(floor(acq/16)-2*floor(acq/32))} {tstep} {vdd*(floor(acq/16)-2*floor(acq/32))} {tstep+30p} {vdd*(floor(acqto/16)-2*floor(acqto/32))})
 xacq4 acq4 acqcode4 vdd 0 sg13g2_inv_1
-vtrk0 trkcode0 0 {trk > 0 ? vdd : 0}
+vtrk0 trkcode0 0 pwl(0 {trk > 0 ? vdd : 0} {tstep} {trk > 0 ? vdd : 0} {tstep+30p} {trkto > 0 ? vdd : 0})
 xtrk0 trk0 trkcode0 vdd 0 sg13g2_buf_1
-vtrk1 trkcode1 0 {trk > 1 ? vdd : 0}
+vtrk1 trkcode1 0 pwl(0 {trk > 1 ? vdd : 0} {tstep} {trk > 1 ? vdd : 0} {tstep+30p} {trkto > 1 ? vdd : 0})
 xtrk1 trk1 trkcode1 vdd 0 sg13g2_buf_1
-vtrk2 trkcode2 0 {trk > 2 ? vdd : 0}
+vtrk2 trkcode2 0 pwl(0 {trk > 2 ? vdd : 0} {tstep} {trk > 2 ? vdd : 0} {tstep+30p} {trkto > 2 ? vdd : 0})
 xtrk2 trk2 trkcode2 vdd 0 sg13g2_buf_1
-vtrk3 trkcode3 0 {trk > 3 ? vdd : 0}
+vtrk3 trkcode3 0 pwl(0 {trk > 3 ? vdd : 0} {tstep} {trk > 3 ? vdd : 0} {tstep+30p} {trkto > 3 ? vdd : 0})
 xtrk3 trk3 trkcode3 vdd 0 sg13g2_buf_1
-vtrk4 trkcode4 0 {trk > 4 ? vdd : 0}
+vtrk4 trkcode4 0 pwl(0 {trk > 4 ? vdd : 0} {tstep} {trk > 4 ? vdd : 0} {tstep+30p} {trkto > 4 ? vdd : 0})
 xtrk4 trk4 trkcode4 vdd 0 sg13g2_buf_1
-vtrk5 trkcode5 0 {trk > 5 ? vdd : 0}
+vtrk5 trkcode5 0 pwl(0 {trk > 5 ? vdd : 0} {tstep} {trk > 5 ? vdd : 0} {tstep+30p} {trkto > 5 ? vdd : 0})
 xtrk5 trk5 trkcode5 vdd 0 sg13g2_buf_1
-vtrk6 trkcode6 0 {trk > 6 ? vdd : 0}
+vtrk6 trkcode6 0 pwl(0 {trk > 6 ? vdd : 0} {tstep} {trk > 6 ? vdd : 0} {tstep+30p} {trkto > 6 ? vdd : 0})
 xtrk6 trk6 trkcode6 vdd 0 sg13g2_buf_1
-vtrk7 trkcode7 0 {trk > 7 ? vdd : 0}
+vtrk7 trkcode7 0 pwl(0 {trk > 7 ? vdd : 0} {tstep} {trk > 7 ? vdd : 0} {tstep+30p} {trkto > 7 ? vdd : 0})
 xtrk7 trk7 trkcode7 vdd 0 sg13g2_buf_1
-vtrk8 trkcode8 0 {trk > 8 ? vdd : 0}
+vtrk8 trkcode8 0 pwl(0 {trk > 8 ? vdd : 0} {tstep} {trk > 8 ? vdd : 0} {tstep+30p} {trkto > 8 ? vdd : 0})
 xtrk8 trk8 trkcode8 vdd 0 sg13g2_buf_1
-vtrk9 trkcode9 0 {trk > 9 ? vdd : 0}
+vtrk9 trkcode9 0 pwl(0 {trk > 9 ? vdd : 0} {tstep} {trk > 9 ? vdd : 0} {tstep+30p} {trkto > 9 ? vdd : 0})
 xtrk9 trk9 trkcode9 vdd 0 sg13g2_buf_1
-vtrk10 trkcode10 0 {trk > 10 ? vdd : 0}
+vtrk10 trkcode10 0 pwl(0 {trk > 10 ? vdd : 0} {tstep} {trk > 10 ? vdd : 0} {tstep+30p} {trkto > 10 ? vdd : 0})
 xtrk10 trk10 trkcode10 vdd 0 sg13g2_buf_1
-vtrk11 trkcode11 0 {trk > 11 ? vdd : 0}
+vtrk11 trkcode11 0 pwl(0 {trk > 11 ? vdd : 0} {tstep} {trk > 11 ? vdd : 0} {tstep+30p} {trkto > 11 ? vdd : 0})
 xtrk11 trk11 trkcode11 vdd 0 sg13g2_buf_1
-vtrk12 trkcode12 0 {trk > 12 ? vdd : 0}
+vtrk12 trkcode12 0 pwl(0 {trk > 12 ? vdd : 0} {tstep} {trk > 12 ? vdd : 0} {tstep+30p} {trkto > 12 ? vdd : 0})
 xtrk12 trk12 trkcode12 vdd 0 sg13g2_buf_1
-vtrk13 trkcode13 0 {trk > 13 ? vdd : 0}
+vtrk13 trkcode13 0 pwl(0 {trk > 13 ? vdd : 0} {tstep} {trk > 13 ? vdd : 0} {tstep+30p} {trkto > 13 ? vdd : 0})
 xtrk13 trk13 trkcode13 vdd 0 sg13g2_buf_1
-vtrk14 trkcode14 0 {trk > 14 ? vdd : 0}
+vtrk14 trkcode14 0 pwl(0 {trk > 14 ? vdd : 0} {tstep} {trk > 14 ? vdd : 0} {tstep+30p} {trkto > 14 ? vdd : 0})
 xtrk14 trk14 trkcode14 vdd 0 sg13g2_buf_1
-vtrk15 trkcode15 0 {trk > 15 ? vdd : 0}
+vtrk15 trkcode15 0 pwl(0 {trk > 15 ? vdd : 0} {tstep} {trk > 15 ? vdd : 0} {tstep+30p} {trkto > 15 ? vdd : 0})
 xtrk15 trk15 trkcode15 vdd 0 sg13g2_buf_1
 
 * KICK
-* Each sweep code starts from a 60 ps pulse of 7 mA, which puts the tank near its final swing, so the
-* post script can measure from 0.7 ns. The start-up run uses 20 uA to start from a small signal.
-ikick outp outn pulse(0 {kick} 0 10p 10p 50p 1)
+* A 60 ps pulse of 7 mA starts each run near its final swing. The mid-code run uses 20 uA to see
+* the start-up from a small signal. The same source carries the AC probe for the start-up margin.
+ikick outp outn pulse(0 {kick} 0 10p 10p 50p 1) ac 1
 
 .options method=trap
 
@@ -83,58 +87,199 @@ ikick outp outn pulse(0 {kick} 0 10p 10p 50p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set nodes = ( v(outp) v(outn) v(pvt0) v(pvt1) v(pvt2) v(pvt3) v(pvt4) v(acq0) v(acq1) v(acq2) v(acq3) v(acq4)
++ v(trk0) v(trk1) v(trk2) v(trk3) v(trk4) v(trk5) v(trk6) v(trk7) v(trk8) v(trk9) v(trk10) v(trk11) v(trk12)
++ v(trk13) v(trk14) v(trk15) v(itail) v(vdd) v(xdut.acqa0) v(xdut.acqa1) v(xdut.acqa2) v(xdut.acqa3)
++ v(xdut.acqa4) v(xdut.acqb0) v(xdut.acqb1) v(xdut.acqb2) v(xdut.acqb3) v(xdut.acqb4) v(xdut.pvta0)
++ v(xdut.pvta1) v(xdut.pvta2) v(xdut.pvta3) v(xdut.pvta4) v(xdut.pvtb0) v(xdut.pvtb1) v(xdut.pvtb2)
++ v(xdut.pvtb3) v(xdut.pvtb4) v(xdut.pvtg2) v(xdut.pvtg3) v(xdut.pvtg4) v(xdut.pvti2) v(xdut.pvti3)
++ v(xdut.pvti4) v(xdut.tail) v(xdut.trka0) v(xdut.trka1) v(xdut.trka2) v(xdut.trka3) v(xdut.trka4)
++ v(xdut.trka5) v(xdut.trka6) v(xdut.trka7) v(xdut.trka8) v(xdut.trka9) v(xdut.trka10) v(xdut.trka11)
++ v(xdut.trka12) v(xdut.trka13) v(xdut.trka14) v(xdut.trka15) v(xdut.trkb0) v(xdut.trkb1) v(xdut.trkb2)
++ v(xdut.trkb3) v(xdut.trkb4) v(xdut.trkb5) v(xdut.trkb6) v(xdut.trkb7) v(xdut.trkb8) v(xdut.trkb9)
++ v(xdut.trkb10) v(xdut.trkb11) v(xdut.trkb12) v(xdut.trkb13) v(xdut.trkb14) v(xdut.trkb15) )
 
-* START-UP AT MID CODE
-alterparam kick=20u
+* START-UP MARGIN AT MID CODE
+* gm of one pair device over the tank conductance, the real part of the differential admittance
+* where its imaginary part crosses zero with the pair's -gm/2 taken back out.
+op
+let gm_pair = @n.xdut.xm1.nsg13_lv_nmos[gm]
+if gm_pair <= 0
+  echo dco: no gm for the pair
+  quit 1
+end
+set gm_pair = "$&gm_pair"
+ac lin 1000 6g 9g
+let admittance = 1/(v(outn)-v(outp))
+let susceptance = imag(admittance)
+let conductance = real(admittance)
+let f_zero = -1
+let g_zero = 1
+meas ac f_zero when susceptance=0 cross=1
+meas ac g_zero find conductance at=f_zero
+if f_zero <= 0 or g_zero >= 0
+  echo dco: no negative conductance at the tank resonance
+  quit 1
+end
+let startup_margin = ($gm_pair/2)/(g_zero + $gm_pair/2)
+echo startup_margin = $&startup_margin
+let f_zero_ghz = f_zero/1e9
+echo margin_resonance_ghz = $&f_zero_ghz
+
+* HOLD RUNS
+* Frequency at every step's final code, read at the same time as the step runs, and both ends.
+* Mid code from a small kick, for the start-up and amplitude.
+alterparam kick = 20u
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 8
+alterparam trkto = 8
 reset
-tran 2.5p 8n 0 2.5p
-wrdata dco_startup.txt v(outp) v(outn)
-alterparam kick=7m
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_16_16_8.txt $nodes
+alterparam kick = 7m
+alterparam pvt = 15
+alterparam pvtto = 15
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_15_16_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 15
+alterparam acqto = 15
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_16_15_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 0
+alterparam trkto = 0
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_16_16_0.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 16
+alterparam trkto = 16
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_16_16_16.txt $nodes
+alterparam pvt = 0
+alterparam pvtto = 0
+alterparam acq = 0
+alterparam acqto = 0
+alterparam trk = 0
+alterparam trkto = 0
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_0_0_0.txt $nodes
+alterparam pvt = 31
+alterparam pvtto = 31
+alterparam acq = 31
+alterparam acqto = 31
+alterparam trk = 16
+alterparam trkto = 16
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_hold_31_31_16.txt $nodes
+
+* STEP RUNS
+* Each bank's MSB both ways, switched at tstep, 1 ns in.
+alterparam pvt = 15
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_15_16_8_to_16_16_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 15
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_16_16_8_to_15_16_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 15
+alterparam acqto = 16
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_16_15_8_to_16_16_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 15
+alterparam trk = 8
+alterparam trkto = 8
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_16_16_8_to_16_15_8.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 0
+alterparam trkto = 16
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_16_16_0_to_16_16_16.txt $nodes
+alterparam pvt = 16
+alterparam pvtto = 16
+alterparam acq = 16
+alterparam acqto = 16
+alterparam trk = 16
+alterparam trkto = 0
+reset
+tran 2.5p 9.6n 0 2.5p
+wrdata dco_step_16_16_16_to_16_16_0.txt $nodes
 
 * SWEEPS
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+* Only the codes that bound the largest step of each binary bank: the highest transition of each
+* carry length (30 to 31, 29 to 30, 27 to 28, 23 to 24) and both ends. 15 to 16 comes from the hold runs.
+foreach code 0 23 24 27 28 29 30 31
   alterparam acq = 16
   alterparam trk = 8
   alterparam pvt = $code
+  alterparam acqto = 16
+  alterparam trkto = 8
+  alterparam pvtto = $code
   reset
   tran 2.5p 1.5n 0 2.5p
   set file = "dco_{$code}_16_8.txt"
-  wrdata $file v(outp) v(outn) v(vdd) v(itail) v(xdut.tail) v(pvt4) v(xdut.pvta4) v(xdut.pvtb4) v(acq4) v(xdut.acqa4) v(xdut.acqb4) v(trk0) v(xdut.trka0) v(xdut.trkb0)
+  wrdata $file v(outp) v(outn)
 end
 
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+foreach code 0 23 24 27 28 29 30 31
   alterparam pvt = 16
   alterparam trk = 8
   alterparam acq = $code
+  alterparam pvtto = 16
+  alterparam trkto = 8
+  alterparam acqto = $code
   reset
   tran 2.5p 1.5n 0 2.5p
   set file = "dco_16_{$code}_8.txt"
-  wrdata $file v(outp) v(outn) v(vdd) v(itail) v(xdut.tail) v(pvt4) v(xdut.pvta4) v(xdut.pvtb4) v(acq4) v(xdut.acqa4) v(xdut.acqb4) v(trk0) v(xdut.trka0) v(xdut.trkb0)
+  wrdata $file v(outp) v(outn)
 end
-
-foreach code 0 4 8 12 16
-  alterparam pvt = 16
-  alterparam acq = 16
-  alterparam trk = $code
-  reset
-  tran 2.5p 1.5n 0 2.5p
-  set file = "dco_16_16_{$code}.txt"
-  wrdata $file v(outp) v(outn) v(vdd) v(itail) v(xdut.tail) v(pvt4) v(xdut.pvta4) v(xdut.pvtb4) v(acq4) v(xdut.acqa4) v(xdut.acqb4) v(trk0) v(xdut.trka0) v(xdut.trkb0)
-end
-
-* ENDS OF THE RANGE
-alterparam pvt = 0
-alterparam acq = 0
-alterparam trk = 0
-reset
-tran 2.5p 1.5n 0 2.5p
-wrdata dco_0_0_0.txt v(outp) v(outn) v(vdd) v(itail) v(xdut.tail) v(pvt4) v(xdut.pvta4) v(xdut.pvtb4) v(acq4) v(xdut.acqa4) v(xdut.acqb4) v(trk0) v(xdut.trka0) v(xdut.trkb0)
-alterparam pvt = 31
-alterparam acq = 31
-alterparam trk = 16
-reset
-tran 2.5p 1.5n 0 2.5p
-wrdata dco_31_31_16.txt v(outp) v(outn) v(vdd) v(itail) v(xdut.tail) v(pvt4) v(xdut.pvta4) v(xdut.pvtb4) v(acq4) v(xdut.acqa4) v(xdut.acqb4) v(trk0) v(xdut.trka0) v(xdut.trkb0)
 .endc
 
 .end

@@ -1,18 +1,20 @@
-"""DCO bench measurements: tuning per bank, amplitude, start-up and device voltage."""
+"""DCO bench measurements: tuning per bank, bank settling, amplitude, start-up and device voltages."""
 
 import os
 import re
 import sys
-from itertools import combinations
 from pathlib import Path
 
 import numpy as np
 
-from omelock import waves
+from omelock import spice, waves
 
-CODE_FILE = re.compile(r"dco_(\d+)_(\d+)_(\d+)\.txt")
-STARTUP_FILE = "dco_startup.txt"
+BENCH = spice.ROOT / "benches" / "dco.sp"
+HOLD_FILE = re.compile(r"dco_hold_(\d+)_(\d+)_(\d+)\.txt")
+STEP_FILE = re.compile(r"dco_step_(\d+)_(\d+)_(\d+)_to_(\d+)_(\d+)_(\d+)\.txt")
+SWEEP_FILE = re.compile(r"dco_(\d+)_(\d+)_(\d+)\.txt")
 CODES_FILE = "dco_codes.txt"
+CELLS_FILE = "cells.spice"
 
 # BANKS
 PVT_BITS = 5
@@ -21,29 +23,66 @@ TRK_UNITS = 16
 PVT_MID = 16
 ACQ_MID = 16
 TRK_MID = 8
-# Every TRK unit is the same device, so the bench runs every fourth code of the thermometer.
-TRK_CODES = (0, 4, 8, 12, 16)
+TOP = 2**PVT_BITS - 1
+
+# Within a binary bank every step that sets bit j and clears the bits below it changes the
+# capacitance by the same amount, so the largest of them is the highest one, where the tank
+# capacitance is least. These five transitions therefore bound the largest step of the bank.
+BOUNDING_STEPS = ((15, 16), (23, 24), (27, 28), (29, 30), (30, 31))
+BANK_CODES = (0, 15, 16, 23, 24, 27, 28, 29, 30, 31)
+TRK_CODES = (0, 8, 16)
 
 # TIMING
-# The sweep runs start from a kick near their final amplitude and settle within 0.7 ns,
-# so frequency is taken after SETTLE. The start-up run starts from a small kick at t = 0.
+# Sweep runs start from a kick near their final amplitude and are read after SETTLE. Hold and
+# step runs switch their codes at STEP_TIME and are read over CHECK_WINDOW starting 8 ns later.
 SETTLE = 0.7e-9
+STEP_TIME = 1e-9
+SETTLE_LIMIT = 8e-9
+CHECK_WINDOW = 0.6e-9
+TRACE_WINDOW = 0.6e-9
 AMPLITUDE_WINDOW = 1e-9
 STARTUP_FRACTION = 0.9
 SETTLED = 0.02
 MIN_EDGES = 4
 
-# DEVICES
-# Terminal groups of the DCO devices whose nodes the bench writes. Ground is 0 V.
-DEVICES = {
-    "pair": ("v(outp)", "v(outn)", "v(xdut.tail)", "0"),
-    "tail": ("v(xdut.tail)", "v(itail)", "0"),
-    "pvt switch": ("v(xdut.pvta4)", "v(pvt4)", "v(xdut.pvtb4)", "0"),
-    "acq switch": ("v(xdut.acqa4)", "v(acq4)", "v(xdut.acqb4)", "0"),
-    "trk varactor outp": ("v(trk0)", "v(xdut.trka0)", "0"),
-    "trk varactor outn": ("v(trk0)", "v(xdut.trkb0)", "0"),
-    "bias inverter": ("v(vdd)", "0"),
+# BENCH NETS
+# The dco instance's nets in the bench, in port order; vss is ground.
+DUT = "xdut"
+DUT_NETS = (["outp", "outn"] + [f"pvt{k}" for k in range(PVT_BITS)] + [f"acq{k}" for k in range(ACQ_BITS)]
+            + [f"trk{k}" for k in range(TRK_UNITS)] + ["itail", "vdd", "0"])
+
+STEPS = {
+    "pvt_up": ((15, 16, 8), (16, 16, 8)),
+    "pvt_down": ((16, 16, 8), (15, 16, 8)),
+    "acq_up": ((16, 15, 8), (16, 16, 8)),
+    "acq_down": ((16, 16, 8), (16, 15, 8)),
+    "trk_up": ((16, 16, 0), (16, 16, 16)),
+    "trk_down": ((16, 16, 16), (16, 16, 0)),
 }
+
+
+# WAVEFORMS
+
+def read_wave(path):
+    """Read a wrdata file (wr_singlescale, wr_vecnames) into a dict of arrays, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: no such waveform file")
+    with open(path) as stream:
+        names = stream.readline().split()
+    if len(names) < 2 or names[0] != "time":
+        raise waves.WaveError(f"{path}: no header of vector names")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise waves.WaveError(f"{path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != len(names):
+        raise waves.WaveError(f"{path}: {data.shape[1]} columns under {len(names)} names, {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise waves.WaveError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise waves.WaveError(f"{path}: the scale runs backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def differential(data):
@@ -53,24 +92,41 @@ def differential(data):
     return data["time"], data["v(outp)"] - data["v(outn)"]
 
 
+def rising_edges(time, value, start, stop):
+    edges = waves.crossings(time, value, 0.0, "rise")
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def window_frequency(time, value, start, stop, min_edges=MIN_EDGES):
+    """Mean frequency of the rising zero crossings between start and stop."""
+    edges = rising_edges(time, value, start, stop)
+    if edges.size < min_edges:
+        raise waves.WaveError(f"{edges.size} rising edges from {start:g} to {stop:g} s, need {min_edges}")
+    return waves.frequency(edges)
+
+
 def code_frequency(time, value, settle=SETTLE):
     """Mean frequency of the rising zero crossings of value after settle."""
-    edges = waves.crossings(time, value, 0.0, "rise")
-    edges = edges[edges >= settle]
-    if edges.size < MIN_EDGES:
-        raise waves.WaveError(f"{edges.size} rising edges after {settle:g} s, need {MIN_EDGES}")
-    return waves.frequency(edges)
+    return window_frequency(time, value, settle, time[-1])
 
 
 def frequency_drift(time, value, settle=SETTLE):
     """Change of frequency between the first and second half of the measuring window."""
-    edges = waves.crossings(time, value, 0.0, "rise")
-    edges = edges[edges >= settle]
+    edges = rising_edges(time, value, settle, time[-1])
     half = edges.size // 2
     if half < 2:
         raise waves.WaveError("too few edges to split the window")
     return waves.frequency(edges[half:]) - waves.frequency(edges[: half + 1])
 
+
+def check_frequency(data, start=STEP_TIME + SETTLE_LIMIT, window=CHECK_WINDOW):
+    time, value = differential(data)
+    if time[-1] < start + window * 0.99:
+        raise waves.WaveError(f"the run ends at {time[-1]:g} s, before its check window")
+    return window_frequency(time, value, start, start + window)
+
+
+# AMPLITUDE AND START-UP
 
 def half_cycle_peaks(time, value):
     """Time and size of the largest |value| between successive zero crossings."""
@@ -108,69 +164,216 @@ def startup_time(time, value, fraction=STARTUP_FRACTION, window=AMPLITUDE_WINDOW
     return peaks[reached[0], 0]
 
 
-def device_vmax(data):
-    """Largest voltage between any two terminals of the listed devices."""
-    largest = 0.0
-    zero = np.zeros_like(data["time"])
-    for device, nodes in DEVICES.items():
-        for first, second in combinations(nodes, 2):
-            try:
-                a = zero if first == "0" else data[first]
-                b = zero if second == "0" else data[second]
-            except KeyError as missing:
-                raise waves.WaveError(f"{device}: no {missing} in the waveform") from None
-            largest = max(largest, float(np.max(np.abs(a - b))))
-    return largest
+# SETTLING
 
+def settle_error(step, final, start=STEP_TIME + SETTLE_LIMIT, window=CHECK_WINDOW):
+    """Frequency of a step run less that of a run started at its new code, over the same window."""
+    return check_frequency(step, start, window) - check_frequency(final, start, window)
+
+
+def settle_time(step, final, unit, step_time=STEP_TIME, window=TRACE_WINDOW):
+    """Time from the step to the end of the last window whose frequency is more than unit off."""
+    step_time_axis, step_value = differential(step)
+    final_time_axis, final_value = differential(final)
+    end = min(step_time_axis[-1], final_time_axis[-1])
+    last = step_time
+    start = step_time
+    while start + window <= end:
+        error = (window_frequency(step_time_axis, step_value, start, start + window, 3)
+                 - window_frequency(final_time_axis, final_value, start, start + window, 3))
+        if abs(error) > unit:
+            last = start + window
+        start += window / 2
+    return last - step_time
+
+
+def worst(values):
+    """Name and value of the entry of largest magnitude."""
+    if not values:
+        raise waves.WaveError("nothing to pick a worst from")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+def settling_figures(folder, unit):
+    """Settling of every step in tracking units, from the step and hold runs of one run folder."""
+    folder = Path(folder)
+    if not unit > 0:
+        raise waves.WaveError("the tracking unit must be positive")
+    errors = {}
+    times = {}
+    for name, (start, stop) in STEPS.items():
+        step = read_wave(folder / ("dco_step_%d_%d_%d_to_%d_%d_%d.txt" % (start + stop)))
+        final = read_wave(folder / ("dco_hold_%d_%d_%d.txt" % stop))
+        errors[name] = settle_error(step, final) / unit
+        times[name] = settle_time(step, final, unit)
+    return errors, times
+
+
+def settling(header, netlist, folder, vdd=None):
+    """Run the bench's hold and step runs on the given header and netlist; return the settling.
+
+    The circuit is the DCO bench's own, up to its control section. Returns the error of each step
+    8 ns after it, in tracking units, its time to settle within one unit, and the unit in Hz.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = BENCH.read_text()
+    if ".control" not in text:
+        raise waves.WaveError(f"{BENCH}: no control section")
+    circuit = text.split(".control")[0].splitlines()[1:]
+    lines = ["dco settling", f".include {header}", f".include {netlist}"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += circuit + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    codes = {stop for _, stop in STEPS.values()}
+    runs = [(code, code) for code in sorted(codes)] + list(STEPS.values())
+    for start, stop in runs:
+        for bank, first, last in zip(("pvt", "acq", "trk"), start, stop):
+            lines += [f"alterparam {bank} = {first}", f"alterparam {bank}to = {last}"]
+        name = ("dco_hold_%d_%d_%d" % stop) if start == stop else ("dco_step_%d_%d_%d_to_%d_%d_%d" % (start + stop))
+        end = STEP_TIME + SETTLE_LIMIT + CHECK_WINDOW
+        lines += ["reset", f"tran 2.5p {end:.4g} 0 2.5p", f"wrdata {name}.txt v(outp) v(outn)"]
+    lines += [".endc", ".end"]
+    deck = folder / "dco_settling.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    spice.write_spiceinit(folder)
+    spice.run(deck, folder)
+    unit = tracking_unit(folder)
+    errors, times = settling_figures(folder, unit)
+    return {"errors_units": {name: float(value) for name, value in errors.items()},
+            "settle_ns": {name: float(value) * 1e9 for name, value in times.items()}, "unit_hz": float(unit)}
+
+
+def tracking_unit(folder):
+    folder = Path(folder)
+    low = check_frequency(read_wave(folder / "dco_hold_16_16_0.txt"))
+    high = check_frequency(read_wave(folder / "dco_hold_16_16_16.txt"))
+    return (high - low) / TRK_UNITS
+
+
+# DEVICE VOLTAGES
+
+def subcircuit(text, name="dco"):
+    """Ports and devices (name, terminals, model) of one subcircuit, continuation lines joined."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip():
+            joined.append(line.strip())
+    ports = None
+    devices = []
+    for line in joined:
+        fields = line.split()
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+            ports = fields[2:]
+            continue
+        if ports is None or line.startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            break
+        model = next((field for field in fields[1:] if field.startswith("sg13_lv_")), None)
+        if fields[0].lower().startswith("x") and model:
+            devices.append((fields[0], fields[1:5], model))
+    if ports is None:
+        raise waves.WaveError(f"no subcircuit {name}")
+    if not devices:
+        raise waves.WaveError(f"subcircuit {name} holds no MOS device")
+    return ports, devices
+
+
+def vector(node, ports, nets=DUT_NETS, instance=DUT):
+    if node in ports:
+        net = nets[ports.index(node)]
+        return "0" if net == "0" else f"v({net})"
+    return f"v({instance}.{node})"
+
+
+def device_voltages(ports, devices, data, label=""):
+    """Largest gate-to-channel (VGS or VGD) and drain-to-source voltage of every device.
+
+    Returns {"vgs": (volts, where), "vds": (volts, where)}.
+    """
+    zero = np.zeros_like(data["time"])
+    result = {"vgs": (0.0, ""), "vds": (0.0, "")}
+    for name, (drain, gate, source, _), _ in devices:
+        values = []
+        for node in (drain, gate, source):
+            key = vector(node, ports)
+            if key == "0":
+                values.append(zero)
+            elif key in data:
+                values.append(data[key])
+            else:
+                raise waves.WaveError(f"{name}: no {key} in the waveform")
+        drain_v, gate_v, source_v = values
+        vgs = max(float(np.max(np.abs(gate_v - source_v))), float(np.max(np.abs(gate_v - drain_v))))
+        vds = float(np.max(np.abs(drain_v - source_v)))
+        if vgs > result["vgs"][0]:
+            result["vgs"] = (vgs, f"{name} {label}".strip())
+        if vds > result["vds"][0]:
+            result["vds"] = (vds, f"{name} {label}".strip())
+    return result
+
+
+# CODE TABLE
 
 def read_codes(folder):
-    """Table of (pvt, acq, trk, frequency in Hz) from every code file in the run folder."""
+    """Table of (pvt, acq, trk, frequency in Hz) from the sweep and hold runs of a run folder.
+
+    A hold run, read 8 ns after its start, replaces a sweep run of the same code.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise waves.WaveError(f"{folder}: no such run folder")
-    table = []
-    for path in sorted(folder.glob("dco_*_*_*.txt")):
-        match = CODE_FILE.fullmatch(path.name)
+    found = {}
+    for path in sorted(folder.glob("dco_*.txt")):
+        match = SWEEP_FILE.fullmatch(path.name)
         if match is None:
             continue
-        data = waves.read_wrdata(path)
-        time, value = differential(data)
-        pvt, acq, trk = (int(field) for field in match.groups())
-        table.append((pvt, acq, trk, code_frequency(time, value)))
-    if not table:
+        time, value = differential(read_wave(path))
+        found[tuple(int(field) for field in match.groups())] = code_frequency(time, value)
+    for path in sorted(folder.glob("dco_hold_*.txt")):
+        match = HOLD_FILE.fullmatch(path.name)
+        if match is None:
+            continue
+        found[tuple(int(field) for field in match.groups())] = check_frequency(read_wave(path))
+    if not found:
         raise waves.WaveError(f"{folder}: no code files")
-    return table
+    return [code + (frequency,) for code, frequency in sorted(found.items())]
 
 
-def sweep(table, bank, pvt=PVT_MID, acq=ACQ_MID, trk=TRK_MID):
-    """Frequencies of one bank's sweep with the other two banks held, indexed by code."""
+def sweep(table, bank, codes=None, pvt=PVT_MID, acq=ACQ_MID, trk=TRK_MID):
+    """Frequencies of one bank's codes with the other two banks held, as a dict by code."""
     column = {"pvt": 0, "acq": 1, "trk": 2}[bank]
+    codes = codes if codes is not None else (TRK_CODES if bank == "trk" else BANK_CODES)
     held = {"pvt": pvt, "acq": acq, "trk": trk}
     found = {}
     for row in table:
         if all(row[index] == held[name] for index, name in enumerate(("pvt", "acq", "trk")) if index != column):
             found[row[column]] = row[3]
-    codes = {"pvt": range(2**PVT_BITS), "acq": range(2**ACQ_BITS), "trk": TRK_CODES}[bank]
     missing = [code for code in codes if code not in found]
     if missing:
         raise waves.WaveError(f"{bank} sweep lacks codes {missing}")
-    return np.array([found[code] for code in codes])
+    return {code: found[code] for code in codes}
 
 
-def largest_step(frequencies):
-    """Largest frequency change between neighbouring codes, either sign."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.size < 2:
-        raise waves.WaveError("a sweep needs two codes")
-    return float(np.max(np.abs(np.diff(frequencies))))
+def largest_step(frequencies, transitions=BOUNDING_STEPS):
+    """Largest frequency change over the given code transitions, either sign, and where."""
+    steps = {}
+    for low, high in transitions:
+        if low not in frequencies or high not in frequencies:
+            raise waves.WaveError(f"no frequency for the step {low} to {high}")
+        steps[(low, high)] = frequencies[high] - frequencies[low]
+    where, step = worst(steps)
+    return abs(step), where
 
 
 def span(frequencies):
-    return float(frequencies[-1] - frequencies[0])
-
-
-def mean_step(frequencies, codes):
-    return span(frequencies) / codes
+    codes = sorted(frequencies)
+    return float(frequencies[codes[-1]] - frequencies[codes[0]])
 
 
 def lookup(table, pvt, acq, trk):
@@ -209,48 +412,70 @@ def read_written_codes(path):
     return table
 
 
-def figures(folder):
-    """Every figure of the DCO bench from one run folder, as an ordered dict."""
+# FIGURES
+
+def figures(folder, cell_text):
+    """Every figure of the DCO bench from one run folder, as an ordered dict, with notes."""
     folder = Path(folder)
     table = read_codes(folder)
     pvt = sweep(table, "pvt")
     acq = sweep(table, "acq")
     trk = sweep(table, "trk")
+    pvt_step, pvt_where = largest_step(pvt)
+    acq_step, acq_where = largest_step(acq)
+    unit = span(trk) / TRK_UNITS
 
-    startup = waves.read_wrdata(folder / STARTUP_FILE)
-    time, value = differential(startup)
+    mid = read_wave(folder / ("dco_hold_%d_%d_%d.txt" % (PVT_MID, ACQ_MID, TRK_MID)))
+    time, value = differential(mid)
 
-    vmax = 0.0
+    errors, times = settling_figures(folder, unit)
+    settle_name, settle_units = worst(errors)
+
+    ports, devices = subcircuit(cell_text)
+    stress = {"vgs": (0.0, ""), "vds": (0.0, "")}
+    runs = sorted(folder.glob("dco_hold_*.txt")) + sorted(folder.glob("dco_step_*.txt"))
+    if len(runs) != 7 + len(STEPS):
+        raise waves.WaveError(f"{folder}: {len(runs)} hold and step runs, expected {7 + len(STEPS)}")
+    for path in runs:
+        found = device_voltages(ports, devices, read_wave(path), path.stem)
+        for key in stress:
+            if found[key][0] > stress[key][0]:
+                stress[key] = found[key]
+
     drift = 0.0
-    steps = []
-    for path in sorted(folder.glob("dco_*_*_*.txt")):
-        if CODE_FILE.fullmatch(path.name) is None:
-            continue
-        data = waves.read_wrdata(path)
-        vmax = max(vmax, device_vmax(data))
-        code_time, code_value = differential(data)
-        drift = max(drift, abs(frequency_drift(code_time, code_value)))
-        steps.append(code_time.size - 1)
+    for path in sorted(folder.glob("dco_*.txt")):
+        if SWEEP_FILE.fullmatch(path.name):
+            drift = max(drift, abs(frequency_drift(*differential(read_wave(path)))))
 
     result = {
         "fmin_ghz": lookup(table, 0, 0, 0) / 1e9,
-        "fmax_ghz": lookup(table, 2**PVT_BITS - 1, 2**ACQ_BITS - 1, TRK_UNITS) / 1e9,
+        "fmax_ghz": lookup(table, TOP, 2**ACQ_BITS - 1, TRK_UNITS) / 1e9,
         "f_mid_ghz": lookup(table, PVT_MID, ACQ_MID, TRK_MID) / 1e9,
-        "acq_span_per_pvt_step": span(acq) / largest_step(pvt),
-        "track_span_per_acq_step": span(trk) / largest_step(acq),
-        "pvt_step_mhz": mean_step(pvt, 2**PVT_BITS - 1) / 1e6,
-        "acq_step_mhz": mean_step(acq, 2**ACQ_BITS - 1) / 1e6,
-        "trk_unit_mhz": mean_step(trk, TRK_UNITS) / 1e6,
-        "pvt_step_max_mhz": largest_step(pvt) / 1e6,
-        "acq_step_max_mhz": largest_step(acq) / 1e6,
+        "acq_span_per_pvt_step": span(acq) / pvt_step,
+        "track_span_per_acq_step": span(trk) / acq_step,
+        "pvt_step_mhz": span(pvt) / (2**PVT_BITS - 1) / 1e6,
+        "acq_step_mhz": span(acq) / (2**ACQ_BITS - 1) / 1e6,
+        "trk_unit_mhz": unit / 1e6,
+        "pvt_step_max_mhz": pvt_step / 1e6,
+        "acq_step_max_mhz": acq_step / 1e6,
         "amplitude_v": amplitude(time, value),
         "startup_ns": startup_time(time, value) * 1e9,
-        "vmax_v": vmax,
+        "settle_units": abs(settle_units),
+        "settle_ns": max(times.values()) * 1e9,
+        "vgs_max_v": stress["vgs"][0],
+        "vds_max_v": stress["vds"][0],
         "drift_mhz": drift / 1e6,
     }
+    for name, error in errors.items():
+        result[f"settle_{name}_units"] = error
     for name, number in result.items():
         waves.finite(number, name)
-    return result, table, steps
+    notes = [
+        f"largest pvt step at {pvt_where[0]} to {pvt_where[1]}, largest acq step at {acq_where[0]} to {acq_where[1]}",
+        f"worst settling: {settle_name}",
+        f"largest vgs on {stress['vgs'][1]}, largest vds on {stress['vds'][1]}",
+    ]
+    return result, table, notes
 
 
 def main():
@@ -258,15 +483,19 @@ def main():
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    cells = Path(folder) / CELLS_FILE
     try:
-        result, table, steps = figures(folder)
+        if not cells.is_file():
+            raise waves.WaveError(f"{cells}: no cell netlist in the run folder")
+        result, table, notes = figures(folder, cells.read_text())
     except waves.WaveError as error:
         print(f"dco: {error}", file=sys.stderr)
         return 1
     write_codes(Path(folder) / CODES_FILE, table)
     for name, number in result.items():
         print(f"{name} = {number:.6g}")
-    print(f"cost: {len(steps)} code runs, median {int(np.median(steps))} time steps a code")
+    for note in notes:
+        print(f"note: {note}")
     return 0
 
 

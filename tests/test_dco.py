@@ -1,20 +1,37 @@
-import random
-
 import numpy as np
 import pytest
 
 from omelock import dco, waves
 
-NODES = [
-    "v(outp)", "v(outn)", "v(vdd)", "v(itail)", "v(xdut.tail)", "v(pvt4)", "v(xdut.pvta4)", "v(xdut.pvtb4)",
-    "v(acq4)", "v(xdut.acqa4)", "v(xdut.acqb4)", "v(trk0)", "v(xdut.trka0)", "v(xdut.trkb0)",
-]
+STEP = 2.5e-12
+PORTS = ("outp outn pvt0 pvt1 pvt2 pvt3 pvt4 acq0 acq1 acq2 acq3 acq4 trk0 trk1 trk2 trk3 trk4 trk5 trk6 trk7 "
+         "trk8 trk9 trk10 trk11 trk12 trk13 trk14 trk15 itail vdd vss")
+CELL = f""".subckt dco {PORTS}
+* PAIR
+xm1 outp outn tail vss sg13_lv_nmos w=160u l=0.13u ; pair
+xm2 outn outp tail vss sg13_lv_nmos w=160u
++ l=0.13u
+* SWITCH
+xs4 pvta4 pvt4 pvtb4 vss sg13_lv_nmos w=299u l=0.13u
+xcp outp pvta4 cap_cmim w=13u l=13u
+.ends dco
+"""
 
 
-def tank(frequency, peak=0.8, duration=1.5e-9, step=2.5e-12, envelope=None):
-    time = np.arange(0.0, duration, step)
+def tank(frequency, peak=0.8, duration=1.5e-9, envelope=None):
+    time = np.arange(0.0, duration, STEP)
     size = np.full_like(time, peak) if envelope is None else envelope(time)
     half = 0.5 * size * np.sin(2 * np.pi * frequency * time + 0.3)
+    return time, 1.2 + half, 1.2 - half
+
+
+def stepped(before, after, decay=0.0, tau=1e-9, duration=9.6e-9, peak=0.8):
+    """Tank whose frequency jumps at the step time and then decays from after + decay to after."""
+    time = np.arange(0.0, duration, STEP)
+    late = time >= dco.STEP_TIME
+    frequency = np.where(late, after + decay * np.exp(-(time - dco.STEP_TIME) / tau), before)
+    phase = 2 * np.pi * np.cumsum(frequency) * STEP
+    half = 0.5 * peak * np.sin(phase + 0.3)
     return time, 1.2 + half, 1.2 - half
 
 
@@ -25,25 +42,37 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def code_file(folder, pvt, acq, trk, frequency, peak=0.8):
-    time, outp, outn = tank(frequency, peak)
-    columns = {"time": time, "v(outp)": outp, "v(outn)": outn}
-    for name in NODES[2:]:
-        columns[name] = np.full_like(time, 0.6)
-    write(folder / f"dco_{pvt}_{acq}_{trk}.txt", columns)
+def long_columns(time, outp, outn):
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xdut.tail)": np.full_like(time, 0.6),
+               "v(pvt4)": np.zeros_like(time)}
+    swing = (outp - outn) * 0.3
+    columns["v(xdut.pvta4)"] = 1.2 + swing
+    columns["v(xdut.pvtb4)"] = 1.2 - swing
+    return columns
 
 
 def model(pvt, acq, trk):
-    return 7.0e9 + 42e6 * pvt + 3e6 * acq + 0.5e6 * trk
+    return 7.0e9 + 42e6 * pvt + (10e6 if pvt >= 16 else 0) + 3e6 * acq + 0.5e6 * trk
 
 
-def full_run(folder, frequency=model):
-    codes = {(pvt, 16, 8) for pvt in range(32)} | {(16, acq, 8) for acq in range(32)}
-    codes |= {(16, 16, trk) for trk in dco.TRK_CODES} | {(0, 0, 0), (31, 31, 16)}
-    for pvt, acq, trk in codes:
-        code_file(folder, pvt, acq, trk, frequency(pvt, acq, trk))
-    time, outp, outn = tank(7.5e9, 0.7, duration=8e-9, envelope=lambda t: 0.7 * np.minimum(1.0, t / 4e-9))
-    write(folder / dco.STARTUP_FILE, {"time": time, "v(outp)": outp, "v(outn)": outn})
+def full_run(folder, frequency=model, decay=0.2e6):
+    for pvt in dco.BANK_CODES:
+        write(folder / f"dco_{pvt}_16_8.txt", dict(zip(("time", "v(outp)", "v(outn)"), tank(frequency(pvt, 16, 8)))))
+    for acq in dco.BANK_CODES:
+        write(folder / f"dco_16_{acq}_8.txt", dict(zip(("time", "v(outp)", "v(outn)"), tank(frequency(16, acq, 8)))))
+    holds = [(15, 16, 8), (16, 15, 8), (16, 16, 0), (16, 16, 16), (0, 0, 0), (31, 31, 16)]
+    for code in holds:
+        f = frequency(*code)
+        write(folder / ("dco_hold_%d_%d_%d.txt" % code), long_columns(*stepped(f, f)))
+    f = frequency(16, 16, 8)
+    time, outp, outn = stepped(f, f)
+    envelope = np.minimum(1.0, time / 3e-9)
+    half = (outp - outn) / 2 * envelope
+    write(folder / "dco_hold_16_16_8.txt", long_columns(time, 1.2 + half, 1.2 - half))
+    for start, stop in dco.STEPS.values():
+        sign = 1 if frequency(*stop) > frequency(*start) else -1
+        columns = long_columns(*stepped(frequency(*start), frequency(*stop), decay=-sign * decay * np.exp(8.3)))
+        write(folder / ("dco_step_%d_%d_%d_to_%d_%d_%d.txt" % (start + stop)), columns)
 
 
 # FREQUENCY AND AMPLITUDE
@@ -82,81 +111,150 @@ def test_startup_that_never_settles_fails():
 
 
 def test_stopped_oscillator_fails():
-    time = np.arange(0.0, 2.5e-9, 2.5e-12)
+    time = np.arange(0.0, 2.5e-9, STEP)
     with pytest.raises(waves.WaveError):
         dco.code_frequency(time, np.full_like(time, 0.01))
 
 
 # STEPS
 
-def test_largest_step_either_place():
-    rising = [7.00e9, 7.04e9, 7.10e9, 7.12e9]
-    assert dco.largest_step(rising) == pytest.approx(60e6)
-    assert dco.largest_step(rising[::-1]) == pytest.approx(60e6)
-    early = [7.00e9, 7.08e9, 7.10e9, 7.12e9]
-    assert dco.largest_step(early) == pytest.approx(80e6)
+def test_largest_step_found_either_place():
+    low = {15: 7.00e9, 16: 7.06e9, 23: 7.30e9, 24: 7.34e9, 27: 7.5e9, 28: 7.54e9, 29: 7.6e9, 30: 7.64e9, 31: 7.68e9}
+    assert dco.largest_step(low) == (pytest.approx(60e6), (15, 16))
+    high = dict(low)
+    high[16] = 7.04e9
+    high[31] = 7.72e9
+    assert dco.largest_step(high) == (pytest.approx(80e6), (30, 31))
 
 
 def test_negative_step_counts_by_size():
-    assert dco.largest_step([7.00e9, 7.05e9, 6.95e9, 7.00e9]) == pytest.approx(100e6)
+    codes = {15: 7.10e9, 16: 7.00e9, 23: 7.3e9, 24: 7.32e9, 27: 7.4e9, 28: 7.42e9, 29: 7.5e9, 30: 7.52e9, 31: 7.54e9}
+    assert dco.largest_step(codes)[0] == pytest.approx(100e6)
 
 
-def test_sweep_orders_codes_whatever_order_they_come_in():
-    table = [(16, acq, 8, 7.0e9 + 3e6 * acq + (9e6 if acq >= 16 else 0)) for acq in range(32)]
-    table += [(0, 0, 0, 6.0e9), (16, 5, 3, 1.0)]
-    random.Random(5).shuffle(table)
-    frequencies = dco.sweep(table, "acq")
-    assert frequencies[0] == pytest.approx(7.0e9)
-    assert dco.largest_step(frequencies) == pytest.approx(12e6)
+def test_largest_step_without_a_bounding_code_fails():
+    with pytest.raises(waves.WaveError):
+        dco.largest_step({15: 7.0e9, 16: 7.04e9})
 
 
 def test_sweep_with_a_missing_code_fails():
-    table = [(pvt, 16, 8, model(pvt, 16, 8)) for pvt in range(32) if pvt != 17]
+    table = [(pvt, 16, 8, model(pvt, 16, 8)) for pvt in dco.BANK_CODES if pvt != 24]
     with pytest.raises(waves.WaveError):
         dco.sweep(table, "pvt")
 
 
-# DEVICE VOLTAGE
+# SETTLING
 
-def test_device_vmax_finds_the_largest_pair():
-    time = np.linspace(0.0, 1e-9, 50)
-    data = {name: np.full_like(time, 0.5) for name in NODES}
-    data["time"] = time
-    data["v(vdd)"] = np.full_like(time, 1.2)
-    data["v(xdut.pvta4)"] = 1.2 + 0.5 * np.sin(2 * np.pi * 5e9 * time)
-    data["v(xdut.pvtb4)"] = 1.2 - 0.5 * np.sin(2 * np.pi * 5e9 * time)
-    data["v(pvt4)"] = np.zeros_like(time)
-    assert dco.device_vmax(data) == pytest.approx(1.7, abs=0.01)
+def test_settle_error_of_a_known_decay():
+    time, outp, outn = stepped(7.30e9, 7.34e9, decay=2e6 * np.exp(8.3))
+    step = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    time, outp, outn = stepped(7.34e9, 7.34e9)
+    final = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    # mean of 2 MHz exp(-(t - 8.3 ns)/1 ns) over 8 to 8.6 ns after the step
+    expected = 2e6 * (np.exp(0.3) - np.exp(-0.3)) / 0.6
+    assert dco.settle_error(step, final) == pytest.approx(expected, rel=0.05)
 
 
-def test_device_vmax_needs_every_node():
-    time = np.linspace(0.0, 1e-9, 50)
-    data = {name: np.zeros_like(time) for name in NODES if name != "v(xdut.tail)"}
-    data["time"] = time
+def test_settle_error_keeps_its_sign():
+    time, outp, outn = stepped(7.40e9, 7.34e9, decay=-2e6 * np.exp(8.3))
+    step = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    time, outp, outn = stepped(7.34e9, 7.34e9)
+    final = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    assert dco.settle_error(step, final) < -1.5e6
+
+
+def test_settle_time_of_a_known_decay():
+    time, outp, outn = stepped(7.30e9, 7.34e9, decay=100e6)
+    step = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    time, outp, outn = stepped(7.34e9, 7.34e9)
+    final = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    # 100 MHz exp(-t/1 ns) falls to 1 MHz at 4.6 ns; the windows are 0.6 ns long, half-overlapped
+    assert dco.settle_time(step, final, 1e6) == pytest.approx(4.6e-9 + 0.3e-9, abs=0.35e-9)
+
+
+def test_short_run_has_no_check_window():
+    time, outp, outn = tank(7.3e9, duration=5e-9)
     with pytest.raises(waves.WaveError):
-        dco.device_vmax(data)
+        dco.check_frequency({"time": time, "v(outp)": outp, "v(outn)": outn})
+
+
+def test_worst_either_order():
+    assert dco.worst({"a": 0.2, "b": -0.9, "c": 0.5}) == ("b", -0.9)
+    assert dco.worst({"c": 0.5, "b": -0.9, "a": 0.2}) == ("b", -0.9)
+    with pytest.raises(waves.WaveError):
+        dco.worst({})
+
+
+# DEVICE VOLTAGES
+
+def device_data(tail, level, swing, gate):
+    time = np.linspace(0.0, 1e-9, 200)
+    wave = np.sin(2 * np.pi * 5e9 * time)
+    return {"time": time, "v(outp)": 1.2 + 0.4 * wave, "v(outn)": 1.2 - 0.4 * wave, "v(xdut.tail)": np.full_like(time, tail),
+            "v(pvt4)": np.full_like(time, gate), "v(xdut.pvta4)": level + swing * wave,
+            "v(xdut.pvtb4)": level - swing * wave}
+
+
+def test_subcircuit_joins_continuations_and_skips_passives():
+    ports, devices = dco.subcircuit(CELL)
+    assert ports[0] == "outp" and ports[-1] == "vss"
+    assert [name for name, _, _ in devices] == ["xm1", "xm2", "xs4"]
+    assert devices[1][1] == ["outn", "outp", "tail", "vss"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(waves.WaveError):
+        dco.subcircuit(CELL.replace(".subckt dco", ".subckt other"))
+
+
+def test_largest_gate_voltage_either_device():
+    ports, devices = dco.subcircuit(CELL)
+    switch = dco.device_voltages(ports, devices, device_data(0.7, 1.2, 0.5, 0.0))
+    assert switch["vgs"][0] == pytest.approx(1.7, abs=0.01)
+    assert switch["vgs"][1].startswith("xs4")
+    assert switch["vds"][0] == pytest.approx(1.0, abs=0.01)
+    pair = dco.device_voltages(ports, devices, device_data(0.2, 0.05, 0.05, 1.2))
+    assert pair["vgs"][0] == pytest.approx(1.4, abs=0.01)
+    assert pair["vgs"][1].split()[0] in ("xm1", "xm2")
+    reversed_devices = dco.device_voltages(ports, devices[::-1], device_data(0.2, 0.05, 0.05, 1.2))
+    assert reversed_devices["vgs"][1].split()[0] in ("xm1", "xm2")
+    assert dco.device_voltages(ports, devices[::-1], device_data(0.7, 1.2, 0.5, 0.0))["vgs"][1].startswith("xs4")
+
+
+def test_device_voltages_need_every_node():
+    ports, devices = dco.subcircuit(CELL)
+    data = device_data(0.7, 1.2, 0.5, 0.0)
+    del data["v(xdut.tail)"]
+    with pytest.raises(waves.WaveError):
+        dco.device_voltages(ports, devices, data)
 
 
 # RUN FOLDER
 
 def test_figures_of_a_synthetic_run(tmp_path):
     full_run(tmp_path)
-    result, table, _ = dco.figures(tmp_path)
+    result, table, notes = dco.figures(tmp_path, CELL)
     assert result["fmin_ghz"] == pytest.approx(7.0, abs=1e-4)
+    assert result["f_mid_ghz"] == pytest.approx(model(16, 16, 8) / 1e9, abs=1e-4)
     assert result["fmax_ghz"] == pytest.approx(model(31, 31, 16) / 1e9, abs=1e-4)
-    assert result["pvt_step_mhz"] == pytest.approx(42, abs=0.2)
+    assert result["pvt_step_mhz"] == pytest.approx(42 + 10 / 31, abs=0.1)
+    assert result["pvt_step_max_mhz"] == pytest.approx(52, abs=0.2)
     assert result["acq_step_mhz"] == pytest.approx(3, abs=0.2)
-    assert result["trk_unit_mhz"] == pytest.approx(0.5, abs=0.1)
-    assert result["acq_span_per_pvt_step"] == pytest.approx(93 / 42, rel=0.02)
-    assert result["track_span_per_acq_step"] == pytest.approx(8 / 3, rel=0.05)
-    assert result["amplitude_v"] == pytest.approx(0.7, rel=0.01)
-    assert result["startup_ns"] == pytest.approx(3.6, abs=0.1)
-    assert len(table) == 32 + 31 + 4 + 2
+    assert result["trk_unit_mhz"] == pytest.approx(0.5, abs=0.01)
+    assert result["acq_span_per_pvt_step"] == pytest.approx(93 / 52, rel=0.02)
+    assert result["track_span_per_acq_step"] == pytest.approx(8 / 3, rel=0.02)
+    assert result["amplitude_v"] == pytest.approx(0.8, rel=0.01)
+    assert result["startup_ns"] == pytest.approx(2.7, abs=0.15)
+    # 0.2 MHz at the middle of the window against a 0.5 MHz unit
+    assert result["settle_units"] == pytest.approx(0.4, rel=0.1)
+    assert result["settle_pvt_up_units"] < 0 < result["settle_pvt_down_units"]
+    assert result["vgs_max_v"] == pytest.approx(1.2 + 0.3 * 0.8, abs=0.02)
+    assert any("15 to 16" in note for note in notes)
 
 
 def test_code_table_reads_back(tmp_path):
     full_run(tmp_path)
-    _, table, _ = dco.figures(tmp_path)
+    _, table, _ = dco.figures(tmp_path, CELL)
     dco.write_codes(tmp_path / dco.CODES_FILE, table)
     back = dco.read_written_codes(tmp_path / dco.CODES_FILE)
     assert len(back) == len(table)
@@ -176,18 +274,20 @@ def test_empty_folder_fails(tmp_path):
 def test_garbled_code_file_fails(tmp_path):
     full_run(tmp_path)
     path = tmp_path / "dco_16_16_8.txt"
+    path.unlink()
+    path = tmp_path / "dco_16_23_8.txt"
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(waves.WaveError):
-        dco.figures(tmp_path)
+        dco.figures(tmp_path, CELL)
 
 
-def test_missing_startup_file_fails(tmp_path):
+def test_missing_step_run_fails(tmp_path):
     full_run(tmp_path)
-    (tmp_path / dco.STARTUP_FILE).unlink()
+    (tmp_path / "dco_step_16_16_0_to_16_16_16.txt").unlink()
     with pytest.raises(waves.WaveError):
-        dco.figures(tmp_path)
+        dco.figures(tmp_path, CELL)
 
 
 def test_garbled_code_table_fails(tmp_path):
@@ -197,6 +297,19 @@ def test_garbled_code_table_fails(tmp_path):
         dco.read_written_codes(path)
 
 
+def test_wave_with_a_short_row_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(outp)\n 0 1\n 1e-12 1\n 2e-12\n 3e-12 1\n")
+    with pytest.raises(waves.WaveError):
+        dco.read_wave(path)
+
+
 def test_main_fails_without_a_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dco.main() != 0
+
+
+def test_settling_fails_without_a_simulator_result(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(Exception):
+        dco.settling(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run", vdd=1.2)

@@ -13,3 +13,7 @@ The margin comes from an operating point and a small-signal admittance sweep of 
 - The pair adds about 2.4 fF a side for each micron of width, so the fixed differential MIM shrank from 237 fF to 25 fF, and the PVT bits were made 17 % larger to keep the span.
 
 With 160 um and 1:33 the small-signal check gave 2.99 at ss, 3.25 at tt and 3.61 at ff, so the mirror went to 1:35. The tail current is above the 2 to 2.5 mA first-cut target. We did not reach a margin of 3 at ss with less current. At 2.5 mA a 60 um pair gave 1.88, and at about 3.3 mA pairs of 120 to 200 um gave 2.65 to 2.87.
+
+## Bank pull-ups
+
+The bank pull-ups that settle the switch nodes within 8 ns (see the note on bank settling) load the tank while their bit is open, and the MSB is open at mid code. With the 1.6 um MSB pull-up the margin at ss fell from 3.14 to 3.00 (op and AC of the bench circuit, standalone), so the mirror went from 1:35 to 1:36. The DCO bench now prints the margin itself (startup_margin) from the same operating point and AC sweep.
