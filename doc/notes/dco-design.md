@@ -101,5 +101,5 @@ The bench costs 7 to 9 minutes of CPU a corner, against about 5 minutes aimed fo
 ## Open problems
 
 - The tail current (3.6 mA nominal) is above the first-cut 2 to 2.5 mA. We did not reach a margin of 3 at ss with less current, because gm levels off as the pair widens (see the start-up margin note), and the bank pull-ups now add loss.
-- The TRK unit is about 0.85 MHz, not 0.5 MHz. The loop's gain normalisation absorbs the gain, but the quantisation step of the tracking bank is larger than the jitter budget assumed.
+- The TRK unit is 0.97 to 1.02 MHz, not 0.5 MHz, and above the 0.85 MHz of the first cut since the varactor gate holders moved to itail. The loop's gain normalisation absorbs the gain, but the quantisation step of the tracking bank is larger than the jitter budget assumed.
 - The sweep runs carry an absolute error of a few MHz (drift_mhz), which the loop bench's own search of the stored codes does not share.

@@ -9,6 +9,6 @@ The new bench, which reads every device of the cell over the hold and step runs,
 ## Fix
 
 - The PVT pull-ups, sized for settling (see the note on bank settling), load the tank most when every bit is open, which lowers the top-code swing. With them the MSB switch saw 1.52 V at tt and 1.56 V at ff (scratch runs at the top code).
-- The holders' gates moved from vss to itail (about 0.5 V) and their length from 1 um to 0.5 um to keep their strength.
+- The holders' gates moved from vss to itail (about 0.5 V) and their length from 1 um to 0.5 um to keep their strength. With less gate drive a holder conducts more while the varactor gate is above vdd than while it is below, so the gate now rests 0.1 to 0.15 V below vdd, and the TRK unit rose from 0.865 to 0.982 MHz at tt (DCO bench, before and after the change).
 
 We also tried holding the open bank nodes at about 0.5 V below vdd from an NMOS follower. That lowered every bank voltage by the same amount, but the pull-ups rectified the node swing into the follower's output, which drifted and spoiled the settling (see the note on bank settling).
