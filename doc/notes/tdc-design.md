@@ -65,7 +65,7 @@ Schematic simulation, `signoff sim signoff/omelock.toml tdc --corner CORNER`, wi
 
 The step at ss is 9.14 ps against the specification's 12 ps. step_ps moves in quanta of 128/k ps, which is why it can sit on either side of lsb_fit_ps. We sized the step for about 7.2 ps at tt rather than 8 ps, because a TDC with dt near 11.5 ps at ss can see 11 or 10 boundaries in the window depending on where they fall, and 10 gives 12.8 ps.
 
-The offsets come from the overlapped sweep and sit about 2 ps below those of isolated events (see the note on the TDC sweep with overlapping events). The DNL figures are set mostly by the 2 ps sweep. tdc_far read the full word correctly 4 ns after every FREF edge at tt, ss and ff, and gave decide_ns = 1.42, 1.84 and 1.08 ns. Its run took 71 s (tt), 119 s (ss, on a loaded machine) and 87 s (ff) of CPU.
+The offsets come from the overlapped sweep. Isolated events at the top level's 8 ns cycle gave the same offset at tt and 2.2 ps less at ss (see the note on the TDC sweep with overlapping events). The DNL figures are set mostly by the 2 ps sweep. tdc_far read the full word correctly 4 ns after every FREF edge at tt, ss and ff, and gave decide_ns = 1.42, 1.84 and 1.08 ns. Its run took 71 s (tt), 119 s (ss, on a loaded machine) and 87 s (ff) of CPU.
 
 ## Planted faults
 
@@ -80,5 +80,5 @@ The second fault is aimed at the model's jitter row, whose TDC floor grows with 
 
 - The far stages decide 1.84 ns after the FREF edge at ss (tdc_far, decide_ns), more than the 1.5 ns planned for the word. The logic reads the word on the FREF falling edge 4 ns after the rising edge, so the loop keeps about 2 ns of margin.
 - q floats while FREF is low. tdc_far holds the word for 4 ns over eight events at each corner, and coupling from top-level wires onto a floating q has not been looked at.
-- The thresholds beyond the window carry 4 ps of resolution, and the overlapped sweep agrees with isolated 8 ns events only where that was run (stages 14 to 17 at tt).
+- The thresholds beyond the window carry 4 ps of resolution, and the overlapped sweep has been held against isolated 8 ns events only at stages 14 to 17 at tt and 15 and 16 at ss, where it agreed within one 2 ps sweep step.
 - No mismatch samples have been run, so the DNL under mismatch is not known.

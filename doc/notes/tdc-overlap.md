@@ -22,4 +22,4 @@ A bit's threshold depends on how long FREF was low before the edge and on how lo
 | 2.6 ns cycle | 0.3 ns | 2.3 ns | -18.1 | -12.5 | -4.7 | 1.9 |
 | overlapped sweep of the bench | 0.37 to 0.46 ns | 0.3 ns | -16.4 | -10.1 | -2.4 | 3.6 |
 
-A longer low level moves the thresholds by about +2 ps and a later read by about -2 ps, so the overlapped sweep, with both short, lands within the 2 ps resolution of the top level's timing at tt. At ss a 2.6 ns sweep with a 0.3 ns read placed stages 14 to 18 2.2 ps later than the overlapped sweep, the same difference as at tt. We have not run isolated 8 ns events at ss or ff.
+A longer low level moves the thresholds by about +2 ps and a later read by about -2 ps, so the overlapped sweep, with both short, lands within the 2 ps resolution of the top level's timing at tt. At ss, isolated 8 ns events placed stage 15 at -15.1 ps and stage 16 at -7.3 ps, against -15.1 and -5.1 ps from the overlapped sweep, so the offset from the sweep may sit up to one 2 ps sweep step late there. We have not run isolated events at ff.
