@@ -79,8 +79,17 @@ def test_bank_settling(ratio):
     trace = np.where(time > 0, after + (before - after) * ratio * np.exp(-time / tau), before) - drift
     found_tau, found_ratio = fit.bank_settling(time, trace, time, reference, after - before)
     assert found_tau == pytest.approx(tau, rel=1e-3)
-    assert found_ratio == pytest.approx(ratio, rel=1e-3)
-    assert fit.bank_settling(time, trace, time, reference, before - after)[1] == pytest.approx(-ratio, rel=1e-3)
+    assert found_ratio == pytest.approx(ratio * np.exp(-0.8e-9 / tau), rel=1e-3)
+    reverse = fit.bank_settling(time, trace, time, reference, before - after)[1]
+    assert reverse == pytest.approx(-ratio * np.exp(-0.8e-9 / tau), rel=1e-3)
+
+
+def test_a_fast_decay_is_not_extrapolated_back_to_the_step():
+    time = np.linspace(-1e-9, 6e-9, 52)
+    reference = np.full(52, 7.44e9)
+    trace = reference + np.where(time > 0, 40e6 * np.exp(-time / 0.1e-9), 0.0)
+    tau, ratio = fit.bank_settling(time, trace, time, reference, -4e6)
+    assert abs(ratio) < 1e-2
 
 
 def test_bank_that_settles_at_once():

@@ -106,8 +106,9 @@ def bank_settling(time, frequency, reference_time, reference, step, skip=0.8e-9)
 
     The deviation is the stepped run less a run held at the final code from the same start, so
     the slow drift that follows the start-up kick cancels. The first skip after the step, where
-    the driver edge couples straight into the tank, is left out. Returns the time constant and the
-    ratio of the deviation's amplitude to -step, which is 1 for a bank that simply lags.
+    the driver edge couples straight into the tank, is left out, and the plant starts the decay
+    from the amplitude found at skip. Returns the time constant and the ratio of that amplitude
+    to -step, which is 1 for a bank that simply lags.
     """
     time = np.asarray(time, dtype=float)
     keep = (time >= skip) & (time <= np.max(reference_time))
@@ -118,7 +119,9 @@ def bank_settling(time, frequency, reference_time, reference, step, skip=0.8e-9)
         raise FitError("the settling step does not move the frequency")
     if np.max(np.abs(deviation)) < SETTLED * abs(step):
         return SETTLED_TAU, 0.0
-    amplitude, tau = settling_decay(time[keep], deviation)
+    # The amplitude is taken at skip, not extrapolated back to the step: a fast decay fitted over
+    # the tail would otherwise claim a deviation many times the step inside the skipped part.
+    amplitude, tau = settling_decay(time[keep] - skip, deviation)
     return tau, amplitude / -step
 
 
