@@ -519,7 +519,7 @@ def test_cold_start_and_relock_on_scaled_parameters(name):
         assert result.settled_s is not None and result.settled_s < 0.8e-6, (name, phase)
 
 
-@pytest.mark.parametrize("corner", ["tt"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_cold_start_and_relock_with_the_model_parameters(corner):
     params = plant.Parameters.for_corner(corner)
     for phase in (0.0, 2e-9, 4e-9, 6e-9):
