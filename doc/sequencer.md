@@ -133,4 +133,4 @@ In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or
 
 tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model.
 
-With tests/cases/model_tt.json (written by `make model` from the transistor runs at tt, with the realignment on its half-period grid), the same command gave cold starts of 3.480 to 3.528 us and relocks of 0.048 to 0.168 us over 16 phases, and G from 7.05 to 7.29 against 7.43 units a step from the fitted tracking unit and the mean TDC step (model). With tests/cases/model_ss.json the cold starts took 3.520 to 3.576 us and the relocks 0.048 to 0.168 us, and G came out 8.64 to 8.80, about 8 % under the 9.44 of the mean TDC step, because the windows sweep TDC stages whose steps average about 9.4 ps where the whole line averages 10.3 ps (Gain normalisation reads short of the true gain has the figures). The model bench gives the figures at every corner.
+With tests/cases/model_tt.json (written by `make model` from the transistor runs at tt, with the realignment on its half-period grid), the same command gave cold starts of 3.480 to 3.528 us and relocks of 0.048 to 0.168 us over 16 phases, and G from 7.05 to 7.29 against 7.43 units a step from the fitted tracking unit and the mean TDC step (model). With tests/cases/model_ss.json the cold starts took 3.520 to 3.576 us and the relocks 0.048 to 0.168 us, and G came out 8.64 to 8.80, about 8 % under the 9.44 of the mean TDC step, because the windows sweep TDC stages whose steps average about 9.4 ps where the whole line averages 10.3 ps (figures in the note Gain normalisation read short of the true gain). The model bench gives the figures at every corner.
