@@ -66,9 +66,16 @@ def unit_hz(params, pvt, acq):
     return (dco.frequency_hz(pvt, acq, lf.TRK_UNITS) - dco.frequency_hz(pvt, acq, 0)) / lf.TRK_UNITS
 
 
+def central_step_s(params):
+    """Mean TDC step over the central half of the range, where the ramps and the locked loop act."""
+    thresholds = params.tdc_thresholds_s
+    quarter = len(thresholds) // 4
+    return (thresholds[3 * quarter] - thresholds[quarter]) / (2 * quarter)
+
+
 def drift_steps(params, frequency_hz):
-    """FDIV edge drift a reference cycle, in TDC steps, for a DCO frequency offset."""
-    return frequency_hz / params.f_target_hz / params.f_ref_hz / params.tdc_step_s
+    """FDIV edge drift a reference cycle, in central TDC steps, for a DCO frequency offset."""
+    return frequency_hz / params.f_target_hz / params.f_ref_hz / central_step_s(params)
 
 
 def true_gain(params, pvt, acq):
@@ -150,7 +157,7 @@ class LoopBench:
         self.arm_before = 0
         self.powered_down = False
         self.realign_phase_s = None  # fixed phase of FREF to the clock, or random per realignment
-        self.realign_target_s = None # a residual chosen outright
+        self.realign_target_s = None # a residual set outright, even one the model's divider cannot leave
         self.extra_error_s = 0.0     # phase hit added at the next edge
         self.trace = []
         self.realigned_at = []       # samples whose error is a fresh realignment residual
@@ -183,11 +190,8 @@ class LoopBench:
     def realign_residual(self):
         """FREF's phase to the DCO clock moves with the edge error, as in omelock.sequence."""
         if self.realign_target_s is not None:
-            grid = self.params.realign_grid_s
-            offset = (self.realign_target_s - self.params.realign_centre_s) / grid
-            if not -0.5 < offset <= 0.5:
-                raise ValueError("the realignment cannot leave that residual")
-            return self.pll.realign(grid * (0.5 - offset))
+            self.pll.error_s = self.realign_target_s
+            return self.pll.error_s
         start = self.realign_phase_s
         if start is None:
             start = self.random.uniform(0.0, self.params.realign_grid_s)

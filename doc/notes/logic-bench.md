@@ -11,7 +11,9 @@ The logic bench runs omelock_logic in Icarus 13 under cocotb, closed around the 
 | PVT, ACQ, TRK of update k | act on the DCO over the period that ends at edge k + 2 |
 | arm raised by update a | FREF_R of edge a + 2 presets div30, and edge a + 3 carries the realigned residual |
 
-This is the timing that omelock.sequence uses. Only the first preset of an arm pulse moves the edge, since the second finds the divider already aligned. The realignment takes FREF's phase to the DCO clock as the case's starting phase less the edge error at that moment, also as omelock.sequence does, so the residual moves with the error just as a real divider's would. Two cases set the residual outright, just past the TDC's last threshold.
+This is the timing that omelock.sequence uses. Only the first preset of an arm pulse moves the edge, since the second finds the divider already aligned. The realignment takes FREF's phase to the DCO clock as the case's starting phase less the edge error at that moment, also as omelock.sequence does, so the residual moves with the error just as a real divider's would.
+
+With the half-period grid the model's divider leaves at most 67 ps (half of its 133.3 ps grid) at every corner, inside the TDC's reach of 82.5 to 93.0 ps at ff. The cases for a residual beyond the TDC's range therefore set the residual outright, half a step past the last threshold, to show that the logic still pulls in from a saturated word.
 
 ## Parameters
 
@@ -65,6 +67,6 @@ From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true cop
 | scaled_ff | 551 to 557 | 75 to 83 |
 | tt (model) | 549 to 555 | 71 to 78 |
 
-The normalised G came out 0.3 to 6.3 % from 1/s at the codes found (nominal 0.4 to 3.7 %, scaled_ss 0.3 to 1.0 %, scaled_ff 2.4 to 6.3 %, tt 2.6 to 3.2 %), low in every run but two. These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
+The cold start compares the normalised G with 1/s, where s is the drift that one tracking unit (the mean over the bank at the codes found) causes in a reference cycle, in TDC steps of the central half of the range (stages 8 to 24). The ramps and the locked loop work there, and the outer stages of the model's TDC differ from the mean step by up to 8 % at ff. These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
 We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 31.
