@@ -519,10 +519,10 @@ def test_cold_start_and_relock_on_scaled_parameters(name):
         assert result.settled_s is not None and result.settled_s < 0.8e-6, (name, phase)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_cold_start_and_relock_with_the_model_parameters(corner):
     params = plant.Parameters.for_corner(corner)
-    for phase in (0.0, 2e-9, 4e-9, 6e-9):
+    for phase in (0.0, 0.25 * params.realign_grid_s, 0.5 * params.realign_grid_s, 0.75 * params.realign_grid_s):
         result = sequence.cold_start(params, phase, seed=11)
         assert result.settled_s is not None and result.settled_s < 4.8e-6, phase
         gain = result.gain[-1] / true_gain(params, result.pvt[-1], result.acq[-1])

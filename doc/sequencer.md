@@ -133,4 +133,12 @@ In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or
 
 tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model.
 
-With tests/cases/model_tt.json (written by `make model` from the transistor runs at tt, with the realignment on its half-period grid), the same command gave cold starts of 3.480 to 3.528 us and relocks of 0.048 to 0.168 us over 16 phases, and G from 7.05 to 7.29 against 7.43 units a step from the fitted tracking unit and the mean TDC step (model). With tests/cases/model_ss.json the cold starts took 3.520 to 3.576 us and the relocks 0.048 to 0.168 us, and G came out 8.64 to 8.80, about 8 % under the 9.44 of the mean TDC step, because the windows sweep TDC stages whose steps average about 9.4 ps where the whole line averages 10.3 ps (figures in the note Gain normalisation read short of the true gain). The model bench gives the figures at every corner.
+The same command on the model's parameter files (tests/cases/model_tt.json, model_ss.json and model_ff.json, written by `make model` from the transistor runs at each corner, with the realignment on its half-period grid) gave these figures over 16 phases (model):
+
+| Corner | Cold start | Relock | G after normalisation | G against the mean TDC step | G against the middle 16 steps |
+|---|---|---|---|---|---|
+| tt | 3.480 to 3.560 us | 0.048 to 0.152 us | 6.13 to 6.34 | -4.7 to -1.4 % | -3.5 to -0.2 % |
+| ss | 3.520 to 3.576 us | 0.048 to 0.168 us | 8.64 to 8.80 | -8.5 to -6.7 % | -5.4 to -3.6 % |
+| ff | 3.432 to 3.520 us | 0.048 to 0.168 us | 4.62 to 4.76 | -10.0 to -7.3 % | -2.9 to +0.1 % |
+
+The reference G is the file's TDC step, over the whole line or over the 16 stages around the zero, divided by the phase drift of one tracking unit at the final codes. The model's TDC steps are far from uniform at ss and ff (the end stages are the widest), and the ramps count steps in the middle of the line, so G follows the middle stages (see the note Gain normalisation read short of the true gain). The model bench judges the cold_start, relock, bandwidth and peaking rows from these runs.
