@@ -58,15 +58,17 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 
 ## Results
 
-From one `python3 -m omelock.logic_bench` run on this machine (RTL, bit-true copy and plant as committed with this note, tt parameters from make model): failures = 0, with the 8 cases at ss and ff listed as misses because their model parameter files were not there. The run took 29 s of wall time.
+From one `python3 -m omelock.logic_bench` run on this machine, with the RTL and bit-true copy as committed with this note and the model's parameter files for tt, ss and ff as make model had just written them: failures = 0 over 43 cases, none of them listed as a miss. The run took 35 s of wall time.
 
-| Parameters | Cold start to lock output (cycles, four phases) | Relock after pd to lock output (cycles) |
-|---|---|---|
-| nominal | 551 to 556 | 71 to 80 |
-| scaled_ss | 549 to 552 | 71 to 76 |
-| scaled_ff | 551 to 557 | 75 to 83 |
-| tt (model) | 549 to 555 | 71 to 78 |
+| Parameters | Cold start to lock output (cycles, four phases) | Normalised G against 1/s | Relock after pd to lock output (cycles) |
+|---|---|---|---|
+| nominal | 551 to 556 | -3.7 to +0.4 % | 71 to 80 |
+| scaled_ss | 549 to 552 | -1.0 to +0.3 % | 71 to 76 |
+| scaled_ff | 551 to 557 | -6.3 to -2.4 % | 75 to 83 |
+| tt (model) | 549 to 552 | -2.2 to -0.7 % | 75 to 77 |
+| ss (model) | 550 to 552 | -5.8 to -3.6 % | 71 to 75 |
+| ff (model) | 552 to 556 | -3.3 to -0.1 % | 71 to 79 |
 
-The cold start compares the normalised G with 1/s, where s is the drift that one tracking unit (the mean over the bank at the codes found) causes in a reference cycle, in TDC steps of the central half of the range (stages 8 to 24). The ramps and the locked loop work there, and the outer stages of the model's TDC differ from the mean step by up to 8 % at ff. These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
+These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
 We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 31.
