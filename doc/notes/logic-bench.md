@@ -71,4 +71,4 @@ From one `python3 -m omelock.logic_bench` run on this machine, with the RTL and 
 
 These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
-We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 31.
+We checked by hand, in a copy of the project outside the working tree, that the planted fault loop_filter_sign (the integral path's sign flipped in the RTL filter) raises the figure from 0 to 39, with the parameter files of every corner in place.
