@@ -39,6 +39,7 @@ benches:
 
 # MODEL AT EVERY CORNER
 # Each run leaves the parameters it fitted in its run folder; they become the logic bench's inputs.
+# Its printed figures are kept in build/model, since the next corner's run empties the folder.
 # signoff sim exits non-zero when a row is missed, which is no reason to stop here, so a corner
 # fails only when its run left no parameters (signoff empties the folder before each run).
 MODEL_CORNERS := tt ss ff
@@ -48,6 +49,7 @@ model:
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner; \
 		cp $(MODEL_RUNS)/$$corner/model_params.json tests/cases/model_$$corner.json || exit 1; \
+		mkdir -p build/model && cp $(MODEL_RUNS)/$$corner/command.log build/model/$$corner.log; \
 	done
 
 loop: cosim
