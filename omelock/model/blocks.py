@@ -22,7 +22,7 @@ NOISE_STEP = CYCLE / 200         # and 200 for the kick run
 # A 60 ps kick of 7 mA starts the tank near its final swing. Frequency is the mean over a fixed
 # window, the same for every code, so the slow drift of the first nanoseconds cancels in the fit.
 KICK = "ikick outp outn pulse(0 7m 0 10p 10p 50p 1)"
-WINDOW = (1.2e-9, 3.0e-9)
+WINDOW = (1.2e-9, 2.7e-9)
 MIN_EDGES = 8
 
 # FIT CODES
@@ -39,7 +39,7 @@ SETTLE_TO = (PVT_MID, ACQ_MID, TRK_MID)
 TRK_SETTLE_FROM = (PVT_MID, ACQ_MID, 0)           # half the tracking bank moves at the step
 TRK_SETTLE_TO = (PVT_MID, ACQ_MID, TRK_MID)
 SETTLE_AT = 1.5e-9
-SETTLE_STOP = 7.5e-9
+SETTLE_STOP = 6.5e-9
 EDGE = 30e-12
 
 # KICK RUN
