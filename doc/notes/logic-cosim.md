@@ -4,15 +4,16 @@ The loop bench runs the logic inside ngspice through the XSPICE d_cosim model, w
 
 ## Build
 
+`make cosim` runs:
+
 ```
 rm -rf build/cosim && mkdir -p build/cosim
 ln -s ../../rtl/omelock_cosim.sv build/cosim/omelock_cosim.v
 cd build/cosim && ngspice vlnggen -- --top-module omelock_cosim \
-    ../../rtl/omelock_pkg.sv ../../rtl/omelock_tdc_decode.sv ../../rtl/omelock_loop_filter.sv \
-    ../../rtl/omelock_lock_detect.sv ../../rtl/omelock_logic.sv omelock_cosim.v
+    ../../rtl/omelock_pkg.sv ../../rtl/omelock_divider.sv ... ../../rtl/omelock_tdc_decode.sv omelock_cosim.v
 ```
 
-vlnggen names the library after the first argument that ends in .v, hence the link. The result is build/cosim/omelock_cosim.so, and the port order it used is listed in build/cosim/omelock_cosim_obj_dir/inputs.h and outputs.h. The build takes about 13 s.
+The sources are the package first, then every other rtl/omelock_*.sv file but the wrapper, in name order. vlnggen names the library after the first argument that ends in .v, hence the link. The result is build/cosim/omelock_cosim.so, and the port order it used is listed in build/cosim/omelock_cosim_obj_dir/inputs.h and outputs.h. The build takes about 16 s with the sequencer.
 
 ## Bit maps
 
