@@ -22,7 +22,7 @@ NOISE_STEP = CYCLE / 200         # and 200 for the kick run
 # A 60 ps kick of 7 mA starts the tank near its final swing. Frequency is the mean over a fixed
 # window, the same for every code, so the slow drift of the first nanoseconds cancels in the fit.
 KICK = "ikick outp outn pulse(0 7m 0 10p 10p 50p 1)"
-WINDOW = (1.2e-9, 2.7e-9)
+WINDOW = (1.2e-9, 2.5e-9)
 MIN_EDGES = 8
 
 # FIT CODES
@@ -44,8 +44,8 @@ EDGE = 30e-12
 
 # KICK RUN
 KICK_START = 1.2e-9
-KICKS = 20
-KICK_SPACING = 1 + 11 / KICKS    # cycles; 11 and 20 are coprime, so the kicks visit every twentieth of a cycle
+KICKS = 16
+KICK_SPACING = 1 + 7 / KICKS     # cycles; 7 and 16 are coprime, so the kicks visit every sixteenth of a cycle
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 3e-12
 
