@@ -717,6 +717,10 @@ def transistor_figures(corner, preset, tdc_step_s, tracking):
     lock_window = LOCK_WINDOW_STEPS * tdc_step_ps
     ends_locked = abs(record.errors_ps[-1] - offset) <= lock_window
     f_preset = dco_frequency_in_run(clock, REALIGN_EDGE + 1e-9, tracked[0] + 1e-9)
+    fref, _ = edge_table(data, corner.vdd, ["v(fref)", "v(fdiv)"])
+    rises, _ = fixed_edges()
+    realigned_edge = fref[np.argmin(np.abs(fref - rises[-1]))]
+    realigned_error = float(pair_edges([realigned_edge], fdiv)[0] * 1e12)
 
     figures = {
         "codes_held": int(codes_held),
@@ -732,6 +736,7 @@ def transistor_figures(corner, preset, tdc_step_s, tracking):
         "trk_min": float(record.units.min()),
         "trk_max": float(record.units.max()),
         "dco_f_preset_ghz": f_preset / 1e9,
+        "realigned_error_ps": realigned_error,
     }
     for index, (error, units) in enumerate(zip(record.errors_ps, record.units)):
         figures[f"cycle{index}_error_ps"] = float(error)

@@ -57,6 +57,7 @@ Both loop runs read the TDC word as the logic samples it, just before each FREF 
 | tdc_offset_ps, last_error_less_offset_ps | transistors | the TDC offset in this run, and the last error less it |
 | cycleN_error_ps, cycleN_ones, cycleN_trk | transistors | per tracked cycle: pin error, TDC word and TRK in force after the edge |
 | dco_f_preset_ghz | transistors | DCO frequency at the stored codes and TRK 8, from the I clock |
+| realigned_error_ps | transistors | FDIV - FREF at edge 5, the first realigned FDIV edge (its word is not used) |
 | power_mw | transistors | supply power in lock |
 | model_error_pct | transistors and model | see the model comparison |
 | dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes and the fitted tracking gain |
