@@ -1,5 +1,4 @@
 div30 and retime realignment over the clock phase
-.param tv=266.6667p phase=0
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
@@ -21,52 +20,33 @@ xdiv2 ckp ckn ip in qp qn ibias_div2 vdd 0 div2
 xci4 ip in ck_i ck_ib ibias_i vdd 0 c2c
 xcq4 qp qn ck_q ck_qb ibias_q vdd 0 c2c
 cwcki ck_i 0 10f
-cwckqb ck_qb 0 10f
 cwckib ck_ib 0 10f
 cwckq ck_q 0 10f
+cwckqb ck_qb 0 10f
 * The other four c2c on each bias line are replaced by their diodes.
 xdi ibias_i ibias_i 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 xdq ibias_q ibias_q 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
 
-* REFERENCE
-* The sweep moves FREF against the clocks, so div2 starts alike in every run.
-vfref frefsrc 0 pulse({vdd} 0 {1n+phase} 30p 30p 3.97n 8n)
+* REFERENCE AND ARM
+.include realign_schedule.spice
 xf1 frefb frefsrc vdd 0 sg13g2_inv_2
 xf2 fref frefb vdd 0 sg13g2_inv_2
 cwfref fref 0 20f
 xtdcref tdcref fref vdd 0 sg13g2_inv_2
-
-* ARM
-varm armsrc 0 pulse(0 {vdd} 300p 30p 30p 1 2)
 xa1 armb armsrc vdd 0 sg13g2_inv_1
 xa2 arm armb vdd 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST
-xret fref ck_qb fref_r vdd 0 retime
+vmret vdd vdd_ret 0
+xret fref ck_q ck_qb fref_r sel vdd_ret 0 retime
 vmdiv vdd vdd_div 0
-xdiv30 ck_i arm fref_r fdiv vdd_div 0 div30
+xdiv30 ck_i ck_ib arm fref_r sel fdiv vdd_div 0 div30
 cwfdiv fdiv 0 10f
 xtdcdiv tdcdiv fdiv vdd 0 sg13g2_inv_2
 
 .options method=trap
 * The c2c outputs rest at mid-rail at DC, where the operating point of the divider does not
-* converge. They are held low for the operating point alone.
-.ic v(ck_i)=0 v(ck_qb)=0
-.tran 2.5p 21.6n 0 2.5p
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let step = 0
-while step < 6
-  let shift = step * 44.44444e-12
-  alterparam phase = $&shift
-  reset
-  run
-  wrdata realign_{$&step}.txt v(fref) v(arm) v(ck_i) v(fdiv) i(vmdiv) v(ck_qb) v(fref_r)
-  let step = step + 1
-end
-quit 0
-.endc
+* converge. They are held at opposite rails for the operating point alone.
+.ic v(ck_i)=0 v(ck_ib)={vdd} v(ck_q)=0 v(ck_qb)={vdd}
+.include realign_control.spice
 .end

@@ -1,136 +1,260 @@
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from omelock import waves
+from omelock import spice, waves
 
-PHASES = 6
+F_REF = 125e6
 CYCLES = 30
-LATER_PERIODS = 1
+TV = 1 / (F_REF * CYCLES)
+SPACING = 40 * TV  # realignments a whole number of clock periods apart keep their phase offsets
+FIRST_REALIGN = 8.5e-9
+COUNT_PERIODS = 2
+BISECTIONS = 2
+START_PHASES = 4
 
 
-def realignment_edges(fref_rises, fref_falls, arm_rise):
-    """The FREF rising edge that realigns the divider, and the one after it.
+# DIVIDER LOGIC
+# Bit-level copy of div30, one step a ckc edge. t toggles on ckc and is held low for the cycle after
+# the flush ends. The counter (c0 c1, a0 a1 a2) and h advance on the rising edges of t, fi takes h on
+# the falling edges and fj takes fi on the rising edges, and fdiv is fi and fj. flush2, the flush one cycle late,
+# forces the counter to 000/00 and h high.
 
-    The divider is armed on the first FREF falling edge after arm rises, and
-    presets itself from the FREF rising edge that follows.
+def counter_step(state, flush):
+    """Next (c0, c1, a0, a1, a2, h) on a rising edge of t."""
+    c0, c1, a0, a1, a2, h = state
+    set_h = c1 and a1 and not a0
+    reset_h = c0 and a0 and not a1
+    h = int((set_h or h or flush) and not reset_h)
+    if flush:
+        return (0, 0, 0, 0, 0, h)
+    return (int(not (c0 or c1)), c0, int(not (a1 or a2)), a0, a1, h)
+
+
+def divider_step(state, flush=0):
+    """Next (flush, flush2, t, c0, c1, a0, a1, a2, h, fi, fj) after one ckc edge with the flush flop taking flush."""
+    old_flush, flush2, t, *count, fi, fj = state
+    hold = flush2 and not old_flush
+    new_t = int(not (t or hold))
+    if new_t and not t:
+        # flush2 as it stands after this edge; the two can differ only where a flush starts.
+        fj = fi
+        count = list(counter_step(tuple(count), old_flush))
+    elif t and not new_t:
+        fi = count[-1]
+    return (flush, old_flush, new_t, *count, fi, fj)
+
+
+def fdiv_of(state):
+    return state[-2] & state[-1]
+
+
+def fdiv_sequence(state, cycles, flush_cycles=0):
+    """fdiv after each of cycles ckc edges, the first flush_cycles of them with the flush on."""
+    values = []
+    for cycle in range(cycles):
+        state = divider_step(state, 1 if cycle < flush_cycles else 0)
+        values.append(fdiv_of(state))
+    return values
+
+
+def rising_edges(values):
+    return [index for index in range(1, len(values)) if values[index] and not values[index - 1]]
+
+
+# SCHEDULE
+# Each realignment: arm high, a FREF falling edge starts the flush, the FREF rising edge at the
+# realignment time releases it. arm is low over the next FREF pulse, which clears the arm control.
+
+def schedule(offsets, tail):
+    """PWL FREF and arm sources for realignments at FIRST_REALIGN + k SPACING + offsets[k]."""
+    if not offsets:
+        raise ValueError("no realignments to schedule")
+    edge = 30e-12
+    fref = [(1.0e-9, 1), (2.0e-9, 0), (3.0e-9, 1)]
+    arm = [(5.0e-9, 1)]
+    times = []
+    for index, offset in enumerate(offsets):
+        if not 0 <= offset < SPACING - 9e-9:
+            raise ValueError(f"offset {offset} outside the schedule")
+        realign = FIRST_REALIGN + index * SPACING + offset
+        times.append(realign)
+        fref += [(realign - 2.5e-9, 0), (realign, 1), (realign + 2.0e-9, 0), (realign + 3.5e-9, 1)]
+        arm += [(realign + 1.5e-9, 0)]
+        if index + 1 < len(offsets):
+            # FREF reaches trig up to about 2.6 ns late at ss, and arm must still be low then.
+            arm += [(realign + 6.5e-9, 1)]
+    stop = times[-1] + 8.5e-9 + tail
+
+    def pwl(points, start):
+        text = [f"0 {start}"]
+        level = start
+        for when, value in points:
+            text.append(f"{when:.6e} {{{level}*vdd}} {when + edge:.6e} {{{value}*vdd}}")
+            level = value
+        text.append(f"{stop:.6e} {{{level}*vdd}}")
+        return "pwl(" + " ".join(text) + ")"
+
+    lines = [f"vfref frefsrc 0 {pwl(fref, 0)}", f"varm armsrc 0 {pwl(arm, 0)}"]
+    return "\n".join(lines) + "\n", times, stop
+
+
+# MEASUREMENT
+
+def residuals(data, level, realigns):
+    """First FDIV rising edge after each realignment, less the FREF edge 30 clock periods on.
+
+    Both edges are taken at the pins the TDC sees, FREF where the driver has switched.
     """
-    falls = np.asarray(fref_falls)[np.asarray(fref_falls) > arm_rise]
-    if falls.size == 0:
-        raise waves.WaveError("no FREF falling edge after arm")
-    rises = np.asarray(fref_rises)[np.asarray(fref_rises) > falls[0]]
-    if rises.size < 2:
-        raise waves.WaveError("fewer than two FREF rising edges after the arming edge")
-    return rises[0], rises[1]
-
-
-def first_edge(fdiv_rises, realign, following):
-    """Time of the first FDIV rising edge that answers the realigning FREF edge.
-
-    Edges in the first half reference period after the realigning edge come
-    before the preset has taken effect and are not counted.
-    """
-    start = realign + (following - realign) / 2
-    later = np.asarray(fdiv_rises)[np.asarray(fdiv_rises) > start]
-    if later.size == 0:
-        raise waves.WaveError("no FDIV rising edge after the realignment")
-    return later[0]
-
-
-def cycle_counts(fdiv_rises, ck_rises):
-    """Clock rising edges in each FDIV period, from each FDIV rising edge to the next."""
-    ck_rises = np.asarray(ck_rises)
-    fdiv_rises = np.asarray(fdiv_rises)
-    return [int(np.count_nonzero((ck_rises >= start) & (ck_rises < end)))
-            for start, end in zip(fdiv_rises[:-1], fdiv_rises[1:])]
-
-
-def duties(fdiv_rises, fdiv_falls):
-    """High fraction of each FDIV period; None for a period without exactly one falling edge."""
-    fdiv_falls = np.asarray(fdiv_falls)
+    for name in ("time", "v(fdiv)", "v(ck_i)", "v(fref)"):
+        if name not in data:
+            raise waves.WaveError(f"no vector {name}")
+    rises = waves.crossings(data["time"], data["v(fdiv)"], level, "rise")
+    fref = waves.crossings(data["time"], data["v(fref)"], level, "rise")
     result = []
-    for start, end in zip(fdiv_rises[:-1], fdiv_rises[1:]):
-        falls = fdiv_falls[(fdiv_falls > start) & (fdiv_falls < end)]
-        result.append((falls[0] - start) / (end - start) if falls.size == 1 else None)
+    for scheduled in realigns:
+        near = fref[np.abs(fref - scheduled) < 0.5e-9]
+        if near.size != 1:
+            raise waves.WaveError(f"no FREF edge at the realignment at {scheduled:.4e}")
+        realign = near[0]
+        # The flush holds fdiv high, so the first rising edge after half a FREF period is the realigned one.
+        later = rises[rises > realign + 4e-9]
+        if later.size == 0 or later[0] > realign + 12e-9:
+            raise waves.WaveError(f"no FDIV edge within a FREF period of the realignment at {realign:.4e}")
+        result.append(later[0] - (realign + CYCLES * TV))
     return result
 
 
-def mean_current(time, current, start, end):
-    """Average of a supply current over [start, end]."""
-    inside = (time >= start) & (time <= end)
-    if np.count_nonzero(inside) < 2:
-        raise waves.WaveError("no current samples in the measuring window")
-    return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
-def measure(data, level):
-    """Figures of one phase of the sweep from its waveforms."""
-    for name in ("time", "v(fref)", "v(arm)", "v(ck_i)", "v(fdiv)", "i(vmdiv)"):
-        if name not in data:
-            raise waves.WaveError(f"no vector {name}")
+def periods(data, level, after):
+    """Clock cycles in, and high fraction of, each FDIV period that starts after after."""
     time = data["time"]
-    arm = waves.crossings(time, data["v(arm)"], level, "rise")
-    if arm.size == 0:
-        raise waves.WaveError("arm never rises")
-    fref_rises = waves.crossings(time, data["v(fref)"], level, "rise")
-    fref_falls = waves.crossings(time, data["v(fref)"], level, "fall")
-    realign, following = realignment_edges(fref_rises, fref_falls, arm[0])
-    fdiv_rises = waves.crossings(time, data["v(fdiv)"], level, "rise")
-    first = first_edge(fdiv_rises, realign, following)
-    fdiv_rises = fdiv_rises[fdiv_rises >= first]
-    if fdiv_rises.size < LATER_PERIODS + 1:
-        raise waves.WaveError(f"fewer than {LATER_PERIODS} FDIV periods after the first edge")
-    ck_rises = waves.crossings(time, data["v(ck_i)"], level, "rise")
-    counts = cycle_counts(fdiv_rises, ck_rises)
-    high = duties(fdiv_rises, waves.crossings(time, data["v(fdiv)"], level, "fall"))
-    return {
-        "offset": first - following,
-        "count_ok": all(count == CYCLES for count in counts) and None not in high,
-        "duty": [value for value in high if value is not None],
-        "current": mean_current(time, data["i(vmdiv)"], fdiv_rises[0], fdiv_rises[-1]),
-    }
+    rises = waves.crossings(time, data["v(fdiv)"], level, "rise")
+    falls = waves.crossings(time, data["v(fdiv)"], level, "fall")
+    clock = waves.crossings(time, data["v(ck_i)"], level, "rise")
+    rises = rises[rises > after]
+    if rises.size < COUNT_PERIODS + 1:
+        raise waves.WaveError(f"fewer than {COUNT_PERIODS} FDIV periods after {after:.4e}")
+    counts, duty = [], []
+    for start, end in zip(rises[:-1], rises[1:]):
+        counts.append(int(np.count_nonzero((clock >= start) & (clock < end))))
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise waves.WaveError(f"{inside.size} falling edges in the FDIV period from {start:.4e}")
+        duty.append((inside[0] - start) / (end - start))
+    return counts, duty
 
 
-def summary(results):
-    """Worst figures over the phases of the sweep."""
-    if not results:
-        raise waves.WaveError("no phases to summarise")
-    offsets = [result["offset"] for result in results]
-    duty = [value for result in results for value in result["duty"]]
-    if not duty:
-        raise waves.WaveError("no FDIV period with a single falling edge")
+def jumps(phases, values):
+    """Pairs of neighbouring phases (cyclic, one clock period) between which the residual falls."""
+    order = np.argsort(phases)
+    phases = np.asarray(phases, dtype=float)[order]
+    values = np.asarray(values, dtype=float)[order]
+    found = []
+    for index in range(len(phases)):
+        following = (index + 1) % len(phases)
+        upper = phases[following] + (TV if following == 0 else 0.0)
+        expected = values[index] + (upper - phases[index])
+        if values[following] < expected - TV / 8:
+            found.append((phases[index], values[index], upper, values[following]))
+    return found
+
+
+def worst(samples, brackets):
+    """Largest residual magnitude: every sample, and each jump's ends extrapolated along the unit slope."""
+    if not samples:
+        raise waves.WaveError("no residuals")
+    figure = max(abs(value) for value in samples)
+    for low_phase, low_value, high_phase, high_value in brackets:
+        width = high_phase - low_phase
+        figure = max(figure, abs(low_value + width), abs(high_value - width))
+    return figure
+
+
+class Bench:
+    """Runs the div30 deck in a run folder with a given set of realignments."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        body = (spice.ROOT / "benches" / "div30.sp").read_text().split("\n", 1)
+        self.deck = "\n".join([body[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}",
+                               body[1]])
+        self.runs = 0
+        self.cpu = 0.0
+
+    def run(self, offsets, tail=0.0):
+        sources, realigns, stop = schedule(offsets, tail)
+        name = f"realign_{self.runs}"
+        self.runs += 1
+        (self.folder / "realign_schedule.spice").write_text(sources)
+        control = "\n".join([f".tran 2.5p {stop:.6e} 0 2.5p", ".control", "set num_threads=1", "run",
+                             "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name}.txt v(fdiv) v(ck_i) v(fref) i(vmdiv) i(vmret)", "quit 0", ".endc"])
+        (self.folder / "realign_control.spice").write_text(control + "\n")
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.deck)
+        _, seconds = spice.run(deck, self.folder)
+        self.cpu += seconds
+        return waves.read_wrdata(self.folder / f"{name}.txt"), realigns
+
+
+def sweep(bench):
+    """Residual over a continuous phase: START_PHASES even phases, then bisection at each jump."""
+    offsets = [index * TV / START_PHASES for index in range(START_PHASES)]
+    data, realigns = bench.run(offsets, tail=COUNT_PERIODS * CYCLES * TV + 1e-9)
+    values = residuals(data, bench.vdd / 2, realigns)
+    counts, duty = periods(data, bench.vdd / 2, realigns[-1] + 4e-9)
+    inside = data["time"] > realigns[-1] + 4e-9
+    current = {name: float(np.mean(data[name][inside])) for name in ("i(vmdiv)", "i(vmret)")}
+    samples = list(values)
+    brackets = jumps(offsets, values)
+    if not brackets:
+        raise waves.WaveError("no jump found in the residual over one clock period")
+    for _ in range(BISECTIONS):
+        middles = [(low + high) / 2 for low, _, high, _ in brackets]
+        data, realigns = bench.run([middle % TV for middle in middles])
+        values = residuals(data, bench.vdd / 2, realigns)
+        samples += values
+        narrowed = []
+        for (low, low_value, high, high_value), middle, value in zip(brackets, middles, values):
+            if value < low_value + (middle - low) - TV / 8:
+                narrowed.append((low, low_value, middle, value))
+            else:
+                narrowed.append((middle, value, high, high_value))
+        brackets = narrowed
     return {
-        "first_edge_ps": max(abs(value) for value in offsets) * 1e12,
-        "first_edge_min_ps": min(offsets) * 1e12,
-        "first_edge_max_ps": max(offsets) * 1e12,
-        "count_ok": int(all(result["count_ok"] for result in results)),
+        "first_edge_ps": worst(samples, brackets) * 1e12,
+        "first_edge_min_ps": min(samples + [high_value - (high - low) for low, _, high, high_value in brackets]) * 1e12,
+        "first_edge_max_ps": max(samples + [low_value + (high - low) for low, low_value, high, _ in brackets]) * 1e12,
+        "jump_bracket_ps": max(high - low for low, _, high, _ in brackets) * 1e12,
+        "count_ok": int(all(count == CYCLES for count in counts)),
         "duty_pct": max(duty, key=lambda value: abs(value - 0.5)) * 100,
-        "current_ua": max(result["current"] for result in results) * 1e6,
+        "current_ua": abs(current["i(vmdiv)"]) * 1e6,
+        "retime_current_ua": abs(current["i(vmret)"]) * 1e6,
+        "runs": bench.runs,
+        "cpu_s": bench.cpu,
     }
-
-
-def run(folder, level, phases=PHASES):
-    """Figures of a whole sweep written into folder."""
-    folder = Path(folder)
-    results = []
-    for phase in range(phases):
-        results.append(measure(waves.read_wrdata(folder / f"realign_{phase}.txt"), level))
-    return summary(results)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("realign: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+    needed = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print("realign: not run by signoff: " + ", ".join(missing) + " unset", file=sys.stderr)
         return 1
+    spice.write_spiceinit(os.environ["SIGNOFF_DIR"])
+    bench = Bench(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]))
+    started = time.time()
     try:
-        figures = run(folder, float(vdd) / 2)
-    except (waves.WaveError, ValueError) as error:
+        figures = sweep(bench)
+    except (waves.WaveError, spice.SpiceError, ValueError) as error:
         print(f"realign: {error}", file=sys.stderr)
         return 1
+    figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

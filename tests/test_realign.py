@@ -1,13 +1,95 @@
+import itertools
+
 import numpy as np
 import pytest
 
 from omelock import realign, waves
 
 VDD = 1.2
-TV = 8e-9 / 30
+TV = realign.TV
 STEP = 2e-12
 EDGE = 20e-12
 
+
+# DIVIDER LOGIC
+
+BITS = 11
+RELEASE_TO_EDGE = 20
+
+
+def every_state():
+    return itertools.product((0, 1), repeat=BITS)
+
+
+def test_divides_by_thirty_with_fifteen_high():
+    values = realign.fdiv_sequence((0,) * BITS, 200, flush_cycles=5)
+    edges = realign.rising_edges(values)[1:]
+    assert len(edges) > 4 and np.all(np.diff(edges) == 30)
+    period = values[edges[1]:edges[2]]
+    assert sum(period) == 15
+
+
+def legal_cycle():
+    state = (0,) * BITS
+    for cycle in range(8):
+        state = realign.divider_step(state, 1 if cycle < 5 else 0)
+    states = []
+    for _ in range(30):
+        state = realign.divider_step(state)
+        states.append(state)
+    return states
+
+
+def test_the_legal_cycle_closes_after_thirty_states():
+    states = legal_cycle()
+    assert len(set(states)) == 30
+    assert realign.divider_step(states[-1]) == states[0]
+
+
+def test_every_state_joins_the_count_within_one_period():
+    legal = set(legal_cycle())
+    slowest = 0
+    for state in every_state():
+        for cycle in range(31):
+            if state in legal:
+                break
+            state = realign.divider_step(state)
+        assert state in legal
+        slowest = max(slowest, cycle)
+    assert slowest <= 30
+
+
+@pytest.mark.parametrize("flush_cycles", [5, 6, 9])
+def test_flush_gives_the_same_first_edge_from_every_state(flush_cycles):
+    for state in every_state():
+        values = realign.fdiv_sequence(state, 80, flush_cycles=flush_cycles)
+        after = [edge for edge in realign.rising_edges(values) if edge > flush_cycles + 2]
+        assert after[0] == flush_cycles + RELEASE_TO_EDGE
+
+
+def test_a_longer_flush_moves_the_edge_with_it():
+    short = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=4))
+    longer = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=7))
+    assert longer[-1] - short[-1] == 3
+
+
+# SCHEDULE
+
+def test_schedule_places_the_realignments():
+    text, times, stop = realign.schedule([0.0, 50e-12], tail=1e-9)
+    assert times == pytest.approx([realign.FIRST_REALIGN, realign.FIRST_REALIGN + realign.SPACING + 50e-12])
+    assert stop == pytest.approx(times[-1] + 9.5e-9)
+    assert text.startswith("vfref frefsrc 0 pwl(") and "varm armsrc 0 pwl(" in text
+
+
+def test_schedule_refuses_an_empty_or_outlying_list():
+    with pytest.raises(ValueError):
+        realign.schedule([], 0.0)
+    with pytest.raises(ValueError):
+        realign.schedule([realign.SPACING], 0.0)
+
+
+# MEASUREMENT
 
 def square(time, rises, falls):
     points = [(0.0, 0.0)]
@@ -19,128 +101,142 @@ def square(time, rises, falls):
     return np.interp(time, edges, values)
 
 
-def bench(offset=40e-12, high_cycles=15, period_cycles=30, current=200e-6, stray=True):
-    """Waveforms of one phase: arm at 0.3 ns, realignment on the FREF edge at 9 ns."""
-    time = np.arange(0.0, 34e-9, STEP)
-    ck = np.arange(0.1e-9, 34e-9, TV)
-    fref = np.arange(1e-9, 34e-9, 8e-9)
-    first = 17e-9 + offset
-    fdiv = np.arange(first, 34e-9, period_cycles * TV)
-    fdiv_rises = list(fdiv) + ([9.4e-9] if stray else [])
-    fdiv_falls = list(fdiv + high_cycles * TV) + ([9.6e-9] if stray else [])
-    return {
-        "time": time,
-        "v(fref)": square(time, fref, fref + 4e-9),
-        "v(arm)": square(time, [0.3e-9], []),
-        "v(ck_i)": square(time, ck, ck + TV / 2),
-        "v(fdiv)": square(time, fdiv_rises, [t for t in fdiv_falls if t < 34e-9]),
-        "i(vmdiv)": np.full(time.shape, current),
-    }
+def waveforms(realigns, offsets, high_cycles=16, period_cycles=30, periods=3):
+    """fdiv held high by the flush, realigned, then free for a few periods after the last realignment."""
+    end = realigns[-1] + (periods + 1) * 8e-9 + 1e-9
+    time = np.arange(0.0, end, STEP)
+    clock = np.arange(0.1e-9, end, TV)
+    rises, falls = [], []
+    for realign, offset in zip(realigns, offsets):
+        first = realign + 30 * TV + offset
+        rises += [realign - 2e-9]
+        falls += [first - (30 - high_cycles) * TV]
+        rises += [first]
+        falls += [first + high_cycles * TV]
+    last = rises[-1]
+    for _ in range(periods):
+        last += period_cycles * TV
+        rises.append(last)
+        falls.append(last + high_cycles * TV)
+    fref = np.array(realigns)
+    return {"time": time, "v(fdiv)": square(time, rises, [t for t in falls if t < end]),
+            "v(ck_i)": square(time, clock, clock + TV / 2),
+            "v(fref)": square(time, fref, fref + 2e-9),
+            "i(vmdiv)": np.full(time.shape, 500e-6), "i(vmret)": np.full(time.shape, 100e-6)}
 
 
-def write(path, data):
-    names = list(data)
-    rows = np.column_stack([data[name] for name in names])
-    lines = [" " + " ".join(names)] + [" " + " ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+def test_residual_of_a_known_offset_either_sign():
+    data = waveforms([10e-9, 30e-9], [40e-12, -90e-12])
+    values = realign.residuals(data, VDD / 2, [10e-9, 30e-9])
+    assert values == pytest.approx([40e-12, -90e-12], abs=0.3e-12)
 
 
-def test_known_offset_count_duty_and_current():
-    result = realign.measure(bench(offset=40e-12), VDD / 2)
-    assert result["offset"] == pytest.approx(40e-12, abs=0.2e-12)
-    assert result["count_ok"]
-    assert result["duty"] == pytest.approx([0.5, 0.5], abs=1e-3)
-
-    assert result["current"] == pytest.approx(200e-6, rel=1e-6)
+def test_counts_and_duty_after_the_last_realignment():
+    data = waveforms([10e-9], [0.0])
+    counts, duty = realign.periods(data, VDD / 2, 14e-9)
+    assert counts == [30, 30, 30]
+    assert duty == pytest.approx([16 / 30] * 3, abs=1e-3)
 
 
-def test_early_edge_is_negative():
-    result = realign.measure(bench(offset=-90e-12), VDD / 2)
-    assert result["offset"] == pytest.approx(-90e-12, abs=0.2e-12)
+def test_a_short_period_is_counted_short():
+    data = waveforms([10e-9], [0.0], high_cycles=14, period_cycles=29)
+    counts, _ = realign.periods(data, VDD / 2, 14e-9)
+    assert counts == [29, 29, 29]
 
 
-def test_duty_counts_the_high_time_not_the_low_time():
-    result = realign.measure(bench(high_cycles=12), VDD / 2)
-    assert result["duty"][0] == pytest.approx(12 / 30, abs=1e-3)
+def test_residual_is_taken_from_the_fref_pin():
+    data = waveforms([10.05e-9], [20e-12])
+    values = realign.residuals(data, VDD / 2, [10e-9])
+    assert values == pytest.approx([20e-12], abs=0.3e-12)
 
 
-def test_short_period_is_not_ok():
-    result = realign.measure(bench(period_cycles=29, high_cycles=14), VDD / 2)
-    assert not result["count_ok"]
-
-
-def test_stray_edges_before_the_preset_are_ignored():
-    with_stray = realign.measure(bench(stray=True), VDD / 2)
-    without = realign.measure(bench(stray=False), VDD / 2)
-    assert with_stray["offset"] == pytest.approx(without["offset"], abs=1e-15)
-
-
-def phase(offset, duty, current, ok=True):
-    return {"offset": offset, "count_ok": ok, "duty": [duty], "current": current}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_is_picked_in_either_order(order):
-    results = [phase(100e-12, 0.49, 300e-6), phase(-120e-12, 0.52, 250e-6, ok=False)][::order]
-    figures = realign.summary(results)
-    assert figures["first_edge_ps"] == pytest.approx(120)
-    assert figures["first_edge_min_ps"] == pytest.approx(-120)
-    assert figures["first_edge_max_ps"] == pytest.approx(100)
-    assert figures["duty_pct"] == pytest.approx(52)
-    assert figures["current_ua"] == pytest.approx(300)
-    assert figures["count_ok"] == 0
-
-
-def test_whole_sweep_from_files(tmp_path):
-    for number in range(realign.PHASES):
-        write(tmp_path / f"realign_{number}.txt", bench(offset=(number * 40 - 130) * 1e-12))
-    figures = realign.run(tmp_path, VDD / 2)
-    last = (realign.PHASES - 1) * 40 - 130
-    assert figures["first_edge_ps"] == pytest.approx(max(130, abs(last)), abs=0.2)
-    assert figures["first_edge_min_ps"] == pytest.approx(-130, abs=0.2)
-    assert figures["first_edge_max_ps"] == pytest.approx(last, abs=0.2)
-    assert figures["count_ok"] == 1
-
-
-def test_missing_phase_fails(tmp_path):
-    for number in range(realign.PHASES - 1):
-        write(tmp_path / f"realign_{number}.txt", bench())
+def test_missing_edge_or_vector_fails():
+    data = waveforms([10e-9], [0.0])
     with pytest.raises(waves.WaveError):
-        realign.run(tmp_path, VDD / 2)
-
-
-def test_garbled_file_fails(tmp_path):
-    path = tmp_path / "realign_0.txt"
-    write(path, bench())
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+        realign.residuals(data, VDD / 2, [10e-9, 60e-9])
+    del data["v(ck_i)"]
     with pytest.raises(waves.WaveError):
-        realign.run(tmp_path, VDD / 2, phases=1)
-
-
-def test_missing_vector_fails():
-    data = bench()
-    del data["v(arm)"]
-    with pytest.raises(waves.WaveError):
-        realign.measure(data, VDD / 2)
-
-
-def test_no_arm_edge_fails():
-    data = bench()
-    data["v(arm)"] = np.zeros_like(data["time"])
-    with pytest.raises(waves.WaveError):
-        realign.measure(data, VDD / 2)
+        realign.residuals(data, VDD / 2, [10e-9])
 
 
 def test_too_few_periods_fail():
-    data = bench()
-    keep = data["time"] < 24e-9
+    data = waveforms([10e-9], [0.0], periods=1)
     with pytest.raises(waves.WaveError):
-        realign.measure({name: value[keep] for name, value in data.items()}, VDD / 2)
+        realign.periods(data, VDD / 2, 14e-9)
+
+
+# CONTINUOUS PHASE
+
+def sawtooth(phase, centre=10e-12, jump=30e-12):
+    """Residual over the phase: unit slope, a jump of TV/2 at jump and at jump + TV/2."""
+    position = (phase - jump) % (TV / 2)
+    return centre - TV / 4 + position
+
+
+def test_jumps_are_found_between_the_right_phases():
+    phases = [index * TV / 4 for index in range(4)]
+    values = [sawtooth(phase) for phase in phases]
+    found = realign.jumps(phases, values)
+    assert len(found) == 2
+    assert found[0][0] < 30e-12 < found[0][2]
+    assert found[1][0] < 30e-12 + TV / 2 < found[1][2]
+
+
+def test_jumps_do_not_depend_on_the_order_given():
+    phases = [index * TV / 4 for index in range(4)]
+    values = [sawtooth(phase) for phase in phases]
+    assert realign.jumps(phases[::-1], values[::-1]) == realign.jumps(phases, values)
+
+
+def test_a_jump_across_the_period_end_is_found():
+    phases = [index * TV / 4 + 20e-12 for index in range(4)]
+    values = [sawtooth(phase, jump=5e-12) for phase in phases]
+    found = realign.jumps(phases, values)
+    assert any(high > TV for _, _, high, _ in found)
+
+
+@pytest.mark.parametrize("centre", [25e-12, -25e-12])
+def test_bisection_brackets_the_worst_of_a_known_sawtooth(centre):
+    class Fake:
+        vdd = VDD
+        runs = 0
+        cpu = 0.0
+
+        def __init__(self):
+            self.offsets = []
+
+        def run(self, offsets, tail=0.0):
+            self.runs += 1
+            self.offsets.append(list(offsets))
+            realigns = [realign.FIRST_REALIGN + index * realign.SPACING + offset
+                        for index, offset in enumerate(offsets)]
+            values = [sawtooth(offset, centre=centre) for offset in offsets]
+            return waveforms(realigns, values), realigns
+
+    bench = Fake()
+    figures = realign.sweep(bench)
+    exact = TV / 4 + abs(centre)
+    assert figures["first_edge_ps"] == pytest.approx(exact * 1e12, abs=figures["jump_bracket_ps"] + 0.5)
+    assert figures["first_edge_ps"] >= exact * 1e12 - 0.5
+    assert figures["jump_bracket_ps"] < TV / 4 / 2 ** realign.BISECTIONS * 1e12 + 1
+    assert (figures["first_edge_max_ps"] > 0) and (figures["first_edge_min_ps"] < 0)
+    assert figures["count_ok"] == 1
+    assert bench.runs == 1 + realign.BISECTIONS
+
+
+def test_worst_takes_the_larger_in_either_order():
+    samples = [100e-12, -120e-12]
+    assert realign.worst(samples, []) == pytest.approx(120e-12)
+    assert realign.worst(samples[::-1], []) == pytest.approx(120e-12)
+    assert realign.worst([0.0], [(0.0, 60e-12, 10e-12, -70e-12)]) == pytest.approx(80e-12)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(waves.WaveError):
+        realign.worst([], [])
 
 
 def test_main_needs_its_environment(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
     assert realign.main() == 1
