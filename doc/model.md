@@ -1,0 +1,119 @@
+# Phase-domain model
+
+The model is a cycle-by-cycle plant of the loop (omelock/plant.py) with parameters fitted at each corner to short transistor runs of the blocks, made by the model bench itself through signoff's header and netlist. Around the plant sit the bit-true loop filter (omelock/loopfilter.py) and the sequencer (omelock/sequence.py), so the model steps exactly what the logic does, one reference cycle at a time. The bench prints the figures of the model rows (jitter, bandwidth, peaking, cold start, relock, reference spur) and the fitted parameters behind them, and writes the parameters as JSON in its run folder. `make model` runs it at tt, ss and ff and copies the JSON to tests/cases/model_CORNER.json, which the logic bench reads.
+
+## Plant
+
+Every call of `Pll.cycle(pvt, acq, trk)` applies the codes at a FREF rising edge and returns the FDIV edge error at the next one. The FDIV edge is found by counting 60 DCO cycles from the present one, with the DCO frequency after a code change written as
+
+    f(t) = f(codes) + d_bank exp(-t / tau_bank) + d_trk exp(-t / tau_trk)
+
+where each deviation d starts at the ratio times the frequency step of its bank and decays from cycle to cycle. The DCO frequency is the resonance of the fitted tank, f = 1 / (2 pi sqrt(L C)), with C the fitted capacitance at the codes. The TDC word sets q[k] when the error exceeds the measured threshold of stage k. Realignment sets the error to a sawtooth over FREF's phase to the clock, and power-down stops FDIV, so the TDC reads all ones.
+
+| Parameter | Source |
+|---|---|
+| inductance_h | sum of the series inductors of models/coil.spice |
+| c_max_f, c_pvt_f, c_acq_f, c_trk_f | least-squares fit of C = 1 / (L (2 pi f)^2) to 15 code runs |
+| bank_tau_s, bank_ratio | PVT step 15 to 16 through the kit's drivers, less the mid-code run, fitted from 0.8 ns after the step |
+| trk_tau_s, trk_ratio | TRK step 0 to 8, less the same held run |
+| startup_s | mid-code run from a 20 uA kick, 90 % of the final swing |
+| tdc_thresholds_s | omelock.tdc.transfer, the TDC as the top level drives it |
+| dco_walk_s | white part of the DCO phase noise, as a random walk a reference cycle |
+| tdc_noise_s | FDIV edge jitter at the TDC input |
+| ref_jitter_s | the assumed reference, integrated over 10 kHz to 62.5 MHz |
+| realign_grid_s, realign_centre_s | assumed: half an output period, centred on FREF |
+
+## Block runs
+
+All runs are plain ngspice decks written by omelock/model/blocks.py, two at a time, with the DCO, coil, div2, bias and the kit's bank drivers connected as in the top level. The tank starts from a 60 ps kick of 7 mA, and every code's frequency is the mean over 1.2 to 2.5 ns. The mid-code run goes on to 6.5 ns. Its last nanosecond corrects all code frequencies for the drift that follows the kick (window_bias), and it is the reference that the settling runs are compared with.
+
+| Run | Deck | Gives |
+|---|---|---|
+| 15 codes | each bank bit flipped from mid-code, both ends, TRK 0, 8, 16 | tank fit |
+| settling, trk_settling | code step at 1.5 ns through the drivers | bank settling |
+| startup | mid-code, 20 uA kick | start-up time |
+| kicks | 16 charge kicks of 10 fC, 1.4375 cycles apart, 200 steps a cycle | impulse sensitivity |
+| bias0 to bias7 | .noise with the tank nodes held at eight points of the cycle | cyclostationary noise currents |
+| coil | .noise of the coil with both ends held | tank loss noise |
+| switching | .noise of div2 and a c2c with the tank held at its crossing | buffer edge jitter |
+| tdc transfer | omelock.tdc.transfer | thresholds, step, offset |
+
+The noise runs use the default sparse solver, since KLU breaks .noise.
+
+## Noise
+
+The DCO phase noise follows A General Theory of Phase Noise in Electrical Oscillators (impulse sensitivity function, cyclostationary sources). The kick run measures h = delta phi / delta q directly at 16 phases of the cycle, so q_max is not needed:
+
+    S_phi(f) = [ mean(h^2 S_white) + (mean(h sqrt(S_flicker(f))))^2 ] / (2 pi f)^2
+
+S_white at each bias point is the held-node current noise at the carrier plus the coil's, and S_flicker is the excess of the low-frequency noise over it. The other sources:
+
+- TDC quantisation, from Digital Radio Processor (DRP) Alternative to Conventional RF, Phase Noise Due to TDC: L = (2 pi)^2 / 12 (dt / TV)^2 / fR, with TV the output period, low-passed by the loop.
+- Tracking quantisation: the carried rounding residue leaves a white FDIV edge error of one unit's drift a cycle over sqrt(12), high-passed by the loop.
+- Reference: an assumed typical 125 MHz crystal oscillator, L = -120, -140, -150 and -155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and flat beyond, times 30 to the output and low-passed. No part has been chosen or measured.
+- div2 and c2c: output noise at the crossing over the edge's slew, white at the output. The c2c is read at its input pair, because its inverters have a small-signal gain at their trip points that no edge sees.
+- div30: taken as sqrt(2) times the c2c's edge jitter, an assumption, because a standalone run of the TSPC ring gave no FDIV edge (see the note on the div30 run). It enters at the TDC and is low-passed.
+
+Each source is integrated from 10 kHz to 62.5 MHz at 3.75 GHz through the linear loop at its gain, and jitter_ps is their root sum of squares. It is an estimate from simulated sensitivities and device noise.
+
+## Loop
+
+The linear loop is the closed-loop response of Digital Radio Processor (DRP) Alternative to Conventional RF, Closed-Loop Frequency Response, H(s) = N (alpha fR s + rho fR^2) / (s^2 + alpha fR s + rho fR^2), and its sampled form with one cycle of latency,
+
+    L(z) = g (alpha (z - 1) + rho) / (z (z - 1)^2),   H = L / (1 + L)
+
+with g the product of G and the drift a tracking unit causes in TDC steps (1 after normalisation). At alpha = 0.07 and rho = 1.0e-3 it gives 1.86 MHz and 1.16 dB.
+
+bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, the TDC word and the bit-true filter in the narrow gear with every noise source, and a 1 ps sinusoid on the FREF edges at 14 frequencies from 0.5 to 35 MHz. The response at each tone is the FDIV edge's component over the reference's. The lock point is placed at four positions between two tracking codes, and the bandwidth furthest from 2 MHz and the largest peaking are printed. G is the one the sequencer's gain normalisation leaves at the end of the slowest cold start, when that cold start settles, and otherwise computed as normalisation would land it (the bench says which on stderr).
+
+## Cold start, relock and spur
+
+cold_start_us and relock_us call omelock.sequence.cold_start and relock from four starting phases of FREF, the worst taken, and print the cycles spent in each step of the sequence. A run that does not settle prints its own length and NAME_settled = 0.
+
+ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
+
+## Use from the loop bench
+
+The loop bench calls the same functions: `blocks.Corner.from_environment`, `estimate.block_runs` and `estimate.parameters` for the block runs and the fitted `plant.Parameters`, `lock.lock_codes` for the codes nearest 7.5 GHz at mid tracking code, and `lock.normalised_gain` for G.
+
+## Results
+
+All figures below come from the model, fitted to schematic (transistor) block runs, from one `make model` run of this version (signoff sim of the bench "model" at each corner, one after the other). The DCO and divider cells were being reworked in the same tree at the time, so they describe the cells of that moment. Jitter is an estimate from simulated sensitivities and device noise.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| jitter (ps) | at most 1.5 | 0.669 | 0.851 | 0.665 | met |
+| bandwidth, quantised loop (MHz) | 1.5 to 2.5 | 6.54 | 6.02 | 5.94 | bandwidth_high missed |
+| peaking, quantised loop (dB) | at most 1.5 | 0.85 | 0.99 | 0.60 | met |
+| cold start (us) | at most 5 | 3.54 | 3.56 | 3.50 | met |
+| relock (us) | at most 1 | 0.120 | 0.136 | 0.168 | met |
+| ref_spur (dBc, stretch) | at most -45 | -45.2 | -47.1 | -43.9 | missed at ff |
+| jitter_stretch (ps, stretch) | at most 1.2 | 0.669 | 0.851 | 0.665 | met |
+
+The figures behind them:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| linear loop at the normalised G: bandwidth (MHz), peaking (dB) | 1.81, 1.19 | 1.74, 1.22 | 1.69, 1.25 |
+| quantised bandwidth over the four positions (MHz) | 5.90 to 6.54 | 5.16 to 6.02 | 5.33 to 5.94 |
+| G from normalisation, loop gain g | 6.27, 0.97 | 8.84, 0.94 | 4.67, 0.91 |
+| jitter from DCO, TDC, TRK, reference (ps) | 0.37, 0.43, 0.32, 0.06 | 0.25, 0.64, 0.32, 0.06 | 0.45, 0.35, 0.32, 0.06 |
+| jitter from div30, div2, c2c (ps) | 0.11, 0.04, 0.07 | 0.26, 0.22, 0.15 | 0.06, 0.02, 0.03 |
+| pin error in lock, rms (ps) | 0.50 | 0.68 | 0.40 |
+| TDC step, offset (ps) | 6.96, -2.44 | 10.34, -5.06 | 5.66, -2.53 |
+| PVT step, ACQ step, tracking unit (MHz) | 43.8, 2.69, 1.01 | 44.4, 2.08, 1.03 | 41.6, 2.75, 1.03 |
+| tank fit residual (MHz) | 0.09 | 0.27 | 0.02 |
+| PVT and ACQ settling: tau (ns), ratio | 4.0, 0.48 | 0.13, -13.0 | 1.13, 1.26 |
+| tracking bank settling: tau (ns), ratio | 2.5, -0.10 | 0.42, 0.21 | 1.26, -0.15 |
+| deviation one cycle after the PVT step (tracking units) | 3.1 | 0.0 | 0.04 |
+| CPU of the bench (s), of which the TDC transfer | 463, 190 | 358, 144 | 479, 195 |
+
+The quantised loop is about three times faster than the linear one, because the TDC works as a bang-bang detector in lock (see the design note on it); the architecture's TDC reference dither, which fixes it in the model, is not built. The DCO term of the jitter is the least certain: between two runs at tt that differed only in the number of kicks (20 and 16) it moved from 0.16 to 0.37 ps, because the flicker term depends on the mean of h, a small difference of large parts. The buffer terms at ss moved by up to 60 % between two runs for the same reason, through the slew read from the kick run. Cold start spends 16, 25, about 30, 64, 144, 144 and 10 to 23 cycles in start-up, band search, acquisition, park, the two ramps and the unwind, so the normalisation's ramps hold most of it.
+
+## Not covered
+
+- The realignment residual is assumed (half an output period, centred on FREF), not taken from the div30 bench.
+- div30's edge jitter is assumed to be sqrt(2) times the c2c's.
+- What happens inside the first 0.8 ns after a bank code change (the drivers' edges coupling into the tank) is not in the plant.
+- The TDC's own device noise is not modelled; its input noise in the plant is div30's edge jitter.
+- The spur is read once a reference cycle, so a ripple inside a cycle is not counted.
