@@ -58,16 +58,16 @@ cocotb names a parametrised case by index instead of by value when a value is lo
 
 ## Results
 
-From one `python3 -m omelock.logic_bench` run on this machine, with the RTL and bit-true copy as committed with this note and the model's parameter files for tt, ss and ff as make model had just written them: failures = 0 over 43 cases, none of them listed as a miss. The run took 35 s of wall time.
+From one `python3 -m omelock.logic_bench` run on this machine, with the RTL, the bit-true copy and the model's parameter files for tt, ss and ff as committed with this note: failures = 0 over 43 cases, none of them listed as a miss. The run took 36 s of wall time.
 
 | Parameters | Cold start to lock output (cycles, four phases) | Normalised G against 1/s | Relock after pd to lock output (cycles) |
 |---|---|---|---|
 | nominal | 551 to 556 | -3.7 to +0.4 % | 71 to 80 |
 | scaled_ss | 549 to 552 | -1.0 to +0.3 % | 71 to 76 |
 | scaled_ff | 551 to 557 | -6.3 to -2.4 % | 75 to 83 |
-| tt (model) | 549 to 552 | -2.2 to -0.7 % | 75 to 77 |
-| ss (model) | 550 to 552 | -5.8 to -3.6 % | 71 to 75 |
-| ff (model) | 552 to 556 | -3.3 to -0.1 % | 71 to 79 |
+| tt (model) | 549 to 552 | -2.7 to -1.1 % | 75 to 77 |
+| ss (model) | 550 to 552 | -4.7 to -2.6 % | 71 to 75 |
+| ff (model) | 552 to 556 | -2.2 to +0.6 % | 71 to 79 |
 
 These counts include the 64 cycles that the lock detector waits, and are not the cold-start and relock rows, which the model judges on the edge error.
 
