@@ -14,7 +14,7 @@ module fref_source (
   longint period, shift;
   int     tracked_count;
 
-  longint source_edge, driver_delay, realigned;
+  longint source_edge, driver_delay, realigned, base;
   int     file, fields;
 
   // SCHEDULE
@@ -24,6 +24,7 @@ module fref_source (
     source_edge  = 0;
     driver_delay = 0;
     realigned    = -1;
+    base         = -1;
     file = $fopen("fref_source.txt", "r");
     if (file == 0) $fatal(1, "fref_source: fref_source.txt missing");
     fields = $fscanf(file, "%d", fixed_count);
@@ -52,21 +53,25 @@ module fref_source (
   // DRIVER DELAY
   // Measured on every edge before the tracked ones, from the source edge to FREF at the pin.
   always @(posedge pins[0]) begin
-    if (realigned < 0) driver_delay = $time - source_edge;
+    if (base < 0) driver_delay = $time - source_edge;
   end
 
   // TRACKED EDGES
+  // The tracked edges count from the FDIV edge after the first realigned one, because the
+  // first edge out of a preset can sit off the divider's steady train.
   always @(posedge pins[1]) begin
-    if (realigned < 0 && $time >= window_open && $time <= window_close) begin
-      realigned = $time;
-      $display("fref_source: realigned fdiv at %0d fs, driver delay %0d fs", realigned, driver_delay);
+    if (realigned >= 0 && base < 0) begin
+      base = $time;
+      $display("fref_source: realigned fdiv at %0d fs, next at %0d fs, driver delay %0d fs", realigned, base,
+               driver_delay);
       for (int count = 1; count <= tracked_count; count++) begin
-        #(realigned + count * period + shift - driver_delay - $time);
+        #(base + count * period + shift - driver_delay - $time);
         drive = 1'b1;
         #(period / 2);
         drive = 1'b0;
       end
     end
+    if (realigned < 0 && $time >= window_open && $time <= window_close) realigned = $time;
   end
 
 endmodule

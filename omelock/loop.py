@@ -556,9 +556,9 @@ LANES = 4
 
 
 def fixed_edges():
-    """Rising edges and widths of FREF up to the edge that the first realigned FDIV edge meets."""
-    rises = list(PRESET_RISES) + [REALIGN_EDGE, REALIGN_EDGE + 1 / F_REF]
-    widths = [PRESET_WIDTH] * len(PRESET_RISES) + [0.5 / F_REF] * 2
+    """Rising edges and widths of FREF up to the edge after the one that the first realigned FDIV edge meets."""
+    rises = list(PRESET_RISES) + [REALIGN_EDGE + cycle / F_REF for cycle in range(3)]
+    widths = [PRESET_WIDTH] * len(PRESET_RISES) + [0.5 / F_REF] * 3
     return np.array(rises), np.array(widths)
 
 
@@ -574,8 +574,8 @@ def transistor_schedule(preset):
     for rise, write in zip(rises[:3], writes[1:]):
         rows.append((rise + 0.6e-9, 1, 0, write))
     rows.append((rises[3] + 0.6e-9, 1, 0, None))
-    # The wide gear is written on the first tracked edge, so the word of the realigned edge is
-    # never used and TRK first moves on the word of the step.
+    # The wide gear is written on the first tracked edge, so the words of the two realigned
+    # edges are never used and TRK first moves on the word of the step.
     last_fixed = rises[-1]
     rows.append((last_fixed + 2e-9, 1, 0, track))
     rows.append((last_fixed + 1 / F_REF + 2e-9, 1, 0, None))
@@ -585,12 +585,13 @@ def transistor_schedule(preset):
 def fref_source_schedule(step_s, cycles=TRANSISTOR_CYCLES):
     """Contents of fref_source.txt: fixed edges, the window for the realigned FDIV edge, and the tracked edges.
 
-    The tracked FREF edges come step_s later than the FDIV edges of a DCO exactly on frequency.
+    The tracked FREF edges come step_s later than the FDIV edges of a DCO exactly on frequency,
+    counted from the FDIV edge after the first realigned one.
     """
     rises, widths = fixed_edges()
     femto = 1e15
     lines = [str(rises.size)] + [f"{round(rise * femto)} {round(width * femto)}" for rise, width in zip(rises, widths)]
-    last = rises[-1]
+    last = rises[-2]
     lines.append(f"{round((last - 2e-9) * femto)} {round((last + 2e-9) * femto)} {round(femto / F_REF)} "
                  f"{round(step_s * femto)} {cycles}")
     return "\n".join(lines) + "\n"
@@ -719,7 +720,7 @@ def transistor_figures(corner, preset, tdc_step_s, tracking):
     f_preset = dco_frequency_in_run(clock, REALIGN_EDGE + 1e-9, tracked[0] + 1e-9)
     fref, _ = edge_table(data, corner.vdd, ["v(fref)", "v(fdiv)"])
     rises, _ = fixed_edges()
-    realigned_edge = fref[np.argmin(np.abs(fref - rises[-1]))]
+    realigned_edge = fref[np.argmin(np.abs(fref - rises[-2]))]
     realigned_error = float(pair_edges([realigned_edge], fdiv)[0] * 1e12)
 
     figures = {

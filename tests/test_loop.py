@@ -183,7 +183,7 @@ def test_fref_source_schedule_places_the_window_on_the_last_fixed_edge():
     assert int(lines[0]) == rises.size
     assert [int(line.split()[0]) for line in lines[1:-1]] == [round(rise * 1e15) for rise in rises]
     opening, closing, period, shift, count = (int(field) for field in lines[-1].split())
-    assert opening < rises[-1] * 1e15 < closing
+    assert opening < rises[-2] * 1e15 < closing
     assert period == 8_000_000 and shift == 21_000 and count == loop.TRANSISTOR_CYCLES
     assert np.all(np.diff(rises) > widths[:-1])
 
