@@ -22,9 +22,10 @@ FREF comes from a co-simulated source (benches/fref_source.sv, compiled by `make
 | 3 | 4 ns | CTRL with the arm pulse (hold mode) |
 | 4 | 7 ns | div30 realigns; FREF runs at 125 MHz from here |
 | 5 | 15 ns | the first realigned FDIV edge meets it; its word is not used |
-| 6 to 15 | from the first realigned FDIV edge | tracked edges, see below |
+| 6 | 23 ns | the next FDIV edge, from which the tracked edges are timed; its word is not used |
+| 7 to 16 | from that FDIV edge | tracked edges, see below |
 
-The source waits for the first FDIV rising edge within 2 ns of edge 5 and places the tracked edges n = 1 to 10 at that edge plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 6, so TRK first moves on the word of edge 6 and is in force from edge 7. The run ends a quarter period after edge 15, at about 97 ns.
+The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 105 ns.
 
 A transistor run is locked (transistor_locked = 1) only when all of these hold:
 - codes_held: the PVT and ACQ pins show the stored codes from the operating point to the end;
@@ -57,7 +58,7 @@ Both loop runs read the TDC word as the logic samples it, just before each FREF 
 | tdc_offset_ps, last_error_less_offset_ps | transistors | the TDC offset in this run, and the last error less it |
 | cycleN_error_ps, cycleN_ones, cycleN_trk | transistors | per tracked cycle: pin error, TDC word and TRK in force after the edge |
 | dco_f_preset_ghz | transistors | DCO frequency at the stored codes and TRK 8, from the I clock |
-| realigned_error_ps | transistors | FDIV - FREF at edge 5, the first realigned FDIV edge (its word is not used) |
+| realigned_error_ps | transistors | FDIV - FREF at edge 5, the first realigned FDIV edge |
 | power_mw | transistors | supply power in lock |
 | model_error_pct | transistors and model | see the model comparison |
 | dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes and the fitted tracking gain |
