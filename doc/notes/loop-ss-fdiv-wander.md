@@ -6,4 +6,4 @@ We read the DCO's frequency from the I clock in 2 ns windows of the same run. It
 
 The FDIV edge does. Measured from the I clock edge that launches it, the FDIV edge's delay changed from one period to the next by -16.4 (the first period after the realignment), -9.0, -5.8, +3.0, -3.0 and +2.9 ps at ss, and by no more than 0.13 ps at tt. Every period still held 30 I cycles. The replay has no such term, and a few ps a cycle against a 29.8 ps step is most of the 37 %.
 
-Cause, as far as these runs show: div30's output at 125 C moves by several ps from period to period. We have not found which node; the ring's dynamic TSPC nodes leak most at ss and 125 C, and the output flop's keepers are weakest there. The row stays missed at ss until the divider's output is steady or the model carries a measured FDIV wander; the loop bench does not change the row or its comparison.
+Cause, as far as these runs show: div30's output at 125 C moves by several ps from period to period. We have not found which node. The ring's dynamic TSPC nodes leak most at ss and 125 C, the output flop's keepers are weakest there, and the TDC's input load at the FDIV edge may differ with the word it last held; a divider run with a fixed load would tell these apart. The row stays missed at ss until the divider's output is steady or the model carries a measured FDIV wander; the loop bench does not change the row or its comparison.
