@@ -245,9 +245,12 @@ def settle_units(params, unit):
     return abs(params.bank_ratio * step * math.exp(-1 / params.f_ref_hz / params.bank_tau_s)) / unit
 
 
-def figures(params, runs):
+def figures(params, runs, report=None):
+    """Every figure of the bench. report, when given, receives each section's figures as they are
+    found, so that a later section that fails leaves the earlier ones printed."""
     started = cpu_seconds()
     result = {}
+    report = report or (lambda section: None)
     details = params.details
     dco = plant.Dco(params)
     pvt, acq = lock.lock_codes(params)
@@ -274,6 +277,15 @@ def figures(params, runs):
         tdc_step_ps=params.tdc_step_s * 1e12,
         tdc_offset_ps=params.tdc_offset_s * 1e12,
     )
+
+    # JITTER
+    sources = jitter_by_source(params, runs)
+    for name, value in sources.items():
+        result[f"jitter_{name}_ps"] = value * 1e12
+    result["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
+
+    report(dict(result))
+    printed = set(result)
 
     # COLD START AND RELOCK
     found = sequences(params)
@@ -308,21 +320,18 @@ def figures(params, runs):
         bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
         peaking_db=max(item[2] for item in quantised),
     )
+    report({name: value for name, value in result.items() if name not in printed})
+    printed = set(result)
     trace = lock.wander(params, 0.5, gain=gain)
     result.update(lock_error_rms_ps=float(np.std(trace.error_s)) * 1e12,
                   lock_error_mean_ps=float(np.mean(trace.error_s - params.tdc_offset_s)) * 1e12)
-
-    # JITTER
-    sources = jitter_by_source(params, runs)
-    for name, value in sources.items():
-        result[f"jitter_{name}_ps"] = value * 1e12
-    result["jitter_ps"] = math.sqrt(sum(value ** 2 for value in sources.values())) * 1e12
 
     # SPUR
     level, frequency, _ = spur.largest_spur(params)
     result.update(ref_spur_dbc=level, ref_spur_offset_mhz=frequency / 1e6)
 
     result["model_cpu_s"] = runs["cpu_runs_s"] + cpu_seconds() - started
+    report({name: value for name, value in result.items() if name not in printed})
     return result
 
 
