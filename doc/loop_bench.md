@@ -71,3 +71,27 @@ The co-simulated logic's power is not in power_mw; the flow will report it.
 ## Step control
 
 ngspice lowers trtol to 1 whenever XSPICE devices are present. The transistor run restores the default with `set xtrtol=7` and keeps a ceiling of 50 steps a DCO cycle, which is also the step of the DCO search, so the frequency error of trap is the same in both. The settling run keeps trtol at 1, because with the default the solver steps across the behavioural FDIV edge (see the design note on the behavioural FDIV edge).
+
+## Results
+
+Runs of `signoff sim signoff/omelock.toml loop --corner C`, schematic (transistors), one corner at a time beside other benches. tt ran at commit 0e8e684, ss at 88d0e74 and ff at 16da97d, all three with the tracked edges timed from the first realigned FDIV edge, before the change to the edge after it.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| dco_pvt, dco_acq | 17, 21 | 20, 10 | 16, 18 |
+| dco_trk_unit_mhz | 1.003 | 1.041 | 1.021 |
+| tdc_step_ps, tdc_transfer_offset_ps | 6.92, -2.44 | 9.94, -5.06 | 5.45, -2.53 |
+| gain | 6.47 | 8.95 | 5.00 |
+| settle_lock_us | 0.620 | 0.628 | 0.620 |
+| settle_error_mean_ps, settle_tdc_offset_ps | -13.39, -13.33 | -19.47, -18.27 | -10.50, -10.01 |
+| settle_error_less_offset_ps | -0.05 | -1.20 | -0.48 |
+| first_error_ps (step_ps) | -19.58 (-20.75) | -46.23 (-29.82) | no tracked edge |
+| last_error_ps, tdc_offset_ps | -7.18, -1.04 | -23.87, -14.01 | |
+| trk_min, trk_max | 5, 8 | 3, 8 | |
+| dco_f_preset_ghz | 7.5005 | 7.5003 | |
+| transistor_locked, locked | 1, 1 | 0, 0 (start_ok 0) | no value |
+| model_error_pct | 0.62 | 37.1 | no value |
+| power_mw | 68.1 | not in lock | no value |
+| CPU s: DCO search, TDC transfer, settling, transistor | 418, 220, 937, 2225 | 414, 160, 845, 1915 | 313, 163, 842, run failed |
+
+At ss the first realigned FDIV edge came 16.7 ps off the divider's steady train, hence the change of base edge (see the design note on the first realigned edge), and the FDIV edge wanders by several ps a period (see the note on FDIV edge wander at ss). At ff div30 did not realign in the loop deck: FDIV kept its free-running phase, 4.4 ns from FREF edge 5, so the source found no realigned edge and the run printed no transistor figures.
