@@ -12,3 +12,5 @@ The rows realign_first_edge and realign_count at ss. Every attempt below is a sc
 | 6 | Attempt 5 with the last synchroniser stage moved onto ckc after the mux, a fast nor for the release, and 2 um gates in the ckc-domain flops (not committed) | residuals 1292, -3978, 1291 and -3435 ps, FDIV periods of 18, 30 and 30 cycles; at tt the same change moved the residual one cycle earlier (-231 and -298 ps) |
 
 The rows stay unmet at ss. What the runs show is that every static flop on ckc (flush, flush2, trig) needs about 150 ps from clock to output and more than 100 ps of setup at ss, so a flop followed by one gate does not fit in 267 ps. A next design should keep the release path in TSPC stages like the toggle stage, or move the release onto the half-rate clock with a known phase.
+
+At ff the committed design (attempt 5) keeps its count (30 and 30 cycles, 50.05 % high) but its realigned edge comes about two cycles early: residuals of -630, -565, -631 and -564 ps in the first run of the bench, so realign_first_edge is missed at ff too, by the same mechanism.

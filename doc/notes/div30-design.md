@@ -44,6 +44,7 @@ Schematic, `signoff sim signoff/omelock.toml div30 --corner CORNER`. The note on
 
 ## Open problems
 
+- At ff the realigned edge comes about two cycles early (residuals of -564 to -631 ps), while the count and duty hold.
 - The design does not work at ss. In the first run of the bench at ss the realigned edge came 1.3 to 1.6 ns late and the period after the last realignment held 20 cycles. An internal-node run showed the counter, h and the output flops stepping correctly, but flush2 took the release one cycle late and trig reached the flush flop just after a clock edge instead of before it. The static flops on ckc need about 150 ps from clock to output and over 100 ps of setup at ss, which leaves no margin at 3.75 GHz. The attempts record for the realignment at ss lists the six designs tried.
 - Recovery from an illegal state is checked on the bit-level copy only. No transistor run starts the divider from a forced illegal state.
 - The bench costs about 16 minutes of CPU at tt (three runs), three times the budget of a block bench.
