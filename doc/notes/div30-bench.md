@@ -33,7 +33,7 @@ Schematic, the committed div30 and retime cells.
 |---|---|---|---|---|---|---|---|---|
 | tt | 37.5 | -37.5, 30.7 | 16.7 | 1 | 50.23 | 1185 | 168 | 967 s, 3 runs |
 | ss | no figure | | | 0 | | | | first run only, stopped |
-| ff | about 630 (first run) | | | 1 | 50.05 | | | see below |
+| ff | 628.7 | -628.7, -545.8 | 16.7 | 1 | 50.08 | 1279 | 181 | 1002 s, 3 runs |
 
 The tt row comes from `signoff sim signoff/omelock.toml div30 --corner tt`. Its first run gave residuals of 27.5, -39.4, 26.7 and -40.2 ps at phase offsets of 0, 67, 133 and 200 ps. The ss row comes from the same command bench run by hand with the ss header (ss models and passives, 1.14 V, 125 C): its first run gave residuals of 1548, -3720, -3789 and -3719 ps and FDIV periods of 20 and 30 cycles after the last realignment, and we stopped it there.
 
