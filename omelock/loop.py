@@ -544,11 +544,12 @@ def tdc_transfer(corner):
 
 # TEN CYCLES ON TRANSISTORS
 # The preset writes ride on short FREF cycles, because every nanosecond of this run costs the
-# same: GAIN, PVT and ACQ, then CTRL with the arm pulse. div30 realigns on the next edge, from
-# which FREF runs at 125 MHz, and its first realigned FDIV edge meets the edge after that.
-PRESET_RISES = (1e-9, 2e-9, 3e-9, 4e-9)
+# same: GAIN, PVT and ACQ, then CTRL with the arm pulse. FREF runs at 125 MHz from the arming
+# edge on, because div30 may realign on that edge or the next and must land on the same train.
+PRESET_RISES = (1e-9, 2e-9, 3e-9)
 PRESET_WIDTH = 0.5e-9
-REALIGN_EDGE = 7e-9
+ARM_EDGE = 4e-9
+REALIGN_EDGE = ARM_EDGE + 1 / F_REF
 HOLD_RELEASE = 3.6e-9
 TRANSISTOR_CYCLES = 10
 STEP_STEPS = 3
@@ -557,8 +558,8 @@ LANES = 4
 
 def fixed_edges():
     """Rising edges and widths of FREF up to the edge after the one that the first realigned FDIV edge meets."""
-    rises = list(PRESET_RISES) + [REALIGN_EDGE + cycle / F_REF for cycle in range(3)]
-    widths = [PRESET_WIDTH] * len(PRESET_RISES) + [0.5 / F_REF] * 3
+    rises = list(PRESET_RISES) + [ARM_EDGE + cycle / F_REF for cycle in range(4)]
+    widths = [PRESET_WIDTH] * len(PRESET_RISES) + [0.5 / F_REF] * 4
     return np.array(rises), np.array(widths)
 
 

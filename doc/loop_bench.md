@@ -19,13 +19,15 @@ FREF comes from a co-simulated source (benches/fref_source.sv, compiled by `make
 | Edge | Time | Use |
 |---|---|---|
 | 0 to 2 | 1, 2, 3 ns | G, PVT and ACQ written, on 0.5 ns pulses |
-| 3 | 4 ns | CTRL with the arm pulse (hold mode) |
-| 4 | 7 ns | div30 realigns; FREF runs at 125 MHz from here |
-| 5 | 15 ns | the first realigned FDIV edge meets it; its word is not used |
-| 6 | 23 ns | the next FDIV edge, from which the tracked edges are timed; its word is not used |
+| 3 | 4 ns | CTRL with the arm pulse (hold mode); FREF runs at 125 MHz from here |
+| 4 | 12 ns | div30 realigns on edge 3 or 4, which land FDIV on the same train |
+| 5 | 20 ns | a realigned FDIV edge meets it; its word is not used |
+| 6 | 28 ns | the next FDIV edge, from which the tracked edges are timed; its word is not used |
 | 7 to 16 | from that FDIV edge | tracked edges, see below |
 
-The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 105 ns.
+FREF runs at 125 MHz from the arming edge on, because the committed div30 realigned on the arming edge itself; with short cycles before the next edge, FDIV then came 3 ns off the later train (a standalone transistor run at tt of this deck's previous timing). This timing has not been run on transistors yet.
+
+The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 110 ns.
 
 A transistor run is locked (transistor_locked = 1) only when all of these hold:
 - codes_held: the PVT and ACQ pins show the stored codes from the operating point to the end;
