@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before circuits were designed, each time by reading the
-requirements and the plan and working concrete cases through them. The table keeps every
+The plan was reviewed twice before circuits were designed, the first loop once it had landed,
+and the revised plan once more, each time by reading the requirements and the plan (and for the
+loop, its netlists and runs) and working concrete cases through them. The tables keep every
 fault that held, with what covers it now. "Not built yet" means the part that carries the
 fix does not exist in the project, and the case stands in ``signoff/pending``.
 
@@ -32,23 +33,26 @@ First review
      - serious
      - Latency of exactly one reference cycle (TDC word taken on the falling edge of FREF, TRK
        changed on the next rising edge); alpha = 0.07, rho = 1.0e-3 chosen in the z-domain.
-     - The logic and its bit-true copy carry the latency (tests/test_loopfilter.py). The rows
-       bandwidth and peaking need the model, which is not built yet.
+     - The logic and its bit-true copy carry the latency (tests/test_loopfilter.py, the logic
+       bench's latency case). The model's z-domain response is tested against its closed form.
+       Rows bandwidth_low, bandwidth_high and peaking from the model bench at every corner:
+       peaking and bandwidth_low are met, bandwidth_high is missed (see R2-3).
    * - DR-3
      - A 5 mA DCO tail overdrove the tank far past the device ratings, and div2 was DC-coupled
        at VDD, in triode at ss.
      - serious
      - Tail sized from the tank; div2 AC-coupled with its own input bias.
-     - The DCO bench prints amplitude, start-up time and the largest device voltage at every
-       corner; the div2 bench prints its input swing. The largest DCO device voltage is still
-       1.86 to 1.91 V and is listed in ``signoff/pending``.
+     - The DCO bench prints amplitude, start-up time, the start-up margin and the largest VGS and
+       VDS of every DCO device at every corner; the div2 bench prints its input swing. Own rows
+       dco_vgs and startup_margin (see R3-5).
    * - DR-4
      - The tracking bank slewed too slowly for the wide gear, and the integrator wound up.
      - serious
      - Wide gear of 2 alpha and 4 rho, integrator held on a rail or a saturated TDC, bumpless
        gear shift.
-     - RTL and bit-true copy with tests of the rail hold and the bumpless shift. The relock and
-       cold-start rows need the model, not built yet.
+     - RTL and bit-true copy with tests of the rail hold and the bumpless shift; logic bench cases
+       of a ramp into a rail and a gear shift during a transient. Rows cold_start and relock from
+       the model's cycle-by-cycle steps at every corner (met).
    * - DR-5
      - Realignment was timed by the logic's clock-to-output, which spreads by 0.45 ns over
        corners.
@@ -56,42 +60,51 @@ First review
      - The logic only arms div30; the retime flop samples FREF on Qb and div30 presets itself
        on the first I edge after FREF_R.
      - The div30 bench of the first FDIV edge after realignment at every corner (own rows
-       realign_first_edge, at most TV/2, and realign_count).
+       realign_first_edge, at most TV/2, realign_count and realign_duty). Met at tt; the
+       half-period realignment of R3-3 slips whole cycles at ss and ff, listed.
    * - DR-6
      - The logic's clock stopped with the DCO during a lane power-down.
      - serious
      - The logic runs on FREF.
-     - The loop bench presets the logic's registers while the DCO is powered down. The logic
-       bench case of power-down and relock is not built yet.
+     - The logic bench's case of power-down and relock with the model's DCO stopped (met). The
+       transistor loop bench starts from stored codes with pd low throughout.
    * - DR-7
      - A realignment residual beyond the TDC range drove ACQ to a rail and stepped PVT falsely.
      - serious
      - Realign before acquisition; PVT steps only on frequency evidence; relock pulls in with a
        short acquisition run from the stored code.
-     - Not built yet (sequencer).
+     - The sequencer (RTL and bit-true copy, tests/test_sequencer.py) and the logic bench's case
+       of a residual beyond the TDC's reach at ff; rows cold_start and relock from the model at
+       every corner (met).
    * - DR-8
      - Gain normalisation had no gear that works.
      - serious
      - Park, ramp in the wide gear, settle and average, reverse, rescale I as G is loaded.
-     - Not built yet (sequencer).
+     - The sequencer with tests of each step and of G against the plant's true gain (the ff
+       case against the mean TDC step is a listed miss at 10.5 % low; against the central step
+       it lands within 3 %); the logic bench compares G with 1/s. The model's bandwidth and
+       peaking come after the simulated normalisation.
    * - DR-9
      - The transistor loop did not fit CI, and the model comparison had no transistor run.
      - serious
      - Measured cost of a step; the two-run form for lock where the full run does not fit.
-     - Rows lock_tt and lock_corners from the loop bench, in the two-run form because the
-       whole top level costs about 70 ms of CPU a time step (3,037 s of CPU for the ten transistor
-       cycles at tt, 42,273 steps). The CPU time of each run is in the README. The model
-       comparison is not built yet.
+     - Rows lock_tt, lock_corners and model_agreement from the loop bench, in the two-run form
+       because the whole top level costs about 60 to 70 ms of CPU a time step. The CPU time of
+       each run is in the README. lock_corners and model_agreement are missed at ss and ff and
+       listed (see R3-1).
    * - DR-10
      - The first band-search decision could be wrong.
      - minor
      - Windows sized against the realignment offset, one PVT step budgeted.
-     - Not built yet (sequencer and model).
+     - The band search decides on the change of the realigned word over a window of at most 3
+       cycles, so the residual cancels (sequencer tests); the model's cold start from several
+       starting phases (row cold_start, met at every corner).
    * - DR-11
      - Jitter and power budget entries were off.
      - minor
      - Budgets corrected.
-     - Row power from the loop bench. Row jitter needs the model, not built yet.
+     - Row power from the loop bench in lock at tt; row jitter from the model bench at every
+       corner (met).
 
 Second review
 -------------
@@ -113,14 +126,17 @@ Second review
      - While tracking, ACQ steps by one when the integrator nears a rail, and the equivalent
        tracking units are taken off I in the same cycle. A model case ramps temperature and
        supply across their ranges.
-     - Not built yet (sequencer and model), listed in ``signoff/pending``.
+     - The ACQ drift step is built in the sequencer and covered by its drift test and the logic
+       bench's drift case, which keeps lock. The model case ramping temperature and supply is
+       not built yet and is listed in ``signoff/pending``.
    * - R2-2
      - At ss the normalisation ramp can reach the TRK rail, the integrator then holds, and G
        comes out several times too small.
      - serious
      - Ramp first toward the side with more tracking room, at no more than 0.18 step a cycle;
        discard a reading taken with TRK on a rail and repeat at a lower rate.
-     - Not built yet (sequencer), listed in ``signoff/pending``.
+     - Sequencer tests and logic bench cases of a ramp on the rail, repeated at half the rate, and
+       of cal_fail when the ramps keep clipping.
    * - R2-3
      - In lock the TDC works as a bang-bang detector for jitter well below a step, so its mean
        gain is 1.5 to 4.6 times the linear one and the real bandwidth is far above the
@@ -128,7 +144,9 @@ Second review
      - serious
      - Dither the TDC reference delay over one step in sub-steps, and measure bandwidth and
        peaking with a 1 ps tone on the quantised model in lock.
-     - Not built yet (TDC dither and model), listed in ``signoff/pending``.
+     - The model measures bandwidth and peaking with a 1 ps tone on the quantised loop in lock at
+       four positions between tracking codes. It gives 5.9 to 6.5 MHz against 2.5, so
+       bandwidth_high is missed and listed with three attempts; the TDC dither is not built.
    * - R2-4
      - During the band search FDIV can drift several ns from FREF, far outside the TDC range,
        and a TDC or divider with the wrong sampling sense reads the wrong sign.
@@ -136,8 +154,9 @@ Second review
      - FREF samples FDIV in the TDC, and div30 gives FDIV with 50 % duty. The search must keep
        its drift within FDIV's high and low times less the line delay.
      - Built in the TDC and div30. The tdc_far bench checks the saturated sign for FDIV up to
-       3.5 ns either side of FREF at every corner (own row tdc_far_sign, 3 ns). The search
-       windows are not built yet.
+       3.5 ns either side of FREF at every corner (own row tdc_far_sign, 3 ns). The band search's
+       windows are clamped to 3 cycles, so the largest trial error moves FDIV by at most about
+       2.6 ns (sequencer note and tests).
    * - R2-5
      - I/Q spacing was judged at the divider, before the lane buffers whose mismatch adds to
        it directly.
@@ -152,4 +171,144 @@ Second review
      - serious
      - A phase step of about two TDC steps from TRK near mid-code; the comparison fails if TRK
        reaches a rail.
-     - Not built yet (model comparison), listed in ``signoff/pending``.
+     - The transistor run steps the phase by three TDC steps from TRK near mid-code and fails when
+       TRK touches a rail; the replay comparison fails there too, and a unit test shows that a
+       model with half the loop gain gives more than 20 %. Row model_agreement at every corner.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The ten transistor cycles did not start in lock. The tracked FREF edges were placed at
+       the intended step but never lined up with the realigned FDIV edge, so the first error was
+       -176 ps at tt (+384 and -343 ps at ss and ff) and TRK ran to its rail.
+     - serious
+     - The logic's codes are held from the operating point, a co-simulated FREF source behind
+       kit inverters times the tracked edges from the realigned FDIV edge it sees, and the phase
+       steps by three TDC steps in the wide gear. The run fails when the first tracked error is
+       not the step within one TDC step, when TRK touches a rail, or when a period holds other
+       than 30 counts, and it must end inside the lock window.
+     - Rows lock_tt, lock_corners, model_agreement and power from the loop bench. At tt the run
+       starts in lock and is met; at ss and ff div30's realignment slips whole cycles (R3-3), so
+       lock_corners and model_agreement are listed.
+   * - R3-2
+     - The PVT and ACQ bank nodes took tens of ns to settle after a code change (53 MHz off
+       after 30 to 45 ns at ss).
+     - serious
+     - Local drivers on the large PVT bits and bias devices scaled with each bit's node
+       capacitance.
+     - Own row dco_settle (DCO bench, six MSB steps both ways, error 8 ns after the step in
+       tracking units, at most 1): 0.02 to 0.16 at tt, ss and ff. The model uses the measured
+       settling.
+   * - R3-3
+     - A preset on a one-period grid leaves a residual of at least TV/2 at its worst, and six
+       sampled phases hid it.
+     - serious
+     - Half-period grid: div30 runs on I or Ib as the retime flops choose; the residual is
+       measured over a continuous phase with both jumps of the sawtooth bisected.
+     - Own row realign_first_edge: 37.5 ps at tt. At ss and ff the release path slips whole
+       cycles (edge 1.3 to 3.8 ns late at ss, 628.7 ps early at ff); listed with six recorded
+       attempts.
+   * - R3-4
+     - div30 was not self-correcting and gave no 30-count period at ss; FDIV was high 57 % of
+       the period at ff.
+     - serious
+     - A ÷3 and ÷5 TSPC counter on a half-rate clock with a set/reset output flop, high for 15
+       cycles exactly.
+     - A bit-level test starts the divider from all 2048 states (legal count within 20 cycles);
+       own rows realign_count and realign_duty, met at tt and ff and listed at ss. No transistor
+       run starts from a forced illegal state; listed.
+   * - R3-5
+     - DCO devices reached 1.86 to 1.91 V against the 1.65 V VGS rating of the 1.2 V devices
+       (SG13G2 Process Specification, Process Control Parameters).
+     - serious
+     - The varactor gate holders are biased from the tail node; the tail mirror keeps the start-up
+       margin above 3 at ss.
+     - Own rows dco_vgs (at most 1.65 V: 1.51 to 1.56 V) and startup_margin (at least 3: 3.07 to
+       3.55). At the crossings of the ranges two standalone runs miss; listed.
+   * - R3-6
+     - CI used 99 of its 120 minutes before the model, logic, layout and flow existed.
+     - serious
+     - Locked rows longest bench first; the TDC bench cut to one overlapped sweep, the transistor
+       run's preset cut to the operating point, the DCO search and TDC transfer run side by side.
+     - The CI wall time and every bench's CPU time in the README. The DCO and div30 benches stay
+       above about 5 minutes a corner; listed.
+   * - R3-7
+     - With pd high the IP still draws 44.4 mA at ff, because the c2c's inverters idle at their
+       trip points.
+     - moderate
+     - The c2c parks at a rail in power-down, with an own row on the current.
+     - Taken up in a later issue; listed in ``signoff/pending``.
+   * - R3-8
+     - The review table misdescribed DR-6, ngspice bridged the loop deck's pd net by itself at
+       about 3 V, G came from the 8 ps design step, and power was read with TRK on its rail.
+     - minor
+     - DR-6 row mended; the pd net has its own bridge at the supply; G from the measured TDC step
+       (the sequencer's normalisation in the model); power read in lock; ``make test`` installs
+       its requirements.
+     - The loop bench's figures (gain from tdc_step_ps, power_mw in lock at tt); ``make test`` on a
+       fresh clone with an empty HOME.
+   * - R3-9
+     - The settling runs held lock 13 to 34 ps from FREF at the TDC's pins.
+     - serious
+     - The loop benches save the TDC word and print the settled pin error, the TDC's offset as
+       the top level drives it, and the error less that offset; TRK's rounding residue is carried.
+     - Loop bench figures at every corner: the settled error less the offset is -0.05, -1.20 and
+       -0.48 ps at tt, ss and ff, so the 13 to 34 ps was the TDC's offset as the loop drives it. A
+       model test reproduces the tt settling run's settled error.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - After a single retime flop the half-period grid cannot be chosen, because FREF_R leaves
+       at a fixed delay after a Qb edge.
+     - serious
+     - FREF sampled on Q and on Qb; sel says which caught it first and picks I or Ib.
+     - Row realign_first_edge over a continuous phase (met at tt, listed at ss and ff); row
+       relock from the model.
+   * - R4-2
+     - Rounding TRK is a second quantiser, so bandwidth and peaking in lock depend on where the
+       DCO sits between two codes.
+     - serious
+     - TRK's rounding residue is carried to the next cycle, in the RTL and its bit-true copy.
+     - tests/test_loopfilter.py and the logic bench compare TRK through the residue every cycle;
+       the model's quantised loop at four positions between codes (bandwidth_high listed, see
+       R2-3).
+   * - R4-3
+     - Normalisation ended up to 14 steps off, with no cycles to undo it.
+     - serious
+     - An unwind at no more than 0.18 step a cycle in the wide gear; the model prints the cycles
+       of each step.
+     - Row cold_start at every corner (3.50 to 3.56 us, model) with the cycles of each step;
+       sequencer tests of the unwind.
+   * - R4-4
+     - Half a tracking unit of frequency error spoils the model comparison at ff.
+     - moderate
+     - The replay takes the DCO frequency at the preset codes and the TDC offset from the same
+       run, and the step is three TDC steps.
+     - Row model_agreement (0.62 % at tt; listed at ss and ff); unit test of the replay with a
+       known frequency offset.
+   * - R4-5
+     - A first pass to find the realigned FDIV edge broke the loop bench's budget.
+     - moderate
+     - No first pass: the co-simulated FREF source times the tracked edges from the edge it sees.
+     - The loop bench's CPU times in the README.
