@@ -90,8 +90,7 @@ First review
      - Measured cost of a step; the two-run form for lock where the full run does not fit.
      - Rows lock_tt, lock_corners and model_agreement from the loop bench, in the two-run form
        because the whole top level costs about 60 to 70 ms of CPU a time step. The CPU time of
-       each run is in the README. lock_corners and model_agreement are missed at ss and ff and
-       listed (see R3-1).
+       each run is in the README. Both rows are met at tt, ss and ff (see R3-1).
    * - DR-10
      - The first band-search decision could be wrong.
      - minor
@@ -197,9 +196,9 @@ Review of the first loop
        steps by three TDC steps in the wide gear. The run fails when the first tracked error is
        not the step within one TDC step, when TRK touches a rail, or when a period holds other
        than 30 counts, and it must end inside the lock window.
-     - Rows lock_tt, lock_corners, model_agreement and power from the loop bench. At tt the run
-       starts in lock and is met; at ss and ff div30's realignment slips whole cycles (R3-3), so
-       lock_corners and model_agreement are listed.
+     - Rows lock_tt, lock_corners, model_agreement and power from the loop bench, met at tt, ss
+       and ff in the CI run of commit d477d51: first errors within 1 ps of the step, TRK between 4
+       and 8, 30 counts a period, model_error_pct 3.1, 7.5 and 4.3 %, power 67.9 mW at tt.
    * - R3-2
      - The PVT and ACQ bank nodes took tens of ns to settle after a code change (53 MHz off
        after 30 to 45 ns at ss).
@@ -305,7 +304,7 @@ Review of the revised plan
      - moderate
      - The replay takes the DCO frequency at the preset codes and the TDC offset from the same
        run, and the step is three TDC steps.
-     - Row model_agreement (0.62 % at tt; listed at ss and ff); unit test of the replay with a
+     - Row model_agreement (3.1, 7.5 and 4.3 % at tt, ss and ff); unit test of the replay with a
        known frequency offset.
    * - R4-5
      - A first pass to find the realigned FDIV edge broke the loop bench's budget.

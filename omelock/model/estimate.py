@@ -308,23 +308,33 @@ def figures(params, runs, report=None):
     runs["gain_normalised"] = normalised
     loop_gain = gain * lock.drift_per_unit(params, unit)
     linear_bandwidth, linear_peaking = response.linear_figures(alpha, rho, params.f_ref_hz, loop_gain)
-    quantised = lock.quantised_figures(params, gain=gain)
     result.update(
         gain=gain,
         gain_from_normalisation=int(normalised),
         loop_gain=loop_gain,
         bandwidth_linear_mhz=linear_bandwidth / 1e6,
         peaking_linear_db=linear_peaking,
-        bandwidth_mhz=lock.worst_bandwidth(quantised) / 1e6,
-        bandwidth_min_mhz=min(item[1] for item in quantised) / 1e6,
-        bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
-        peaking_db=max(item[2] for item in quantised),
     )
+    # A loop that cannot follow the tones, or rails while it tries, has no bandwidth to give. The
+    # figures are then left out, so their rows fail as not measured, and the others still print.
+    try:
+        quantised = lock.quantised_figures(params, gain=gain)
+        result.update(
+            bandwidth_mhz=lock.worst_bandwidth(quantised) / 1e6,
+            bandwidth_min_mhz=min(item[1] for item in quantised) / 1e6,
+            bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
+            peaking_db=max(item[2] for item in quantised),
+        )
+    except (ValueError, lock.LockError) as error:
+        runs.setdefault("unmeasured", []).append(f"no bandwidth or peaking from the quantised loop: {error}")
     report({name: value for name, value in result.items() if name not in printed})
     printed = set(result)
-    trace = lock.wander(params, 0.5, gain=gain)
-    result.update(lock_error_rms_ps=float(np.std(trace.error_s)) * 1e12,
-                  lock_error_mean_ps=float(np.mean(trace.error_s - params.tdc_offset_s)) * 1e12)
+    try:
+        trace = lock.wander(params, 0.5, gain=gain)
+        result.update(lock_error_rms_ps=float(np.std(trace.error_s)) * 1e12,
+                      lock_error_mean_ps=float(np.mean(trace.error_s - params.tdc_offset_s)) * 1e12)
+    except lock.LockError as error:
+        runs.setdefault("unmeasured", []).append(f"no wander in lock: {error}")
 
     # SPUR
     level, frequency, _ = spur.largest_spur(params)
@@ -341,4 +351,4 @@ def notes(params, runs):
              ("G comes from the sequencer's gain normalisation in the slowest cold start" if runs.get("gain_normalised")
               else "G is computed as gain normalisation would land it, because no cold start settled"),
              params.details["realign"], params.details["div30"]]
-    return lines
+    return lines + runs.get("unmeasured", [])

@@ -1,17 +1,17 @@
 # Omelock
 
-Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock.
+Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down.
 
 ```
  FREF 125 MHz --+------------------------------------------+ clk
                 |                                          v
-                |   +--------+ FREF_R            +------------------+ PVT[4:0] ACQ[4:0] TRK[15:0]
+                |   +--------+ FREF_R, sel       +------------------+ PVT[4:0] ACQ[4:0] TRK[15:0]
                 +-->| retime |-------+           |      logic       |---------------------------+
-                |   +--------+       |    arm    | (loop filter on  |<--+ TDC word                |
-                |     ^ Qb           v   +-------|  FREF, registers)|   |                         v
+                |   +--------+       |    arm    | (sequencer, loop |<--+ TDC word                |
+                |    ^ Q, Qb         v   +-------| filter, registers|   |                         v
                 v     |         +---------+      +------------------+   |      coil  +-------------+
             +-------+ |         |  div30  |<-- I (CMOS)                 |      (pi)--|     dco     |
-            |  tdc  |<)- FDIV --|  TSPC   |                             |            |   7.5 GHz   |
+            |  tdc  |<)- FDIV --|  TSPC   |     Ib (CMOS)               |            |   7.5 GHz   |
             +-------+ |         +---------+                             |            +-------------+
                 |     |                                                 |                   | AC-coupled
                 +-----)-------------------------------------------------+                   v
@@ -24,32 +24,44 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout), from one `signoff sim signoff/omelock.toml BENCH --corner CORNER` run of the bench named, made while this version was built. No figure here is from a whole `signoff run`: the one started on a clean clone at the end of this work had not finished when these figures were written. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
+Every figure in the table comes from the `signoff run` of the CI run on a clean clone of commit d477d51, and says whether it is from transistors (the schematic, with junction areas and estimated wire loads; nothing is drawn yet) or from the phase-domain model fitted to transistor block runs of the same corner in that run. The one exception is iq_spacing, whose per-corner bounds come from the first cut's div2 runs; the CI run printed the same range, 69.00 to 109.61 deg. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
+| Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| dco_low, lowest frequency (GHz) | at most 7.32 | 6.792 | 6.646 | 6.899 | dco | met |
-| dco_high, highest frequency (GHz) | at least 7.68 | 8.177 | 8.137 | 8.140 | dco | met |
-| acq_overlap | at least 1.2 | 1.557 | 1.499 | 1.623 | dco | met |
-| track_overlap | at least 1.2 | 3.643 | 2.862 | 4.598 | dco | met |
-| tdc_step (ps) | at most 12 | 7.11 | 9.85 | 5.33 | tdc | met |
-| iq_spacing, mean +- 3 sigma over 30 samples (deg) | 87 to 93 | 78.99 to 100.26 | 69.00 to 109.61 | 80.46 to 99.09 | div2 | missed, pending |
-| lock_tt, lock_corners (loop.locked) | 1 | 1 | 0 | 0 | loop | lock_tt met; lock_corners missed at ss and ff, pending |
-| power (mW) | at most 100 | 66.5 | (55.0) | (78.2) | loop (transistor run) | met (held at tt only) |
-| model_agreement, jitter, bandwidth, peaking, cold_start, relock | | | | | model | not built, pending (the stretch rows ref_spur and jitter_stretch gate nothing) |
-| logic_bench, slack, violations | | | | | logic, flow | not built, pending |
-| tdc_far_sign (own row), sign for FDIV up to 3 ns off | 1 | 1 | 1 | 1 | tdc_far | met |
-| realign_first_edge (own row, ps) | at most 133.3 | 113.6 | no figure | 115.4 | div30 | missed at ss, pending |
-| realign_count (own row) | 1 | 1 | no figure | 1 | div30 | missed at ss, pending |
+| lock_tt, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | transistors, loop | met |
+| model_agreement (%) | at most 20 | 3.09 | 7.54 | 4.34 | model against transistors, loop | met |
+| power (mW), in lock | at most 100 | 67.9 | (56.2) | (79.9) | transistors, loop | met (held at tt only) |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.67 | 0.85 | 0.66 | model (estimate from device noise), model | met (stretch met) |
+| bandwidth (MHz), quantised loop in lock | 1.5 to 2.5 | 6.54 | 6.02 | 5.94 | model, model | low met, high missed, pending |
+| peaking (dB) | at most 1.5 | 0.85 | 0.99 | 0.60 | model, model | met |
+| cold_start (us) | at most 5 | 3.54 | 3.56 | 3.50 | model, model | met |
+| relock (us) | at most 1 | 0.120 | 0.136 | 0.168 | model, model | met |
+| ref_spur (dBc, stretch) | at most -45 | -45.2 | -47.1 | -43.9 | model, model | printed, gates nothing |
+| logic_bench (failures) | 0 | 0 | | | Icarus around the model, logic | met |
+| logic slack and violations | | | | | flow | not built, pending |
+| iq_spacing, mean +- 3 sigma over 30 samples (deg) | 87 to 93 | 78.99 to 100.26 | 69.00 to 109.61 | 80.46 to 99.09 | transistors, div2 (first cut) | missed, pending |
+| dco_low (GHz) | at most 7.32 | 6.798 | 6.653 | 6.898 | transistors, dco | met |
+| dco_high (GHz) | at least 7.68 | 8.243 | 8.174 | 8.234 | transistors, dco | met |
+| acq_overlap | at least 1.2 | 1.557 | 1.542 | 1.561 | transistors, dco | met |
+| track_overlap | at least 1.2 | 4.50 | 5.06 | 3.50 | transistors, dco | met |
+| tdc_step (ps) | at most 12 | 7.11 | 9.14 | 5.57 | transistors, tdc | met |
+| dco_settle (own row, tracking units 8 ns after an MSB step) | at most 1 | 0.021 | 0.157 | 0.045 | transistors, dco | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.529 | 1.510 | 1.563 | transistors, dco | met |
+| startup_margin (own row, gm Rp / 2) | at least 3 | 3.29 | 3.07 | 3.55 | transistors, dco | met |
+| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors, tdc_far | met |
+| realign_first_edge (own row, ps, continuous phase) | at most 133.3 | 37.5 | 3786 | 628.7 | transistors, div30 | missed at ss and ff, pending |
+| realign_count (own row) | 1 | 1 | 0 | 1 | transistors, div30 | missed at ss, pending |
+| realign_duty (own row, %) | 45 to 55 | 50.23 | 25.1 | 50.08 | transistors, div30 | missed at ss, pending |
 
-More figures of each block, with the runs that made them, are in the design notes (doc/notes/). The loop bench's two runs are described in the note Closed-loop bench in doc/. The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`.
+The loop bench ran at the three corners side by side in that CI run. Its settling runs (behavioural oscillator and dividers, transistor TDC, co-simulated logic) locked at 0.62 to 0.63 us, and over their last 32 cycles FDIV - FREF at the TDC's pins less the TDC's offset as that deck drives it was -0.05, -1.20 and -0.48 ps at tt, ss and ff. The ten transistor cycles held the stored codes from the operating point, met a first error within 1 ps of the step of three TDC steps (-20.8, -29.8 and -16.3 ps), counted 30 I cycles a period, kept TRK between 4 and 8, and ended 6.0, 5.4 and 4.7 ps from FREF less the TDC's offset, inside the lock window. The FREF source times the tracked edges from the FDIV edge it sees, so the transistor runs lock at ss and ff although the div30 bench shows the realignment itself slipping whole cycles there.
 
-The loop figures come from one `signoff sim signoff/omelock.toml loop --corner tt,ss,ff` run. At tt the settling run (behavioural oscillator and dividers, transistor TDC, co-simulated logic) locked at 0.62 us and held lock to the end, and the ten transistor cycles counted 30 I cycles a period and pulled a -176 ps error to -64 ps with the tracking code moving the right way. At ss and ff the settling runs locked too, but the transistor runs did not close the phase; the design note on the stored codes at the corners gives the figures.
+Other figures, from the block benches' own runs while this version was built (the design notes name each run):
+- DCO (transistors, dco): tracking unit 0.98, 0.97 and 1.02 MHz at tt, ss and ff; largest PVT step at code 30 to 31 at every corner.
+- TDC (transistors, tdc): offset -2.4, -5.1 and -2.5 ps, worst DNL 0.21 to 0.27 LSB and INL 0.18 to 0.26 LSB at tt, ss and ff.
+- Model: the linear loop gives 1.81, 1.74 and 1.69 MHz and 1.19, 1.22 and 1.25 dB at tt, ss and ff at the normalised gain. The quantised loop in lock runs about three times wider because the TDC acts as a bang-bang detector there; the TDC reference dither that the architecture holds for this is not built (model bandwidth_high attempts record). Jitter is an estimate from device noise through the model (the TDC floor and the tracking quantisation lead); the reference is an assumed typical crystal oscillator.
+- Cold start (model, four starting phases, worst): start 16 cycles, band search 25, acquisition about 30, park 64, two ramps of 144, then the unwind and the narrow gear.
 
-Other figures from the same runs:
-- DCO: tracking unit 0.85 MHz, differential amplitude 1.03 V peak and start-up 1.3 ns at tt; the largest device voltage is 1.86 to 1.91 V, which is listed as open.
-- TDC: decision within 1.45 ns of the FREF edge at tt and 1.95 ns at ss.
-- Power at tt: DCO about 4 mW, div2 6.5 mW, the ten c2c with their lane loads 52 mW (divider bench, currents times 1.2 V).
+The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
 ## Running it
 
@@ -61,13 +73,35 @@ On a fresh machine, the main job (install, build, tests and the whole sign-off r
 bash .ci/run
 ```
 
-The tests alone (measurement code, the loop filter against its bit-true copy in Icarus, and the co-simulation library in ngspice), after `make setup` has installed the Python packages:
+The tests alone (measurement code, the model, the bit-true logic against the RTL in Icarus, and the co-simulation library in ngspice) install their Python packages first:
 
 ```
 make test
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/omelock.toml BENCH --corner tt`, and `make benches CORNER=ss` runs every block bench at one corner.
+While designing, one bench runs at one corner with `signoff sim signoff/omelock.toml BENCH --corner tt`. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make benches CORNER=ss` | every block bench at one corner |
+| `make model` | the model bench at tt, ss and ff, and the fitted parameters into tests/cases/model_CORNER.json |
+| `make loop CORNER=tt` | the loop bench at one corner |
+| `make logic` | the logic bench (cocotb in Icarus around the model) |
+
+## Logic
+
+The logic (rtl/) runs on FREF. After reset it is idle and takes register writes, so a bench can preset G, I, the codes and the gear by hand. A write of CTRL with bit 6 set starts a cold start, and bit 7 a relock from the stored codes. doc/registers.md gives the register map and doc/sequencer.md every step of the sequence with its arithmetic. omelock/sequencer.py is the bit-true copy that the logic bench compares with the RTL every cycle.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | FREF, 125 MHz |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | lane power-down; the codes, I and G are kept |
+| tdc_q[31:0] | in | TDC word, sampled on the falling edge of clk |
+| arm | out | arms div30 for one realignment |
+| pvt[4:0], acq[4:0], trk[15:0] | out | bank codes (TRK as a thermometer) |
+| lock, lol, cal_fail | out | status |
+| addr[3:0], wdata[23:0], we, rdata[23:0] | in, out | register port |
 
 ## Contents
 
@@ -76,24 +110,26 @@ While designing, one bench runs at one corner with `signoff sim signoff/omelock.
 | cells/ | one SPICE subcircuit a block (dco, div2, c2c, div30, tdc, retime, bias) and the top level, omelock.spice |
 | models/coil.spice | the coil's pi model (Q = 10), kept outside the DCO cell |
 | rtl/ | the logic in SystemVerilog and its co-simulation wrapper |
-| benches/ | plain ngspice decks, the lane sampler fixture and the behavioural divider model of the settling run |
-| omelock/ | measurement code of the benches, the bit-true copy of the loop filter and the loop bench |
-| tests/ | pytest tests of the above, the cocotb test of the logic, and the planted fault |
+| benches/ | plain ngspice decks, the lane sampler fixture, the co-simulated FREF source and the behavioural divider model of the settling run |
+| omelock/ | measurement code of the benches, the plant and the model (omelock/model), the bit-true loop filter and sequencer, the loop and logic benches |
+| tests/ | pytest tests of the above, the cocotb cases of the logic, the model's parameter files (tests/cases, written by `make model`) and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the register map, design notes and recorded attempts |
+| doc/ | the design review table, the register map, the sequencer, the model, design notes and recorded attempts |
 
 ## Bench run times
 
-Measured on the 8-core machine while other runs shared it, one ngspice thread a run, so the times are upper figures. signoff runs the benches side by side.
+CPU time of one ngspice thread a run, measured while other runs shared the 8-core machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows, longest first, and runs them side by side.
 
-| Bench | Runs a corner | Time a corner |
+| Bench | Runs a corner | CPU a corner |
 |---|---|---|
-| bias | 1 | 4 s CPU |
-| dco | 1 (69 codes and a start-up run) | 10 to 11 min CPU |
-| tdc | 1 (three sweeps) | 12 to 15 min CPU |
-| tdc_far | 1 | about 2.3 min wall |
-| div2 | 30 mismatch samples | 63 to 70 s CPU a sample |
-| div30 | 1 (six phases) | about 15 min wall |
-| loop | DCO search, then the settling run and the transistor run side by side | about 58 min wall: DCO search 5.5 min, settling run 20 min and transistor run 50 to 51 min of CPU |
+| loop | DCO search and TDC transfer side by side, then the settling run and the transistor run side by side | DCO search 380 to 400 s and TDC transfer 195 to 222 s, then settling run 745 to 792 s and transistor run 2,107 to 2,352 s (41,400 steps); about 54 min wall in CI |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer, two at a time | 6 to 8 min |
+| div30 | 3 (four phases, then two bisections of both jumps) | about 16 min |
+| div2 | 30 mismatch samples | about 37 s a sample at tt |
+| dco | 29 runs (7 hold, 6 step, 16 sweep) and an operating point with AC | 7 to 9 min |
+| tdc | 1 run of 101 overlapping events | 2.5 to 3.9 min |
+| tdc_far | 1 | 71 to 119 s |
+| bias | 1 | about 2 s |
+| logic | cocotb in Icarus, 43 cases, once | about 36 s wall |
 
-The faults check reruns the tdc bench at every corner on a patched copy. CI aims at 30 minutes in the specification; with the loop bench alone near an hour a corner, a whole run is expected to take about 100 minutes, which is inside CI's 120-minute limit but not inside that aim.
+The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The CI run on a clean clone of commit d477d51 took 3,765 s (63 minutes) of wall time on the 8 cores, 54 minutes of it for the spec runs, which the loop bench's transistor runs set, and 8 minutes for the faults.

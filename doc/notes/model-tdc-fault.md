@@ -1,7 +1,11 @@
-# Planted TDC fault stops the transfer sweep
+# Planted TDC fault and the model bench's exit
 
-The planted fault tdc_delay_length draws every device of the TDC's slow-line cell at twice its length, and it must fail the jitter row through the model. We applied it with patch to a scratch copy of the tree and ran the model bench there at ss and at tt.
+The planted fault tdc_delay_length draws every device of the TDC's slow-line cell at twice its length, and it must fail the jitter row through the model. signoff counts it as caught only when a jitter item goes from pass to fail, so the patched run must print its jitter.
 
-Neither run printed a jitter figure. The TDC transfer sweep, which the model takes its thresholds from, refused the patched TDC: at ss stage 23 and at tt stage 29 were clocked 20 times out of 101 planned, because the slow line no longer carries every event to the far stages within the sweep's timing plan. The model bench then exits non-zero, so the jitter row fails as not measured, which signoff counts as a miss. It does not fail by a jitter_ps above 1.5 ps, since there is no step to put into the TDC floor.
+In the first clean-clone CI run (commit d477d51) it did not. The TDC transfer on the patched cell gave a step of 87 ps at tt, the jitter estimate followed, and then the quantised loop could not follow even the lowest tone, so the bandwidth search raised "the response starts below -3 dB". The bench exited 1, signoff voided the run's figures, and the fault check failed with "no item of spec:jitter went from pass to fail".
 
-The fault is therefore caught, but through the transfer's own check rather than through the jitter estimate. A transfer sweep that could measure a step several times the design one would let the floor term show the miss directly.
+We changed two things in the model bench:
+- the figures are printed section by section, jitter before the loop figures;
+- a quantised loop that cannot follow the tones, or rails while it tries, leaves bandwidth_mhz and peaking_db out, with the reason on stderr, and the bench goes on. Those rows then fail as not measured, so nothing passes by it.
+
+On a patched scratch copy at tt (`signoff sim signoff/omelock.toml model --corner tt`, transistor block runs) the bench then printed jitter_ps = 5.45 (the TDC term 5.43 ps), cold_start_us = 8 and relock_us = 11.3, and left out the bandwidth and peaking. The unpatched runs are not changed by this.
