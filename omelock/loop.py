@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from omelock import spice, waves
+from omelock.model import blocks
 
 F_REF = 125e6
 DIVIDE = 60
@@ -26,23 +27,8 @@ class LoopError(RuntimeError):
     """A loop-bench step that could not be completed or measured."""
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                   "SIGNOFF_DIR") if not os.environ.get(key)]
-        if missing:
-            raise LoopError("not run by signoff: " + ", ".join(missing) + " unset")
-        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   Path(os.environ["SIGNOFF_DIR"]))
+class Corner(blocks.Corner):
+    """The model bench's corner, whose decks also take the top level."""
 
     def preamble(self, title):
         top = spice.ROOT / "cells" / "omelock.spice"
@@ -866,6 +852,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, spice.SpiceError, waves.WaveError, ValueError) as error:
+    except (LoopError, blocks.BlockError, spice.SpiceError, waves.WaveError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

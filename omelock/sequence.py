@@ -124,8 +124,8 @@ def cold_start(params, start_phase_s=0.0, seed=1, cycles=COLD_START_CYCLES, cont
     return loop.result
 
 
-def relock(params, start_phase_s=0.0, seed=1, cycles=RELOCK_CYCLES, pd_cycles=PD_CYCLES, controller=None):
-    """A cold start to lock, then pd high for pd_cycles and low again; t = 0 at the edge where pd falls."""
+def locked_loop(params, start_phase_s, seed, controller=None):
+    """A loop after power-up, a start command and a cold start up to lock in the narrow gear."""
     controller = controller or sq.Sequencer()
     loop = Loop(params, controller, start_phase_s, seed)
     loop.pll.power_down()
@@ -135,6 +135,12 @@ def relock(params, start_phase_s=0.0, seed=1, cycles=RELOCK_CYCLES, pd_cycles=PD
         loop.step()
         if controller.lock and controller.state == sq.TRACK:
             break
+    return loop, controller
+
+
+def relock(params, start_phase_s=0.0, seed=1, cycles=RELOCK_CYCLES, pd_cycles=PD_CYCLES, controller=None):
+    """A cold start to lock, then pd high for pd_cycles and low again; t = 0 at the edge where pd falls."""
+    loop, controller = locked_loop(params, start_phase_s, seed, controller)
     for _ in range(pd_cycles):
         loop.step(pd=True)
     loop.result.start_cycle = len(loop.result.error_s)
@@ -145,15 +151,7 @@ def relock(params, start_phase_s=0.0, seed=1, cycles=RELOCK_CYCLES, pd_cycles=PD
 
 def drift(params, hz_per_cycle, cycles=2000, start_phase_s=0.0, seed=1, controller=None):
     """A cold start to lock, then a DCO frequency drift of hz_per_cycle; t = 0 where the drift begins."""
-    controller = controller or sq.Sequencer()
-    loop = Loop(params, controller, start_phase_s, seed)
-    loop.pll.power_down()
-    loop.pll.power_up()
-    loop.step(lf.ADDR_CTRL, sq.CTRL_START, we=True)
-    for _ in range(COLD_START_CYCLES - 1):
-        loop.step()
-        if controller.lock and controller.state == sq.TRACK:
-            break
+    loop, controller = locked_loop(params, start_phase_s, seed, controller)
     loop.result.start_cycle = len(loop.result.error_s)
     for _ in range(cycles):
         loop.pll.frequency_offset_hz += hz_per_cycle
