@@ -75,6 +75,9 @@ def integ_word(value):
     return round(value * (1 << INTEG_FRAC))
 
 
+GAIN_RESET = gain_word(7.0)  # GainReset in omelock_pkg
+
+
 def to_signed(word, width):
     word &= (1 << width) - 1
     return word - (1 << width) if word >> (width - 1) else word
@@ -151,7 +154,7 @@ class LoopLogic:
     rho_narrow: int = coefficient(1.0e-3)
     alpha_wide: int = 2 * coefficient(0.07)
     rho_wide: int = 4 * coefficient(1.0e-3)
-    gain: int = gain_word(16.0)
+    gain: int = GAIN_RESET
     wide_cycles: int = 40
     auto_gear: bool = True
     arm_hold: bool = False

@@ -7,6 +7,7 @@ from omelock import loopfilter as lf
 from omelock import plant
 from omelock import sequence
 from omelock import sequencer as sq
+from omelock.model import margin
 
 NOMINAL = plant.CASES / "plant_nominal.json"
 MID = lf.MID_WORD
@@ -99,7 +100,7 @@ def start(controller=None):
 def test_start_waits_16_cycles_with_mid_codes():
     controller = start()
     assert (controller.state, controller.pvt, controller.acq, controller.trk_code) == (sq.START, 16, 16, 8)
-    assert controller.gain == lf.gain_word(8.0)
+    assert controller.gain == lf.gain_word(7.0)
     for _ in range(15):
         controller.cycle(MID)
         assert controller.state == sq.START
@@ -283,7 +284,7 @@ def test_gain_and_rescale_are_exact():
     after = controller.gain * controller.integ
     assert abs(after - before) <= 2 * expected
     divide_to_end(controller, sq.DIVIDE_CYCLES)
-    assert controller.settings["acq_integ"] == (896 << 18) // expected
+    assert controller.settings["acq_integ"] == (717 << 18) // expected
 
 
 def test_direction_down_measures_the_same_gain():
@@ -446,7 +447,7 @@ def test_code_writes_are_refused_while_the_sequencer_runs():
     controller = start()
     for addr in (lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ):
         write(controller, addr, 3)
-    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(8.0), 0, 16, 16)
+    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(7.0), 0, 16, 16)
     write(controller, lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD))
     assert controller.state == sq.IDLE
     write(controller, lf.ADDR_PVT, 3)
@@ -566,15 +567,37 @@ def test_dco_that_cannot_reach_the_target_sets_cal_fail():
     assert set(result.pvt[-50:]) == {31} and set(result.acq[-50:]) == {31}
 
 
+def matched_controller(params):
+    """A sequencer whose ACQ_UNITS is the plant's mean ACQ step, as a bench would write it."""
+    controller = sq.Sequencer()
+    units = margin.measured(params)["acq_units_mean"]
+    setting(controller, "acq_units", round(units * (1 << sq.UNITS_FRAC)))
+    return controller
+
+
 @pytest.mark.parametrize("hz_per_cycle", [2e3, -2e3])
 def test_drift_in_lock_steps_acq_and_keeps_lock(hz_per_cycle):
-    result = sequence.drift(nominal(), hz_per_cycle, cycles=4000)
+    result = sequence.drift(nominal(), hz_per_cycle, cycles=4000, controller=matched_controller(nominal()))
     start_cycle = result.start_cycle
     step = -1 if hz_per_cycle > 0 else 1
     assert result.controller.drift_steps >= 1
     assert (result.acq[-1] - result.acq[start_cycle]) * step >= 1
     assert min(result.lock[start_cycle:]) == 1
     assert set(result.state[start_cycle:]) == {sq.TRACK}
+    assert max(abs(error) for error in result.error_s[start_cycle:]) < 5e-12
+
+
+@pytest.mark.xfail(strict=False, reason=(
+    "listed miss: the ACQ steps of the fitted banks run from 1.2 to 6.4 tracking units about a mean of "
+    "2.6 to 2.9, so the I that replaces an ACQ step in lock is off by up to 3.6 units at the code crossed, "
+    "and the edge moves by up to 20 ps before the narrow integrator takes the rest"))
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("hz_per_cycle", [2e3, -2e3])
+def test_drift_at_the_model_corners_keeps_the_edge_within_5_ps(corner, hz_per_cycle):
+    result = sequence.drift(plant.Parameters.for_corner(corner), hz_per_cycle, cycles=4000)
+    start_cycle = result.start_cycle
+    assert result.controller.drift_steps >= 1
+    assert min(result.lock[start_cycle:]) == 1
     assert max(abs(error) for error in result.error_s[start_cycle:]) < 5e-12
 
 

@@ -1,0 +1,144 @@
+import copy
+import math
+
+import pytest
+
+from omelock import loopfilter as logic
+from omelock import plant
+from omelock import sequencer as sq
+from omelock.model import lock, margin
+
+NOMINAL = plant.CASES / "plant_nominal.json"
+
+
+@pytest.fixture
+def params():
+    return plant.Parameters.load(NOMINAL)
+
+
+def by_name(found):
+    return {check.name: check for check in found}
+
+
+def with_settings(**values):
+    settings = sq.default_settings()
+    settings.update(values)
+    return settings
+
+
+# TANK CHANGES
+def test_capacitance_a_side_adds_half_to_the_differential_tank(params):
+    changed = margin.with_tank(params, 60e-15)
+    assert changed.c_max_f - params.c_max_f == pytest.approx(30e-15, rel=1e-9)
+    wanted = 1 / (2 * math.pi * math.sqrt(params.inductance_h * (plant.Dco(params).capacitance_f(16, 16, 8) + 30e-15)))
+    assert plant.Dco(changed).frequency_hz(16, 16, 8) == pytest.approx(wanted, rel=1e-12)
+    assert params.c_max_f == plant.Parameters.load(NOMINAL).c_max_f
+
+
+def test_fixed_capacitance_leaves_the_gain_at_the_lock_frequency(params):
+    base = margin.measured(params)
+    loaded = margin.measured(margin.with_tank(params, 60e-15))
+    assert loaded["pvt"] > base["pvt"]
+    assert loaded["gain"] == pytest.approx(base["gain"], rel=0.02)
+
+
+def test_half_the_tracking_unit_doubles_g(params):
+    base = margin.measured(params)
+    finer = margin.measured(margin.with_tank(params, unit_scale=0.5))
+    assert finer["gain"] / base["gain"] == pytest.approx(2.0, rel=0.03)
+    assert finer["acq_units_mean"] / base["acq_units_mean"] == pytest.approx(2.0, rel=0.03)
+
+
+# MEASURED FIGURES
+def test_acq_units_of_a_binary_bank(params):
+    figure = margin.measured(params)
+    ratio = params.c_acq_f[0] / (params.c_trk_f[1] - params.c_trk_f[0])
+    assert figure["acq_units_mean"] == pytest.approx(ratio, rel=0.03)
+    assert figure["acq_units_min"] == pytest.approx(ratio, rel=0.03)
+    assert figure["acq_units_max"] == pytest.approx(ratio, rel=0.03)
+
+
+@pytest.mark.parametrize("bit, transitions", [(0, 16), (4, 1)])
+def test_largest_acq_step_wherever_it_falls(params, bit, transitions):
+    unit = params.c_trk_f[1]
+    binary_units = params.c_acq_f[0] / unit
+    params.c_acq_f[bit] += 2 * unit
+    steps = margin.bank_steps_hz(params, "acq", 16, 16)
+    large = [index for index, step in enumerate(steps) if step > 1.3 * min(steps)]
+    assert len(large) == transitions
+    figure = margin.measured(params)
+    assert figure["acq_units_max"] == pytest.approx(binary_units + 2, rel=0.05)
+
+
+def test_acq_loop_gain_is_the_mean_step_drift_over_the_tdc_step(params):
+    figure = margin.measured(params)
+    dco = plant.Dco(params)
+    pvt = figure["pvt"]
+    step = (dco.frequency_hz(pvt, 31, 8) - dco.frequency_hz(pvt, 0, 8)) / 31
+    wanted = step / params.f_target_hz / params.f_ref_hz / params.tdc_step_s
+    assert figure["acq_loop_gain"] == pytest.approx(wanted, rel=1e-9)
+    assert 0.2 < wanted < 0.7
+
+
+# CHECKS
+def test_start_gain_outside_its_window_fails_either_side(params):
+    gain = margin.measured(params)["gain"]
+    for factor, ok in ((0.3, False), (1.0, True), (3.0, False)):
+        settings = with_settings(start_gain=logic.gain_word(factor * gain))
+        assert by_name(margin.checks(params, settings))["start_gain_ratio"].ok is ok, factor
+
+
+def test_acq_units_away_from_the_mean_fails_either_side(params):
+    mean = margin.measured(params)["acq_units_mean"]
+    for offset, ok in ((-0.5, False), (0.0, True), (0.5, False)):
+        settings = with_settings(acq_units=round((mean + offset) * (1 << sq.UNITS_FRAC)))
+        assert by_name(margin.checks(params, settings))["acq_units_error"].ok is ok, offset
+
+
+def test_ramp_rate_that_runs_trk_into_the_rail_fails(params):
+    found = by_name(margin.checks(margin.with_tank(params, unit_scale=0.3)))
+    assert not found["ramp_headroom_units"].ok
+    assert found["ramp_headroom_units"].value < 0
+
+
+def test_gain_range_must_enclose_g_by_its_margin(params):
+    gain = margin.measured(params)["gain"]
+    settings = with_settings(gain_max=logic.gain_word(1.5 * gain), gain_min=logic.gain_word(0.8 * gain))
+    found = by_name(margin.checks(params, settings))
+    assert not found["gain_max_ratio"].ok and not found["gain_min_ratio"].ok
+
+
+def test_garbled_inputs_fail(params):
+    with pytest.raises(margin.MarginError):
+        margin.with_tank(params, float("nan"))
+    with pytest.raises(margin.MarginError):
+        margin.with_tank(params, unit_scale=0.0)
+    settings = sq.default_settings()
+    del settings["acq_units"]
+    with pytest.raises(margin.MarginError):
+        margin.checks(params, settings)
+    with pytest.raises(plant.PlantError):
+        margin.with_tank(params, -2 * params.c_max_f)
+    flat = copy.deepcopy(params)
+    flat.c_trk_f = [0.0] * len(params.c_trk_f)
+    with pytest.raises(margin.MarginError):
+        margin.measured(flat)
+
+
+# DESIGN VALUES AT THE MODEL'S CORNERS
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_design_values_hold_at_the_measured_gain(corner):
+    params = plant.Parameters.for_corner(corner)
+    missed = [f"{check.name} = {check.value:.3g}" for check in margin.checks(params) if not check.ok]
+    assert not missed, missed
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_sequences_hold_with_60_ff_more_a_side(corner):
+    params = margin.with_tank(plant.Parameters.for_corner(corner), 60e-15)
+    assert all(check.ok for check in margin.checks(params))
+    figures = margin.sequence_figures(params)
+    assert figures["cal_fail"] == 0
+    assert figures["cold_start_us"] < 5 and figures["relock_us"] < 1
+    pvt, acq = lock.lock_codes(params)
+    assert abs(figures["normalised_gain"] / lock.normalised_gain(params, pvt, acq) - 1) < 0.15
