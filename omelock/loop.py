@@ -21,6 +21,7 @@ ACQ_BITS = 5
 TRK_UNITS = 16
 TDC_STAGES = 32
 STEP = 1 / F_TARGET / 50  # trap, 50 steps a DCO cycle
+CENTRAL_STAGES = (8, 24)
 
 
 class LoopError(RuntimeError):
@@ -204,6 +205,15 @@ def fit_tracking(counts, frequencies):
     if first <= 0:
         raise LoopError("the tracking bank does not raise the frequency")
     return zero, first, second
+
+
+def tracking_unit(tracking, units=TRK_MID):
+    """Frequency step of one tracking unit at a code, the slope of the quadratic fit there."""
+    _, first, second = tracking
+    slope = first + 2 * second * units
+    if slope <= 0:
+        raise LoopError(f"the tracking bank does not raise the frequency at {units} units")
+    return slope
 
 
 # EDGE ANALYSIS
@@ -525,7 +535,17 @@ def tdc_transfer(corner):
     from omelock import tdc
     result = tdc.transfer(corner.header, corner.netlist, corner.vdd, corner.folder / "tdc")
     return {"tdc_step_ps": result["step_s"] * 1e12, "tdc_transfer_offset_ps": result["offset_s"] * 1e12,
-            "tdc_cpu_s": result["cpu_s"]}
+            "tdc_central_step_ps": central_step_s(result["thresholds_s"]) * 1e12, "tdc_cpu_s": result["cpu_s"]}
+
+
+def central_step_s(thresholds):
+    """Mean TDC step of stages 8 to 24, the part of the line that the normalisation ramps cross."""
+    if len(thresholds) != TDC_STAGES or not all(np.isfinite(thresholds)):
+        raise LoopError("the TDC transfer gives no full set of thresholds")
+    step = (thresholds[CENTRAL_STAGES[1]] - thresholds[CENTRAL_STAGES[0]]) / (CENTRAL_STAGES[1] - CENTRAL_STAGES[0])
+    if step <= 0:
+        raise LoopError("the central TDC thresholds do not rise")
+    return step
 
 
 # TEN CYCLES ON TRANSISTORS
@@ -800,9 +820,9 @@ HELD_CYCLES = 16
 LOCK_WINDOW_STEPS = 2
 
 
-def loop_gain(first, tdc_step_s):
+def loop_gain(unit_hz, tdc_step_s):
     """G = 1/s, with s the drift per reference cycle, in TDC steps, that one tracking unit causes."""
-    drift = first / F_TARGET / F_REF
+    drift = unit_hz / F_TARGET / F_REF
     return tdc_step_s / drift
 
 
@@ -824,10 +844,13 @@ def main():
         counts = [0, TRK_MID, TRK_UNITS]
         tracking = fit_tracking(counts, [dco_frequency(corner, pvt, acq, count) for count in counts])
         figures.update(transfer.result())
+    unit = tracking_unit(tracking)
     figures.update(dco_pvt=pvt, dco_acq=acq, dco_f_mid_ghz=np.polyval(tracking[::-1], TRK_MID) / 1e9,
-                   dco_trk_unit_mhz=tracking[1] / 1e6, dco_cpu_s=child_cpu() - started - figures["tdc_cpu_s"])
+                   dco_trk_unit_mhz=unit / 1e6, dco_cpu_s=child_cpu() - started - figures["tdc_cpu_s"])
     tdc_step_s = figures["tdc_step_ps"] * 1e-12
-    preset = Preset(pvt, acq, loop_gain(tracking[1], tdc_step_s), TDC_ONES_EARLY)
+
+    # G is set where normalisation would land it: the unit at mid code over the central TDC step.
+    preset = Preset(pvt, acq, loop_gain(unit, figures["tdc_central_step_ps"] * 1e-12), TDC_ONES_EARLY)
     figures["gain"] = preset.gain
 
     # The two loop runs share nothing but the preset, so they run side by side in their own files.

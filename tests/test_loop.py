@@ -30,6 +30,37 @@ def test_tracking_fit_recovers_gain():
         loop.fit_tracking([8, 8, 8], [7.4e9] * 3)
 
 
+def test_tracking_unit_is_the_slope_at_mid_code():
+    tracking = loop.fit_tracking([0, 8, 16], [7.4e9 + 0.5e6 * c - 1e4 * c * c for c in (0, 8, 16)])
+    assert loop.tracking_unit(tracking) == pytest.approx(0.5e6 - 16 * 1e4, rel=1e-6)
+    assert loop.tracking_unit(tracking, 0) == pytest.approx(0.5e6, rel=1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.tracking_unit(tracking, 30)
+
+
+def test_central_step_takes_stages_8_to_24():
+    thresholds = [-16e-12 + 1e-12 * stage for stage in range(32)]
+    thresholds[31] += 20e-12
+    thresholds[0] -= 20e-12
+    assert loop.central_step_s(thresholds) == pytest.approx(1e-12, rel=1e-9)
+    wide = [value * 2 for value in thresholds]
+    assert loop.central_step_s(wide) == pytest.approx(2e-12, rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.central_step_s(thresholds[:31])
+    with pytest.raises(loop.LoopError):
+        loop.central_step_s(thresholds[:31] + [float("nan")])
+    with pytest.raises(loop.LoopError):
+        loop.central_step_s(list(reversed(thresholds)))
+
+
+def test_loop_gain_is_the_step_over_the_drift_of_one_unit():
+    unit, step = 1.0e6, 7e-12
+    drift = unit / loop.F_TARGET / loop.F_REF
+    assert loop.loop_gain(unit, step) == pytest.approx(step / drift, rel=1e-12)
+    assert loop.loop_gain(unit / 2, step) == pytest.approx(2 * step / drift, rel=1e-12)
+    assert 6 < loop.loop_gain(unit, step) < 7
+
+
 def test_pairing_gives_late_as_positive():
     reference = np.arange(5) * 8e-9
     assert loop.pair_edges(reference, reference + 20e-12) == pytest.approx([20e-12] * 5)

@@ -7,7 +7,7 @@ import numpy as np
 from omelock import dco as dco_bench
 from omelock import loopfilter as logic
 from omelock import plant, sequence, tdc, waves
-from omelock.model import blocks, fit, lock, noise, response, spur
+from omelock.model import blocks, fit, lock, margin, noise, response, spur
 
 PARAMETER_FILE = "model_params.json"
 NOISE_PHASES = 8
@@ -277,6 +277,12 @@ def figures(params, runs, report=None):
         tdc_step_ps=params.tdc_step_s * 1e12,
         tdc_offset_ps=params.tdc_offset_s * 1e12,
     )
+
+    # DESIGN VALUES AGAINST THE MEASURED GAIN
+    checks = margin.checks(params)
+    for check in checks:
+        result[f"margin_{check.name}"] = check.value
+    result["margins_met"] = int(all(check.ok for check in checks))
 
     # JITTER
     sources = jitter_by_source(params, runs)

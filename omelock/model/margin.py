@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from omelock import loopfilter as logic
 from omelock import plant
 from omelock import sequencer as sq
-from omelock.model import estimate, lock
+from omelock.model import lock
 
 # DESIGN WINDOWS
 # The model's cold start normalised G to within 10 % and settled inside 5 us from start gains of
@@ -135,6 +135,8 @@ def checks(params, settings=None):
 # SEQUENCES ON A CHANGED TANK
 def sequence_figures(params):
     """Worst cold start and relock over the model bench's starting phases, and the G they leave."""
+    from omelock.model import estimate  # estimate prints these checks, so it imports this module first
+
     found = estimate.sequences(params)
     cold_time, cold_run = found["cold_start"]
     relock_time, _ = found["relock"]
