@@ -100,7 +100,7 @@ SETTINGS = (
     Setting("acq_integ", 24, (ACQ_UNITS_RESET << (INTEG_FRAC + lf.GAIN_FRAC - UNITS_FRAC)) // lf.GAIN_RESET, 0,
             INTEG_MAX),
     Setting("narrow_delay", 8, 16, 0, 255),
-    Setting("start_gain", 16, lf.GAIN_RESET, 1, 0xFFFF),
+    Setting("start_gain", 16, lf.gain_word(8.0), 1, 0xFFFF),
 )
 SETTING_INDEX = {setting.name: index for index, setting in enumerate(SETTINGS)}
 

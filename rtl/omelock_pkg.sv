@@ -216,7 +216,7 @@ package omelock_pkg;
     BandMid,          // stored_acq
     24'd104886,       // acq_integ, 2.8 units at G = 7
     8'd16,            // narrow_delay
-    GainReset         // start_gain
+    16'd2048          // start_gain, 8.0
   };
 
   // A written setting is cut to its width, then clamped into these bounds.

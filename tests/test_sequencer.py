@@ -100,7 +100,7 @@ def start(controller=None):
 def test_start_waits_16_cycles_with_mid_codes():
     controller = start()
     assert (controller.state, controller.pvt, controller.acq, controller.trk_code) == (sq.START, 16, 16, 8)
-    assert controller.gain == lf.gain_word(7.0)
+    assert controller.gain == lf.gain_word(8.0)
     for _ in range(15):
         controller.cycle(MID)
         assert controller.state == sq.START
@@ -447,7 +447,7 @@ def test_code_writes_are_refused_while_the_sequencer_runs():
     controller = start()
     for addr in (lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ):
         write(controller, addr, 3)
-    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(7.0), 0, 16, 16)
+    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(8.0), 0, 16, 16)
     write(controller, lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD))
     assert controller.state == sq.IDLE
     write(controller, lf.ADDR_PVT, 3)

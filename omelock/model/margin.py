@@ -9,14 +9,16 @@ from omelock import sequencer as sq
 from omelock.model import lock
 
 # DESIGN WINDOWS
-# The model's cold start normalised G to within 10 % and settled inside 5 us from start gains of
-# 0.45 to 3.7 times the true G at tt, ss and ff, so the reset start gain keeps a factor 2 either way.
-START_GAIN_WINDOW = (0.5, 2.0)
+# The model's cold start normalised G to within 10 % of the central-step G and settled inside 5 us
+# from start gains of 0.5 to 2.8 times the true G at tt, ss and ff; the window keeps a factor 1.4 of that.
+START_GAIN_WINDOW = (0.7, 2.0)
 GAIN_RANGE_MARGIN = 2.0        # GAIN_MIN and GAIN_MAX this far outside every measured G
 ACQ_UNITS_TOLERANCE = 0.25     # tracking units between ACQ_UNITS and the bank's mean step
 DRIFT_SPARE_UNITS = 1.0        # beyond half the largest ACQ step, so an ACQ step in lock never chatters
 ACQ_LOOP_GAIN_MAX = 0.7        # type-I acquisition with one cycle of latency is unstable at 1
 BAND_DRIFT_STEPS = 2.0         # TDC steps that half the smallest PVT step drifts over a band window
+CENTRAL_STAGES = (8, 24)       # the part of the TDC line that the normalisation ramps cross
+START_GAIN_FACTORS = (0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 
 
 class MarginError(ValueError):
@@ -77,11 +79,14 @@ def measured(params):
     pvt_steps = bank_steps_hz(params, "pvt", pvt, acq)
     acq_mean = sum(acq_steps) / len(acq_steps)
     drift_per_hz = 1 / params.f_target_hz / params.f_ref_hz
+    thresholds = params.tdc_thresholds_s
+    central_step = (thresholds[CENTRAL_STAGES[1]] - thresholds[CENTRAL_STAGES[0]]) / (CENTRAL_STAGES[1] - CENTRAL_STAGES[0])
     return {
         "pvt": pvt,
         "acq": acq,
         "unit_hz": unit,
         "gain": 1 / lock.drift_per_unit(params, unit),
+        "gain_central": central_step / (unit * drift_per_hz),
         "acq_units_mean": acq_mean / unit,
         "acq_units_min": min(acq_steps) / unit,
         "acq_units_max": max(acq_steps) / unit,
@@ -144,6 +149,23 @@ def sequence_figures(params):
             "cal_fail": int(cold_run.cal_fail)}
 
 
+def start_gain_sweep(params, factors=START_GAIN_FACTORS):
+    """Cold start with START_GAIN at each factor of the true G: settled time and G over the central-step G."""
+    from omelock.model import estimate
+
+    figure = measured(params)
+    rows = []
+    for factor in factors:
+        def run(parameters, start_phase_s, seed):
+            controller = sq.Sequencer()
+            controller.settings = dict(controller.settings, start_gain=logic.gain_word(factor * figure["gain"]))
+            return estimate.sequence.cold_start(parameters, start_phase_s, seed, controller=controller)
+
+        time, result = estimate.slowest(run, params)
+        rows.append((factor, time, result.gain[-1] / figure["gain_central"], int(result.cal_fail)))
+    return rows
+
+
 def loop_figures(params, gain):
     quantised = lock.quantised_figures(params, gain=gain)
     return {"bandwidth_mhz": lock.worst_bandwidth(quantised) / 1e6,
@@ -157,6 +179,7 @@ def main():
     parser.add_argument("--unit-scale", type=float, default=1.0)
     parser.add_argument("--bank-scale", type=float, default=1.0)
     parser.add_argument("--loop", action="store_true", help="also the quantised loop's bandwidth and peaking")
+    parser.add_argument("--start-gains", action="store_true", help="also cold starts over a range of START_GAIN")
     args = parser.parse_args()
     failed = False
     for corner in args.corners:
@@ -174,6 +197,10 @@ def main():
                       f"{'met' if check.ok else 'MISSED'}")
             runs = sequence_figures(params)
             print("  " + ", ".join(f"{name} = {value:.4g}" for name, value in runs.items()))
+            if args.start_gains:
+                for factor, time, ratio, fail in start_gain_sweep(params):
+                    print(f"  START_GAIN {factor:g} G: cold_start_us = {time * 1e6:.4g}, "
+                          f"G over the central-step G = {ratio:.3f}, cal_fail = {fail}")
             if args.loop:
                 print("  " + ", ".join(f"{name} = {value:.4g}"
                                        for name, value in loop_figures(params, runs["normalised_gain"]).items()))

@@ -95,6 +95,6 @@ Each setting is reached by writing its index to SEQ_INDEX and then reading or wr
 | 22 | STORED_ACQ | 5 | 16 | 0 to 31 | ACQ code of the relock |
 | 23 | ACQ_INTEG | 24 | 104886 | 0 to 8388607 | I of one ACQ step, Q6.18 (2.8 units at G = 7) |
 | 24 | NARROW_DELAY | 8 | 16 | 0 to 255 | wide-gear cycles after the unwind |
-| 25 | START_GAIN | 16 | 1792 (7.0) | 1 to 65535 | G loaded by the cold start |
+| 25 | START_GAIN | 16 | 2048 (8.0) | 1 to 65535 | G loaded by the cold start |
 
-The sequencer writes STORED_PVT, STORED_ACQ and ACQ_INTEG itself as it runs, and a bench may preset them for a relock from idle. GAIN and START_GAIN reset to 7.0, the middle of the G that the model's corners measure, so that a bench that tracks by hand and the cold start both begin near the loop gain. Benches that know their plant write GAIN (the loop bench writes 1/s from its own DCO and TDC runs). The reset values of GAIN, START_GAIN, GAIN_MIN, GAIN_MAX, ACQ_UNITS, DRIFT_UNITS, RAIL_MARGIN and the ramp rates are held to the measured figures by omelock.model.margin, whose windows are given in the model note.
+The sequencer writes STORED_PVT, STORED_ACQ and ACQ_INTEG itself as it runs, and a bench may preset them for a relock from idle. GAIN resets to 7.0, the middle of the G that the model's corners measure (5.2 to 9.5), so that a bench that tracks by hand begins near the loop gain. The cold start loads START_GAIN, 8.0, which sits in the middle of the start gains from which normalisation lands (0.5 to 2.8 times the true G). Benches that know their plant write GAIN (the loop bench writes 1/s from its own DCO and TDC runs). The reset values of GAIN, START_GAIN, GAIN_MIN, GAIN_MAX, ACQ_UNITS, DRIFT_UNITS, RAIL_MARGIN and the ramp rates are held to the measured figures by omelock.model.margin, whose windows are given in the model note.
