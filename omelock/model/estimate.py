@@ -343,7 +343,7 @@ def figures(params, runs, report=None):
         runs.setdefault("unmeasured", []).append(f"no wander in lock: {error}")
 
     # SPUR
-    level, frequency, _ = spur.largest_spur(params)
+    level, frequency, _ = spur.largest_spur(params, gain=gain)
     result.update(ref_spur_dbc=level, ref_spur_offset_mhz=frequency / 1e6)
 
     result["model_cpu_s"] = runs["cpu_runs_s"] + cpu_seconds() - started

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from omelock import loopfilter as logic
 from omelock import plant
 from omelock import sequencer as sq
-from omelock.model import lock
+from omelock.model import lock, spur
 
 # DESIGN WINDOWS
 # The model's cold start normalised G to within 10 % of the central-step G and settled inside 5 us
@@ -168,8 +168,9 @@ def start_gain_sweep(params, factors=START_GAIN_FACTORS):
 
 def loop_figures(params, gain):
     quantised = lock.quantised_figures(params, gain=gain)
+    level, _, _ = spur.largest_spur(params, gain=gain)
     return {"bandwidth_mhz": lock.worst_bandwidth(quantised) / 1e6,
-            "peaking_db": max(item[2] for item in quantised)}
+            "peaking_db": max(item[2] for item in quantised), "ref_spur_dbc": level}
 
 
 def main():

@@ -24,7 +24,7 @@ def sideband_dbc(amplitude_s, f_out):
     return 20 * math.log10(max(beta / 2, 1e-30))
 
 
-def largest_spur(params, positions=lock.POSITIONS, cycles=8192):
+def largest_spur(params, positions=lock.POSITIONS, cycles=8192, gain=None):
     """Largest tone of the FDIV edge in lock, over the positions, with every random source off.
 
     The loop settles into limit cycles at sub-multiples of fR; the tone is read once a reference
@@ -35,7 +35,7 @@ def largest_spur(params, positions=lock.POSITIONS, cycles=8192):
     f_out = params.f_target_hz / 2
     worst = None
     for position in positions:
-        trace = lock.wander(quiet, position, cycles=cycles)
+        trace = lock.wander(quiet, position, cycles=cycles, gain=gain)
         frequency, amplitude = tone_amplitudes(trace.fdiv_s)
         index = np.argmax(amplitude[2:]) + 2
         level = sideband_dbc(amplitude[index], f_out)

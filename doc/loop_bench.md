@@ -6,7 +6,7 @@ The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one c
 
 1. **DCO search.** The deck is the top level less its reference path (retime, div30, TDC and their wires), cut out of cells/omelock.spice when the bench runs, so the bias block, bank drivers, DCO, div2 and all ten c2c load each other exactly as in the top level, and the lane outputs carry the same sampler fixtures as in the transistor run. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of the tank from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
 2. **TDC transfer.** The TDC module's own transfer run (omelock.tdc.transfer) drives the TDC cell as the top level does, FREF through kit inverters and FDIV through a copy of div30's output stage, each with the top level's wire, and gives the step dt and the boundary between 16 and 17 ones.
-3. **Gain word.** G = dt / s, where s is the phase drift a reference cycle that one tracking unit causes at the fitted gain. dt is the measured step until gain normalisation is built.
+3. **Gain word.** G = dt / s, set where gain normalisation would land it. s is the phase drift a reference cycle that one tracking unit causes, with the unit taken as the slope of the tracking fit at TRK 8, and dt is the mean step of TDC stages 8 to 24 from the transfer run, the part of the line that the normalisation ramps cross (see the design note on the gain word).
 4. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is written with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts three measured TDC steps late. The run lasts 104 reference cycles.
 5. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures and the co-simulated logic, described below.
 
@@ -63,8 +63,8 @@ Both loop runs read the TDC word as the logic samples it, just before each FREF 
 | realigned_error_ps | transistors | FDIV - FREF at edge 5, the first realigned FDIV edge |
 | power_mw | transistors | supply power in lock |
 | model_error_pct | transistors and model | see the model comparison |
-| dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes and the fitted tracking gain |
-| tdc_step_ps, tdc_transfer_offset_ps | TDC transfer | step and 16/17 boundary |
+| dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes, frequency and tracking unit at TRK 8 |
+| tdc_step_ps, tdc_central_step_ps, tdc_transfer_offset_ps | TDC transfer | least-squares step, mean step of stages 8 to 24, and 16/17 boundary |
 | gain | | G written to the logic |
 | dco_cpu_s, tdc_cpu_s, settle_cpu_s, transistor_cpu_s | each run | CPU time of the ngspice runs |
 

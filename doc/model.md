@@ -70,11 +70,25 @@ bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, th
 
 cold_start_us and relock_us call omelock.sequence.cold_start and relock from four starting phases of FREF, the worst taken, and print the cycles spent in each step of the sequence. A run that does not settle prints its own length and NAME_settled = 0.
 
-ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
+ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions and at the same G as the bandwidth, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
 
-## Use from the loop bench
+## Design values against the measured gain
 
-The loop bench calls the same functions: `blocks.Corner.from_environment`, `estimate.block_runs` and `estimate.parameters` for the block runs and the fitted `plant.Parameters`, `lock.lock_codes` for the codes nearest 7.5 GHz at mid tracking code, and `lock.normalised_gain` for G.
+Every reset value of the sequencer that depends on the DCO is held to the figures fitted at each corner by omelock.model.margin. The model bench prints each check as margin_NAME and margins_met, and tests/test_model_margin.py runs the same checks on the committed parameter files, so a `make model` that moves a figure out of its window fails `make test`. The figures are taken at the lock codes, with G = 1/s and s the drift a reference cycle of one tracking unit in mean TDC steps.
+
+| Setting | Reset | Figure it depends on | Held to |
+|---|---|---|---|
+| START_GAIN | 8.0 | G | 0.7 to 2.0 times G |
+| GAIN_MIN, GAIN_MAX | 2.0, 64.0 | G | at most G/2, at least 2G |
+| ACQ_UNITS | 2.8 | mean ACQ step over the bank, in tracking units | within 0.25 units |
+| DRIFT_UNITS | 5 | largest ACQ step | at least half of it plus one unit, and at most 8 - RAIL_MARGIN |
+| RAMP_RATE, UNWIND_RATE, RAIL_MARGIN | 0.14, 0.18, 2 | G, largest ACQ step | 0.18 G plus half the largest ACQ step at most 8 - RAIL_MARGIN units |
+| type-I acquisition (one ACQ step a TDC step) | | mean ACQ step's drift a cycle over the TDC step | at most 0.7 |
+| BAND_WINDOW | 2 | smallest PVT step | half of it drifts at least 2 TDC steps over the window |
+
+The START_GAIN window comes from cold starts with START_GAIN swept from 0.25 to 4 times G (`python3 -m omelock.model.margin --start-gains`, model, committed parameter files). From 0.5 to 2.8 times G every corner settled within 3.7 us with G within 10 % of the G of the central TDC steps, and the window keeps a factor 1.4 inside that. GAIN itself resets to 7.0, the middle of the measured G, for benches that track by hand. It is not held to a window, since no single value lies within 0.80 to 1.34 of G at every corner, so such a bench writes G. ACQ_UNITS was 3.5, from the first cut's 0.85 MHz unit. The fitted corners give 2.6 to 2.9 (see the note on the ACQ step in lock).
+
+The loop bench uses only `blocks.Corner` from here. It finds its codes and G from its own DCO search and TDC transfer.
 
 ## Results
 
