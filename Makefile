@@ -59,6 +59,15 @@ loop: cosim
 logic:
 	$(PYTHON) -m omelock.logic_bench
 
+# LAYOUT
+# The DCO core is drawn from its script and extracted where the configurations read it.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+layout:
+	$(KLAYOUT) -r layout/dco.py
+	signoff extract signoff/dco.toml dco
+
 # SIGN-OFF
 signoff: cosim
 	signoff run $(CONFIG)
