@@ -68,6 +68,9 @@ layout:
 	$(KLAYOUT) -r layout/dco.py
 	signoff extract signoff/dco.toml dco
 
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
 # SIGN-OFF
 signoff: cosim
 	signoff run $(CONFIG)
