@@ -101,6 +101,14 @@ def test_ramp_rate_that_runs_trk_into_the_rail_fails(params):
     assert found["ramp_headroom_units"].value < 0
 
 
+def test_wide_gear_kick_scales_with_g(params):
+    base = by_name(margin.checks(params))["wide_step_units"]
+    finer = by_name(margin.checks(margin.with_tank(params, unit_scale=0.25)))["wide_step_units"]
+    assert base.value == pytest.approx(3 * 0.14 * margin.measured(params)["gain"], rel=1e-3)
+    assert finer.value == pytest.approx(4 * base.value, rel=0.03)
+    assert base.ok and not finer.ok
+
+
 def test_gain_range_must_enclose_g_by_its_margin(params):
     gain = margin.measured(params)["gain"]
     settings = with_settings(gain_max=logic.gain_word(1.5 * gain), gain_min=logic.gain_word(0.8 * gain))

@@ -17,6 +17,7 @@ ACQ_UNITS_TOLERANCE = 0.25     # tracking units between ACQ_UNITS and the bank's
 DRIFT_SPARE_UNITS = 1.0        # beyond half the largest ACQ step, so an ACQ step in lock never chatters
 ACQ_LOOP_GAIN_MAX = 0.7        # type-I acquisition with one cycle of latency is unstable at 1
 BAND_DRIFT_STEPS = 2.0         # TDC steps that half the smallest PVT step drifts over a band window
+WIDE_STEP_STEPS = 3            # phase error that the wide gear must take without touching a rail
 CENTRAL_STAGES = (8, 24)       # the part of the TDC line that the normalisation ramps cross
 START_GAIN_FACTORS = (0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
 
@@ -110,6 +111,7 @@ def settings_values(settings=None):
         "drift_units": settings["drift_units"],
         "rail_margin": settings["rail_margin"],
         "band_window": settings["band_window"],
+        "alpha_wide": logic.LoopLogic().alpha_wide / (1 << logic.COEF_FRAC),
         "ramp_rate": settings["ramp_rate"] / (1 << sq.RATE_FRAC),
         "unwind_rate": settings["unwind_rate"] / (1 << sq.RATE_FRAC),
     }
@@ -132,6 +134,7 @@ def checks(params, settings=None):
         Check("drift_units_headroom", half_bank - value["rail_margin"] - value["drift_units"], 0.0, math.inf),
         Check("ramp_headroom_units",
               half_bank - value["rail_margin"] - largest_rate * gain - figure["acq_units_max"] / 2, 0.0, math.inf),
+        Check("wide_step_units", WIDE_STEP_STEPS * value["alpha_wide"] * gain, 0.0, half_bank - value["rail_margin"]),
         Check("acq_loop_gain", figure["acq_loop_gain"], 0.0, ACQ_LOOP_GAIN_MAX),
         Check("band_drift_steps", value["band_window"] * figure["band_drift_steps"], BAND_DRIFT_STEPS, math.inf),
     ]
