@@ -89,6 +89,28 @@ Every reset value of the sequencer that depends on the DCO is held to the figure
 
 The START_GAIN window comes from cold starts with START_GAIN swept from 0.25 to 4 times G (`python3 -m omelock.model.margin --start-gains`, model, committed parameter files). From 0.5 to 2.8 times G every corner settled within 3.7 us with G within 10 % of the G of the central TDC steps, and the window keeps a factor 1.4 inside that. GAIN itself resets to 7.0, the middle of the measured G, for benches that track by hand. It is not held to a window, since no single value lies within 0.80 to 1.34 of G at every corner, so such a bench writes G. ACQ_UNITS was 3.5, from the first cut's 0.85 MHz unit. The fitted corners give 2.6 to 2.9 (see the note on the ACQ step in lock).
 
+## Tank capacitance and bank scale
+
+Before the drawn DCO was extracted we checked how far the design holds when the fitted tank changes (`python3 -m omelock.model.margin --loop`, model, on the parameter files of the schematic from the `make model` run below). Capacitance added on the tank nodes moves the lock codes but hardly the tracking unit at 7.5 GHz, since the total capacitance at the lock frequency stays the same, so G and the loop figures move little.
+
+| Corner, added a side | PVT, ACQ at lock | G after normalisation | Cold start (us) | Relock (us) | Bandwidth (MHz) | Peaking (dB) | Spur (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt, 0 | 17, 21 | 6.27 | 3.536 | 0.120 | 6.54 | 0.85 | -47.7 |
+| tt, 30 fF | 21, 5 | 6.23 | 3.512 | 0.152 | 6.57 | 0.88 | -44.4 |
+| tt, 60 fF | 24, 4 | 6.19 | 3.520 | 0.144 | 6.54 | 0.84 | -44.9 |
+| ss, 0 | 20, 11 | 8.84 | 3.560 | 0.136 | 6.02 | 0.99 | -47.1 |
+| ss, 30 fF | 23, 6 | 8.83 | 3.560 | 0.088 | 5.89 | 1.14 | -47.1 |
+| ss, 60 fF | 26, 0 | 8.42 | 3.720 | 0.104 | 5.76 | 1.09 | -47.1 |
+| ff, 0 | 17, 2 | 4.67 | 3.504 | 0.168 | 5.95 | 0.60 | -45.4 |
+| ff, 30 fF | 19, 20 | 4.72 | 3.504 | 0.152 | 6.05 | 0.63 | -43.9 |
+| ff, 60 fF | 22, 24 | 4.73 | 3.528 | 0.160 | 6.07 | 0.60 | -41.9 |
+
+Every design check held in all nine cases. The same command with the banks scaled instead (`--unit-scale`, `--bank-scale`, no added capacitance) gave:
+- tracking unit 0.7 to 1.5 times: every cold start and relock settled (3.49 to 3.62 us and 0.10 to 0.17 us). The checks flag ACQ_UNITS once the unit moves by about 10 %, START_GAIN at ss from 0.8 times down and at ff at 1.5 times, GAIN_MIN at ff at 1.5 times, and the ramp headroom at ss from 0.8 times down;
+- PVT and ACQ banks 0.8 and 1.25 times: every cold start settled and ACQ_UNITS is flagged. At ss with 0.8 times the lock codes put ACQ on its top rail (PVT 24, ACQ 31), and three of four relocks fell back to a cold start, because recapture moves ACQ from the stored code and cannot pass the rail.
+
+ACQ_UNITS is therefore the first value to follow the extracted figures, and START_GAIN the next if the unit moves by more than about 20 %.
+
 The loop bench uses only `blocks.Corner` from here. It finds its codes and G from its own DCO search and TDC transfer.
 
 ## Results
