@@ -10,7 +10,7 @@ from omelock.model import lock, spur
 
 # DESIGN WINDOWS
 # The model's cold start normalised G to within 10 % of the central-step G and settled inside 5 us
-# from start gains of 0.5 to 2.8 times the true G at tt, ss and ff; the window keeps a factor 1.4 of that.
+# from start gains of 0.5 to 2.8 times the true G at tt, ss and ff. The window keeps a factor 1.4 inside that.
 START_GAIN_WINDOW = (0.7, 2.0)
 GAIN_RANGE_MARGIN = 2.0        # GAIN_MIN and GAIN_MAX this far outside every measured G
 ACQ_UNITS_TOLERANCE = 0.25     # tracking units between ACQ_UNITS and the bank's mean step
