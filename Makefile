@@ -4,7 +4,7 @@ BLOCK_BENCHES := bias dco tdc tdc_far div2 div30
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup test cosim cosim-smoke benches model loop logic signoff pending clean
+.PHONY: setup test cosim cosim-smoke benches model loop crossings logic signoff pending clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,29 @@ model:
 
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench runs once at each crossing of the specification's ranges, in a folder
+# of its own. A missed row makes signoff sim exit non-zero, which is a result to record, so every run
+# goes on. A run whose log holds no figure line did not simulate, and fails the target at the end.
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_cold ff_hot ff_slow_passives ss_fast_passives
+CROSSING_BENCHES := div30 dco tdc tdc_far div2 bias
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	@status=0; for log in $(CROSSING_LOGS); do \
+		grep -hE "^[a-z0-9_]+ [a-z_]+: [a-z0-9_]+=" $$log || { echo "$$log: no figures"; status=1; }; \
+	done; exit $$status
+
+# The divider's sampled row is left out, and the crossing configuration judges its nominal run.
+# Every block runs as its schematic, the drawn DCO too.
+build/crossings/%.log: FORCE
+	mkdir -p build/crossings
+	signoff sim $(CROSSING_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--samples 0 --schematic -j 1 --out build/crossings/$* > $@ 2>&1; echo "exit status $$?" >> $@
+
+FORCE:
 
 # LOGIC
 logic:
