@@ -5,8 +5,6 @@ xmt tail itail vss vss sg13_lv_nmos w=144u l=0.5u ng=72 as=27.98p ad=27.36p ps=1
 * CROSS-COUPLED PAIR
 xm1 outp outn tail vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190.4u               ; gm near 19 mS at 1.8 mA for a start-up margin of 3 at ss
 xm2 outn outp tail vss sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190.4u               ; matches xm1
-* FIXED CAPACITANCE
-xcf outp outn cap_cmim w=4.03u l=4.03u                                                                   ; trims the top of the range to 8.2 GHz at tt
 * PVT BANK
 * LOCAL BUFFERS
 * The three large bits drive their switch gates from a local buffer, so the gate edge does not wait

@@ -75,8 +75,8 @@ def shapes_of(cell, layer):
 def via_array(layer, x0, y0, x1, y1, size, pitch):
     columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
     rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - size - (columns - 1) * pitch) / 2
-    bottom = (y0 + y1 - size - (rows - 1) * pitch) / 2
+    left = snap((x0 + x1 - size - (columns - 1) * pitch) / 2)
+    bottom = snap((y0 + y1 - size - (rows - 1) * pitch) / 2)
     for i in range(columns):
         for j in range(rows):
             cut(layer, left + i * pitch + size / 2, bottom + j * pitch + size / 2, size)
@@ -162,7 +162,8 @@ def mos(kind, x, y, w, l, ng, gate, rail=None, rail_y=None):
             box("metal1", s[0], min(s[1], rail_y), s[2], max(s[3], rail_y))
         else:
             cx = (s[0] + s[2]) / 2
-            box("metal1", cx - 0.155, middle - 0.155, cx + 0.155, middle + 0.155)
+            pad = 0.105 if s[3] - s[1] >= 0.6 else 0.155
+            box("metal1", cx - pad, middle - 0.155, cx + pad, middle + 0.155)
             cut("via1", cx, middle, 0.19)
             linked.append(cx)
     if linked:
@@ -361,54 +362,66 @@ def bank_row(y0, bit):
 
 # TRACKING UNIT
 
-def tracking_row(y0, unit):
-    """Varactor pair on the axis with its bias pull-ups and coupling MIMs."""
+def tracking_row(y0, units):
+    """Two tracking units: varactor pairs about the axis, bias pull-ups and stacked coupling MIMs."""
     rail(y0, "vss")
     nmos_top = y0 + 0.6 + 0.9
     pmos_base = nmos_top + FACING
     vdd_y = pmos_base + size("pmos", 0.15, 0.5, 1)[1] + 0.40
     rail(vdd_y, "vdd")
     box("nwell", -RAIL_X - 0.3, nmos_top + FACING - 0.31, RAIL_X + 0.3, vdd_y + 1.24)
-    x_node = 2.8
-    taps = {}
-    mids, pull_gates = [], []
-    for sign in (-1, 1):
-        w_n, h_n = size("nmos", 0.15, 0.13, 1)
-        w_p, h_p = size("pmos", 0.15, 0.5, 1)
-        x_n = -0.6 - w_n if sign < 0 else 0.6
-        x_p = -0.6 - w_p if sign < 0 else 0.6
-        n = mos("nmos", x_n, nmos_top - h_n, 0.15, 0.13, 1, "top")
-        p = mos("pmos", x_p, pmos_base, 0.15, 0.5, 1, "bottom", rail=0, rail_y=vdd_y + 0.5)
-        mids.append(n["mid"])
-        pull_gates.append(p["gate"])
-        gate_vias(p)
-        g = n["gate"]
-        to_strap(g, sign * x_node, "metal1")
-        taps[sign] = to_strap(p["mid"], sign * x_node, "metal2")
-        taps[sign, "low"] = (g[1] + g[3]) / 2
+    plate = TRACKING_MIM + 1.2
+    centres = (y0 + 0.5 + plate / 2, y0 + 1.5 + plate * 1.5)
+    row_top = max(vdd_y + 1.84, centres[1] + plate / 2 + 1.0)
+    w_n, h_n = size("nmos", 0.15, 0.13, 1)
+    w_p, h_p = size("pmos", 0.15, 0.5, 1)
+    pull_gates = []
 
-    # CONTROL AND BIAS
-    box("metal2", mids[0][0], mids[0][1], mids[1][2], mids[0][3])
-    label("metal2", 0.0, (mids[0][1] + mids[0][3]) / 2, f"trk{unit}")
+    # The inner unit uses the lower MIM; the outer unit's control runs on Metal4 over the inner one.
+    for index, (unit, inner, x_node) in enumerate(zip(units, (0.6, 4.0), (2.6, 6.2))):
+        mids = []
+        for sign in (-1, 1):
+            x_n = -inner - w_n if sign < 0 else inner
+            x_p = -inner - w_p if sign < 0 else inner
+            n = mos("nmos", x_n, nmos_top - h_n, 0.15, 0.13, 1, "top")
+            p = mos("pmos", x_p, pmos_base, 0.15, 0.5, 1, "bottom", rail=0, rail_y=vdd_y + 0.5)
+            mids.append(n["mid"])
+            pull_gates.append(p["gate"])
+            gate_vias(p)
+            g = n["gate"]
+            low = to_strap(g, sign * x_node, "metal1")
+            high = to_strap(p["mid"], sign * x_node, "metal2")
+
+            # COUPLING MIM
+            # The stack lands on the plate's upper part, clear of the outer unit's Metal4 control line.
+            mim(sign * SPINE_X, centres[index], TRACKING_MIM)
+            landing = centres[index] + plate / 2 - 0.6
+            stack(sign * x_node, landing, "metal3", "metal5", STRAP, STRAP)
+            box("metal5", sign * x_node, landing - STRAP / 2, sign * SPINE_X, landing + STRAP / 2)
+            strap(sign * x_node, min(low, landing), max(high, landing))
+
+        # CONTROL
+        y = (mids[0][1] + mids[0][3]) / 2
+        if index == 0:
+            box("metal2", mids[0][0], mids[0][1], mids[1][2], mids[0][3])
+            label("metal2", 0.0, y, f"trk{unit}")
+        else:
+            for m in mids:
+                stack((m[0] + m[2]) / 2, y, "metal2", "metal4", 0.5, 0.4)
+            box("metal4", mids[0][0], y - 0.2, mids[1][2], y + 0.2)
+            label("metal4", (mids[0][2] + mids[0][0]) / 2 + 1.0, y, f"trk{unit}")
+
+    # BIAS
     bias = (pull_gates[0][1], pull_gates[0][3])
-    box("metal2", pull_gates[0][0], bias[0], pull_gates[1][2], bias[1])
+    box("metal2", min(g[0] for g in pull_gates), bias[0], max(g[2] for g in pull_gates), bias[1])
     cut("via2", 0.0, sum(bias) / 2, 0.19)
-
-    # COUPLING MIMS
-    row_top = vdd_y + 1.84
-    centre = (y0 + row_top) / 2
-    for sign in (-1, 1):
-        mim(sign * SPINE_X, centre, TRACKING_MIM)
-        stack(sign * x_node, centre, "metal3", "metal5", STRAP, STRAP)
-        box("metal5", sign * x_node, centre - STRAP / 2, sign * SPINE_X, centre + STRAP / 2)
-        strap(sign * x_node, min(taps[sign, "low"], centre), max(taps[sign], centre))
     return row_top
 
 
 # CORE
 
 def core(y0):
-    """Tail mirror, cross-coupled pair and the fixed MIM."""
+    """Tail mirror and cross-coupled pair."""
     rail(y0, "vss")
 
     # TAIL MIRROR
@@ -440,6 +453,7 @@ def core(y0):
     # Each side is four 20-finger parts in two blocks; the facing gates of a block share a track.
     pair_w, pair_h = size("nmos", 40.0, 0.13, 20)
     low_base = upper_rail + 0.6 + 0.75
+    spine_start = low_base
     tail_bars = [(low_base - 0.48, low_base - 0.22)]
     blocks = []
     for block in range(2):
@@ -489,19 +503,11 @@ def core(y0):
             box("metal4", -sign * SPINE_X - SPINE_WIDTH / 2, rise, -sign * SPINE_X + SPINE_WIDTH / 2,
                 (drain[1] + drain[3]) / 2)
 
-    # FIXED MIM
-    side = FIXED_MIM
-    fixed_y = tail_bars[-1][1] + 0.6 + side / 2 + 1.0
-    plate = mim(0.0, fixed_y, side)
-    box("topmetal1", -SPINE_X, fixed_y - 0.9, 0.0, fixed_y + 0.9)
-    box("metal5", plate[2] - 0.1, fixed_y - 0.5, SPINE_X, fixed_y + 0.5)
-    stack(SPINE_X, fixed_y, "metal5", "topmetal1", SPINE_WIDTH, 1.0)
-    return plate[3] + 1.0, sum(bias) / 2
+    return tail_bars[-1][1] + 1.0, sum(bias) / 2, spine_start
 
 
 # BANKS
 
-FIXED_MIM = 4.03
 PVT = [  # MIM side, switch width and fingers, pull-down and pull-up widths, gate buffer
     {"port": "pvt0", "cap": 3.32, "w": 19.0, "ng": 10, "down": 0.2, "up": 0.15},
     {"port": "pvt1", "cap": 4.72, "w": 36.99, "ng": 18, "down": 0.4, "up": 0.2},
@@ -520,20 +526,20 @@ ACQ = [
 
 
 def main():
-    y, bias_y = core(0.0)
+    y, bias_y, spine_start = core(0.0)
     for bit in reversed(PVT):
         bit["finger"] = bit["w"] / bit["ng"]
         y = bank_row(y, bit)
     for bit in reversed(ACQ):
         bit["finger"] = bit["w"] / bit["ng"]
         y = bank_row(y, bit)
-    for unit in range(16):
-        y = tracking_row(y, unit)
+    for unit in range(8):
+        y = tracking_row(y, (unit, unit + 8))
 
     # TANK SPINES
     for sign, net in ((-1, "outp"), (1, "outn")):
-        box("topmetal1", sign * SPINE_X - SPINE_WIDTH / 2, 0.0, sign * SPINE_X + SPINE_WIDTH / 2, y)
-        label("topmetal1", sign * SPINE_X, 1.0, net)
+        box("topmetal1", sign * SPINE_X - SPINE_WIDTH / 2, spine_start, sign * SPINE_X + SPINE_WIDTH / 2, y)
+        label("topmetal1", sign * SPINE_X, spine_start + 1.0, net)
 
     # BIAS AND SUPPLY STRAPS
     box("metal3", -0.2, bias_y - 0.2, 0.2, y - 1.0)
