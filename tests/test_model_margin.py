@@ -150,3 +150,19 @@ def test_sequences_hold_with_60_ff_more_a_side(corner):
     assert figures["cold_start_us"] < 5 and figures["relock_us"] < 1
     pvt, acq = lock.lock_codes(params)
     assert abs(figures["normalised_gain"] / lock.normalised_gain(params, pvt, acq) - 1) < 0.15
+
+
+# DESIGN VALUES
+def test_design_values_centre_on_the_corners(params):
+    slow = margin.with_tank(params, unit_scale=0.5)
+    values = margin.design_values([params, slow])
+    gains = [margin.measured(item)["gain"] for item in (params, slow)]
+    assert values["gain"] == pytest.approx(math.sqrt(gains[0] * gains[1]), abs=1 / 256)
+    assert values["start_gain"] == pytest.approx(math.sqrt(1.4 * gains[0] * gains[1]), abs=1 / 256)
+    assert values == margin.design_values([slow, params])
+    means = sorted(margin.measured(item)["acq_units_mean"] for item in (params, slow))
+    assert values["acq_units"] == pytest.approx(sum(means) / 2, abs=1 / 256)
+    largest = margin.measured(slow)["acq_units_max"]
+    assert values["drift_units"] == math.ceil(largest / 2 + 1)
+    with pytest.raises(margin.MarginError):
+        margin.design_values([])

@@ -140,6 +140,29 @@ def checks(params, settings=None):
     ]
 
 
+# DESIGN VALUES FROM THE CORNERS
+def design_values(corners):
+    """Reset values centred on the figures of several corners, in the registers' units.
+
+    G is centred on a log scale, START_GAIN in the middle of its window, ACQ_UNITS between the
+    extreme means and DRIFT_UNITS just above the spare that the largest ACQ step needs.
+    """
+    if not corners:
+        raise MarginError("no corner to take design values from")
+    figures = [measured(params) for params in corners]
+    gains = [figure["gain"] for figure in figures]
+    middle = math.sqrt(min(gains) * max(gains))
+    window = math.sqrt(START_GAIN_WINDOW[0] * START_GAIN_WINDOW[1])
+    means = [figure["acq_units_mean"] for figure in figures]
+    largest = max(figure["acq_units_max"] for figure in figures)
+    return {
+        "gain": logic.gain_word(middle) / (1 << logic.GAIN_FRAC),
+        "start_gain": logic.gain_word(middle * window) / (1 << logic.GAIN_FRAC),
+        "acq_units": round((min(means) + max(means)) / 2 * (1 << sq.UNITS_FRAC)) / (1 << sq.UNITS_FRAC),
+        "drift_units": math.ceil(largest / 2 + DRIFT_SPARE_UNITS),
+    }
+
+
 # SEQUENCES ON A CHANGED TANK
 def sequence_figures(params):
     """Worst cold start and relock over the model bench's starting phases, and the G they leave."""
@@ -186,6 +209,10 @@ def main():
     parser.add_argument("--start-gains", action="store_true", help="also cold starts over a range of START_GAIN")
     args = parser.parse_args()
     failed = False
+    corners = [with_tank(plant.Parameters.for_corner(corner), 0.0, args.unit_scale, args.bank_scale)
+               for corner in args.corners]
+    print("design values centred on these corners: " + ", ".join(
+        f"{name} {value:g}" for name, value in design_values(corners).items()))
     for corner in args.corners:
         base = plant.Parameters.for_corner(corner)
         for extra in args.per_side_ff:
