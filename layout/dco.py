@@ -186,7 +186,9 @@ def gate_vias(device_drawn, pitch=2.0):
 
 
 def split(ng, most):
+    """Fingers in at most `most` a part, in an even number of parts when there are several."""
     parts = -(-ng // most)
+    parts += parts % 2 if parts > 1 else 0
     base, extra = divmod(ng, parts)
     return [base + (1 if i < extra else 0) for i in range(parts)]
 
@@ -281,16 +283,18 @@ def bank_row(y0, bit):
     widths = [size("nmos", finger * ng, 0.13, ng)[0] for ng in parts]
     half = max(widths) / 2
     x_gate, x_a, x_b = -(half + AXIS_GAP), -(half + 1.5), half + 1.5
-    a_low, b_low = None, None
 
     # SWITCH
+    # Parts alternate which node takes the Metal1 bar below and which the Metal2 bar, so that
+    # both bank nodes carry the same wiring.
+    lows = {x_a: [], x_b: []}
     for index, ng in enumerate(parts):
         base = first + index * pitch if index < len(parts) - 1 else nmos_top - finger
         d = mos("nmos", -widths[index] / 2, base, finger * ng, 0.13, ng, "top", rail=0, rail_y=base - 0.35)
-        to_strap(box("metal1", x_a, base - 0.48, d["x1"], base - 0.22), x_a, "metal1")
-        a_low = base - 0.35 if a_low is None else a_low
-        b_y = to_strap(d["mid"], x_b, "metal2")
-        b_low = b_y if b_low is None else b_low
+        below, middle = (x_b, x_a) if index % 2 else (x_a, x_b)
+        bar = box("metal1", min(below, d["x0"]), base - 0.48, max(below, d["x1"]), base - 0.22)
+        lows[below].append(to_strap(bar, below, "metal1"))
+        lows[middle].append(to_strap(d["mid"], middle, "metal2"))
         if index < len(parts) - 1:
             g = d["gate"]
             box("metal2", x_gate - 0.2, g[1] - 0.02, g[2], g[3] + 0.02)
@@ -301,6 +305,7 @@ def bank_row(y0, bit):
             gate_vias(d)
     if len(parts) > 1:
         stack(x_gate, sum(track) / 2, "metal2", "metal3", 0.4, 0.4)
+    a_low, b_low = min(lows[x_a]), min(lows[x_b])
 
     # PULL-DOWN AND PULL-UP
     taps = {}
@@ -363,7 +368,7 @@ def bank_row(y0, bit):
 # TRACKING UNIT
 
 def tracking_row(y0, units):
-    """Two tracking units: varactor pairs about the axis, bias pull-ups and stacked coupling MIMs."""
+    """Two tracking units, each side under its coupling MIM, with the bias pull-ups above."""
     rail(y0, "vss")
     nmos_top = y0 + 0.6 + 0.9
     pmos_base = nmos_top + FACING
@@ -377,12 +382,17 @@ def tracking_row(y0, units):
     w_p, h_p = size("pmos", 0.15, 0.5, 1)
     pull_gates = []
 
-    # The inner unit uses the lower MIM; the outer unit's control runs on Metal4 over the inner one.
-    for index, (unit, inner, x_node) in enumerate(zip(units, (0.6, 4.0), (2.6, 6.2))):
+    # Each unit sits under its own MIM, so its varactor gate node is one via stack. The inner unit
+    # uses the lower MIM; the outer unit's control runs on Metal4 across the inner one.
+    for index, (unit, x_node) in enumerate(zip(units, (SPINE_X - 0.6, SPINE_X + 0.6))):
         mids = []
         for sign in (-1, 1):
-            x_n = -inner - w_n if sign < 0 else inner
-            x_p = -inner - w_p if sign < 0 else inner
+            if index == 0:
+                x_n = -x_node + 0.7 if sign < 0 else x_node - 0.7 - w_n
+                x_p = -x_node + 0.7 if sign < 0 else x_node - 0.7 - w_p
+            else:
+                x_n = -x_node - 0.7 - w_n if sign < 0 else x_node + 0.7
+                x_p = -x_node - 0.7 - w_p if sign < 0 else x_node + 0.7
             n = mos("nmos", x_n, nmos_top - h_n, 0.15, 0.13, 1, "top")
             p = mos("pmos", x_p, pmos_base, 0.15, 0.5, 1, "bottom", rail=0, rail_y=vdd_y + 0.5)
             mids.append(n["mid"])
@@ -409,7 +419,7 @@ def tracking_row(y0, units):
             for m in mids:
                 stack((m[0] + m[2]) / 2, y, "metal2", "metal4", 0.5, 0.4)
             box("metal4", mids[0][0], y - 0.2, mids[1][2], y + 0.2)
-            label("metal4", (mids[0][2] + mids[0][0]) / 2 + 1.0, y, f"trk{unit}")
+            label("metal4", -SPINE_X / 2, y, f"trk{unit}")
 
     # BIAS
     bias = (pull_gates[0][1], pull_gates[0][3])
