@@ -30,6 +30,8 @@ top = layout.create_cell("dco")
 pcells = {}
 
 
+# DRAWING
+
 def snap(value):
     return round(value / GRID) * GRID
 
@@ -52,15 +54,6 @@ def label(layer, x, y, text):
     pin = layout.layer(number, 2)
     top.shapes(pin).insert(db.DBox(snap(x) - 0.1, snap(y) - 0.1, snap(x) + 0.1, snap(y) + 0.1))
     top.shapes(pin).insert(db.DText(text, db.DTrans(0, False, snap(x), snap(y))))
-
-
-def place(name, params, x, y):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    cell = pcells[key]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, False, snap(x), snap(y))))
-    return cell
 
 
 def shapes_of(cell, layer):
@@ -100,7 +93,6 @@ def stack(cx, cy, low, high, width=0.4, height=0.4):
         else:
             via_array(via, cx - width / 2 + 0.05, cy - height / 2 + 0.05, cx + width / 2 - 0.05,
                       cy + height / 2 - 0.05, 0.19, 0.41)
-
 
 
 # DEVICES
@@ -225,11 +217,10 @@ def rail(y, net):
 
 
 def mim(x, y, side):
-    """MIM centred at x, y; the top plate is the tank, the bottom plate's box is returned."""
+    """MIM centred at x, y; its top plate meets the tank spine above it."""
     half = side / 2
     cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, False, snap(x - half), snap(y - half))))
-    return (x - half - 0.6, y - half - 0.6, x + half + 0.6, y + half + 0.6)
 
 
 def strap(x, y0, y1, layer="metal3", width=STRAP):
