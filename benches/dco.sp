@@ -2,7 +2,7 @@ DCO tuning, bank settling, amplitude, start-up and device voltages
 
 .param pvt=16 acq=16 trk=8
 .param pvtto=16 acqto=16 trkto=8
-.param tstep=1n
+.param tstep=0.25n
 .param kick=7m
 
 vdd vdd 0 {vdd}
@@ -81,6 +81,15 @@ xtrk15 trk15 trkcode15 vdd 0 sg13g2_buf_1
 * the start-up from a small signal. The same source carries the AC probe for the start-up margin.
 ikick outp outn pulse(0 {kick} 0 10p 10p 50p 1) ac 1
 
+* MARGIN PROBES
+* Sources for the start-up margin's AC runs, open in every transient. The copy of the coil
+* stands apart from the tank and gives the coil's share of the current near DC.
+icommonp 0 outp dc 0 ac 0
+icommonn 0 outn dc 0 ac 0
+itailprobe 0 itail dc 0 ac 0
+xcoilcopy coilp coiln vdd coil
+icoilcopy 0 coilp dc 0 ac 1
+
 .options method=trap
 
 .control
@@ -100,35 +109,29 @@ set nodes = ( v(outp) v(outn) v(pvt0) v(pvt1) v(pvt2) v(pvt3) v(pvt4) v(acq0) v(
 + v(xdut.trkb10) v(xdut.trkb11) v(xdut.trkb12) v(xdut.trkb13) v(xdut.trkb14) v(xdut.trkb15) )
 
 * START-UP MARGIN AT MID CODE
-* gm of one pair device over the tank conductance, the real part of the differential admittance
-* where its imaginary part crosses zero with the pair's -gm/2 taken back out.
-op
-let gm_pair = @n.xdut.xm1.nsg13_lv_nmos[gm]
-if gm_pair <= 0
-  echo dco: no gm for the pair
-  quit 1
-end
-set gm_pair = "$&gm_pair"
-ac lin 1000 6g 9g
-let admittance = 1/(v(outn)-v(outp))
-let susceptance = imag(admittance)
-let conductance = real(admittance)
-let f_zero = -1
-let g_zero = 1
-meas ac f_zero when susceptance=0 cross=1
-meas ac g_zero find conductance at=f_zero
-if f_zero <= 0 or g_zero >= 0
-  echo dco: no negative conductance at the tank resonance
-  quit 1
-end
-let startup_margin = ($gm_pair/2)/(g_zero + $gm_pair/2)
-echo startup_margin = $&startup_margin
-let f_zero_ghz = f_zero/1e9
-echo margin_resonance_ghz = $&f_zero_ghz
+* Three runs near DC give the pair's gm from node voltages alone: differential, common mode and
+* through the tail mirror. The sweep gives the differential admittance at resonance.
+ac lin 1 1k 1k
+wrdata dco_margin_differential.txt v(outp) v(outn) v(xdut.tail) v(coilp) v(coiln)
+alter @ikick[acmag] = 0
+alter @icommonp[acmag] = 1
+alter @icommonn[acmag] = 1
+ac lin 1 1k 1k
+wrdata dco_margin_common.txt v(outp) v(outn) v(xdut.tail) v(coilp) v(coiln)
+alter @icommonp[acmag] = 0
+alter @icommonn[acmag] = 0
+alter @itailprobe[acmag] = 1
+ac lin 1 1k 1k
+wrdata dco_margin_tail.txt v(outp) v(outn) v(xdut.tail) v(coilp) v(coiln)
+alter @itailprobe[acmag] = 0
+alter @ikick[acmag] = 1
+ac lin 1000 5g 9g
+wrdata dco_margin_resonance.txt v(outp) v(outn)
 
 * HOLD RUNS
 * Frequency at every step's final code, read at the same time as the step runs, and both ends.
-* Mid code from a small kick, for the start-up and amplitude.
+* Mid code from a small kick, for the start-up and amplitude. Every reset drops the save list,
+* so each run names the vectors it keeps again.
 alterparam kick = 20u
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -137,7 +140,8 @@ alterparam acqto = 16
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_16_16_8.txt $nodes
 alterparam kick = 7m
 alterparam pvt = 15
@@ -147,7 +151,8 @@ alterparam acqto = 16
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_15_16_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -156,7 +161,8 @@ alterparam acqto = 15
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_16_15_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -165,7 +171,8 @@ alterparam acqto = 16
 alterparam trk = 0
 alterparam trkto = 0
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_16_16_0.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -174,7 +181,8 @@ alterparam acqto = 16
 alterparam trk = 16
 alterparam trkto = 16
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_16_16_16.txt $nodes
 alterparam pvt = 0
 alterparam pvtto = 0
@@ -183,7 +191,8 @@ alterparam acqto = 0
 alterparam trk = 0
 alterparam trkto = 0
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_0_0_0.txt $nodes
 alterparam pvt = 31
 alterparam pvtto = 31
@@ -192,11 +201,12 @@ alterparam acqto = 31
 alterparam trk = 16
 alterparam trkto = 16
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_hold_31_31_16.txt $nodes
 
 * STEP RUNS
-* Each bank's MSB both ways, switched at tstep, 1 ns in.
+* Each bank's MSB both ways, switched at tstep.
 alterparam pvt = 15
 alterparam pvtto = 16
 alterparam acq = 16
@@ -204,7 +214,8 @@ alterparam acqto = 16
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_15_16_8_to_16_16_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 15
@@ -213,7 +224,8 @@ alterparam acqto = 16
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_16_16_8_to_15_16_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -222,7 +234,8 @@ alterparam acqto = 16
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_16_15_8_to_16_16_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -231,7 +244,8 @@ alterparam acqto = 15
 alterparam trk = 8
 alterparam trkto = 8
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_16_16_8_to_16_15_8.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -240,7 +254,8 @@ alterparam acqto = 16
 alterparam trk = 0
 alterparam trkto = 16
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_16_16_0_to_16_16_16.txt $nodes
 alterparam pvt = 16
 alterparam pvtto = 16
@@ -249,7 +264,8 @@ alterparam acqto = 16
 alterparam trk = 16
 alterparam trkto = 0
 reset
-tran 2.5p 9.6n 0 2.5p
+save $nodes
+tran 2.5p 8.85n 0 2.5p
 wrdata dco_step_16_16_16_to_16_16_0.txt $nodes
 
 * SWEEPS
@@ -263,6 +279,7 @@ foreach code 0 23 24 27 28 29 30 31
   alterparam trkto = 8
   alterparam pvtto = $code
   reset
+  save v(outp) v(outn)
   tran 2.5p 1.5n 0 2.5p
   set file = "dco_{$code}_16_8.txt"
   wrdata $file v(outp) v(outn)
@@ -276,6 +293,7 @@ foreach code 0 23 24 27 28 29 30 31
   alterparam trkto = 8
   alterparam acqto = $code
   reset
+  save v(outp) v(outn)
   tran 2.5p 1.5n 0 2.5p
   set file = "dco_16_{$code}_8.txt"
   wrdata $file v(outp) v(outn)

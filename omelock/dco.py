@@ -36,7 +36,7 @@ TRK_CODES = (0, 8, 16)
 # Sweep runs start from a kick near their final amplitude and are read after SETTLE. Hold and
 # step runs switch their codes at STEP_TIME and are read over CHECK_WINDOW starting 8 ns later.
 SETTLE = 0.7e-9
-STEP_TIME = 1e-9
+STEP_TIME = 0.25e-9
 SETTLE_LIMIT = 8e-9
 CHECK_WINDOW = 0.6e-9
 TRACE_WINDOW = 0.6e-9
@@ -252,6 +252,126 @@ def tracking_unit(folder):
     return (high - low) / TRK_UNITS
 
 
+# START-UP MARGIN
+# Near DC only the pair and the coil conduct at the tank nodes, so three AC runs there give the
+# pair's gm, gds and gmb from node voltages alone: differential, common mode, and through the tail
+# mirror. Each run is named with the current it injects into outp and outn. A copy of the coil,
+# driven at one end, gives the coil's share of that current.
+MARGIN_RUNS = {"differential": (-1.0, 1.0), "common": (1.0, 1.0), "tail": (0.0, 0.0)}
+MARGIN_FILE = "dco_margin_{}.txt"
+RESONANCE_FILE = "dco_margin_resonance.txt"
+MARGIN_NODES = ("v(outp)", "v(outn)", "v(xdut.tail)", "v(coilp)", "v(coiln)")
+FIT_TOLERANCE = 1e-4
+
+
+def read_ac(path):
+    """Read an AC wrdata file (wr_singlescale, wr_vecnames) into the frequency and complex vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: no such AC file")
+    with open(path) as stream:
+        names = stream.readline().split()
+    if len(names) < 3 or names[0] != "frequency" or len(names) % 2 != 1:
+        raise waves.WaveError(f"{path}: no header of complex vectors")
+    pairs = names[1:]
+    if any(pairs[k] != pairs[k + 1] for k in range(0, len(pairs), 2)):
+        raise waves.WaveError(f"{path}: the header does not give each vector twice")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise waves.WaveError(f"{path}: {error}") from None
+    if data.shape[0] < 1 or data.shape[1] != len(names):
+        raise waves.WaveError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise waves.WaveError(f"{path}: values that are not finite")
+    result = {"frequency": data[:, 0]}
+    for k in range(0, len(pairs), 2):
+        result[pairs[k]] = data[:, k + 1] + 1j * data[:, k + 2]
+    return result
+
+
+def pair_conductances(runs):
+    """gm, gds and gmb of one device of the pair, from near-DC runs.
+
+    runs is a list of ((injected into outp, injected into outn), voltages), the voltages holding
+    the first point of every MARGIN_NODES vector. With the tail at vT, the pair takes
+    i_p = gm (vn - vT) + gds (vp - vT) - gmb vT at outp, and the mirror image at outn.
+    """
+    if len(runs) < 3:
+        raise waves.WaveError(f"{len(runs)} near-DC runs, need 3")
+    rows = []
+    taken = []
+    for (into_p, into_n), voltages in runs:
+        missing = [name for name in MARGIN_NODES if name not in voltages]
+        if missing:
+            raise waves.WaveError(f"no {', '.join(missing)} in a near-DC run")
+        vp, vn, vt, coil_p, coil_n = (complex(voltages[name]) for name in MARGIN_NODES)
+        coil = np.linalg.inv(np.array([[coil_p, coil_n], [coil_n, coil_p]]))
+        into_coil = coil @ np.array([vp, vn])
+        rows += [[(vn - vt).real, (vp - vt).real, -vt.real], [(vp - vt).real, (vn - vt).real, -vt.real]]
+        taken += [(into_p - into_coil[0]).real, (into_n - into_coil[1]).real]
+    rows = np.array(rows)
+    taken = np.array(taken)
+    if np.linalg.matrix_rank(rows) < 3:
+        raise waves.WaveError("the near-DC runs do not separate gm, gds and gmb")
+    solution = np.linalg.lstsq(rows, taken, rcond=None)[0]
+    misfit = np.linalg.norm(rows @ solution - taken) / np.linalg.norm(taken)
+    if not misfit <= FIT_TOLERANCE:
+        raise waves.WaveError(f"the tank-node currents do not fit one cross-coupled pair (misfit {misfit:.2g})")
+    gm, gds, gmb = (float(value) for value in solution)
+    if not gm > 0:
+        raise waves.WaveError(f"the pair has no positive gm ({gm:.3g} S)")
+    return gm, gds, gmb
+
+
+def resonance(data):
+    """Frequency and conductance where the differential admittance's susceptance first rises through zero.
+
+    The probe drives 1 A from outp to outn, so the admittance is 1 / (v(outn) - v(outp)).
+    """
+    for name in ("v(outp)", "v(outn)"):
+        if name not in data:
+            raise waves.WaveError(f"no {name} in the resonance sweep")
+    frequency = data["frequency"]
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise waves.WaveError("the resonance sweep needs three or more rising frequencies")
+    admittance = 1 / (data["v(outn)"] - data["v(outp)"])
+    susceptance = admittance.imag
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rising.size == 0:
+        raise waves.WaveError("the susceptance does not rise through zero in the sweep")
+    k = rising[0]
+    fraction = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    at = frequency[k] + fraction * (frequency[k + 1] - frequency[k])
+    conductance = admittance.real[k] + fraction * (admittance.real[k + 1] - admittance.real[k])
+    return float(at), float(conductance)
+
+
+def startup_margin(gm, conductance):
+    """gm Rp / 2, with the tank's conductance the resonant conductance less the pair's -gm/2."""
+    tank = conductance + gm / 2
+    if not gm > 0 or not tank > 0:
+        raise waves.WaveError(f"no start-up margin from gm {gm:.3g} S and conductance {conductance:.3g} S")
+    return (gm / 2) / tank
+
+
+def margin_figures(folder):
+    folder = Path(folder)
+    runs = []
+    for name, injected in MARGIN_RUNS.items():
+        data = read_ac(folder / MARGIN_FILE.format(name))
+        runs.append((injected, {key: value[0] for key, value in data.items()}))
+    gm, gds, _ = pair_conductances(runs)
+    at, conductance = resonance(read_ac(folder / RESONANCE_FILE))
+    return {
+        "startup_margin": startup_margin(gm, conductance),
+        "margin_resonance_ghz": at / 1e9,
+        "pair_gm_ms": gm * 1e3,
+        "pair_gds_ms": gds * 1e3,
+        "tank_conductance_ms": (conductance + gm / 2) * 1e3,
+    }
+
+
 # DEVICE VOLTAGES
 
 def subcircuit(text, name="dco"):
@@ -447,6 +567,8 @@ def figures(folder, cell_text):
         if SWEEP_FILE.fullmatch(path.name):
             drift = max(drift, abs(frequency_drift(*differential(read_wave(path)))))
 
+    margin = margin_figures(folder)
+
     result = {
         "fmin_ghz": lookup(table, 0, 0, 0) / 1e9,
         "fmax_ghz": lookup(table, TOP, 2**ACQ_BITS - 1, TRK_UNITS) / 1e9,
@@ -465,6 +587,7 @@ def figures(folder, cell_text):
         "vgs_max_v": stress["vgs"][0],
         "vds_max_v": stress["vds"][0],
         "drift_mhz": drift / 1e6,
+        **margin,
     }
     for name, error in errors.items():
         result[f"settle_{name}_units"] = error

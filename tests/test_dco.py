@@ -73,6 +73,18 @@ def full_run(folder, frequency=model, decay=0.2e6):
         sign = 1 if frequency(*stop) > frequency(*start) else -1
         columns = long_columns(*stepped(frequency(*start), frequency(*stop), decay=-sign * decay * np.exp(8.3)))
         write(folder / ("dco_step_%d_%d_%d_to_%d_%d_%d.txt" % (start + stop)), columns)
+    margin_folder(folder)
+
+
+def synthetic_settle_units(decay=0.2e6, unit=0.5e6):
+    worst_error = 0.0
+    start = dco.STEP_TIME + dco.SETTLE_LIMIT
+    for begin, end in dco.STEPS.values():
+        time, outp, outn = stepped(model(*begin), model(*end))
+        edges = dco.rising_edges(time, outp - outn, start, start + dco.CHECK_WINDOW)
+        first, last = (edges[[0, -1]] - dco.STEP_TIME) * 1e9 - 8.3
+        worst_error = max(worst_error, decay * (np.exp(-first) - np.exp(-last)) / (last - first))
+    return worst_error / unit
 
 
 # FREQUENCY AND AMPLITUDE
@@ -185,6 +197,152 @@ def test_worst_either_order():
         dco.worst({})
 
 
+# START-UP MARGIN
+
+PAIR = (20e-3, 1.5e-3, 1.8e-3)
+COIL_OHMS = 2.1
+
+
+def small_signal(injected, pair=PAIR, tail_load=0.3e-3, mirror_gm=60e-3, diode=1.5e-3):
+    """Node voltages near DC of a pair on a coil, a tail mirror and its diode, for currents into outp, outn, itail."""
+    gm, gds, gmb = pair
+    coil = 1 / COIL_OHMS
+    # nodes: outp, outn, tail, itail
+    matrix = np.array([
+        [coil + gds, gm, -(gm + gds + gmb), 0.0],
+        [gm, coil + gds, -(gm + gds + gmb), 0.0],
+        [-(gm + gds), -(gm + gds), 2 * (gm + gds + gmb) + tail_load, mirror_gm],
+        [0.0, 0.0, 0.0, diode],
+    ])
+    into_p, into_n, into_itail = injected
+    vp, vn, vt, _ = np.linalg.solve(matrix, np.array([into_p, into_n, 0.0, into_itail]))
+    return {"v(outp)": vp, "v(outn)": vn, "v(xdut.tail)": vt, "v(coilp)": COIL_OHMS, "v(coiln)": 0.0}
+
+
+def margin_runs(pair=PAIR):
+    injections = {"differential": (-1.0, 1.0, 0.0), "common": (1.0, 1.0, 0.0), "tail": (0.0, 0.0, 1.0)}
+    return [(injections[name][:2], small_signal(injections[name], pair)) for name in dco.MARGIN_RUNS]
+
+
+def write_ac(path, frequency, columns):
+    names = ["frequency"] + [name for name in columns for _ in (0, 1)]
+    rows = [np.atleast_1d(frequency)]
+    for value in columns.values():
+        value = np.atleast_1d(np.asarray(value, dtype=complex))
+        rows += [value.real, value.imag]
+    table = np.column_stack(rows)
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{x:.12e}" for x in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tank_sweep(conductance, capacitance=0.45e-12, inductance=1.0e-9):
+    frequency = np.linspace(6e9, 9e9, 301)
+    omega = 2 * np.pi * frequency
+    admittance = conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    return {"frequency": frequency, "v(outp)": -0.5 / admittance, "v(outn)": 0.5 / admittance}
+
+
+def margin_folder(folder, pair=PAIR, conductance=-7e-3):
+    for (injected, voltages), name in zip(margin_runs(pair), dco.MARGIN_RUNS):
+        write_ac(folder / dco.MARGIN_FILE.format(name), 1e3, voltages)
+    sweep = tank_sweep(conductance)
+    write_ac(folder / dco.RESONANCE_FILE, sweep.pop("frequency"), sweep)
+
+
+def test_pair_conductances_of_a_known_pair():
+    gm, gds, gmb = dco.pair_conductances(margin_runs())
+    assert gm == pytest.approx(PAIR[0], rel=1e-6)
+    assert gds == pytest.approx(PAIR[1], rel=1e-6)
+    assert gmb == pytest.approx(PAIR[2], rel=1e-6)
+
+
+def test_pair_conductances_with_the_differential_probe_reversed():
+    runs = margin_runs()
+    (into_p, into_n), voltages = runs[0]
+    runs[0] = ((into_n, into_p), voltages)
+    gm = dco.pair_conductances(runs)[0]
+    assert not 0.5 * PAIR[0] < gm < 2 * PAIR[0]
+
+
+def test_pair_conductances_need_three_runs():
+    with pytest.raises(waves.WaveError):
+        dco.pair_conductances(margin_runs()[:2])
+
+
+def test_pair_conductances_need_the_tail():
+    runs = margin_runs()
+    del runs[1][1]["v(xdut.tail)"]
+    with pytest.raises(waves.WaveError):
+        dco.pair_conductances(runs)
+
+
+def test_currents_that_fit_no_pair_fail():
+    runs = margin_runs()
+    runs[2][1]["v(outp)"] *= 1.5
+    with pytest.raises(waves.WaveError):
+        dco.pair_conductances(runs)
+
+
+def test_resonance_of_a_known_tank():
+    sweep = tank_sweep(-7e-3)
+    at, conductance = dco.resonance(sweep)
+    assert at == pytest.approx(1 / (2 * np.pi * np.sqrt(0.45e-12 * 1.0e-9)), rel=1e-4)
+    assert conductance == pytest.approx(-7e-3, rel=1e-3)
+
+
+def test_resonance_with_swapped_outputs_fails():
+    sweep = tank_sweep(-7e-3)
+    sweep["v(outp)"], sweep["v(outn)"] = sweep["v(outn)"], sweep["v(outp)"]
+    with pytest.raises(waves.WaveError):
+        dco.resonance(sweep)
+
+
+def test_resonance_outside_the_sweep_fails():
+    sweep = tank_sweep(-7e-3, inductance=2.0e-9)
+    with pytest.raises(waves.WaveError):
+        dco.resonance(sweep)
+
+
+def test_startup_margin_of_known_conductances():
+    assert dco.startup_margin(20e-3, -7e-3) == pytest.approx(10 / 3)
+    assert dco.startup_margin(20e-3, 5e-3) == pytest.approx(10 / 15)
+    with pytest.raises(waves.WaveError):
+        dco.startup_margin(20e-3, -12e-3)
+    with pytest.raises(waves.WaveError):
+        dco.startup_margin(-20e-3, 12e-3)
+
+
+def test_margin_figures_from_files(tmp_path):
+    margin_folder(tmp_path)
+    figures = dco.margin_figures(tmp_path)
+    assert figures["startup_margin"] == pytest.approx(10 / 3, rel=1e-3)
+    assert figures["pair_gm_ms"] == pytest.approx(20, rel=1e-5)
+    assert figures["tank_conductance_ms"] == pytest.approx(3, rel=1e-3)
+
+
+def test_missing_margin_file_fails(tmp_path):
+    margin_folder(tmp_path)
+    (tmp_path / dco.MARGIN_FILE.format("tail")).unlink()
+    with pytest.raises(waves.WaveError):
+        dco.margin_figures(tmp_path)
+
+
+def test_garbled_ac_file_fails(tmp_path):
+    margin_folder(tmp_path)
+    path = tmp_path / dco.RESONANCE_FILE
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(outn) v(outn)", "v(outn)")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.WaveError):
+        dco.read_ac(path)
+    lines = path.read_text().splitlines()
+    lines[0] = " frequency v(outp) v(outp) v(outn) v(outn)"
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.WaveError):
+        dco.read_ac(path)
+
+
 # DEVICE VOLTAGES
 
 def device_data(tail, level, swing, gate):
@@ -245,10 +403,12 @@ def test_figures_of_a_synthetic_run(tmp_path):
     assert result["track_span_per_acq_step"] == pytest.approx(8 / 3, rel=0.02)
     assert result["amplitude_v"] == pytest.approx(0.8, rel=0.01)
     assert result["startup_ns"] == pytest.approx(2.7, abs=0.15)
-    # 0.2 MHz at the middle of the window against a 0.5 MHz unit
-    assert result["settle_units"] == pytest.approx(0.4, rel=0.1)
+    # 0.2 MHz 8.3 ns after the step, averaged between the first and last edge in each check window,
+    # against a 0.5 MHz unit. Crossings interpolated on the 2.5 ps grid add up to 0.03 units.
+    assert result["settle_units"] == pytest.approx(synthetic_settle_units(), abs=0.03)
     assert result["settle_pvt_up_units"] < 0 < result["settle_pvt_down_units"]
     assert result["vgs_max_v"] == pytest.approx(1.2 + 0.3 * 0.8, abs=0.02)
+    assert result["startup_margin"] == pytest.approx(10 / 3, rel=1e-3)
     assert any("15 to 16" in note for note in notes)
 
 
