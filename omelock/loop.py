@@ -558,7 +558,8 @@ ARM_EDGE = 4e-9
 REALIGN_EDGE = ARM_EDGE + 1 / F_REF
 HOLD_RELEASE = 3.6e-9
 TRANSISTOR_CYCLES = 10
-STEP_STEPS = 3
+MAX_STEP_STEPS = 3
+RAIL_CLEARANCE_UNITS = 2
 LANES = 4
 
 
@@ -692,8 +693,19 @@ def dco_frequency_in_run(clock, start, end):
     return 2 * waves.frequency(inside)
 
 
+def phase_step_steps(gain):
+    """TDC steps of the phase step: three, or fewer where the wide gear's proportional kick at this G
+    would bring TRK within RAIL_CLEARANCE_UNITS of a rail."""
+    from omelock import loopfilter as logic
+    alpha_wide = logic.LoopLogic().alpha_wide / (1 << logic.COEF_FRAC)
+    for steps in range(MAX_STEP_STEPS, 0, -1):
+        if steps * alpha_wide * gain <= TRK_MID - RAIL_CLEARANCE_UNITS:
+            return steps
+    raise LoopError(f"one TDC step in the wide gear at G = {gain:.2f} already takes TRK to a rail")
+
+
 def transistor_run(corner, preset, tdc_step_s, tracking):
-    step_s = STEP_STEPS * tdc_step_s
+    step_s = phase_step_steps(preset.gain) * tdc_step_s
     deck = corner.folder / "transistor.sp"
     deck.write_text(transistor_deck(corner, preset, step_s))
     log, seconds = spice.run(deck, corner.folder)
@@ -703,7 +715,7 @@ def transistor_run(corner, preset, tdc_step_s, tracking):
 
 
 def transistor_figures(corner, preset, tdc_step_s, tracking):
-    step_s = STEP_STEPS * tdc_step_s
+    step_s = phase_step_steps(preset.gain) * tdc_step_s
     data = waves.read_wrdata(corner.folder / "transistor.txt")
     record, tracked, fdiv, clock = tracked_window(data, corner.vdd)
     tdc_step_ps = tdc_step_s * 1e12
@@ -852,12 +864,14 @@ def main():
     # G is set where normalisation would land it: the unit at mid code over the central TDC step.
     preset = Preset(pvt, acq, loop_gain(unit, figures["tdc_central_step_ps"] * 1e-12), TDC_ONES_EARLY)
     figures["gain"] = preset.gain
+    figures["step_steps"] = phase_step_steps(preset.gain)
 
     # The two loop runs share nothing but the preset, so they run side by side in their own files.
     # A run that fails leaves the other's figures printed, and the bench still exits non-zero.
     failures = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {"settling run": pool.submit(settle_run, corner, preset, tracking, STEP_STEPS * figures["tdc_step_ps"],
+        step_ps = figures["step_steps"] * figures["tdc_step_ps"]
+        runs = {"settling run": pool.submit(settle_run, corner, preset, tracking, step_ps,
                                             figures["tdc_step_ps"], SETTLE_CYCLES),
                 "transistor run": pool.submit(transistor_run, corner, preset, tdc_step_s, tracking)}
         for name, run in runs.items():

@@ -249,3 +249,13 @@ def test_reset_gives_a_falling_edge_before_the_first_write():
     assert times == sorted(times)
     first_write = next(index for index, row in enumerate(rows) if row[3])
     assert 1 in levels[:first_write] and levels[first_write - 1] == 0 and levels[first_write] == 1
+
+
+def test_phase_step_shrinks_where_the_wide_gear_would_rail():
+    assert loop.phase_step_steps(6.5) == 3
+    assert loop.phase_step_steps(14.2) == 3
+    assert loop.phase_step_steps(14.4) == 2
+    assert loop.phase_step_steps(21.0) == 2
+    assert loop.phase_step_steps(30.0) == 1
+    with pytest.raises(loop.LoopError):
+        loop.phase_step_steps(45.0)

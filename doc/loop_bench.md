@@ -7,7 +7,7 @@ The loop bench (`python3 -m omelock.loop`, bench "loop") closes the PLL at one c
 1. **DCO search.** The deck is the top level less its reference path (retime, div30, TDC and their wires), cut out of cells/omelock.spice when the bench runs, so the bias block, bank drivers, DCO, div2 and all ten c2c load each other exactly as in the top level, and the lane outputs carry the same sampler fixtures as in the transistor run. A binary search over PVT at mid ACQ and then over ACQ, both at TRK 8, finds the stored codes nearest 7.5 GHz. Three more runs at TRK 0, 8 and 16 give a quadratic fit of frequency against the tracking units. Each run kicks the tank 100 mV apart and measures the mean period of the tank from 2.5 to 5 ns, with trap at 50 steps a DCO cycle.
 2. **TDC transfer.** The TDC module's own transfer run (omelock.tdc.transfer) drives the TDC cell as the top level does, FREF through kit inverters and FDIV through a copy of div30's output stage, each with the top level's wire, and gives the step dt and the boundary between 16 and 17 ones.
 3. **Gain word.** G = dt / s, set where gain normalisation would land it. s is the phase drift a reference cycle that one tracking unit causes, with the unit taken as the slope of the tracking fit at TRK 8, and dt is the mean step of TDC stages 8 to 24 from the transfer run, the part of the line that the normalisation ramps cross (see the design note on the gain word).
-4. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is written with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts three measured TDC steps late. The run lasts 104 reference cycles.
+4. **Settling run** (behavioural oscillator and dividers). A B-source integrates the frequency error of the fitted DCO into the delay of FDIV, in ps, and shapes FDIV through two kit inverters. The TDC is the transistor cell, the logic is co-simulated through d_cosim and Verilator, and FREF comes through kit inverters. The logic is written with G, I = 0 and the stored codes, then tracks in the wide gear and shifts to the narrow gear after 40 cycles. FDIV starts one phase step late (below). The run lasts 104 reference cycles.
 5. **Ten cycles on transistors.** The whole top level (cells/omelock.spice) with sixteen lane sampler fixtures and the co-simulated logic, described below.
 
 ## Transistor run
@@ -27,7 +27,7 @@ FREF comes from a co-simulated source (benches/fref_source.sv, compiled by `make
 
 FREF runs at 125 MHz from the arming edge on, because the committed div30 realigned on the arming edge itself; with short cycles before the next edge, FDIV then came 3 ns off the later train (a standalone transistor run at tt of this deck's previous timing). This timing has not been run on transistors yet.
 
-The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 110 ns.
+The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The phase step is three measured TDC steps, with FREF late, so FDIV reads early by three steps. Where the wide gear's proportional kick at the written G (3 ALPHA_WIDE G units) would bring TRK within two units of a rail, the step is two steps, or one (step_steps). The extracted DCO's tracking unit is less than half the schematic's (0.445 against 1.018 MHz at tt, model bench, extracted layout and schematic), so G roughly doubles, and three steps would bring TRK within two units of a rail wherever G is above 14.3. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 110 ns.
 
 A transistor run is locked (transistor_locked = 1) only when all of these hold:
 - codes_held: the PVT and ACQ pins show the stored codes from the operating point to the end;
@@ -65,7 +65,7 @@ Both loop runs read the TDC word as the logic samples it, just before each FREF 
 | model_error_pct | transistors and model | see the model comparison |
 | dco_pvt, dco_acq, dco_f_mid_ghz, dco_trk_unit_mhz | DCO search | stored codes, frequency and tracking unit at TRK 8 |
 | tdc_step_ps, tdc_central_step_ps, tdc_transfer_offset_ps | TDC transfer | least-squares step, mean step of stages 8 to 24, and 16/17 boundary |
-| gain | | G written to the logic |
+| gain, step_steps | | G written to the logic, and the phase step in TDC steps |
 | dco_cpu_s, tdc_cpu_s, settle_cpu_s, transistor_cpu_s | each run | CPU time of the ngspice runs |
 
 The co-simulated logic's power is not in power_mw; the flow will report it.
