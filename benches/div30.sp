@@ -44,7 +44,10 @@ xdiv30 ck_i ck_ib arm fref_r sel fdiv vdd_div 0 div30
 cwfdiv fdiv 0 10f
 xtdcdiv tdcdiv fdiv vdd 0 sg13g2_inv_2
 
-.options method=trap
+.options method=trap rshunt=1e12
+* At ss and -40 C the operating point of the whole deck does not converge without a shunt on every
+* node. 1 Tohm leaks 1 pA at 1 V, which moves a dynamic TSPC node by well under a millivolt in a
+* clock period.
 * The c2c outputs rest at mid-rail at DC, where the operating point of the divider does not
 * converge. They are held at opposite rails for the operating point alone.
 .ic v(ck_i)=0 v(ck_ib)={vdd} v(ck_q)=0 v(ck_qb)={vdd}
