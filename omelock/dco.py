@@ -35,6 +35,8 @@ TRK_CODES = (0, 8, 16)
 # TIMING
 # Sweep runs start from a kick near their final amplitude and are read after SETTLE. Hold and
 # step runs switch their codes at STEP_TIME and are read over CHECK_WINDOW starting 8 ns later.
+# The check window holds only three rising edges below about 6.7 GHz, which the extracted DCO
+# reaches at ss, so it asks for three.
 SETTLE = 0.7e-9
 STEP_TIME = 0.25e-9
 SETTLE_LIMIT = 8e-9
@@ -44,6 +46,7 @@ AMPLITUDE_WINDOW = 1e-9
 STARTUP_FRACTION = 0.9
 SETTLED = 0.02
 MIN_EDGES = 4
+CHECK_EDGES = 3
 
 # BENCH NETS
 # The dco instance's nets in the bench, in port order; vss is ground.
@@ -123,7 +126,7 @@ def check_frequency(data, start=STEP_TIME + SETTLE_LIMIT, window=CHECK_WINDOW):
     time, value = differential(data)
     if time[-1] < start + window * 0.99:
         raise waves.WaveError(f"the run ends at {time[-1]:g} s, before its check window")
-    return window_frequency(time, value, start, start + window)
+    return window_frequency(time, value, start, start + window, CHECK_EDGES)
 
 
 # AMPLITUDE AND START-UP

@@ -184,6 +184,18 @@ def test_settle_time_of_a_known_decay():
     assert dco.settle_time(step, final, 1e6) == pytest.approx(4.6e-9 + 0.3e-9, abs=0.35e-9)
 
 
+def test_check_window_reads_a_slow_tank():
+    time, outp, outn = tank(6.3e9, duration=9e-9)
+    data = {"time": time, "v(outp)": outp, "v(outn)": outn}
+    assert dco.check_frequency(data) == pytest.approx(6.3e9, rel=1e-4)
+
+
+def test_check_window_with_two_edges_fails():
+    time, outp, outn = tank(3.0e9, duration=9e-9)
+    with pytest.raises(waves.WaveError):
+        dco.check_frequency({"time": time, "v(outp)": outp, "v(outn)": outn})
+
+
 def test_short_run_has_no_check_window():
     time, outp, outn = tank(7.3e9, duration=5e-9)
     with pytest.raises(waves.WaveError):
