@@ -70,7 +70,7 @@ def rate_word(steps_a_cycle):
 
 
 RATE_MAX = rate_word(0.18)
-ACQ_UNITS_RESET = round(2.8 * (1 << UNITS_FRAC))
+ACQ_UNITS_RESET = round(4.4 * (1 << UNITS_FRAC))
 
 # SEQUENCE SETTINGS, read and written through SEQ_INDEX and SEQ_DATA
 SETTINGS = (
@@ -90,7 +90,7 @@ SETTINGS = (
     Setting("gain_min", 16, lf.gain_word(2.0), 1, 0xFFFF),
     Setting("gain_max", 16, lf.gain_word(64.0), 1, 0xFFFF),
     Setting("acq_units", 12, ACQ_UNITS_RESET, 1, 0xFFF),
-    Setting("drift_units", 3, 5, 1, 7),
+    Setting("drift_units", 3, 6, 1, 7),
     Setting("relock_wide", 8, 40, 1, 255),
     Setting("relock_capture", 5, 2, 1, 16),
     Setting("relock_acq_limit", 8, 32, 1, 255),
@@ -100,7 +100,7 @@ SETTINGS = (
     Setting("acq_integ", 24, (ACQ_UNITS_RESET << (INTEG_FRAC + lf.GAIN_FRAC - UNITS_FRAC)) // lf.GAIN_RESET, 0,
             INTEG_MAX),
     Setting("narrow_delay", 8, 16, 0, 255),
-    Setting("start_gain", 16, lf.gain_word(8.0), 1, 0xFFFF),
+    Setting("start_gain", 16, lf.gain_word(17.5), 1, 0xFFFF),
 )
 SETTING_INDEX = {setting.name: index for index, setting in enumerate(SETTINGS)}
 

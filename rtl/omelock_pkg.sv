@@ -183,7 +183,7 @@ package omelock_pkg;
   localparam logic [CoefWidth-1:0]      RhoNarrowReset   = 18'd131;    // 1.0e-3
   localparam logic [CoefWidth-1:0]      AlphaWideReset   = 18'd18350;  // 2 alpha
   localparam logic [CoefWidth-1:0]      RhoWideReset     = 18'd524;    // 4 rho
-  localparam logic [GainWidth-1:0]      GainReset        = 16'h0700;   // 7.0
+  localparam logic [GainWidth-1:0]      GainReset        = 16'h0f00;   // 15.0
   localparam logic [BandWidth-1:0]      BandMid          = 5'd16;
   localparam logic [WideCountWidth-1:0] WideCyclesReset  = 12'd40;
   localparam logic [RateWidth-1:0]      RampRateReset    = 16'd9175;   // 0.14 step a cycle
@@ -206,17 +206,17 @@ package omelock_pkg;
     4'd2,             // rail_margin
     16'd512,          // gain_min, 2.0
     16'd16384,        // gain_max, 64.0
-    12'd717,          // acq_units, 2.8 units
-    3'd5,             // drift_units
+    12'd1126,         // acq_units, 4.4 units
+    3'd6,             // drift_units
     8'd40,            // relock_wide
     5'd2,             // relock_capture
     8'd32,            // relock_acq_limit
     10'd512,          // lock_timeout
     BandMid,          // stored_pvt
     BandMid,          // stored_acq
-    24'd104886,       // acq_integ, 2.8 units at G = 7
+    24'd76868,        // acq_integ, 4.4 units at G = 15
     8'd16,            // narrow_delay
-    16'd2048          // start_gain, 8.0
+    16'd4480          // start_gain, 17.5
   };
 
   // A written setting is cut to its width, then clamped into these bounds.

@@ -199,6 +199,29 @@ def loop_figures(params, gain):
             "peaking_db": max(item[2] for item in quantised), "ref_spur_dbc": level}
 
 
+def recentred(params, per_side_f, origin):
+    """The fitted tank with fixed capacitance taken off each side, saved as a labelled stand-in."""
+    changed = with_tank(params, per_side_f)
+    changed.source = (f"omelock.model.margin --recentre {per_side_f * 1e15:g} from {origin} at corner {params.corner}: "
+                      f"the fitted tank with {-per_side_f / 2 * 1e15:g} fF of differential capacitance taken off, "
+                      "a stand-in, not a run")
+    return changed
+
+
+def recentre_main(argv):
+    parser = argparse.ArgumentParser(description="fitted tanks with fixed capacitance taken off, as stand-ins")
+    parser.add_argument("per_side_ff", type=float)
+    parser.add_argument("origin", help="the run that fitted the inputs, for the label")
+    parser.add_argument("files", nargs="+", help="INPUT.json=OUTPUT.json")
+    args = parser.parse_args(argv)
+    for pair in args.files:
+        source, _, target = pair.partition("=")
+        if not target:
+            raise MarginError(f"{pair}: give INPUT.json=OUTPUT.json")
+        recentred(plant.Parameters.load(source), args.per_side_ff * 1e-15, args.origin).save(target)
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="design values against the measured DCO gain")
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
@@ -239,4 +262,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import sys
+
+    if sys.argv[1:2] == ["--recentre"]:
+        raise SystemExit(recentre_main(sys.argv[2:]))
     raise SystemExit(main())

@@ -73,7 +73,7 @@ Let D = d * (I_1 - I_2). When D <= 0 the sequencer fails with cause 2. Otherwise
 
 1. G_new = floor(G * D / (4 * (R_out + R_back))). This is G D / (R_out + R_back) with G in Q8.8, I in Q6.18 and the rates in Q0.16. A G_new outside GAIN_MIN to GAIN_MAX (2.0 to 64.0) ends in cal_fail with cause 2 and codes held.
 2. q = min(floor(G * 2^14 / G_new), 2^20 - 1), the ratio G_old / G_new in Q6.14. The update that completes q loads G = G_new and I = clamp(floor(I_next * q / 2^14)), where I_next is the filter's own result of that update, and keeps r.
-3. ACQ_INTEG = min(floor(ACQ_UNITS * 2^18 / G_new), 2^23 - 1), the I of one ACQ step, with ACQ_UNITS in Q4.8 (2.8 units at reset, the mean ACQ step of the model's corners).
+3. ACQ_INTEG = min(floor(ACQ_UNITS * 2^18 / G_new), 2^23 - 1), the I of one ACQ step, with ACQ_UNITS in Q4.8 (4.4 units at reset, the middle of the mean ACQ steps of the extracted DCO).
 
 All three are floor quotients of non-negative operands. A divider of 24 quotient bits serves, provided it reports a quotient of 2^24 or more, which fails the range test in stage 1 and saturates in stages 2 and 3.
 
@@ -85,7 +85,7 @@ The sequencer shifts to track_narrow without adding (ALPHA_WIDE - ALPHA_NARROW) 
 
 In tracking the lock detector runs as in the filter note. Each update, once the divider is idle:
 
-- with L = G * I (26 fractional bits), when L >= DRIFT_UNITS << 26 and ACQ < 31, ACQ steps up and ACQ_INTEG is taken out of I; when L <= -(DRIFT_UNITS << 26) and ACQ > 0, ACQ steps down and ACQ_INTEG is added to I. DRIFT_UNITS resets to 5.
+- with L = G * I (26 fractional bits), when L >= DRIFT_UNITS << 26 and ACQ < 31, ACQ steps up and ACQ_INTEG is taken out of I; when L <= -(DRIFT_UNITS << 26) and ACQ > 0, ACQ steps down and ACQ_INTEG is added to I. DRIFT_UNITS resets to 6.
 - The changed I is used in the same update for both y and the integrator, so the ACQ step and the matching TRK step happen at the same edge. STORED_ACQ follows ACQ.
 
 lol (the registered output) in tracking starts a relock, or a cold start when a relock is pending (see below).
