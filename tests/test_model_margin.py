@@ -184,3 +184,18 @@ def test_design_values_centre_on_the_corners(params):
     assert values["drift_units"] == math.ceil(largest / 2 + 1)
     with pytest.raises(margin.MarginError):
         margin.design_values([])
+
+
+def test_recentred_stand_in_is_labelled_and_loads(params, tmp_path):
+    stand_in = margin.recentred(params, -20e-15, "a test tank")
+    assert stand_in.c_max_f == pytest.approx(params.c_max_f - 10e-15, rel=1e-9)
+    assert "stand-in" in stand_in.source and "a test tank" in stand_in.source
+    target = tmp_path / "stand_in.json"
+    source = tmp_path / "source.json"
+    params.save(source)
+    assert margin.recentre_main(["-20", "a test tank", f"{source}={target}"]) == 0
+    assert plant.Parameters.load(target).c_max_f == pytest.approx(stand_in.c_max_f, rel=1e-9)
+    with pytest.raises(margin.MarginError):
+        margin.recentre_main(["-20", "a test tank", str(source)])
+    with pytest.raises(plant.PlantError):
+        margin.recentre_main(["-20", "a test tank", f"{tmp_path / 'missing.json'}={target}"])
