@@ -120,7 +120,7 @@ These checks miss, and are listed as misses in tests/test_model_margin.py:
 - the ramp headroom at tt (0.11 units short) and ss (4.0 units short, half the largest ACQ step alone fills it);
 - the wide gear's three-step kick at ss (8.6 units), which the loop bench meets by stepping two TDC steps there.
 
-The sequences themselves still settled at every corner and phase. Slower ramps (0.10 step a cycle) cleared the tt ramp headroom but cost 0.9 us of cold start at ss, so the rates were kept.
+The sequences themselves still settled at every corner and phase. Ramp and unwind rates of 0.10 step a cycle cleared the tt ramp headroom but cost 0.86 us of cold start at ss (0.28 us with the ramp alone slowed), in cold starts of omelock.sequence on the stand-ins, so the rates were kept.
 
 ## Tank capacitance and bank scale
 
