@@ -124,21 +124,21 @@ A CTRL write while the sequencer runs stops it (idle), unless bit 6 or 7 starts 
 
 | Run | Settled, worst of 16 | Best | Cycles, worst |
 |---|---|---|---|
-| cold start | 3.544 us | 3.480 us | 443 |
+| cold start | 3.504 us | 3.440 us | 438 |
 | relock | 0.168 us | 0.048 us | 21 |
 
 In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 14 to 17 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture.
 
-In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or supply moves it) stepped ACQ once or twice in 4000 cycles without losing lock, and the error stayed under 2.4 ps through the steps (omelock.sequence.drift, model, nominal parameters). At 5 kHz a cycle the type-II loop lags a frequency ramp by about 6 ps, with or without the steps.
+In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or supply moves it) stepped ACQ once or twice in 4000 cycles without losing lock (omelock.sequence.drift, model, nominal parameters with ACQ_UNITS written to their ACQ step). At the model's corners the error through a step reaches far more than 5 ps, because one ACQ_UNITS cannot match every transition of the ACQ bank (see the note on the ACQ step in lock). At 5 kHz a cycle the type-II loop lags a frequency ramp by about 6 ps, with or without the steps.
 
 tests/test_sequencer.py also runs cold start and relock on the nominal parameters scaled by hand toward the slow and fast corners (TDC step 9.85 and 5.33 ps, tracking unit 0.8 and 1.15 times, tank 1.04 and 0.96 times), one of them with the realignment residual moved to -73 to +193 ps. These are stand-ins for tests, not corners of the model.
 
-The same command on the model's parameter files (tests/cases/model_tt.json, model_ss.json and model_ff.json, written by `make model` from the transistor runs at each corner, with the realignment on its half-period grid) gave these figures over 16 phases (model):
+The same command on the stand-ins of the extracted DCO (tests/cases/model_CORNER_extracted.json, fitted tanks of the extracted layout recentred on 7.5 GHz, see the model note) gave these figures over 16 phases (model):
 
 | Corner | Cold start | Relock | G after normalisation | G against the mean TDC step | G against the middle 16 steps |
 |---|---|---|---|---|---|
-| tt | 3.480 to 3.560 us | 0.048 to 0.152 us | 6.13 to 6.34 | -4.7 to -1.4 % | -3.5 to -0.2 % |
-| ss | 3.520 to 3.576 us | 0.048 to 0.168 us | 8.64 to 8.80 | -8.5 to -6.7 % | -5.4 to -3.6 % |
-| ff | 3.432 to 3.520 us | 0.048 to 0.168 us | 4.62 to 4.76 | -10.0 to -7.3 % | -2.9 to +0.1 % |
+| tt | 3.456 to 3.608 us | 0.048 to 0.120 us | 13.02 to 13.50 | -5.3 to -1.8 % | -4.1 to -0.6 % |
+| ss | 3.512 to 3.712 us | 0.072 to 0.160 us | 18.18 to 18.95 | -11.1 to -7.4 % | -8.1 to -4.2 % |
+| ff | 3.448 to 3.488 us | 0.072 to 0.160 us | 9.88 to 10.21 | -9.4 to -6.4 % | -2.2 to +1.0 % |
 
-The reference G is the file's TDC step, over the whole line or over the 16 stages around the zero, divided by the phase drift of one tracking unit at the final codes. The model's TDC steps are far from uniform at ss and ff (the end stages are the widest), and the ramps count steps in the middle of the line, so G follows the middle stages (see the note Gain normalisation read short of the true gain). The model bench judges the cold_start, relock, bandwidth and peaking rows from these runs.
+The reference G is the file's TDC step, over the whole line or over the 16 stages around the zero, divided by the phase drift of one tracking unit at the lock codes. The model's TDC steps are far from uniform at ss and ff (the end stages are the widest), and the ramps count steps in the middle of the line, so G follows the middle stages (see the note Gain normalisation read short of the true gain). The model bench judges the cold_start, relock, bandwidth and peaking rows from these runs.
