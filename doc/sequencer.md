@@ -127,7 +127,7 @@ A CTRL write while the sequencer runs stops it (idle), unless bit 6 or 7 starts 
 | cold start | 3.504 us | 3.440 us | 438 |
 | relock | 0.168 us | 0.048 us | 21 |
 
-In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 31 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 10 to 11 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture.
+In those cold starts the sequencer spends 16 cycles in start, 25 in the band search, 27 to 34 in the acquisition (no PVT step was needed), 64 in the park and 144 in each ramp, and the error stays under 5 ps from 10 to 12 cycles into the unwind. The relocks spend 4 cycles in restart and 2 to 12 in recapture.
 
 In lock, a DCO drift of 2 kHz a cycle (250 MHz/s, far faster than temperature or supply moves it) stepped ACQ once or twice in 4000 cycles without losing lock (omelock.sequence.drift, model, nominal parameters with ACQ_UNITS written to their ACQ step). At the model's corners the error through a step reaches far more than 5 ps, because one ACQ_UNITS cannot match every transition of the ACQ bank (see the note on the ACQ step in lock). At 5 kHz a cycle the type-II loop lags a frequency ramp by about 6 ps, with or without the steps.
 
