@@ -111,10 +111,13 @@ def test_a_start_that_never_settles_is_the_slowest(params):
 
 
 def test_settled_error_of_the_loop_benchs_settling_run():
-    """The settling run at tt held the pin error where the TDC, as that run drives it, has its zero."""
+    """The settling run at tt held the pin error where the TDC, as that run drives it, has its zero.
+
+    The run was made on the DCO's schematic, so the model takes the parameters fitted to it.
+    """
     import json
     case = json.loads((plant.CASES / "settle_tt.json").read_text())
-    params = plant.Parameters.for_corner(case["corner"])
+    params = plant.Parameters.for_corner(f"{case['corner']}_schematic")
     shifted(params, case["settle_tdc_offset_ps"] * 1e-12 - params.tdc_offset_s)
     for seed in range(3):
         pvt, acq = lock.lock_codes(params)
