@@ -148,7 +148,7 @@ The loop bench uses only `blocks.Corner` from here. It finds its codes and G fro
 
 ## Results
 
-All figures below come from the model, fitted to schematic (transistor) block runs, from one `make model` run of this version (signoff sim of the bench "model" at each corner, one after the other). The DCO and divider cells were being reworked in the same tree at the time, so they describe the cells of that moment. Jitter is an estimate from simulated sensitivities and device noise.
+The figures in the first two tables come from the model, fitted to schematic (transistor) block runs of the DCO, from one `make model` run made before the DCO was drawn, with the sequencer's earlier reset values (signoff sim of the bench "model" at each corner, one after the other). tests/cases/model_tt_schematic.json keeps that run's tt parameters, and model_ss.json and model_ff.json are still those of that run. The DCO and divider cells were being reworked in the same tree at the time, so they describe the cells of that moment. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -179,6 +179,21 @@ The figures behind them:
 | CPU of the bench (s), of which the TDC transfer | 463, 190 | 358, 144 | 479, 195 |
 
 The quantised loop is about three times faster than the linear one, because the TDC works as a bang-bang detector in lock (see the design note on it); the architecture's TDC reference dither, which fixes it in the model, is not built. The DCO term of the jitter is the least certain: between two runs at tt that differed only in the number of kicks (20 and 16) it moved from 0.16 to 0.37 ps, because the flicker term depends on the mean of h, a small difference of large parts. The buffer terms at ss moved by up to 60 % between two runs for the same reason, through the slew read from the kick run. Cold start spends 16, 25, about 30, 64, 144, 144 and 10 to 23 cycles in start-up, band search, acquisition, park, the two ramps and the unwind, so the normalisation's ramps hold most of it.
+
+### Extracted DCO at tt
+
+One run of the model bench at tt with the DCO core as drawn at this version (`make layout`, then `signoff sim signoff/omelock.toml model --corner tt`, the DCO from its extracted layout and every other block from its schematic, 990 s of CPU) and the reset values of this version. Its parameters are tests/cases/model_tt.json. We did not run ss and ff on this drawing. The DCO's attempts record gives its top frequency at ss as 7.495 GHz, short of 7.5 GHz, so no cold start could settle there.
+
+| Row | Limit | tt, extracted DCO | Status |
+|---|---|---|---|
+| jitter (ps) | at most 1.5 | 0.508 | met |
+| bandwidth, quantised loop (MHz) | 1.5 to 2.5 | 7.87 (7.42 to 7.87 over the four positions) | bandwidth_high missed |
+| peaking, quantised loop (dB) | at most 1.5 | 1.28 | met |
+| cold start (us) | at most 5 | 3.52 | met |
+| relock (us) | at most 1 | 0.144 | met |
+| ref_spur (dBc, stretch) | at most -45 | -44.0 | missed |
+
+The lock codes are PVT 31 and ACQ 7, near the top of the range. The tracking unit is 0.430 MHz, G from normalisation 14.85 and the loop gain 0.98, which gives 1.82 MHz and 1.18 dB in the linear loop. Cold start spent 16, 25, 31, 64, 144, 144 and 16 cycles in its steps, and relock 4, 9 and 5. The jitter terms are 0.15 ps from the DCO, 0.43 from the TDC, 0.14 from tracking quantisation, 0.06 from the reference, 0.13 from div30, 0.03 from div2 and 0.08 from the c2c. Of the design checks, ACQ_UNITS misses (the mean ACQ step is 5.0 units), the ramp headroom misses by 1.2 units and the wide gear's three-step kick is 6.4 units, so the loop bench steps by two.
 
 ## Not covered
 
