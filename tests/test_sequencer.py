@@ -592,9 +592,10 @@ def test_drift_in_lock_steps_acq_and_keeps_lock(hz_per_cycle):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "listed miss: the ACQ steps of the fitted banks run from 1.2 to 6.4 tracking units about a mean of "
-    "2.6 to 2.9, so the I that replaces an ACQ step in lock is off by up to 3.6 units at the code crossed, "
-    "and the edge moves by up to 20 ps before the narrow integrator takes the rest"))
+    "listed miss: the ACQ step of a single transition runs from 4.1 to 9.0 tracking units at tt (extracted "
+    "DCO) and from 1.2 to 6.4 at ss and ff (schematic), so the I that replaces an ACQ step in lock is off by "
+    "several units at the code crossed, and the edge moves by tens of ps before the narrow integrator takes "
+    "the rest"))
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("hz_per_cycle", [2e3, -2e3])
 def test_drift_at_the_model_corners_keeps_the_edge_within_5_ps(corner, hz_per_cycle):
