@@ -127,6 +127,8 @@ def test_garbled_inputs_fail(params):
         margin.checks(params, settings)
     with pytest.raises(plant.PlantError):
         margin.with_tank(params, -2 * params.c_max_f)
+    with pytest.raises(margin.MarginError):
+        margin.bank_steps_hz(params, "trk", 16, 16)
     flat = copy.deepcopy(params)
     flat.c_trk_f = [0.0] * len(params.c_trk_f)
     with pytest.raises(margin.MarginError):

@@ -60,6 +60,8 @@ def with_tank(params, per_side_f=0.0, unit_scale=1.0, bank_scale=1.0):
 # MEASURED FIGURES
 def bank_steps_hz(params, bank, pvt, acq):
     """Frequency step of every code transition of one bank, the other codes held, TRK at mid."""
+    if bank not in ("pvt", "acq"):
+        raise MarginError(f"no bank named {bank!r}")
     dco = plant.Dco(params)
     top = (1 << plant.PVT_BITS) - 1 if bank == "pvt" else (1 << plant.ACQ_BITS) - 1
 
@@ -81,7 +83,8 @@ def measured(params):
     acq_mean = sum(acq_steps) / len(acq_steps)
     drift_per_hz = 1 / params.f_target_hz / params.f_ref_hz
     thresholds = params.tdc_thresholds_s
-    central_step = (thresholds[CENTRAL_STAGES[1]] - thresholds[CENTRAL_STAGES[0]]) / (CENTRAL_STAGES[1] - CENTRAL_STAGES[0])
+    first, last = CENTRAL_STAGES
+    central_step = (thresholds[last] - thresholds[first]) / (last - first)
     return {
         "pvt": pvt,
         "acq": acq,
