@@ -9,4 +9,4 @@ The first extracted DCO ran at 7.345 GHz at tt with every bank at least capacita
 
 ## Fix
 
-We removed the fixed MIM xcf, stacked two tracking units in each row so the TopMetal1 spines are 36 um shorter, started the spines at the pair and trimmed the drain via pads. The top frequency rose to 7.565 GHz at tt, 7.495 GHz at ss and 7.582 GHz at ff. That is still under the limit; the three attempts are recorded with the row. The rest needs a smaller tank capacitance at the top code in the circuit itself.
+We removed the fixed MIM xcf, stacked two tracking units in each row so the TopMetal1 spines are 36 um shorter, started the spines at the pair and trimmed the drain via pads. In the DCO bench on the extracted layout the top frequency rose to 7.557 GHz at tt, 7.532 GHz at ss and 7.552 GHz at ff. That is still under the limit; the three attempts are recorded with the row. The rest needs a smaller tank capacitance at the top code in the circuit itself.
