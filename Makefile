@@ -90,6 +90,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/dco.py
 	signoff extract signoff/dco.toml dco
+	python3 layout/merge.py build/extracted/dco.spice build/extracted/dco_merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
