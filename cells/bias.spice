@@ -6,16 +6,17 @@ xr1 source vss vss rppd w=1u l=15.5u b=0 ; 20 uA at tt
 xm3 n1 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                    ; 20 uA
 xm4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                    ; 20 uA, diode
 * OUTPUTS
-xm10 iout0 n2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u                                 ; 50 uA, half of the DCO tail
-xm45 iout0 fold vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u                               ; 50 uA from the VGS over R share
+xm10 iout0 n2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u                                  ; 40 uA of the DCO tail
+xm45 iout0 fold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u                             ; 80 uA from the VGS over R share
 xm11 iout1 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
 xm12 iout2 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA
 xm13 iout3 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA
 xm14 iout4 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
 xm15 iout5 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
 * VGS OVER R
-* The DCO tail takes half its current from here. Its temperature slope is opposite to the core's,
-* so the sum varies less over the corners than the core current alone.
+* The DCO tail takes two thirds of its current from here. This share falls with temperature and
+* hardly moves between ss with wcs resistors and ff with bcs, so the tail keeps its start-up margin
+* at ss and its swing inside the device rating at ff with 1.26 V and 125 C.
 xm40 amp n2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; 10 uA copy of the core
 xm41 amp ref vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u                                    ; weak inversion, so its VGS falls with temperature
 xm42 fold amp vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                ; turns the error at amp around for the PMOS mirror

@@ -4,11 +4,13 @@
 
 The bias is a beta multiplier on rppd. The diode NMOS (xm1) and the NMOS four times its size (xm2) carry the same current, set by a PMOS mirror, and the 58-square rppd bar (w = 1 um, l = 15.5 um) in the source of xm2 sets that current to 20 uA at tt. The core NMOS run in weak to moderate inversion, so the current follows the resistor and the thermal voltage more than the mobility, and it spreads little over the corners.
 
-Every output is a PMOS copy of the core's diode PMOS (xm4), made of fingers of 2 um by 0.5 um at 10 uA each. The length of 0.5 um is a compromise between output resistance and the gate capacitance on the mirror line. With 1 um the mirror line held about 6 pF and the start-up took 206 ns at tt.
+iout0, the DCO tail, takes a third of its current from the core. The other two thirds come from a VGS over R reference, whose current falls with temperature while the core's rises, so the DCO current varies less over the specification's ranges (see the note on the tail current's temperature slope). iout0 gives 120 uA at tt.
+
+Every other output is a PMOS copy of the core's diode PMOS (xm4), made of fingers of 2 um by 0.5 um at 10 uA each. The length of 0.5 um is a compromise between output resistance and the gate capacitance on the mirror line. With 1 um the mirror line held about 6 pF and the start-up took 206 ns at tt.
 
 | Port | Current at tt | Load in the top level |
 |---|---|---|
-| iout0 | 100 uA | dco itail |
+| iout0 | 120 uA | dco itail |
 | iout1 | 100 uA | div2 ibias |
 | iout2 | 500 uA | five I-side c2c ibias in parallel |
 | iout3 | 500 uA | five Q-side c2c ibias in parallel |
@@ -27,8 +29,8 @@ Schematic simulation, `signoff sim signoff/omelock.toml bias` at each corner. io
 
 | Corner | i0_ua | i2_ua | startup_ns | pd_leak_ua | CPU |
 |---|---|---|---|---|---|
-| tt | 99.2 | 502 | 42.6 | 0.015 | 4 s |
-| ss | 112.4 | 573 | 63.2 | 0.19 | 4 s |
-| ff | 97.1 | 490 | 17.5 | 0.006 | 4 s |
+| tt | 120.3 | 502 | 47.1 | 0.016 | 4 s |
+| ss | 115.4 | 573 | 50.4 | 0.20 | 4 s |
+| ff | 126.4 | 490 | 35.2 | 0.007 | 4 s |
 
-A power-on with pd low and the supply ramped from 0 in 20 ns was also simulated outside signoff at each corner (a scratch copy of the testbench). The core started at every corner and reached the same currents.
+A power-on with pd low and the supply ramped from 0 in 20 ns was also simulated outside signoff at each corner (a scratch copy of the testbench). The core started at every corner and reached the same currents. With the VGS over R share in place we repeated it at tt, ss, ff, ss_cold and ff_hot (the points of the Crossings document), and iout0 reached 113 to 131 uA within 200 ns at each.
