@@ -22,7 +22,7 @@ On the schematic at tt the two methods agree to the printed digits:
 
 | Schematic at tt | Operating-point gm | Port-only gm |
 |---|---|---|
-| With the estimated wire loads (cwp, cwn) | 3.2877 | 3.2877 |
-| Without them, as drawn for LVS | 3.3066 | 3.3066 |
+| With the estimated wire loads cwp and cwn (before 2ef9bfb) | 3.2877 | 3.2877 |
+| Without them (2ef9bfb) | 3.3066 | 3.3066 |
 
 The operating-point margins come from the bench as it stood and from the same operating point and AC sweep run by hand. The port-only margins come from the new bench's runs on the same netlists. Both methods gave gm = 21.155 mS, gds = 1.513 mS and gmb = 1.864 mS for one device of the pair.
