@@ -10,3 +10,5 @@ The first extracted DCO ran at 7.345 GHz at tt with every bank at least capacita
 ## Fix
 
 We removed the fixed MIM xcf, stacked two tracking units in each row so the TopMetal1 spines are 36 um shorter, started the spines at the pair and trimmed the drain via pads. In the DCO bench on the extracted layout the top frequency rose to 7.557 GHz at tt, 7.532 GHz at ss and 7.552 GHz at ff. That is still under the limit; the three attempts are recorded with the row. The rest needs a smaller tank capacitance at the top code in the circuit itself.
+
+With the fingers written back as the kit's multi-finger devices the same drawing meets the limit at every corner. That form is described in "DCO layout: Magic's fingers against the kit's multi-finger devices".

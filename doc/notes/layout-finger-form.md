@@ -1,0 +1,49 @@
+# DCO layout: Magic's fingers against the kit's multi-finger devices
+
+## Cause
+
+Magic writes every finger of a drawn transistor as a device of its own. The extracted DCO core held 675 MOS devices, where the schematic has 130, most of them with ng above 1. The kit's model does not give the two forms the same capacitance. We compared 160 um of sg13_lv_nmos at l = 0.13 um in a small ngspice AC run at tt and 27 C (gate 0.6 V, drain 0.9 V, 1 GHz), with the same junction totals in every form:
+
+| Form | Drain capacitance |
+|---|---|
+| One device, ng = 80, pre_layout=0 | 72.3 fF |
+| 80 devices of 2 um, pre_layout=0 | 104.5 fF |
+| One device, ng = 80, pre_layout=1 | 91.8 fF |
+
+The kit's wrapper for sg13_lv_nmos and sg13_lv_pmos hands given junction areas straight to the model with nf = ng, and it leaves the adjustment for the fingers to the extractor. It expects a multi-finger transistor as one device with ng fingers, which is also how the schematic writes it.
+
+On the netlist with one device a finger, the DCO bench gave a top frequency of 7.557, 7.532 and 7.552 GHz at tt, ss and ff (attempt 3 of the dco_high_drawn row), under the specification's 7.68 GHz. The start-up margin at ss came to 2.94 in the runs of the note "DCO: extracted layout against its schematic", made with the bias cell from before the VGS over R reference. A corner took about 26 minutes of wall time, which the model and loop benches could not afford.
+
+## Fix
+
+`make layout` now runs layout/merge.py after `signoff extract`. It reads Magic's build/extracted/dco.spice and writes build/extracted/dco_merged.spice, and the dco cell of both sign-off configurations names that file as its extracted netlist. The drawing itself is unchanged.
+
+- Fingers with the same model, the same l, the same gate and bulk and the same two source and drain nets, in either order, become one device. Its w is the sum of the fingers' widths and ng is the number of fingers.
+- The junction areas and perimeters are summed by side. A finger turned the other way gives its as and ps to the merged device's ad and pd.
+- The merged device keeps the first finger's orientation unless that puts the drain on the bulk net, in which case it is turned round.
+- pre_layout=0, rfmode=1 and any other parameter are kept. A group whose fingers differ in one of them fails the script, as does a line it cannot read.
+- Capacitors, MIMs and the wiring capacitance are copied unchanged.
+
+The merged netlist has 130 MOS devices, matches the schematic (182 devices and 31 ports) and carries the same 681.9 fF of wiring as Magic's, 71.5 fF of it on outp.
+
+## Results
+
+The DCO bench on the merged netlist (`signoff sim signoff/omelock.toml dco --corner X`, extracted layout with the schematics of div2 and bias, bias cell as committed at aeb1115) gave:
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| fmin_ghz | at most 7.32 | 7.0445 | 6.9367 | 7.1402 |
+| fmax_ghz | at least 7.68 | 8.3567 | 8.3604 | 8.336 |
+| acq_span_per_pvt_step | at least 1.2 | 1.525 | 1.4591 | 1.5807 |
+| track_span_per_acq_step | at least 1.2 | 1.8756 | 1.4422 | 1.9252 |
+| settle_units | at most 1 | 0.80845 | 0.83294 | 0.31587 |
+| vgs_max_v | at most 1.65 | 1.5518 | 1.4934 | 1.616 |
+| startup_margin | at least 3 | 3.927 | 3.2986 | 4.4881 |
+| trk_unit_mhz | | 0.43736 | 0.43314 | 0.44383 |
+| CPU a corner | | 418 s | 409 s | 416 s |
+
+Every row is met at every corner. The bench took about 8 minutes of wall time a corner with three corners running at once.
+
+## Open item
+
+Which form is nearer silicon is not settled here. The netlist with one device a finger is 12 % slower at the top code and misses dco_high_drawn and dco_high at every corner. We sign off the merged netlist because it is the form the kit's model is written for, and because the schematic is judged in the same form.
