@@ -21,4 +21,6 @@ The tail mirror copies the bias block's beta-multiplier current, which rises ste
 
 ## Fix
 
-Not made. The fix we expect to work is a tail current with a flatter temperature slope, for example a share of iout0 from a VGS over R reference in the bias block, so that the DCO's current falls by about 15 % at 125 C and rises by about 6 % at -40 C against the present design. iout1 to iout3 feed div2 and the c2c buffers and would stay as they are.
+The bias block now takes two thirds of iout0 from a VGS over R reference and a third from the beta multiplier (see the note on the bias tail current's temperature slope). iout0 is 120 uA at tt, 113 uA at ss with -40 C and 137 uA at ff with 1.26 V and 125 C. The DCO bench (schematic, Crossings document) then gives a start-up margin of 3.40 at ff, 1.26 V, -40 C with wcs passives, 3.13 at the CI ss corner, and 1.638 V at ff, 1.26 V, 125 C.
+
+At ss, 1.14 V, -40 C the bench run stops in a hold run with a timestep error, after printing a margin of 3.98. At ss, 1.26 V, 125 C it cannot run at all, and iout0 there is nearly unchanged (120.5 against 120.8 uA), so the 1.656 V above still stands. Both stay pending.
