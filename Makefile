@@ -89,7 +89,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 layout:
 	$(KLAYOUT) -r layout/dco.py
-	signoff extract signoff/dco.toml dco
+# The merged netlist is made from this extraction, so the extraction runs without it.
+	signoff extract signoff/dco.toml dco -D merged=
 	python3 layout/merge.py build/extracted/dco.spice build/extracted/dco_merged.spice
 
 layout-png: layout

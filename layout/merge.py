@@ -167,7 +167,11 @@ def main(arguments):
     except (OSError, MergeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1
-    target.write_text(merged)
+
+    # Write beside the target and rename, so a bench reading the netlist never sees half a file.
+    partial = target.with_name(target.name + ".partial")
+    partial.write_text(merged)
+    partial.replace(target)
     devices = sum(1 for line in merged.splitlines() if set(line.split()) & MOS_MODELS)
     print(f"merge: {target} written, {devices} MOS devices")
     return 0
