@@ -16,7 +16,7 @@ On the netlist with one device a finger, the DCO bench gave a top frequency of 7
 
 ## Fix
 
-`make layout` now runs layout/merge.py after `signoff extract`. It reads Magic's build/extracted/dco.spice and writes build/extracted/dco_merged.spice, and the dco cell of both sign-off configurations names that file as its extracted netlist. The drawing itself is unchanged.
+`make layout` now runs layout/merge.py after `signoff extract`, which is given an empty `merged` variable so that it does not look for the netlist it is about to feed. It reads Magic's build/extracted/dco.spice and writes build/extracted/dco_merged.spice, and the dco cell of both sign-off configurations names that file as its extracted netlist. The drawing itself is unchanged.
 
 - Fingers with the same model, the same l, the same gate and bulk and the same two source and drain nets, in either order, become one device. Its w is the sum of the fingers' widths and ng is the number of fingers.
 - The junction areas and perimeters are summed by side. A finger turned the other way gives its as and ps to the merged device's ad and pd.
@@ -43,6 +43,8 @@ The DCO bench on the merged netlist (`signoff sim signoff/omelock.toml dco --cor
 | CPU a corner | | 418 s | 409 s | 416 s |
 
 Every row is met at every corner. The bench took about 8 minutes of wall time a corner with three corners running at once.
+
+In `signoff run signoff/dco.toml -j 3` the lock, DRC, LVS, extraction and the planted missing contact passed. The spec check failed on dco_high_drawn with 8.336 GHz at ff as its least figure, because the DCO bench also loads div2 and bias, which have no layout yet, so the row counts as met on the schematic only. The run took 541 s of wall time, 533 s of it in the spec check.
 
 ## Open item
 
