@@ -24,7 +24,7 @@ We also ran the DCO and bias benches at ss and ff with `--at vdd=1.26`, which gi
 
 ## Runs
 
-Every figure below is from the schematic, `signoff sim` with crossings/crossings.toml, one run a point.
+Every figure below is from the schematic, `signoff sim` with crossings/crossings.toml (signoff/omelock.toml for the div30 runs at tt and ff), one run a point.
 
 | Run | Commit | Bias |
 |---|---|---|
@@ -101,5 +101,10 @@ The tdc bench reports 123 to 170 s of CPU and the div30 bench 620 to 770 s. The 
 | tt | div30 | first edge 37.5 ps, count_ok 1, duty 50.2 % | all three realign rows met | B |
 | ff | div30 | first edge 628.7 ps, count_ok 1, duty 50.1 % | realign_first_edge missed, as pending | B |
 | tt, ss, ff | bias | i0 120.3, 115.4 and 126.4 uA, start-up 35 to 50 ns | no row | C |
+| tt | dco, extracted | margin 3.93, VGS 1.552 V, 7.045 to 8.357 GHz | all seven met | D |
+| ss | dco, extracted | margin 3.30, VGS 1.493 V, 6.937 to 8.360 GHz | all seven met | D |
+| ff | dco, extracted | margin 4.49, VGS 1.616 V, 7.140 to 8.336 GHz | all seven met | D |
+
+Runs marked D are `signoff sim signoff/omelock.toml dco` at 50d0508 from a clean export, with the drawn DCO core as the merged extracted netlist that CI simulates (extraction of the layout as it stood at 23:23 on the day of the run) and the final bias. They took 467 to 487 s of CPU each.
 
 The div30 runs at tt and ff carry the rshunt of the testbench and give the figures that the pending list already holds. The div30 bench at ss and the divider's 30-sample runs were not repeated.
