@@ -105,6 +105,6 @@ The tdc bench reports 123 to 170 s of CPU and the div30 bench 620 to 770 s. The 
 | ss | dco, extracted | margin 3.30, VGS 1.493 V, 6.937 to 8.360 GHz | all seven met | D |
 | ff | dco, extracted | margin 4.49, VGS 1.616 V, 7.140 to 8.336 GHz | all seven met | D |
 
-Runs marked D are `signoff sim signoff/omelock.toml dco` at 50d0508 from a clean export, with the drawn DCO core as the merged extracted netlist that CI simulates (extraction of the layout as it stood at 23:23 on the day of the run) and the final bias. They took 467 to 487 s of CPU each.
+Runs marked D are `signoff sim signoff/omelock.toml dco` at 50d0508 from a clean export, with the drawn DCO core as the merged extracted netlist that CI simulates (build/extracted as the layout flow had left it at that commit) and the final bias. They took 467 to 487 s of CPU each.
 
 The div30 runs at tt and ff carry the rshunt of the testbench and give the figures that the pending list already holds. The div30 bench at ss and the divider's 30-sample runs were not repeated.
