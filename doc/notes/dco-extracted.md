@@ -1,14 +1,38 @@
 # DCO: extracted layout against its schematic
 
-We ran the DCO bench on the drawn DCO core and on its schematic at tt, ss and ff, with the bench as committed at d344727 (its deck is that of f4172e8, and the two post scripts differ only where the ss run below needed it). Both netlists are those of commit f4172e8, whose schematic has neither the fixed MIM xcf nor the estimated wire loads cwp and cwn. Those were removed for the layout before our runs, so no schematic with estimated wire loads appears below.
+The drawn DCO core is simulated from Magic's capacitance-only extraction with each device's parallel fingers merged back into one device with ng fingers (layout/merge.py, since 38e4d2a). We ran the DCO bench at d344727's deck and post script on that netlist and on its schematic at tt, ss and ff, at commit 3adc64d, which also carries the bias of aeb1115. The schematic has neither the fixed MIM xcf nor the estimated wire loads cwp and cwn. Those were removed for the layout before our runs, so no schematic with estimated wire loads appears here.
 
 - Schematic: `signoff sim signoff/omelock.toml dco --corner X --schematic`.
-- Extracted layout: `make layout` at f4172e8, then `signoff sim signoff/omelock.toml dco --corner X`. This is Magic's capacitance-only netlist as signoff simulates it, with one device a finger (675 MOS devices against the schematic's 130).
-- At ss the post script failed on the check window (see the note on the check window) and was run again on the same files after the fix. At ff the run passed the bench's 20-minute time-out with five sweep runs left, so the ff figures come from the deck signoff wrote, run by ngspice without a time-out, and the same post script.
+- Extracted layout: `signoff sim signoff/omelock.toml dco --corner X` on the GDS of `make layout`. At 3adc64d `make layout` fails on a clean tree, because `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so we ran its extraction from the same layout (unchanged since 9c7217f) and layout/merge.py by hand.
 
-## Results
+## Merged extraction
 
 Every figure is from transistors: sch is the schematic and ext the extracted layout.
+
+| Figure | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
+|---|---|---|---|---|---|---|
+| Code 0/0/0 (GHz) | 6.908 | 7.045 | 6.834 | 6.937 | 6.964 | 7.140 |
+| Code 16/16/8 (GHz) | 7.588 | 7.645 | 7.572 | 7.587 | 7.585 | 7.691 |
+| Code 31/31/16 (GHz) | 8.439 | 8.357 | 8.501 | 8.360 | 8.351 | 8.336 |
+| PVT step, mean (MHz) | 45.7 | 39.8 | 50.0 | 43.3 | 41.2 | 36.1 |
+| PVT step, largest (MHz) | 59.6 | 49.7 | 65.1 | 55.2 | 54.4 | 44.8 |
+| ACQ step, mean (MHz) | 3.02 | 2.45 | 3.19 | 2.60 | 2.73 | 2.29 |
+| ACQ step, largest (MHz) | 3.60 | 3.73 | 3.45 | 4.81 | 4.63 | 3.69 |
+| Tracking unit (MHz) | 1.080 | 0.437 | 1.082 | 0.433 | 1.050 | 0.444 |
+| ACQ span over largest PVT step | 1.57 | 1.53 | 1.52 | 1.46 | 1.56 | 1.58 |
+| TRK span over largest ACQ step | 4.80 | 1.88 | 5.01 | 1.44 | 3.63 | 1.93 |
+| Amplitude, peak differential (V) | 1.177 | 1.238 | 1.104 | 1.144 | 1.223 | 1.308 |
+| Start-up margin | 3.78 | 3.93 | 3.22 | 3.30 | 4.23 | 4.49 |
+| Tank conductance at resonance (mS) | 3.18 | 3.06 | 3.19 | 3.12 | 3.21 | 3.03 |
+| Settling 8 ns after an MSB step (units) | 0.044 | 0.808 | 0.136 | 0.833 | 0.079 | 0.316 |
+| Time to settle within a unit (ns) | 4.8 | 5.7 | 6.9 | 7.5 | 3.6 | 4.8 |
+| Largest VGS or VGD (V) | 1.585 | 1.552 | 1.532 | 1.493 | 1.629 | 1.616 |
+
+Every row the bench feeds is met at every corner. The top frequency is 0.2 to 1.7 % below the schematic's and the bottom 1.5 to 2.5 % above it. The PVT and ACQ mean steps are 12 to 19 % smaller and the tracking unit 58 to 60 % smaller, so the tracking span over the largest ACQ step falls from 3.6 to 5.0 on the schematic to 1.44 to 1.93. The settling 8 ns after an MSB step reaches 0.81 and 0.83 of the smaller tracking unit at tt and ss, against a limit of 1. The largest gate voltage at ff is 1.616 V against 1.65 V. The start-up margin and the amplitude are a little higher than the schematic's, since the tank conductance at resonance is 2 to 6 % lower.
+
+## First extraction, one device a finger
+
+Before the merge, signoff simulated Magic's netlist with one device a finger (675 MOS devices against the schematic's 130). We ran it at commit f4172e8, before the bias change, with the bench's deck of f4172e8. At ss the post script failed on the check window (see the note on the check window) and was run again on the same files after the fix. At ff the run passed the bench's 20-minute time-out with five sweep runs left, so the ff figures come from the deck signoff wrote, run by ngspice without a time-out, and the same post script.
 
 | Figure | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
 |---|---|---|---|---|---|---|
@@ -59,9 +83,9 @@ We split the change with the small-signal resonance of the bench's circuit at tt
 - The tracking unit falls because trka and trkb carry 2.6 fF of wiring each, against a unit MIM of about 2 fF, which divides down the varactor's swing. The TRK span (code 0 to 16, AC at mid code) is 18.0 MHz on the schematic, 7.7 MHz merged, 16.7 MHz merged without the TRK nets' capacitors, and 5.7 MHz finger by finger.
 - The start-up margin falls because the tank conductance at resonance rises by 4 to 8 %, while the pair's gm is unchanged.
 
-## Merged fingers
+## Merged fingers at f4172e8
 
-We also ran the whole bench on the merged netlist at tt and ss, with ngspice run directly on the decks signoff wrote for the extracted runs and the post script at d344727. The merged netlist is not the one signoff simulates, and no file of it is kept.
+Before the merge landed we ran the whole bench on a merged netlist of our own at tt and ss, with ngspice run directly on the decks signoff wrote for the extracted runs and the post script at d344727. No file of it is kept.
 
 | Figure | tt merged | ss merged |
 |---|---|---|
