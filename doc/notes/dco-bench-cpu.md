@@ -29,12 +29,18 @@ Times are user CPU of `signoff sim` (ngspice and the post script) on the 8-core 
 | Bench at d344727, ss | same | 18 min 34 s |
 | Bench at d344727, ff | same | time-out at 20 min, 19 min 10 s run directly |
 | Bench at d344727, tt | the same extraction with its fingers merged (ngspice alone) | 6 min 47 s |
+| Bench at 3adc64d, tt | schematic | 5 min 47 s |
+| Bench at 3adc64d, ss | schematic | 7 min 29 s |
+| Bench at 3adc64d, ff | schematic | 6 min 51 s |
+| Bench at 3adc64d, tt | merged extraction (layout/merge.py) | 6 min 37 s |
+| Bench at 3adc64d, ss | merged extraction | 7 min 30 s |
+| Bench at 3adc64d, ff | merged extraction | 6 min 50 s |
 
 The cut is smaller than the 7 % and 8 % above suggest, which we put down to the load on the machine. The bench stays above the budget of about 5 minutes a corner.
 
 ## Extracted netlist
 
-The extracted DCO holds one device a finger: 675 PSP devices in place of the schematic's 130. The bench then costs about three times as much, and at ff it ran past its time-out of 20 minutes. Writing the parallel fingers of each device back as one device with ng fingers, the same junction areas and all of Magic's capacitors gives 130 devices again, and the bench's cost returns to that of the schematic. Such a netlist would have to be the project's own (the `extracted` key), and it also changes the frequencies (see the note on the extracted DCO).
+The extracted DCO holds one device a finger: 675 PSP devices in place of the schematic's 130. The bench then costs about three times as much, and at ff it ran past its time-out of 20 minutes. Writing the parallel fingers of each device back as one device with ng fingers, the same junction areas and all of Magic's capacitors gives 130 devices again, and the bench's cost returns to that of the schematic. Since 38e4d2a the configurations sign off such a netlist of our own (layout/merge.py and the `extracted` key), and the bench on it takes 6.6 to 7.5 minutes a corner. It also changes the frequencies (see the note on the extracted DCO).
 
 ## Not taken
 
