@@ -3,7 +3,7 @@
 The drawn DCO core is simulated from Magic's capacitance-only extraction with each device's parallel fingers merged back into one device with ng fingers (layout/merge.py, since 38e4d2a). We ran the DCO bench at d344727's deck and post script on that netlist and on its schematic at tt, ss and ff, at commit 3adc64d, which also carries the bias of aeb1115. The schematic has neither the fixed MIM xcf nor the estimated wire loads cwp and cwn. Those were removed for the layout before our runs, so no schematic with estimated wire loads appears here.
 
 - Schematic: `signoff sim signoff/omelock.toml dco --corner X --schematic`.
-- Extracted layout: `signoff sim signoff/omelock.toml dco --corner X` on the GDS of `make layout`. At 3adc64d `make layout` fails on a clean tree, because `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so we ran its extraction from the same layout (unchanged since 9c7217f) and layout/merge.py by hand.
+- Extracted layout: `signoff sim signoff/omelock.toml dco --corner X` on the GDS of `make layout`. At 3adc64d `make layout` fails on a clean tree, because `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so we ran its extraction from the same layout (unchanged since 9c7217f) and layout/merge.py by hand. Commit fb04aa5 mends that.
 
 ## Merged extraction
 
