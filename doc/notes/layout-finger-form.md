@@ -12,7 +12,7 @@ Magic writes every finger of a drawn transistor as a device of its own. The extr
 
 The kit's wrapper for sg13_lv_nmos and sg13_lv_pmos hands given junction areas straight to the model with nf = ng, and it leaves the adjustment for the fingers to the extractor. It expects a multi-finger transistor as one device with ng fingers, which is also how the schematic writes it.
 
-On the netlist with one device a finger, the DCO bench gave a top frequency of 7.557, 7.532 and 7.552 GHz at tt, ss and ff (attempt 3 of the dco_high_drawn row), under the specification's 7.68 GHz. The start-up margin at ss came to 2.94 in the runs of the note "DCO: extracted layout against its schematic", made with the bias cell from before the VGS over R reference. A corner took about 26 minutes of wall time, which the model and loop benches could not afford.
+On the netlist with one device a finger, the DCO bench gave a top frequency of 7.557, 7.532 and 7.552 GHz at tt, ss and ff (attempt 3 of the dco_high_drawn row), under the specification's 7.68 GHz. A corner took about 26 minutes of wall time, which the model and loop benches could not afford.
 
 ## Fix
 
@@ -47,5 +47,7 @@ Every row is met at every corner. The bench took about 8 minutes of wall time a 
 In `signoff run signoff/dco.toml -j 3` the lock, DRC, LVS, extraction and the planted missing contact passed. The spec check failed on dco_high_drawn with 8.336 GHz at ff as its least figure, because the DCO bench also loads div2 and bias, which have no layout yet, so the row counts as met on the schematic only. The run took 541 s of wall time, 533 s of it in the spec check.
 
 ## Open item
+
+We ran the DCO bench once more on the netlist with one device a finger at ss, in a scratch copy with the same drawing, bench and bias cell as the merged runs. It gave a top frequency of 7.4797 GHz and a start-up margin of 2.9834, under the specification's 7.68 GHz and 3, and took 1247 s of CPU. The pair's gm was the same 20.58 mS in both forms, and the tank conductance at resonance was 3.449 mS against 3.120 mS merged. The lower margin in that form comes from the extra finger capacitance and its losses, and not from the bias cell.
 
 Which form is nearer silicon is not settled here. The netlist with one device a finger is 12 % slower at the top code and misses dco_high_drawn and dco_high at every corner. We sign off the merged netlist because it is the form the kit's model is written for, and because the schematic is judged in the same form.
