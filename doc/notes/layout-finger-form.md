@@ -48,6 +48,6 @@ In `signoff run signoff/dco.toml -j 3` the lock, DRC, LVS, extraction and the pl
 
 ## Open item
 
-We ran the DCO bench once more on the netlist with one device a finger at ss, in a scratch copy with the same drawing, bench and bias cell as the merged runs. It gave a top frequency of 7.4797 GHz and a start-up margin of 2.9834, under the specification's 7.68 GHz and 3, and took 1247 s of CPU. The pair's gm was the same 20.58 mS in both forms, and the tank conductance at resonance was 3.449 mS against 3.120 mS merged. The lower margin in that form comes from the extra finger capacitance and its losses, and not from the bias cell.
+We ran the DCO bench once more on the netlist with one device a finger at ss, in a scratch copy with the same drawing, bench and bias cell as the merged runs. It gave a top frequency of 7.4797 GHz and a start-up margin of 2.9834, under the specification's 7.68 GHz and 3, and took 1247 s of CPU. The pair's gm was the same 20.58 mS in both forms, and the tank conductance at resonance was 3.449 mS against 3.120 mS merged. The lower margin in that form comes from its higher tank conductance, and not from the bias cell.
 
 Which form is nearer silicon is not settled here. The netlist with one device a finger is 12 % slower at the top code and misses dco_high_drawn and dco_high at every corner. We sign off the merged netlist because it is the form the kit's model is written for, and because the schematic is judged in the same form.
