@@ -97,3 +97,23 @@ Runs of `signoff sim signoff/omelock.toml loop --corner C`, schematic (transisto
 | CPU s: DCO search, TDC transfer, settling, transistor | 418, 220, 937, 2225 | 414, 160, 845, 1915 | 313, 163, 842, run failed |
 
 At ss the first realigned FDIV edge came 16.7 ps off the divider's steady train, hence the change of base edge (see the design note on the first realigned edge), and the FDIV edge wanders by several ps a period (see the note on FDIV edge wander at ss). At ff div30 did not realign in the loop deck: FDIV kept its free-running phase, 4.4 ns from FREF edge 5, so the source found no realigned edge and the run printed no transistor figures.
+
+### Extracted DCO at tt
+
+One run of `make loop CORNER=tt` after `make layout`, with the DCO core from its extracted layout and every other block from its schematic, and the loop logic and bench of this version. The DCO drawing is the one whose top frequency the DCO's attempts record gives as 7.565 GHz at tt. ss and ff were not run on it.
+
+| Figure | tt, extracted DCO |
+|---|---|
+| dco_pvt, dco_acq, dco_f_mid_ghz | 30, 23, 7.4996 |
+| dco_trk_unit_mhz (at TRK 8) | 0.416 |
+| tdc_step_ps, tdc_central_step_ps | 6.92, 6.87 |
+| gain, step_steps | 15.51, 2 |
+| settle_lock_us, settle_error_less_offset_ps | 0.612, 0.76 |
+| first_error_ps (step_ps), last_error_ps, tdc_offset_ps | -12.73 (-13.84), -5.22, 0.96 |
+| trk_min, trk_max | 2, 8 |
+| transistor_locked, locked | 1, 1 |
+| model_error_pct | 24.2 |
+| power_mw | not printed |
+| CPU s: DCO search, TDC transfer, settling, transistor | 655, 170, 584, 2470 (41,395 steps) |
+
+Lock holds on both runs. The step of two TDC steps took TRK from 8 down to 2, and the edge returned from -15.5 ps to -5.2 ps over the ten cycles, which is slower than the replay, so model_error_pct misses its 20 %. At cycle 5 the error less the TDC's offset was still 14.5 ps, just outside the lock window of two steps (13.8 ps), so the bench left power_mw out. The supply power over the last 32 ns of the run, read from the same waveform outside the bench, is 68.0 mW. The whole bench took 53 minutes of wall.
