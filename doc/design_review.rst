@@ -311,3 +311,61 @@ Review of the revised plan
      - moderate
      - No first pass: the co-simulated FREF source times the tracked edges from the edge it sees.
      - The loop bench's CPU times in the README.
+
+Drawn DCO and crossings
+-----------------------
+
+These cases were found by the runs of the drawn DCO core and of the crossings, not by a review;
+each has a design note with its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - Magic writes every finger as its own device, and the kit's model gives separate fingers
+       about 45 % more drain capacitance than one multi-finger device (104.5 against 72.3 fF for
+       160 um at tt). That netlist tops out at 7.48 to 7.56 GHz, under dco_high, with a start-up
+       margin of 2.98 at ss, and costs about 21 minutes of CPU a corner.
+     - serious
+     - layout/merge.py writes the fingers back as the kit's multi-finger devices, and both
+       configurations sign off that netlist. Which form is nearer silicon is not settled.
+     - Rows dco_high and dco_high_drawn on the merged netlist; tests/test_layout_merge.py; the
+       finger form stays in the pending list.
+   * - L-2
+     - The tank nodes carry 71 fF of wiring each against the schematic's 10 fF estimate, most of
+       it inside the pair.
+     - serious
+     - The fixed MIM is removed, the tracking units sit two a row and the tank spines start at
+       the pair.
+     - Rows dco_low and dco_high at tt, ss and ff on the extracted core.
+   * - L-3
+     - About 2.6 fF of wiring on each tracking unit's MIM node and the extracted devices'
+       pre_layout=0 cut the tracking unit from about 1.0 to 0.44 MHz, so the sequencer's reset
+       values set from the schematic's gain were off by a factor of two.
+     - serious
+     - G, the start gain, ACQ_UNITS and the drift step are set from the extracted gain, and the
+       model bench prints each design value's margin against the corner's fit.
+     - tests/test_model_margin.py; the model and loop benches at every corner.
+   * - L-4
+     - The start-up margin fell to 2.84 at ss, 1.14 V and -40 C, and the open bank switches saw
+       1.698 V at ff, 1.26 V and 125 C, because the DCO's tail current followed the beta
+       multiplier's steep temperature slope.
+     - serious
+     - Two thirds of the DCO tail now come from a VGS over R reference in the bias block.
+     - Own row dco_vgs_hot (ff at 125 C); the DCO bench's stop at ss and -40 C is listed.
+   * - L-5
+     - At ss, 1.14 V and -40 C the c2c buffers give no lane clock.
+     - serious
+     - Not fixed; two attempts are recorded.
+     - Listed in the pending list (crossings_c2c_ss_cold).
+   * - L-6
+     - The DCO bench probed the pair's gm by device name, which the extracted netlist renumbers.
+     - moderate
+     - The start-up margin is measured from node voltages of three small-signal runs.
+     - tests/test_dco.py; row startup_margin on the extracted core.

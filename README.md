@@ -63,11 +63,25 @@ Other figures, from the block benches' own runs while this version was built (th
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
+## Layout
+
+The DCO core is the one drawn block. layout/dco.py, a short klayout.db script on the kit's PCells, draws the cross-coupled pair, the tail mirror, the PVT and ACQ banks with their switches, local buffers and bias devices, and the sixteen tracking units, mirrored about the tank's axis. The coil stays a pi model outside the cell, and outp, outn and vdd (its centre tap) are pins.
+
+![DCO core layout](doc/layout_dco.png)
+
+`make layout` draws build/gds/dco.gds, extracts it with `signoff extract` (Magic, capacitance only) and writes build/extracted/dco_merged.spice, in which layout/merge.py has written Magic's fingers back as the kit's multi-finger devices. Both sign-off configurations simulate that netlist for the DCO, so every DCO, model and loop figure comes from the extracted core. The kit's model gives separate fingers about 45 % more drain capacitance than one device with the same fingers, and the netlist with one device a finger tops out near 7.5 GHz and costs five times the CPU; doc/notes/layout-finger-form.md gives the comparison, and the question stays open in the pending list. signoff/dco.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match and its own row, dco_high_drawn. A planted missing via in a PVT switch's gate (tests/faults/dco_missing_contact.patch) is caught by LVS. The PNG comes from `make layout-png`.
+
+The extraction put 71 fF of wiring on each tank node against the 10 fF that the schematic had estimated, most of it inside the pair, and about 2.6 fF on each tracking unit's MIM node. The fixed MIM was removed, and the tracking unit fell from about 1.0 MHz to 0.44 MHz, so the sequencer's reset values (G, start gain, ACQ units) were set again from the extracted gain. doc/notes/dco-extracted.md compares the extracted core with its schematic at tt, ss and ff.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ff transistors with the slow passives, and ss transistors with the fast ones (crossings/crossings.toml, `make crossings`). doc/crossings.md holds every run and its figures. The DCO's tail current had too steep a temperature slope for the start-up margin at ss and -40 C and for the device rating at ff, 1.26 V and 125 C, so two thirds of it now come from a VGS over R reference in the bias block; the own row dco_vgs_hot keeps the hot case in CI. The c2c buffers and the TDC bench at ss and -40 C, the DCO bench's runs at ss and -40 C and at ss, 1.26 V and 125 C, and div30's realignment at several crossings still fail, and each is listed in `signoff/pending`.
+
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, Python 3.11, and `signoff`, the project's sign-off tool, which must be on the PATH. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog 13, KLayout, Magic and netgen, Python 3.11, and `signoff`, the project's sign-off tool, which must be on the PATH. `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`).
 
-On a fresh machine, the main job (install, build, tests and the whole sign-off run) is:
+On a fresh machine, the main job (install, the drawn DCO, build, tests and the whole sign-off run of both configurations, signoff/omelock.toml and signoff/dco.toml) is:
 
 ```
 bash .ci/run
@@ -87,6 +101,9 @@ While designing, one bench runs at one corner with `signoff sim signoff/omelock.
 | `make model` | the model bench at tt, ss and ff, and the fitted parameters into tests/cases/model_CORNER.json |
 | `make loop CORNER=tt` | the loop bench at one corner |
 | `make logic` | the logic bench (cocotb in Icarus around the model) |
+| `make layout` | the DCO core drawn, extracted and merged into build/extracted/dco_merged.spice |
+| `make layout-png` | the layout picture, doc/layout_dco.png |
+| `make crossings` | every block bench once at each crossing of the specification's ranges, outside CI |
 
 ## Logic
 
@@ -113,7 +130,9 @@ The logic (rtl/) runs on FREF. After reset it is idle and takes register writes,
 | benches/ | plain ngspice decks, the lane sampler fixture, the co-simulated FREF source and the behavioural divider model of the settling run |
 | omelock/ | measurement code of the benches, the plant and the model (omelock/model), the bit-true loop filter and sequencer, the loop and logic benches |
 | tests/ | pytest tests of the above, the cocotb cases of the logic, the model's parameter files (tests/cases, written by `make model`) and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the DCO core's drawing script, the finger merge of its extracted netlist and the picture script |
+| crossings/ | the configuration of the crossing runs |
+| signoff/ | the sign-off configurations (omelock.toml, kind models; dco.toml, kind analog, the drawn DCO core), the locked limits and the pending list |
 | doc/ | the design review table, the register map, the sequencer, the model, design notes and recorded attempts |
 
 ## Bench run times
