@@ -369,3 +369,57 @@ each has a design note with its runs.
      - moderate
      - The start-up margin is measured from node voltages of three small-signal runs.
      - tests/test_dco.py; row startup_margin on the extracted core.
+
+Review of the drawn DCO's changes
+---------------------------------
+
+The bias block's VGS over R share and the sequencer's reset values set from the extracted gain
+were reviewed by working cases through them with scratch runs of the bias cell, the DCO bench at
+one crossing and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV5-1
+     - The VGS over R loop had 15 degrees of phase margin at ff (unity gain at 144 MHz against
+       poles at ref and fold near 150 to 200 MHz); a 2 uA step into ref overshot iout0 by 64 %.
+     - moderate
+     - xc2 grown from 20 um to 40 um a side: 54, 58 and 62 degrees at ff, ff_slow_passives and
+       tt in the same scratch runs. The start-up from pd grows from 35 to 50 ns to 87 to 118 ns.
+     - The bias bench's start-up and currents at every corner. The loop-gain run is a scratch
+       run, not a bench.
+   * - RV5-2
+     - At ss, 1.26 V and 125 C with the fast passives iout0 is 154.6 uA, 13 % above the ff point
+       that dco_vgs_hot holds; from the crossing figures the open switches would see about
+       1.71 V. The DCO bench stops there (timestep too small).
+     - moderate
+     - Not fixed.
+     - Listed in the pending list (crossings_dco_ss_fast_1v26).
+   * - RV5-3
+     - ACQ_UNITS of 4.4 lay outside every corner's mean ACQ step on the merged extracted DCO
+       (5.61, 6.00 and 5.16 units); a drift of +2 kHz a cycle at ss gave 33 ps of peak error
+       against 28 ps with 5.6.
+     - moderate
+     - ACQ_UNITS resets to 5.58 (1428 in Q4.8) and ACQ_INTEG to match, in the RTL and its
+       bit-true copy.
+     - tests/test_model_margin.py on the model's fits of the merged extracted DCO; the logic
+       bench.
+   * - RV5-4
+     - With the extracted gain the loop bench's phase step falls to two TDC steps at tt and one
+       at ss, inside the bench's own lock window of two steps, so the ten transistor cycles
+       start already locked and model_error_pct divides by a step that quantisation fills.
+     - moderate
+     - Not fixed.
+     - Listed in the pending list (review_loop_step).
+   * - RV5-5
+     - The design checks ran on stand-ins recentred from the first drawing, not on the merged
+       extracted DCO, so three misses at tt and ff did not show.
+     - minor
+     - The checks run on the model's fits of the merged extracted DCO at each corner.
+     - tests/test_model_margin.py.

@@ -70,7 +70,7 @@ def rate_word(steps_a_cycle):
 
 
 RATE_MAX = rate_word(0.18)
-ACQ_UNITS_RESET = round(4.4 * (1 << UNITS_FRAC))
+ACQ_UNITS_RESET = round(5.58 * (1 << UNITS_FRAC))
 
 # SEQUENCE SETTINGS, read and written through SEQ_INDEX and SEQ_DATA
 SETTINGS = (

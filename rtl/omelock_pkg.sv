@@ -206,7 +206,7 @@ package omelock_pkg;
     4'd2,             // rail_margin
     16'd512,          // gain_min, 2.0
     16'd16384,        // gain_max, 64.0
-    12'd1126,         // acq_units, 4.4 units
+    12'd1428,         // acq_units, 5.58 units
     3'd6,             // drift_units
     8'd40,            // relock_wide
     5'd2,             // relock_capture
@@ -214,7 +214,7 @@ package omelock_pkg;
     10'd512,          // lock_timeout
     BandMid,          // stored_pvt
     BandMid,          // stored_acq
-    24'd76868,        // acq_integ, 4.4 units at G = 15
+    24'd97484,        // acq_integ, 5.58 units at G = 15
     8'd16,            // narrow_delay
     16'd4480          // start_gain, 17.5
   };

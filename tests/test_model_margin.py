@@ -139,6 +139,7 @@ def test_garbled_inputs_fail(params):
 CHECKS = [check.name for check in margin.checks(plant.Parameters.load(NOMINAL))]
 DNL = "the ACQ bank's largest step at ss is 12.6 tracking units, 2.6 times its mean"
 MISSES = {
+    ("tt", "acq_units_error"): "ACQ_UNITS follows the merged extracted DCO (5.58 units), and this stand-in of the first drawing has a mean ACQ step of 4.4 units",
     ("tt", "ramp_headroom_units"): "0.18 G at tt plus half the largest ACQ step leaves 0.1 unit less than RAIL_MARGIN",
     ("ss", "acq_units_error"): "the mean ACQ step runs from 3.9 units at ff to 4.9 at ss, more than 0.5 units apart",
     ("ff", "acq_units_error"): "the mean ACQ step runs from 3.9 units at ff to 4.9 at ss, more than 0.5 units apart",

@@ -284,7 +284,7 @@ def test_gain_and_rescale_are_exact():
     after = controller.gain * controller.integ
     assert abs(after - before) <= 2 * expected
     divide_to_end(controller, sq.DIVIDE_CYCLES)
-    assert controller.settings["acq_integ"] == (1126 << 18) // expected
+    assert controller.settings["acq_integ"] == (sq.ACQ_UNITS_RESET << 18) // expected
 
 
 def test_direction_down_measures_the_same_gain():

@@ -80,7 +80,7 @@ Every reset value of the sequencer that depends on the DCO is held to the figure
 |---|---|---|---|
 | START_GAIN | 17.5 | G | 0.7 to 2.0 times G |
 | GAIN_MIN, GAIN_MAX | 2.0, 64.0 | G | at most G/2, at least 2G |
-| ACQ_UNITS | 4.4 | mean ACQ step over the bank, in tracking units | within 0.25 units |
+| ACQ_UNITS | 5.58 | mean ACQ step over the bank, in tracking units | within 0.25 units |
 | DRIFT_UNITS | 6 | largest ACQ step | at least half of it plus one unit, and at most 8 - RAIL_MARGIN |
 | RAMP_RATE, UNWIND_RATE, RAIL_MARGIN | 0.14, 0.18, 2 | G, largest ACQ step | 0.18 G plus half the largest ACQ step at most 8 - RAIL_MARGIN units |
 | ALPHA_WIDE | 0.14 | G | a three-step phase error moves TRK by at most 8 - RAIL_MARGIN units |
@@ -103,7 +103,7 @@ We ran the model bench at tt, ss and ff with the DCO core drawn and extracted (`
 
 The tracking unit falls to less than half, so G roughly doubles. To set the design values we made stand-ins of the three fitted tanks with 78 fF of differential capacitance taken off, which centres 7.5 GHz in the tt range (`python3 -m omelock.model.margin --recentre -156 ...`, tests/cases/model_CORNER_extracted.json, each labelled as a stand-in). Fixed capacitance barely moves the gain at 7.5 GHz, as the study below shows, so the stand-ins carry the extracted unit and bank steps. At the lock codes they give G = 13.7, 20.5 and 10.9 and a mean ACQ step of 4.55, 4.85 and 3.93 units at tt, ss and ff, the largest single ACQ step being 12.6 units at ss.
 
-From these, GAIN resets to 15.0, START_GAIN to 17.5, ACQ_UNITS to 4.4 and DRIFT_UNITS to 6 (it was 16.0, 8.0, 3.5 and 5 on the first cut's figures). On the stand-ins (`python3 -m omelock.model.margin tt_extracted ss_extracted ff_extracted --per-side-ff 0 --loop`, model):
+From these, GAIN resets to 15.0, START_GAIN to 17.5, ACQ_UNITS to 4.4 (since moved to 5.58, the middle of the merged extracted DCO's mean ACQ steps at the extreme corners, 5.16 to 6.00 units; design review case RV5-3) and DRIFT_UNITS to 6 (it was 16.0, 8.0, 3.5 and 5 on the first cut's figures). On the stand-ins (`python3 -m omelock.model.margin tt_extracted ss_extracted ff_extracted --per-side-ff 0 --loop`, model):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
