@@ -25,7 +25,7 @@ xm44 ref fold vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 as=2.2p ad=2.2p ps=14.2u pd
 xr2 ref vss vss rppd w=1u l=22.5u b=0 ; 0.3 V at 50 uA at tt
 * amp is the loop's only high-impedance node, and this cap keeps the loop's unity gain well below
 * the poles at ref and fold.
-xc2 amp vss cap_cmim w=40u l=40u                ; dominant pole, about 54 degrees of phase margin at ff where 20 um gave 15
+xc2 amp vss cap_cmim w=20u l=20u                ; dominant pole
 * START-UP
 xm20 run n2 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; 10 uA copy once the core runs
 xm21 run pdb vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u                             ; weak sink, about 1 uA

@@ -390,10 +390,11 @@ one crossing and the model.
      - The VGS over R loop had 15 degrees of phase margin at ff (unity gain at 144 MHz against
        poles at ref and fold near 150 to 200 MHz); a 2 uA step into ref overshot iout0 by 64 %.
      - moderate
-     - xc2 grown from 20 um to 40 um a side: 54, 58 and 62 degrees at ff, ff_slow_passives and
-       tt in the same scratch runs. The start-up from pd grows from 35 to 50 ns to 87 to 118 ns.
-     - The bias bench's start-up and currents at every corner. The loop-gain run is a scratch
-       run, not a bench.
+     - Not in the cell yet. xc2 grown from 20 um to 40 um a side gave 54, 58 and 62 degrees at
+       ff, ff_slow_passives and tt in the same scratch runs, with a start-up from pd of 87 to
+       118 ns against 35 to 50 ns; it waits for loop runs of its own.
+     - Listed in the pending list (review_bias_loop_margin). The loop-gain run is a scratch run,
+       not a bench.
    * - RV5-2
      - At ss, 1.26 V and 125 C with the fast passives iout0 is 154.6 uA, 13 % above the ff point
        that dco_vgs_hot holds; from the crossing figures the open switches would see about
