@@ -422,5 +422,7 @@ one crossing and the model.
      - The design checks ran on stand-ins recentred from the first drawing, not on the merged
        extracted DCO, so three misses at tt and ff did not show.
      - minor
-     - The checks run on the model's fits of the merged extracted DCO at each corner.
-     - tests/test_model_margin.py.
+     - Not fixed. The model bench prints the same checks at every corner on its own fits of the
+       merged extracted DCO (margins_met is 0 at tt, ss and ff in the CI run of 93acfb5), but the
+       test files are not regenerated from those fits yet.
+     - Listed in the pending list (model_parameter_files); the model bench's margin figures.

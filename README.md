@@ -1,6 +1,6 @@
 # Omelock
 
-Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down.
+Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist.
 
 ```
  FREF 125 MHz --+------------------------------------------+ clk
@@ -24,42 +24,43 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Every figure in the table comes from the `signoff run` of the CI run on a clean clone of commit d477d51, and says whether it is from transistors (the schematic, with junction areas and estimated wire loads; nothing is drawn yet) or from the phase-domain model fitted to transistor block runs of the same corner in that run. The one exception is iq_spacing, whose per-corner bounds come from the first cut's div2 runs; the CI run printed the same range, 69.00 to 109.61 deg. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
+Every figure in the table comes from the `signoff run` of the CI run on a clean clone of commit 93acfb5, unless its row says otherwise. "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in that run, the extracted DCO among them. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C.
 
 | Row | Limit | tt | ss | ff | Source, bench | Status |
 |---|---|---|---|---|---|---|
-| lock_tt, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | transistors, loop | met |
-| model_agreement (%) | at most 20 | 3.09 | 7.54 | 4.34 | model against transistors, loop | met |
-| power (mW), in lock | at most 100 | 67.9 | (56.2) | (79.9) | transistors, loop | met (held at tt only) |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.67 | 0.85 | 0.66 | model (estimate from device noise), model | met (stretch met) |
-| bandwidth (MHz), quantised loop in lock | 1.5 to 2.5 | 6.54 | 6.02 | 5.94 | model, model | low met, high missed, pending |
-| peaking (dB) | at most 1.5 | 0.85 | 0.99 | 0.60 | model, model | met |
-| cold_start (us) | at most 5 | 3.54 | 3.56 | 3.50 | model, model | met |
-| relock (us) | at most 1 | 0.120 | 0.136 | 0.168 | model, model | met |
-| ref_spur (dBc, stretch) | at most -45 | -45.2 | -47.1 | -43.9 | model, model | printed, gates nothing |
+| lock_tt, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | extracted DCO, loop | met |
+| model_agreement (%) | at most 20 | 12.93 | 13.59 | 19.84 | model against extracted DCO, loop | met |
+| power (mW), in lock | at most 100 | 68.9 | | | extracted DCO, loop | met (held at tt only) |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.49 | 0.83 | 0.45 | model (estimate from device noise), model | met (stretch met) |
+| bandwidth (MHz), quantised loop in lock | 1.5 to 2.5 | 7.41 | 4.83 | 6.49 | model, model | low met, high missed, pending |
+| peaking (dB) | at most 1.5 | 1.20 | 1.25 | 1.05 | model, model | met |
+| cold_start (us) | at most 5 | 3.50 | no lock (8 us cut-off) | 3.47 | model, model | missed at ss, pending |
+| relock (us) | at most 1 | 0.120 | no lock | 0.152 | model, model | missed at ss, pending |
+| ref_spur (dBc, stretch) | at most -45 | -49.3 | -45.1 | -45.5 | model, model | printed, gates nothing |
 | logic_bench (failures) | 0 | 0 | | | Icarus around the model, logic | met |
 | logic slack and violations | | | | | flow | not built, pending |
-| iq_spacing, mean +- 3 sigma over 30 samples (deg) | 87 to 93 | 78.99 to 100.26 | 69.00 to 109.61 | 80.46 to 99.09 | transistors, div2 (first cut) | missed, pending |
-| dco_low (GHz) | at most 7.32 | 6.798 | 6.653 | 6.898 | transistors, dco | met |
-| dco_high (GHz) | at least 7.68 | 8.243 | 8.174 | 8.234 | transistors, dco | met |
-| acq_overlap | at least 1.2 | 1.557 | 1.542 | 1.561 | transistors, dco | met |
-| track_overlap | at least 1.2 | 4.50 | 5.06 | 3.50 | transistors, dco | met |
+| iq_spacing, mean +- 3 sigma over 30 samples (deg) | 87 to 93 | 81.04 to 98.11 | 71.54 to 107.26 | 81.79 to 97.34 | transistors, div2 | missed, pending |
+| dco_low (GHz) | at most 7.32 | 7.045 | 6.937 | 7.140 | extracted DCO, dco | met |
+| dco_high (GHz) | at least 7.68 | 8.357 | 8.360 | 8.336 | extracted DCO, dco | met |
+| dco_high_drawn (GHz, signoff/dco.toml) | at least 7.68 | 8.357 | 8.360 | 8.336 | extracted DCO, dco | figure met; open until div2 and bias are drawn |
+| acq_overlap | at least 1.2 | 1.525 | 1.459 | 1.581 | extracted DCO, dco | met |
+| track_overlap | at least 1.2 | 1.876 | 1.442 | 1.925 | extracted DCO, dco | met |
 | tdc_step (ps) | at most 12 | 7.11 | 9.14 | 5.57 | transistors, tdc | met |
-| dco_settle (own row, tracking units 8 ns after an MSB step) | at most 1 | 0.021 | 0.157 | 0.045 | transistors, dco | met |
-| dco_vgs (own row, V) | at most 1.65 | 1.529 | 1.510 | 1.563 | transistors, dco | met |
-| startup_margin (own row, gm Rp / 2) | at least 3 | 3.29 | 3.07 | 3.55 | transistors, dco | met |
+| dco_settle (own row, tracking units 8 ns after an MSB step) | at most 1 | 0.808 | 0.833 | 0.316 | extracted DCO, dco | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.552 | 1.493 | 1.616 | extracted DCO, dco | met |
+| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.621 | extracted DCO, dco | met |
+| startup_margin (own row, gm Rp / 2) | at least 3 | 3.93 | 3.30 | 4.49 | extracted DCO, dco | met |
 | tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors, tdc_far | met |
 | realign_first_edge (own row, ps, continuous phase) | at most 133.3 | 37.5 | 3786 | 628.7 | transistors, div30 | missed at ss and ff, pending |
 | realign_count (own row) | 1 | 1 | 0 | 1 | transistors, div30 | missed at ss, pending |
 | realign_duty (own row, %) | 45 to 55 | 50.23 | 25.1 | 50.08 | transistors, div30 | missed at ss, pending |
 
-The loop bench ran at the three corners side by side in that CI run. Its settling runs (behavioural oscillator and dividers, transistor TDC, co-simulated logic) locked at 0.62 to 0.63 us, and over their last 32 cycles FDIV - FREF at the TDC's pins less the TDC's offset as that deck drives it was -0.05, -1.20 and -0.48 ps at tt, ss and ff. The ten transistor cycles held the stored codes from the operating point, met a first error within 1 ps of the step of three TDC steps (-20.8, -29.8 and -16.3 ps), counted 30 I cycles a period, kept TRK between 4 and 8, and ended 6.0, 5.4 and 4.7 ps from FREF less the TDC's offset, inside the lock window. The FREF source times the tracked edges from the FDIV edge it sees, so the transistor runs lock at ss and ff although the div30 bench shows the realignment itself slipping whole cycles there.
+The loop bench ran at the three corners side by side in that CI run, on the extracted DCO. Its settling runs (behavioural oscillator and dividers fitted to the extracted DCO, transistor TDC, co-simulated logic) locked at 0.59 to 0.64 us, and over their last cycles FDIV - FREF at the TDC's pins less the TDC's offset as that deck drives it was 3.36, 2.37 and 0.66 ps at tt, ss and ff. The ten transistor cycles held the stored codes, took a phase step of two, one and three TDC steps (-13.8, -9.9 and -16.3 ps; the step follows G, which the extracted gain raised to 15.4, 21.7 and 12.0), counted 30 I cycles a period, kept TRK between 1 and 11, and ended 10.0, 8.5 and -8.3 ps from FREF less the TDC's offset, inside the lock window. At ss the single-step kick lies inside the bench's own lock window, which the pending list records (review_loop_step). The model's agreement at ff, 19.84 %, is close to its limit of 20 %.
 
 Other figures, from the block benches' own runs while this version was built (the design notes name each run):
-- DCO (transistors, dco): tracking unit 0.98, 0.97 and 1.02 MHz at tt, ss and ff; largest PVT step at code 30 to 31 at every corner.
-- TDC (transistors, tdc): offset -2.4, -5.1 and -2.5 ps, worst DNL 0.21 to 0.27 LSB and INL 0.18 to 0.26 LSB at tt, ss and ff.
-- Model: the linear loop gives 1.81, 1.74 and 1.69 MHz and 1.19, 1.22 and 1.25 dB at tt, ss and ff at the normalised gain. The quantised loop in lock runs about three times wider because the TDC acts as a bang-bang detector there; the TDC reference dither that the architecture holds for this is not built (model bandwidth_high attempts record). Jitter is an estimate from device noise through the model (the TDC floor and the tracking quantisation lead); the reference is an assumed typical crystal oscillator.
-- Cold start (model, four starting phases, worst): start 16 cycles, band search 25, acquisition about 30, park 64, two ramps of 144, then the unwind and the narrow gear.
+- DCO (extracted DCO, dco): tracking unit 0.437, 0.433 and 0.444 MHz at tt, ss and ff, against about 1.0 MHz on the schematic; 71 fF of wiring on each tank node (signoff extract). The extracted core sits within 1 to 2 % of its schematic in frequency (doc/notes/dco-extracted.md).
+- Model: cold start at ss ends in cal_fail because the ACQ bank's largest step at ss is 11 tracking units, which leaves TRK at 3 to 4 after acquisition, so the normalisation's ramp back reaches a rail on every try (cold start at ss attempts record). The quantised loop in lock runs three to four times wider than the linear loop because the TDC acts as a bang-bang detector there; the TDC reference dither is not built (model bandwidth_high attempts record). Jitter is an estimate from device noise through the model; the reference is an assumed typical crystal oscillator.
+- Crossings: doc/crossings.md.
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -141,14 +142,14 @@ CPU time of one ngspice thread a run, measured while other runs shared the 8-cor
 
 | Bench | Runs a corner | CPU a corner |
 |---|---|---|
-| loop | DCO search and TDC transfer side by side, then the settling run and the transistor run side by side | DCO search 380 to 400 s and TDC transfer 195 to 222 s, then settling run 745 to 792 s and transistor run 2,107 to 2,352 s (41,400 steps); about 54 min wall in CI |
-| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer, two at a time | 6 to 8 min |
+| loop | DCO search and TDC transfer side by side, then the settling run and the transistor run side by side | DCO search 403 to 440 s and TDC transfer 173 to 200 s, then settling run 769 to 857 s and transistor run 2,318 to 2,419 s (41,410 steps), on the extracted DCO |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer, two at a time | about 9 min |
 | div30 | 3 (four phases, then two bisections of both jumps) | about 16 min |
 | div2 | 30 mismatch samples | about 37 s a sample at tt |
-| dco | 29 runs (7 hold, 6 step, 16 sweep) and an operating point with AC | 7 to 9 min |
+| dco | 29 runs (7 hold, 6 step, 16 sweep) and three small-signal runs, on the extracted DCO | 6 to 7.5 min |
 | tdc | 1 run of 101 overlapping events | 2.5 to 3.9 min |
 | tdc_far | 1 | 71 to 119 s |
 | bias | 1 | about 2 s |
 | logic | cocotb in Icarus, 43 cases, once | about 36 s wall |
 
-The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The CI run on a clean clone of commit d477d51 took 3,765 s (63 minutes) of wall time on the 8 cores, 54 minutes of it for the spec runs, which the loop bench's transistor runs set, and 8 minutes for the faults.
+The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench at three corners and the missing-contact fault) runs beside the top level's on two cores. The CI run on a clean clone of commit 93acfb5 took 3,828 s (64 minutes) of wall time on the 8 cores: 56 minutes for the top level's spec runs, which the loop bench's transistor runs set, 7 minutes for its faults, and 27 minutes for the DCO configuration's spec runs alongside. The loop, model and DCO CPU figures in the table come from `signoff sim` runs of the same benches on a clean clone of commit 587da73, whose circuits are the same.
