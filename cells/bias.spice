@@ -7,7 +7,7 @@ xm3 n1 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.
 xm4 n2 n2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u                                    ; 20 uA, diode
 * OUTPUTS
 xm10 iout0 n2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u                                  ; 40 uA of the DCO tail
-xm45 iout0 fold vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u                             ; 80 uA from the VGS over R share
+xm45 iout0 fold vdd vdd sg13_lv_pmos w=12.6u l=0.5u ng=6 as=3.024p ad=2.394p ps=19.68u pd=14.88u                          ; 63 uA from the VGS over R share keeps the pair under 1.65 V at ss, 1.26 V, 125 C with fast passives
 xm11 iout1 n2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u                                ; 100 uA
 xm12 iout2 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA
 xm13 iout3 n2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u                               ; 500 uA

@@ -65,30 +65,30 @@ xuacqa0 acqa0 acq0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p
 xdacqa0 acqa0 acq0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; holds the closed switch at vss
 xuacqb0 acqb0 acq0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
 xdacqb0 acqb0 acq0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
-xcacqa1 outp acqa1 cap_cmim w=1.15u l=1.15u                                                              ; two LSB in series with the open switch
-xcacqb1 outn acqb1 cap_cmim w=1.15u l=1.15u                                                              ; matches the outp side
-xsacq1 acqa1 acq1 acqb1 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u       ; open-switch capacitance half the MIM
+xcacqa1 outp acqa1 cap_cmim w=1.205u l=1.205u                                                            ; 1.10 x the old bit 1, which was 9 % short of twice bit 0 at every corner
+xcacqb1 outn acqb1 cap_cmim w=1.205u l=1.205u                                                            ; matches the outp side
+xsacq1 acqa1 acq1 acqb1 vss sg13_lv_nmos w=1.87u l=0.13u ng=1 as=0.636p ad=0.636p ps=4.42u pd=4.42u      ; scaled with its MIM
 xuacqa1 acqa1 acq1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xdacqa1 acqa1 acq1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xuacqb1 acqb1 acq1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
 xdacqb1 acqb1 acq1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
-xcacqa2 outp acqa2 cap_cmim w=1.64u l=1.64u                                                              ; 2 x bit 1
-xcacqb2 outn acqb2 cap_cmim w=1.64u l=1.64u                                                              ; matches the outp side
-xsacq2 acqa2 acq2 acqb2 vss sg13_lv_nmos w=4.1u l=0.13u ng=2 as=1.394p ad=0.779p ps=9.56u pd=4.86u       ; 2 x bit 1
+xcacqa2 outp acqa2 cap_cmim w=1.625u l=1.625u                                                            ; weights sit 2 to 5 % under binary, so every transition stays below 10 tracking units at ss
+xcacqb2 outn acqb2 cap_cmim w=1.625u l=1.625u                                                            ; matches the outp side
+xsacq2 acqa2 acq2 acqb2 vss sg13_lv_nmos w=4.02u l=0.13u ng=2 as=1.367p ad=0.764p ps=9.4u pd=4.78u       ; scaled with its MIM
 xuacqa2 acqa2 acq2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xdacqa2 acqa2 acq2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xuacqb2 acqb2 acq2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
 xdacqb2 acqb2 acq2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
-xcacqa3 outp acqa3 cap_cmim w=2.35u l=2.35u                                                              ; 4 x bit 1
-xcacqb3 outn acqb3 cap_cmim w=2.35u l=2.35u                                                              ; matches the outp side
-xsacq3 acqa3 acq3 acqb3 vss sg13_lv_nmos w=8.9u l=0.13u ng=4 as=2.359p ad=1.691p ps=15.47u pd=10.42u     ; 4 x bit 1
+xcacqa3 outp acqa3 cap_cmim w=2.3u l=2.3u                                                                ; as bit 2
+xcacqb3 outn acqb3 cap_cmim w=2.3u l=2.3u                                                                ; matches the outp side
+xsacq3 acqa3 acq3 acqb3 vss sg13_lv_nmos w=8.54u l=0.13u ng=4 as=2.263p ad=1.623p ps=14.93u pd=10.06u    ; scaled with its MIM
 xuacqa3 acqa3 acq3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xdacqa3 acqa3 acq3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xuacqb3 acqb3 acq3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
 xdacqb3 acqb3 acq3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side
-xcacqa4 outp acqa4 cap_cmim w=3.34u l=3.34u                                                              ; 8 x bit 1
-xcacqb4 outn acqb4 cap_cmim w=3.34u l=3.34u                                                              ; matches the outp side
-xsacq4 acqa4 acq4 acqb4 vss sg13_lv_nmos w=18.48u l=0.13u ng=8 as=4.209p ad=3.515p ps=26.77u pd=21.54u   ; 8 x bit 1, 18.48 um for a finger on the 5 nm grid
+xcacqa4 outp acqa4 cap_cmim w=3.265u l=3.265u                                                            ; 4.5 % under binary, the MSB transition being the widest at ss
+xcacqb4 outn acqb4 cap_cmim w=3.265u l=3.265u                                                            ; matches the outp side
+xsacq4 acqa4 acq4 acqb4 vss sg13_lv_nmos w=17.64u l=0.13u ng=8 as=4.013p ad=3.352p ps=25.69u pd=20.68u   ; scaled with its MIM, 2.205 um fingers on the 5 nm grid
 xuacqa4 acqa4 acq4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; as bit 0
 xdacqa4 acqa4 acq4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u        ; largest ACQ node
 xuacqb4 acqb4 acq4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; matches the outp side

@@ -519,10 +519,10 @@ PVT = [  # MIM side, switch width and fingers, pull-down and pull-up widths, gat
 ]
 ACQ = [
     {"port": "acq0", "cap": 1.145, "w": 8.6, "ng": 4, "down": 0.15, "up": 0.15},
-    {"port": "acq1", "cap": 1.15, "w": 1.7, "ng": 1, "down": 0.15, "up": 0.15},
-    {"port": "acq2", "cap": 1.64, "w": 4.1, "ng": 2, "down": 0.15, "up": 0.15},
-    {"port": "acq3", "cap": 2.35, "w": 8.9, "ng": 4, "down": 0.15, "up": 0.15},
-    {"port": "acq4", "cap": 3.34, "w": 18.48, "ng": 8, "down": 0.2, "up": 0.15},
+    {"port": "acq1", "cap": 1.205, "w": 1.87, "ng": 1, "down": 0.15, "up": 0.15},
+    {"port": "acq2", "cap": 1.625, "w": 4.02, "ng": 2, "down": 0.15, "up": 0.15},
+    {"port": "acq3", "cap": 2.3, "w": 8.54, "ng": 4, "down": 0.15, "up": 0.15},
+    {"port": "acq4", "cap": 3.265, "w": 17.64, "ng": 8, "down": 0.2, "up": 0.15},
 ]
 
 

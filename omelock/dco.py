@@ -493,6 +493,14 @@ def span(frequencies):
     return float(frequencies[codes[-1]] - frequencies[codes[0]])
 
 
+def in_tracking_units(step, trk):
+    """A frequency step over the tracking bank's mean unit, from its sweep by code."""
+    unit = span(trk) / TRK_UNITS
+    if not unit > 0:
+        raise waves.WaveError(f"the tracking bank does not raise the frequency ({unit:.3g} Hz a unit)")
+    return step / unit
+
+
 def lookup(table, pvt, acq, trk):
     for row in table:
         if row[:3] == (pvt, acq, trk):
@@ -577,6 +585,7 @@ def figures(folder, cell_text):
         "trk_unit_mhz": unit / 1e6,
         "pvt_step_max_mhz": pvt_step / 1e6,
         "acq_step_max_mhz": acq_step / 1e6,
+        "acq_step_max_units": in_tracking_units(acq_step, trk),
         "amplitude_v": amplitude(time, value),
         "startup_ns": startup_time(time, value) * 1e9,
         "settle_units": abs(settle_units),

@@ -149,6 +149,23 @@ def test_largest_step_without_a_bounding_code_fails():
         dco.largest_step({15: 7.0e9, 16: 7.04e9})
 
 
+def test_step_in_tracking_units():
+    trk = {0: 7.5000e9, 8: 7.5035e9, 16: 7.5070e9}
+    assert dco.in_tracking_units(4.375e6, trk) == pytest.approx(10.0)
+    assert dco.in_tracking_units(2.1875e6, trk) == pytest.approx(5.0)
+
+
+def test_tracking_bank_that_lowers_the_frequency_fails():
+    trk = {0: 7.5070e9, 8: 7.5035e9, 16: 7.5000e9}
+    with pytest.raises(waves.WaveError):
+        dco.in_tracking_units(4.375e6, trk)
+
+
+def test_frozen_tracking_bank_fails():
+    with pytest.raises(waves.WaveError):
+        dco.in_tracking_units(4.375e6, {0: 7.5e9, 8: 7.5e9, 16: 7.5e9})
+
+
 def test_sweep_with_a_missing_code_fails():
     table = [(pvt, 16, 8, model(pvt, 16, 8)) for pvt in dco.BANK_CODES if pvt != 24]
     with pytest.raises(waves.WaveError):
