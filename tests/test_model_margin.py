@@ -137,15 +137,15 @@ def test_garbled_inputs_fail(params):
 
 # DESIGN VALUES AT THE EXTRACTED GAIN
 CHECKS = [check.name for check in margin.checks(plant.Parameters.load(NOMINAL))]
-SPREAD = "the mean ACQ step at the lock codes runs from 4.8 units at ff to 5.55 at ss, more than 0.5 units apart"
+SPREAD = "the mean ACQ step at the lock codes runs from 4.69 units at ff to 5.36 at ss, more than 0.5 units apart"
 WIDE = "ALPHA_WIDE is the loop filter's, and three TDC steps in the wide gear ask {} units at G = {}"
 MISSES = {
-    ("tt", "wide_step_units"): WIDE.format(6.2, 14.8),
+    ("tt", "wide_step_units"): WIDE.format(6.29, 14.98),
     ("ss", "acq_units_error"): SPREAD,
     ("ff", "acq_units_error"): SPREAD,
-    ("ss", "ramp_headroom_units"): ("G at ss is 20.8, so 0.14 G and half the largest ACQ step of 9.3 units leave "
-                                    "1.6 units less than RAIL_MARGIN"),
-    ("ss", "wide_step_units"): WIDE.format(8.7, 20.8),
+    ("ss", "ramp_headroom_units"): ("G at ss is 20.84, so 0.14 G and half the largest ACQ step of 6.53 units leave "
+                                    "0.19 units less than RAIL_MARGIN"),
+    ("ss", "wide_step_units"): WIDE.format(8.75, 20.84),
 }
 
 
