@@ -63,7 +63,8 @@ loop: cosim
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold ff_hot ff_slow_passives ss_fast_passives
 CROSSING_BENCHES := div30 dco tdc tdc_far div2 bias
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log))
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)-$(corner).log)) \
+	build/crossings/dco-ss_fast_1v26.log
 
 crossings: $(CROSSING_LOGS)
 	@status=0; for log in $(CROSSING_LOGS); do \
