@@ -604,3 +604,30 @@ review.
      - The forced nodes are attempt 5's own, and a test checks that each exists and that
        no static inverter is forced to equal levels.
      - realign_first_edge, realign_count, realign_duty and div30_illegal_recovery.
+
+Review of the plan revised after the calibrated loop
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-2
+     - In lock ACQ steps when J reaches 6 tracking units and credits one mean step of about
+       5.2. One transition of the drawn bank was 11.1 units at ss (12.6 in the model's fit), so
+       after a step J settles past the opposite threshold and ACQ steps back, for ever, leaving
+       several units uncredited at each toggle.
+     - serious
+     - Bank half: bits 1 to 4 of the ACQ bank resized, MIM and switch together, so that the
+       widest transition is at most 10 units (twice the threshold less two) at every corner.
+       Logic half: a step back across the same transition waits until J nears the opposite
+       rail, and the credit lands in the cycle in which the new code reaches the bank.
+     - Bank half: own row acq_transition at tt, ss and ff (DCO bench on the extracted core;
+       8.31 units at ss and 5.74 at ff in the runs of the ACQ transitions note). Logic half:
+       not built yet, listed as review_acq_step_in_lock; drift_in_lock covers the present
+       logic.

@@ -1,6 +1,6 @@
 # Crossings
 
-The CI corners put the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply, each with the passives that go with it. The specification's ranges also allow the mixed cases, so before the corners count as closed we run each block's shortest bench once at four crossings, outside CI:
+The CI corners put the slow process with the hot end and the low supply, and the fast process with the cold end and the high supply, each with the passives that go with it. The specification's ranges also allow the mixed cases, so before the corners count as closed we run each block's shortest bench once at four crossings, and the DCO bench at a fifth, outside CI:
 
 | Crossing | Process | Supply | Temperature | res, cap, hbt |
 |---|---|---|---|---|
@@ -8,15 +8,16 @@ The CI corners put the slow process with the hot end and the low supply, and the
 | ff_hot | ff | 1.14 V | 125 C | bcs |
 | ff_slow_passives | ff | 1.26 V | -40 C | wcs |
 | ss_fast_passives | ss | 1.14 V | 125 C | bcs |
+| ss_fast_1v26 (DCO bench only) | ss | 1.26 V | 125 C | bcs |
 
-crossings/crossings.toml includes signoff/omelock.toml and adds the four points as corners of its own. It lives outside signoff/, so CI does not run it. `make crossings` runs every block bench once at every crossing, each in its own folder under build/crossings/, and fails when a run printed no figure.
+crossings/crossings.toml includes signoff/omelock.toml and adds the five points as corners of its own. It lives outside signoff/, so CI does not run it. `make crossings` runs every block bench once at every crossing, each in its own folder under build/crossings/, and fails when a run printed no figure.
 
 ## What runs
 
 - bias, dco, tdc_far and tdc, with their own rows.
 - div2, with the c2c buffers. The I/Q row of the specification is a 3-sigma figure over 30 mismatch samples, and `--samples 0` leaves it out. The crossing configuration adds iq_spacing_nominal, which holds the same figure of the nominal circuit to the same limits, so the divider bench runs once with no mismatch. The 30-sample run was not made at any crossing.
 - div30, with the retime flop.
-- Every block runs as its schematic (`--schematic`), the drawn DCO too.
+- Every block runs as its schematic, except the drawn DCO, which runs as its merged extracted netlist. The runs A to C below were made with `--schematic`, before that changed.
 
 The logic has no transistor corner and is not run, and neither are the loop and model benches.
 
@@ -96,6 +97,20 @@ The tdc bench reports 123 to 170 s of CPU and the div30 bench 620 to 770 s. The 
 - div30 had no operating point at ss_cold. The testbench now shunts every node with 1 Tohm (see the note on the div30 operating point at the crossings). With it the run completes and misses the three realign rows, as it does at ss. At ss_fast_passives the bench ends with no FDIV edge after a realignment. Both are the ss failure of the realignment that is already pending. ff_hot and ff_slow_passives miss realign_first_edge as ff does.
 - The c2c buffers give no lane clock at ss_cold (see the note on the c2c at ss and -40 C). Not mended.
 - The TDC bench gives no step at ss_cold, because the driver skew pushes the sweep off its window (see the note on the TDC bench window). The TDC itself works there. Not mended.
+
+## Resized ACQ bank and 12.6 um tail share
+
+The DCO was run again at every crossing after its ACQ bank was resized and xm45 went to 12.6 um (see the note on the ACQ transitions and the DCO crossing attempts). A fifth point, ss_fast_1v26 (ss, 1.26 V, 125 C, bcs), is now a corner of crossings/crossings.toml, where `make crossings` runs the DCO bench alone, since that is where the pair sees its largest voltage. Every figure is from the merged extracted DCO with the other blocks as schematics.
+
+| Crossing | acq_step_max_units | startup_margin | vgs_max_v | settle_units | fmin to fmax (GHz) | Rows |
+|---|---|---|---|---|---|---|
+| ss_cold | 6.68 | 3.85 | 1.457 | 0.834 | 7.008 to 8.493 | all met |
+| ff_hot | 5.74 | 3.35 | 1.453 | 0.440 | 7.166 to 8.336 | all met |
+| ff_slow_passives | 6.57 | 3.38 | 1.547 | 0.029 | 6.914 to 8.438 | all met |
+| ss_fast_passives | 6.55 | 3.73 | 1.499 | 1.010 | 7.277 to 8.442 | dco_settle missed, the others met |
+| ss_fast_1v26 | 5.74 | 3.83 | 1.641 | 0.260 | 7.253 to 8.431 | all met |
+
+The ss_fast_1v26 run is `signoff sim crossings/crossings.toml dco --corner ss_fast_1v26 --samples 0 -j 1`. The four others were started by `make crossings` on a machine loaded with three loop benches, and each ran out of the bench's 20 minutes. Their figures come from the decks that signoff wrote, run by ngspice without a time-out, and the bench's post script (`python3 -m omelock.dco`). The settling at ss_fast_passives is the TRK step from 16 to 0, 1.010 units 8 ns after the step against 1.0; it was not mended and is listed.
 
 ## CI corners after the change
 

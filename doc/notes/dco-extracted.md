@@ -5,6 +5,28 @@ The drawn DCO core is simulated from Magic's capacitance-only extraction with ea
 - Schematic: `signoff sim signoff/omelock.toml dco --corner X --schematic`.
 - Extracted layout: `signoff sim signoff/omelock.toml dco --corner X` on the GDS of `make layout`. At 3adc64d `make layout` fails on a clean tree, because `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so we ran its extraction from the same layout (unchanged since 9c7217f) and layout/merge.py by hand. Commit fb04aa5 mends that.
 
+## Resized ACQ bank and 12.6 um tail share
+
+The same comparison after bits 1 to 4 of the ACQ bank were resized and drawn again and xm45 of the bias went to 12.6 um. The extracted runs are `signoff sim signoff/omelock.toml dco` on the merged netlist of `make layout` (at tt the deck signoff wrote, run by ngspice without a time-out, since the signoff run ran out of its 20 minutes on a loaded machine). The schematic runs are the decks that `signoff sim ... --schematic` wrote, run the same way for the same reason, with the bench's post script on each.
+
+| Figure | tt sch | tt ext | ss sch | ss ext | ff sch | ff ext |
+|---|---|---|---|---|---|---|
+| Code 0/0/0 (GHz) | 6.969 | 7.098 | 6.881 | 6.979 | 7.032 | 7.200 |
+| Code 16/16/8 (GHz) | 7.664 | 7.712 | 7.636 | 7.643 | 7.669 | 7.763 |
+| Code 31/31/16 (GHz) | 8.543 | 8.442 | 8.591 | 8.434 | 8.462 | 8.426 |
+| PVT step, mean (MHz) | 46.9 | 40.7 | 51.3 | 44.2 | 42.4 | 36.9 |
+| ACQ step, mean (MHz) | 3.02 | 2.46 | 3.18 | 2.56 | 2.76 | 2.29 |
+| ACQ step, largest (MHz) | 3.50 | 2.76 | 3.85 | 3.63 | 3.24 | 2.63 |
+| Tracking unit (MHz) | 1.087 | 0.442 | 1.085 | 0.437 | 1.091 | 0.459 |
+| Largest ACQ step (tracking units) | 3.22 | 6.25 | 3.55 | 8.31 | 2.97 | 5.74 |
+| TRK span over largest ACQ step | 4.97 | 2.56 | 4.51 | 1.93 | 5.39 | 2.79 |
+| Amplitude, peak differential (V) | 1.063 | 1.114 | 1.007 | 1.040 | 1.099 | 1.172 |
+| Start-up margin | 3.48 | 3.62 | 3.00 | 3.07 | 3.89 | 4.12 |
+| Settling 8 ns after an MSB step (units) | 0.034 | 0.120 | 0.169 | 0.767 | 0.061 | 0.082 |
+| Largest VGS or VGD (V) | 1.550 | 1.519 | 1.499 | 1.463 | 1.593 | 1.584 |
+
+Every row of the DCO bench is met on the extracted core. The schematic's start-up margin at ss, 3.005, stands 0.07 below the extracted one and only just above 3, because the extracted tank's conductance at resonance is lower. The largest ACQ step is twice as many tracking units on the extracted core as on the schematic, since the extraction takes 60 % off the tracking unit and only 15 to 20 % off the ACQ step, so the acq_transition row is judged on the extracted core alone.
+
 ## Merged extraction
 
 Every figure is from transistors: sch is the schematic and ext the extracted layout.
