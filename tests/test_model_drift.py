@@ -154,9 +154,11 @@ def pvt_step(corner, pvt, acq, cycles=400):
 
 
 RAILED_MISSES = {
-    "ff": ("on the fits of the resized ACQ bank (model bench, extracted DCO) TRK first touches 0 at update 32, "
-           "leaves it for one update and then holds it from 34; ACQ steps at 38, four updates on the rail but six "
-           "after the first touch"),
+    "ss": ("on the fits of the resized ACQ bank (model bench, extracted DCO) TRK reaches 0 at update 236, leaves it "
+           "once at 239 and holds it from 240; ACQ steps at 244, four updates on the rail but eight after the first "
+           "touch"),
+    "ff": ("on the same fits TRK reaches 0 at update 67 and leaves it twice, at 68 and 71, before it holds it from "
+           "72; ACQ steps at 76, four updates on the rail but nine after the first touch"),
 }
 
 
