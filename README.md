@@ -25,57 +25,58 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-The clean-clone CI run of commit 9cc56ec (`bash .ci/run`, CI=true, empty HOME, with nothing else on the machine until a two-core check run of the div30 bench beside its faults check) ran every bench to its end except the flow, which ran out of its 60 minutes in the pin access of global routing. Its spec check took 6,775 s and ended "OPEN spec 24 of 33 items passed", with every failed row on the pending list. The loop bench's running processes were given five nice steps more priority from outside the run about 42 minutes into the spec check, as commit 8c55c4a now does in the bench itself; their transistor runs then went from 0.9 to 1.6 ns of simulated time a minute. The whole run took 7,842 s, over CI's 120 minutes, so later commits cut its time: the divider bench's step ceiling (4 ps, the divider bench CPU note), the flow bench's time-out (30 minutes, since it does not reach the end of global routing beside the other benches), and the div30 bench's illegal-state run beside its sweep (same figures at tt and ss in a check run). No clean-clone run has timed them together. They change no figure in the table beyond the divider bench's moves of at most 0.16 deg a sample. Each figure names its run:
-- CI: that run of 9cc56ec.
-- loop10: a check run of the loop bench at three corners on 9338862 with the same bench, which gave the same loop figures.
+This version resized the DCO's acquisition bank and lowered its tail current (DCO and bias notes, DCO crossing attempts). Its figures come from these runs:
+- CI1: the clean-clone CI run of 5769f05 (`bash .ci/run`, CI=true, empty HOME, nothing else on the machine). It took 5,188 s and ended "SIGNOFF FAIL omelock": the spec check (4,321 s) missed peaking at ff, 1.566 dB against 1.5, with the sequencer's reset values centred on the new fits. Every other failed row was on the pending list. Commit 2d3273e put the former reset values back (sequencer_resets in the pending list).
+- model: `make -j3 model` on the same circuits with the former reset values, which 2d3273e carries. The model bench is deterministic for given circuits and logic, and its jitter figures equal CI1's to the last digit.
+- The DCO, TDC, bias, divider, div30 and power-down figures do not depend on the reset values, and the loop bench writes G and I itself; its three corners gave the same figures in CI1 and in check runs with the former logic.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI | met |
-| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI | met |
-| model_agreement (%) | at most 20 | 11.57 | 11.33 | 4.79 | model against extracted DCO, loop bench | CI | met |
-| power (mW), in lock | at most 100 | 69.55 | | | extracted DCO, loop bench | CI | met (82.85 at ff, not a row) |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.510 | 0.806 | 0.436 | model (estimate from device noise) | CI | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither | 1.5 to 2.5 | 1.786 | 2.295 | 1.858 | model | CI | met |
-| peaking (dB) | at most 1.5 | 1.331 | 0.818 | 1.204 | model | CI | met |
-| cold_start (us) | at most 5 | 3.536 | 4.144 | 3.504 | model | CI | met |
-| relock (us) | at most 1 | 0.264 | 0.256 | 0.264 | model | CI | met |
-| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI | met |
-| ref_spur (dBc, stretch) | at most -45 | -48.87 | -48.24 | -51.01 | model | CI | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI | met |
+| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI1 | met |
+| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI1 | met |
+| model_agreement (%) | at most 20 | 3.23 | 2.32 | 13.72 | model against extracted DCO, loop bench | CI1 | met |
+| power (mW), in lock | at most 100 | 68.84 | | | extracted DCO, loop bench | CI1 | met |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.515 | 0.840 | 0.392 | model (estimate from device noise) | model, CI1 | met, stretch met |
+| bandwidth (MHz), quantised loop in lock with the dither | 1.5 to 2.5 | 1.640 | 2.289 | 1.791 | model | model | met |
+| peaking (dB) | at most 1.5 | 1.255 | 0.800 | 1.454 | model | model | met (1.566 at ff in CI1 with the centred reset values) |
+| cold_start (us) | at most 5 | 3.544 | 3.584 | 3.520 | model | model | met |
+| relock (us) | at most 1 | 0.232 | 0.280 | 0.248 | model | model | met |
+| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | model | met |
+| ref_spur (dBc, stretch) | at most -45 | -46.51 | -49.49 | -52.41 | model | model | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI1, and a run of 2d3273e's logic bench | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
-| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI | listed |
-| iq_spacing (deg) | 87 to 93 | 79.28 to 98.90 | 47.16 to 128.26 (29 samples) | 80.74 to 97.51 | transistors, div2 bench | CI (from the samples' post logs: one ss sample printed no figure, so the row has no statistic) | missed, listed |
-| dco_low (GHz) | at most 7.32 | 7.044 | 6.937 | 7.140 | extracted DCO | CI | met |
-| dco_high (GHz) | at least 7.68 | 8.357 | 8.360 | 8.336 | extracted DCO | CI | met (dco_high_drawn listed until div2 and bias are drawn) |
-| acq_overlap | at least 1.2 | 1.525 | 1.459 | 1.581 | extracted DCO | CI | met |
-| track_overlap | at least 1.2 | 1.878 | 1.440 | 1.925 | extracted DCO | CI | met |
-| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI | met |
-| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI | met |
-| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI | met |
-| dco_settle (own row, tracking units) | at most 1 | 0.243 | 0.658 | 0.084 | extracted DCO | CI | met |
-| dco_vgs (own row, V) | at most 1.65 | 1.552 | 1.493 | 1.616 | extracted DCO | CI | met |
-| startup_margin (own row) | at least 3 | 3.927 | 3.299 | 4.488 | extracted DCO | CI | met |
-| bias_phase_margin (own row, deg) | at least 45 | 74.5 | 82.4 | 65.2 | transistors, bias bench | CI | met |
-| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.621 | extracted DCO | CI | met |
-| realign_first_edge, realign_count, realign_duty, div30_illegal_recovery (own rows) | 133.3 ps, 1, 45 to 55 %, 46 | 90.08, 1, 50.23, 46 | no figure (49 recovery edges in the log) | 705.9, 1, 50.08, 45 | transistors, div30 bench | CI | first edge missed at ff, ss not measured, listed |
-| power_down_current (own row, uA) | at most 50 | 103.2 | 112.9 | 150.9 | transistors, power-down bench | CI | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
+| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI1 | listed |
+| iq_spacing (deg) | 87 to 93 | 79.28 to 98.90 | 46.78 to 128.61 (29 samples) | 80.75 to 97.50 | transistors, div2 bench | CI1 (from the samples' post logs: ss sample 28 printed no figure, so the row has no statistic) | missed, listed |
+| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI1 | met |
+| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI1 | met (dco_high_drawn listed until div2 and bias are drawn) |
+| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI1 | met |
+| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI1 | met |
+| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI1 | met |
+| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI1 | met |
+| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI1 | met |
+| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI1 | met |
+| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI1 | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI1 | met |
+| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI1 | met |
+| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI1 | met |
+| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI1 | met |
+| realign_first_edge, realign_count, realign_duty, div30_illegal_recovery (own rows) | 133.3 ps, 1, 45 to 55 %, 46 | met at tt | no FDIV edge after the first realignment | first edge missed | transistors, div30 bench | CI1 | ss not measured, ff missed, listed |
+| power_down_current (own row, uA) | at most 50 | 103.2 | 112.8 | 150.9 | transistors, power-down bench | CI1 | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
 
-Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In the CI run of 9cc56ec the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 937 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
+Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI1 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 786 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
 
 | Fault | Deliberate slip | Row it must fail | Last run on a patched copy |
 |---|---|---|---|
-| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of the CI run of 9cc56ec: caught |
-| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of the CI run of 9cc56ec: caught (5.54 ps against 1.5 at tt on a patched copy of 82803d3) |
-| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of the CI run of 9cc56ec: caught |
-| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in the CI run of 9cc56ec: caught |
+| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI1: caught |
+| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI1: caught |
+| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI1: caught |
+| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI1: caught |
 
-- Loop bench: the ten transistor cycles now start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it. Without that start the stored codes' own frequency error (2.3 tracking units fast at ff) added to the step, and TRK touched a rail at ff. In the check run loop10 (9338862 with this bench, schematic blocks with the extracted DCO) both loop runs locked at tt, ss and ff, with model_error_pct 11.57, 11.33 and 4.79 % and TRK between 7 and 11 at ff (doc/loop_bench.md). The DCO search of the loop bench runs in rounds of three runs and gives the same codes as the former binary search in 5 rounds instead of 13 runs in series.
-
-- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. The TDC reference dither brings the quantised loop's bandwidth from 4.8 to 7.4 MHz down to 1.8 to 2.3 MHz. The cold start at ss settles at 4.14 us, helped by the sequencer's one trial of neighbouring codes (review case RV6-4 questions that trial).
-- The drawn DCO's configuration (signoff/dco.toml) in the CI run of 9cc56ec: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its spec stays open on dco_high_drawn, whose figure is met but whose bench holds div2 and bias, which are not drawn. Verdicts: "SIGNOFF OPEN omelock (not signed off)" and "SIGNOFF OPEN dco (not signed off)"; `make datasheet` then wrote doc/datasheet.md from that run.
+- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). On the resized bank both loop runs locked at tt, ss and ff in CI1.
+- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. The TDC reference dither brings the quantised loop's bandwidth down to 1.6 to 2.3 MHz. The peaking reading moves by about 0.1 dB for a 0.3 % change of the normalised G (sequencer_resets in the pending list, review case R7-3).
+- The drawn DCO's configuration (signoff/dco.toml) in CI1: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -87,11 +88,11 @@ The DCO core is the one drawn block. layout/dco.py, a short klayout.db script on
 
 `make layout` draws build/gds/dco.gds, extracts it with `signoff extract` (Magic, capacitance only) and writes build/extracted/dco_merged.spice, in which layout/merge.py has written Magic's fingers back as the kit's multi-finger devices. Both sign-off configurations simulate that netlist for the DCO, so every DCO, model and loop figure comes from the extracted core. The kit's model gives separate fingers about 45 % more drain capacitance than one device with the same fingers, and the netlist with one device a finger tops out near 7.5 GHz and costs five times the CPU; doc/notes/layout-finger-form.md gives the comparison, and the question stays open in the pending list. signoff/dco.toml (kind analog) holds the drawn core to zero DRC errors, an LVS match and its own row, dco_high_drawn. A planted missing via in a PVT switch's gate (tests/faults/dco_missing_contact.patch) is caught by LVS. The PNG comes from `make layout-png`.
 
-The extraction put 71 fF of wiring on each tank node against the 10 fF that the schematic had estimated, most of it inside the pair, and about 2.6 fF on each tracking unit's MIM node. The fixed MIM was removed, and the tracking unit fell from about 1.0 MHz to 0.44 MHz, so the sequencer's reset values (G, start gain, ACQ units) were set again from the extracted gain. doc/notes/dco-extracted.md compares the extracted core with its schematic at tt, ss and ff.
+The extraction put 71 fF of wiring on each tank node against the 10 fF that the schematic had estimated, most of it inside the pair, and about 2.6 fF on each tracking unit's MIM node. The fixed MIM was removed, and the tracking unit fell from about 1.0 MHz to 0.44 MHz, so the sequencer's reset values (G, start gain, ACQ units) were set again from the extracted gain. On the extracted core the ACQ bank's widest transition reached 11.1 tracking units at ss, over twice the 6-unit threshold at which ACQ steps in lock, so bits 1 to 4 were resized, MIM and switch together, to a few per cent under binary (note on the ACQ transitions). The own row acq_transition holds the widest transition to 10 units. doc/notes/dco-extracted.md compares the extracted core with its schematic at tt, ss and ff.
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ff transistors with the slow passives, and ss transistors with the fast ones (crossings/crossings.toml, `make crossings`, which now takes the DCO as drawn and extracted). doc/crossings.md holds every run and its figures. Two thirds of the DCO's tail come from a VGS over R reference in the bias block, whose loop now has a zero resistor for its phase margin (own row bias_phase_margin). With a 0.1 ps first step the DCO bench runs at every crossing on the extracted core and meets its rows, except at ss, 1.26 V and 125 C with the fast passives, where a pair device sees 1.687 V against the 1.65 V rating. The c2c buffers and the TDC bench at ss and -40 C, and div30's present release path at the crossings, are listed in `signoff/pending`.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ff transistors with the slow passives, and ss transistors with the fast ones (crossings/crossings.toml, `make crossings`, which now takes the DCO as drawn and extracted). doc/crossings.md holds every run and its figures. Two thirds of the DCO's tail come from a VGS over R reference in the bias block, whose loop now has a zero resistor for its phase margin (own row bias_phase_margin). The pair sees its largest voltage at ss, 1.26 V and 125 C with the fast passives, a fifth point of crossings/crossings.toml (ss_fast_1v26) where `make crossings` runs the DCO bench alone. With the VGS over R share of the tail at 12.6 um the pair sees 1.641 V there against the 1.65 V rating, with a start-up margin of 3.07 at the CI ss corner (DCO crossing attempts, attempt 4). On the resized ACQ bank the DCO bench meets its rows at every crossing except the settling at ss with the fast passives and 1.14 V, 1.010 tracking units against 1, which is listed. The c2c buffers and the TDC bench at ss and -40 C, and div30's present release path at the crossings, are listed in `signoff/pending`.
 
 ## Running it
 
@@ -170,8 +171,8 @@ CPU time of one ngspice thread a run, measured while other runs shared the 8-cor
 
 | Bench | Runs a corner | CPU a corner |
 |---|---|---|
-| loop | DCO search in five rounds of up to three runs beside the TDC transfer, then the settling run and the transistor run side by side, at five nice steps above the other benches | DCO search 16 min of CPU and TDC transfer 6 to 7, then settling run 23 min and transistor run 64 to 68 min on a machine loaded to 6 to 17 runs (check run loop10); the transistor run took 37 to 40 min on an idle core |
-| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time | 1,251 to 1,318 s in the CI run of 9cc56ec |
+| loop | DCO search in five rounds of up to three runs beside the TDC transfer, then the settling run and the transistor run side by side, at five nice steps above the other benches | in CI1: DCO search 700 to 737 s of CPU (9.3 min of wall), TDC transfer 293 to 338 s, settling run 1,014 to 1,082 s and transistor run 3,187 to 3,430 s |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time | 806 to 853 s in CI1 |
 | flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2, 30 minutes of CI) | 27.4 minutes of wall to global routing on the RTL of c5f149f, two threads of a loaded machine, 11.5 of them in pin access (flow10, flow run-time note) |
 | div30 | the forced illegal state beside the sweep of three phases and two bisections of both jumps | about 16 min of CPU at tt and ff, 14 min of wall at tt (check run div30par) |
 | div2 | 30 mismatch samples, 4 ps step ceiling | about 52 s a sample on an idle core, half the 2 ps bench's (divider bench CPU note) |
@@ -182,4 +183,4 @@ CPU time of one ngspice thread a run, measured while other runs shared the 8-cor
 | bias | 1 | about 3 s |
 | logic | cocotb in Icarus, 45 cases, once | about 164 s wall |
 
-The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench at three corners and the missing-contact fault) runs beside the top level's on two cores. The clean-clone run of 9cc56ec took 7,842 s on this machine: about 4 minutes to build and test, 6,775 s for the spec check, whose last runs were the loop bench's transistor runs and the div30 bench, and 937 s for the faults check, which ran two corners of each fault at a time. The drawn DCO's spec check beside it took 4,345 s. That is over CI's 120 minutes and far over its 75-minute budget; the commits after it cut the divider bench, the flow's time-out and the div30 bench's wall time, and no clean-clone run has timed them.
+The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench's top-code hold run at three corners and the missing-contact fault) runs beside the top level's on two cores and took 604 s for its spec check in CI1, against 4,345 s with the whole DCO bench. CI1 took 5,188 s on this machine with nothing else on it: about 4 minutes to build and test, 4,321 s for the spec check, whose last runs were the loop bench's transistor runs (about 65 minutes from the start of the spec check) and the div30 bench, and 786 s for the faults check. That is within CI's 120 minutes but far over our 45-minute budget for a clean-clone run. The loop bench alone is about 65 minutes of it, so its search and transistor runs are the next cut.
