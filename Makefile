@@ -4,7 +4,7 @@ BLOCK_BENCHES := bias dco tdc tdc_far div2 div30
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: setup test cosim cosim-smoke benches model loop crossings logic signoff pending clean FORCE
+.PHONY: setup test cosim cosim-smoke benches model loop loop-start crossings logic signoff pending clean FORCE
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,15 @@ model-%:
 
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# LOOP BENCH STORED START
+# The loop bench starts its transistor run from benches/loop_start.toml and checks it against its own
+# search. After a change to the DCO, the TDC or the logic's G, a sign-off or `make loop` at each corner
+# writes start.json in the run folders, and this target gathers them.
+LOOP_RUNS ?= build/signoff/omelock/spec/loop
+
+loop-start:
+	$(PYTHON) -m omelock.loop_start $(LOOP_RUNS)
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench runs once at each crossing of the specification's ranges, in a folder

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from omelock import spice, waves
+from omelock import loop_start, spice, waves
 from omelock.model import blocks
 
 F_REF = 125e6
@@ -199,14 +199,15 @@ def next_codes(known, top, target, runs=SEARCH_RUNS):
     return codes[:runs]
 
 
-def search_bank(measure_round, known, top, target, runs=SEARCH_RUNS):
+def search_bank(measure_round, known, top, target, runs=SEARCH_RUNS, seed=None):
     """The code that the binary search over one bank and nearest would give, for a rising table.
 
     measure_round(codes) measures a list of codes side by side and adds them to known. Both ends
-    and the middle go in the first round, then next_codes until a measured code and its upper
-    neighbour bracket the target.
+    and the middle go in the first round, or a seed code and its two neighbours, then next_codes
+    until a measured code and its upper neighbour bracket the target.
     """
-    first = [code for code in (0, top, (top + 1) // 2) if code not in known]
+    guesses = (0, top, (top + 1) // 2) if seed is None else (seed - 1, seed, seed + 1)
+    first = [code for code in guesses if 0 <= code <= top and code not in known]
     if first:
         measure_round(first[:runs])
     while True:
@@ -220,14 +221,17 @@ def search_bank(measure_round, known, top, target, runs=SEARCH_RUNS):
     return nearest(known.get, low, top, target)
 
 
-def search_codes(measure, target=F_TARGET, tracking_counts=(), runs=SEARCH_RUNS):
+def search_codes(measure, target=F_TARGET, tracking_counts=(), runs=SEARCH_RUNS, seed=None, known=None):
     """PVT at mid ACQ, then ACQ, for the codes nearest the target frequency, in rounds of side-by-side runs.
 
     measure(pvt, acq, trk) gives a frequency that rises with each code. The codes equal those of a
-    binary search of each bank followed by nearest. tracking_counts are measured at the found codes
-    in one last round. Returns pvt, acq, the measured table and the number of rounds.
+    binary search of each bank followed by nearest, with or without a seed (pvt, acq) to start
+    each bank from. known holds frequencies already measured, keyed (pvt, acq, trk). tracking_counts
+    are measured at the found codes in one last round. Returns pvt, acq, the measured table and the
+    number of rounds.
     """
-    table = {}
+    seed_pvt, seed_acq = seed if seed else (None, None)
+    table = dict(known) if known else {}
     rounds = 0
     acq_mid = 1 << (ACQ_BITS - 1)
 
@@ -249,10 +253,10 @@ def search_codes(measure, target=F_TARGET, tracking_counts=(), runs=SEARCH_RUNS)
 
         pvt_known = {}
         pvt = search_bank(bank_round(pvt_known, lambda code: (code, acq_mid, TRK_MID)), pvt_known,
-                          (1 << PVT_BITS) - 1, target, runs)
+                          (1 << PVT_BITS) - 1, target, runs, seed_pvt)
         acq_known = {code: value for (p, code, t), value in table.items() if p == pvt and t == TRK_MID}
         acq = search_bank(bank_round(acq_known, lambda code: (pvt, code, TRK_MID)), acq_known,
-                          (1 << ACQ_BITS) - 1, target, runs)
+                          (1 << ACQ_BITS) - 1, target, runs, seed_acq)
         measure_keys([(pvt, acq, count) for count in tracking_counts])
     return pvt, acq, table, rounds
 
@@ -827,18 +831,33 @@ def phase_step_s(preset, tdc_step_s):
     return step_direction(preset.lock_units) * phase_step_steps(preset.gain, preset.lock_units) * tdc_step_s
 
 
-def transistor_run(corner, preset, tdc_step_s, tracking):
-    step_s = phase_step_s(preset, tdc_step_s)
+def transistor_sim(corner, preset, step_s, started=None):
+    """The transistor run, whose ngspice alone gets a larger share of the cores.
+
+    It is the longest run of a sign-off and every other bench shares the machine with it, while
+    the search, the TDC transfer and the settling run beside it are not on the critical path.
+    """
+    def favour(process):
+        if not raise_priority(pid=process.pid):
+            print("loop: the transistor run keeps its normal priority, which the system would not raise",
+                  file=sys.stderr)
+        if started:
+            started(process)
+
     deck = corner.folder / "transistor.sp"
     deck.write_text(transistor_deck(corner, preset, step_s))
-    log, seconds = spice.run(deck, corner.folder)
-    figures = transistor_figures(corner, preset, tdc_step_s, tracking)
+    return spice.run(deck, corner.folder, started=favour)
+
+
+def transistor_result(corner, preset, step_s, tdc_step_s, tracking, sim):
+    log, seconds = sim
+    figures = transistor_figures(corner, preset, step_s, tdc_step_s, tracking)
     figures.update(transistor_cpu_s=seconds, transistor_steps=float(time_steps(log)))
     return figures
 
 
-def transistor_figures(corner, preset, tdc_step_s, tracking):
-    step_s = phase_step_s(preset, tdc_step_s)
+def transistor_figures(corner, preset, step_s, tdc_step_s, tracking):
+    """Checks, replay and power of the transistor run, whose deck placed FREF step_s off."""
     data = waves.read_wrdata(corner.folder / "transistor.txt")
     record, tracked, fdiv, clock = tracked_window(data, corner.vdd)
     tdc_step_ps = tdc_step_s * 1e12
@@ -968,63 +987,143 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def raise_priority(step=PRIORITY_STEP):
-    """Lower the nice value of this thread, and so of the threads and runs it starts, by step.
+def raise_priority(step=PRIORITY_STEP, pid=0):
+    """Lower the nice value of a process (0: this thread, and so the runs it starts later) by step.
 
     Returns False, and changes nothing, where the system refuses it.
     """
     try:
-        os.setpriority(os.PRIO_PROCESS, 0, os.getpriority(os.PRIO_PROCESS, 0) - step)
+        os.setpriority(os.PRIO_PROCESS, pid, os.getpriority(os.PRIO_PROCESS, pid) - step)
     except PermissionError:
         return False
     return True
 
 
+def measured_start(pvt, acq, counts, table, figures):
+    """The start that this run's own DCO runs and TDC transfer give at the codes pvt and acq.
+
+    G is set where normalisation would land it: the unit at mid code over the central TDC step.
+    """
+    tracking = fit_tracking(counts, [table[(pvt, acq, count)] for count in counts])
+    gain = loop_gain(tracking_unit(tracking), figures["tdc_central_step_ps"] * 1e-12)
+    return loop_start.Start(int(pvt), int(acq), float(gain), float(lock_units(tracking)), float(figures["tdc_step_ps"]))
+
+
+class EarlyRun:
+    """The transistor run started from the stored start, beside the search, and stoppable."""
+
+    def __init__(self, pool, corner, start):
+        self.preset = Preset(start.pvt, start.acq, start.gain, TDC_ONES_EARLY, start.lock_units)
+        self.step_s = phase_step_s(self.preset, start.tdc_step_ps * 1e-12)
+        self.start = start
+        self.process = None
+        self.stopped = False
+        self.future = pool.submit(transistor_sim, corner, self.preset, self.step_s, self.keep)
+
+    def keep(self, process):
+        self.process = process
+        if self.stopped:
+            process.kill()
+
+    def stop(self):
+        """Stop the run and wait until its ngspice has gone, so the run folder is free."""
+        self.stopped = True
+        if self.process is not None:
+            self.process.kill()
+        try:
+            self.future.result()
+        except spice.SpiceError:
+            pass
+
+
 def main():
-    # The transistor run is the longest run of a sign-off, and every other bench shares the
-    # machine with it, so the bench asks for a larger share of the cores.
-    if not raise_priority():
-        print("loop: the bench runs at its normal priority, which the system would not raise", file=sys.stderr)
     corner = Corner.from_environment()
     spice.write_spiceinit(corner.folder)
     figures = {}
-
-    # Both block runs need only the corner, so they run side by side.
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        transfer = pool.submit(tdc_transfer, corner)
-        started = child_cpu()
-        search_start = time.monotonic()
-        counts = [0, TRK_MID, TRK_UNITS]
-        pvt, acq, table, rounds = search_codes(lambda p, a, t: dco_frequency(corner, p, a, t),
-                                               tracking_counts=counts)
-        search_wall = time.monotonic() - search_start
-        tracking = fit_tracking(counts, [table[(pvt, acq, count)] for count in counts])
-        figures.update(transfer.result())
-    unit = tracking_unit(tracking)
-    figures.update(dco_pvt=pvt, dco_acq=acq, dco_f_mid_ghz=np.polyval(tracking[::-1], TRK_MID) / 1e9,
-                   dco_trk_unit_mhz=unit / 1e6, dco_cpu_s=child_cpu() - started - figures["tdc_cpu_s"],
-                   dco_runs=len(table), dco_rounds=rounds, dco_wall_s=search_wall)
-    tdc_step_s = figures["tdc_step_ps"] * 1e-12
-
-    # G is set where normalisation would land it: the unit at mid code over the central TDC step.
-    preset = Preset(pvt, acq, loop_gain(unit, figures["tdc_central_step_ps"] * 1e-12), TDC_ONES_EARLY,
-                    lock_units(tracking))
-    figures["gain"] = preset.gain
-    figures["trk_lock"] = preset.lock_units
-    figures["step_steps"] = phase_step_steps(preset.gain, preset.lock_units)
-    figures["alpha_wide"] = wide_alpha(preset.gain, preset.lock_units) / (1 << 17)
-
-    # The two loop runs share nothing but the preset, so they run side by side in their own files.
-    # A run that fails leaves the other's figures printed, and the bench still exits non-zero.
     failures = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        # The transistor run is the critical path, so where the table holds this corner's start it
+        # begins at once, and the search below only has to confirm it.
+        stored = loop_start.stored(corner.name)
+        early = EarlyRun(pool, corner, stored) if stored else None
+
+        # Both block runs need only the corner, so they run side by side. With a stored start the
+        # search first runs the stored codes' tracking fit alone, which moves with any change of the
+        # DCO, and searches the banks only where that fit disagrees. A failed search stops the early
+        # run, which would otherwise hold the bench for its whole length.
+        counts = [0, TRK_MID, TRK_UNITS]
+
+        def measure(p, a, t):
+            return dco_frequency(corner, p, a, t)
+
+        try:
+            transfer = pool.submit(tdc_transfer, corner)
+            started = child_cpu()
+            search_start = time.monotonic()
+            if stored:
+                pvt, acq = stored.pvt, stored.acq
+                with ThreadPoolExecutor(max_workers=SEARCH_RUNS) as tracking_runs:
+                    table = dict(zip([(pvt, acq, count) for count in counts],
+                                     tracking_runs.map(lambda count: measure(pvt, acq, count), counts)))
+                rounds = 1
+            else:
+                pvt, acq, table, rounds = search_codes(measure, tracking_counts=counts)
+            figures.update(transfer.result())
+            if stored:
+                try:
+                    measured = measured_start(pvt, acq, counts, table, figures)
+                    reason = loop_start.disagreement(stored, measured)
+                except LoopError as error:
+                    measured, reason = None, str(error)
+            else:
+                measured = measured_start(pvt, acq, counts, table, figures)
+                reason = "the start table has no such corner"
+            killed_cpu = 0.0
+            if stored and reason:
+                before = child_cpu()
+                early.stop()
+                killed_cpu = child_cpu() - before
+                pvt, acq, table, more = search_codes(measure, tracking_counts=counts, seed=(pvt, acq), known=table)
+                rounds += more
+                measured = measured_start(pvt, acq, counts, table, figures)
+            search_wall = time.monotonic() - search_start
+        except BaseException:
+            if early:
+                early.stop()
+            raise
+        tracking = fit_tracking(counts, [table[(pvt, acq, count)] for count in counts])
+        unit = tracking_unit(tracking)
+        figures.update(dco_pvt=pvt, dco_acq=acq, dco_f_mid_ghz=np.polyval(tracking[::-1], TRK_MID) / 1e9,
+                       dco_trk_unit_mhz=unit / 1e6,
+                       dco_cpu_s=child_cpu() - started - figures["tdc_cpu_s"] - killed_cpu,
+                       dco_runs=len(table), dco_rounds=rounds, dco_wall_s=search_wall)
+        tdc_step_s = figures["tdc_step_ps"] * 1e-12
+        loop_start.write_folder(corner.folder, measured)
+        if reason is None:
+            preset, step_s = early.preset, early.step_s
+        else:
+            print(f"loop: the transistor run starts after the search at {corner.name}, because {reason}",
+                  file=sys.stderr)
+            preset = Preset(pvt, acq, measured.gain, TDC_ONES_EARLY, measured.lock_units)
+            step_s = phase_step_s(preset, tdc_step_s)
+        figures["start_stored"] = int(reason is None)
+        figures["gain"] = preset.gain
+        figures["trk_lock"] = preset.lock_units
+        figures["step_steps"] = phase_step_steps(preset.gain, preset.lock_units)
+        figures["alpha_wide"] = wide_alpha(preset.gain, preset.lock_units) / (1 << 17)
+
+        # The two loop runs share nothing but the preset, each in its own files. A run that fails
+        # leaves the other's figures printed, and the bench still exits non-zero.
         step_ps = figures["step_steps"] * figures["tdc_step_ps"]
-        runs = {"settling run": pool.submit(settle_run, corner, preset, tracking, step_ps,
-                                            figures["tdc_step_ps"], SETTLE_CYCLES),
-                "transistor run": pool.submit(transistor_run, corner, preset, tdc_step_s, tracking)}
-        for name, run in runs.items():
+        settle = pool.submit(settle_run, corner, preset, tracking, step_ps, figures["tdc_step_ps"], SETTLE_CYCLES)
+        sim = early.future if reason is None else pool.submit(transistor_sim, corner, preset, step_s)
+        runs = {"settling run": lambda: settle.result(),
+                "transistor run": lambda: transistor_result(corner, preset, step_s, tdc_step_s, tracking,
+                                                            sim.result())}
+        for name, result in runs.items():
             try:
-                figures.update(run.result())
+                figures.update(result())
             except (LoopError, spice.SpiceError, waves.WaveError) as error:
                 failures.append(f"{name}: {error}")
     if not failures:
@@ -1037,6 +1136,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, blocks.BlockError, spice.SpiceError, waves.WaveError, ValueError) as error:
+    except (LoopError, loop_start.StartError, blocks.BlockError, spice.SpiceError, waves.WaveError,
+            ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

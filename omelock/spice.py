@@ -32,14 +32,19 @@ def write_spiceinit(folder, extra=()):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, log_name=None):
-    """Run one deck in batch mode in folder; return the log text and the CPU seconds it took."""
+def run(deck, folder, log_name=None, started=None):
+    """Run one deck in batch mode in folder; return the log text and the CPU seconds it took.
+
+    started, where given, receives the ngspice process as soon as it runs, so another thread can stop it.
+    """
     folder = Path(folder)
     deck = Path(deck)
     log = folder / (log_name or deck.with_suffix(".log").name)
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if started:
+            started(process)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")

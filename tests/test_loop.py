@@ -106,6 +106,59 @@ def test_search_takes_five_rounds_on_an_lc_bank():
         assert rounds <= 5
 
 
+def test_seeded_search_matches_the_binary_search_from_any_seed():
+    generator = np.random.default_rng(5)
+    for pvt_table, acq_table in synthetic_dcos(seed=3)[:20]:
+        def measure(pvt, acq, trk):
+            return pvt_table[pvt] + acq_table[acq] + 1e-4 * trk
+
+        low = pvt_table[0] + acq_table[0] + 8e-4
+        high = pvt_table[-1] + acq_table[-1] + 8e-4
+        for target in list(generator.uniform(low, high, 3)) + [low - 0.1, high + 0.1]:
+            expected = binary_search_codes(measure, target)
+            for seed in [expected, (0, 0), (31, 31), tuple(generator.integers(0, 32, 2))]:
+                pvt, acq, table, _ = loop.search_codes(measure, target=target, tracking_counts=(0, 8, 16),
+                                                       seed=seed)
+                assert (pvt, acq) == expected
+
+
+def test_search_from_the_right_seed_takes_three_rounds_of_at_most_eight_runs():
+    pvt, acq, _, _ = loop.search_codes(linear_dco, tracking_counts=(0, 8, 16))
+    _, _, table, rounds = loop.search_codes(linear_dco, tracking_counts=(0, 8, 16), seed=(pvt, acq))
+    assert rounds == 3 and len(table) <= 8
+    _, _, table, rounds = loop.search_codes(linear_dco, tracking_counts=(0, 8, 16), seed=(pvt + 3, acq))
+    assert rounds > 3
+
+
+class FakeProcess:
+    def __init__(self):
+        self.kills = 0
+
+    def kill(self):
+        self.kills += 1
+
+
+def test_early_run_is_killed_whether_it_starts_before_or_after_the_stop():
+    from concurrent.futures import Future
+
+    def early_run():
+        run = loop.EarlyRun.__new__(loop.EarlyRun)
+        run.process, run.stopped, run.future = None, False, Future()
+        run.future.set_result(("", 0.0))
+        return run
+
+    started_first = early_run()
+    process = FakeProcess()
+    started_first.keep(process)
+    started_first.stop()
+    assert process.kills == 1
+    stopped_first = early_run()
+    stopped_first.stop()
+    process = FakeProcess()
+    stopped_first.keep(process)
+    assert process.kills == 1
+
+
 def test_search_runs_at_most_three_at_a_time():
     import threading
     import time
@@ -486,3 +539,100 @@ def test_raise_priority_lowers_nice_of_a_child():
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     raised, drop = map(int, out.stdout.split())
     assert drop == (3 if raised else 0)
+
+
+def test_raise_priority_reaches_another_process():
+    import os
+    import subprocess
+    import sys
+    own = os.getpriority(os.PRIO_PROCESS, 0)
+    child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
+    try:
+        before = os.getpriority(os.PRIO_PROCESS, child.pid)
+        raised = loop.raise_priority(2, pid=child.pid)
+        assert before - os.getpriority(os.PRIO_PROCESS, child.pid) == (2 if raised else 0)
+        assert os.getpriority(os.PRIO_PROCESS, 0) == own
+    finally:
+        child.kill()
+        child.wait()
+
+
+# BENCH ORDER WITH AND WITHOUT A STORED START
+def run_bench(monkeypatch, tmp_path, stored):
+    from omelock import loop_start
+    calls = []
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                       "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setattr(loop.spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(loop_start, "stored", lambda corner: stored)
+
+    def measure(corner, pvt, acq, trk):
+        calls.append(("search", pvt, acq, trk))
+        return linear_dco(pvt, acq, trk)
+
+    def transfer(corner):
+        return {"tdc_step_ps": 8.0, "tdc_transfer_offset_ps": 0.0, "tdc_central_step_ps": 8.0, "tdc_cpu_s": 1.0}
+
+    def transistor(corner, preset, step_s, started=None):
+        calls.append(("transistor", preset.pvt, preset.acq, round(preset.gain, 6), step_s))
+        return "No. of Data Rows : 10", 2.0
+
+    monkeypatch.setattr(loop, "dco_frequency", measure)
+    monkeypatch.setattr(loop, "tdc_transfer", transfer)
+    monkeypatch.setattr(loop, "transistor_sim", transistor)
+    monkeypatch.setattr(loop, "settle_run", lambda *args: {"settle_locked": 1})
+    monkeypatch.setattr(loop, "transistor_figures", lambda *args: {"transistor_locked": 1})
+    loop.main()
+    return calls
+
+
+def searched_start():
+    from omelock import loop_start
+    pvt, acq, table, _ = loop.search_codes(linear_dco, tracking_counts=(0, 8, 16))
+    tracking = loop.fit_tracking([0, 8, 16], [table[(pvt, acq, count)] for count in (0, 8, 16)])
+    gain = loop.loop_gain(loop.tracking_unit(tracking), 8e-12)
+    return loop_start.Start(pvt, acq, float(gain), loop.lock_units(tracking), 8.0)
+
+
+def test_stored_start_runs_the_transistor_run_once_from_the_stored_codes(monkeypatch, tmp_path, capsys):
+    start = searched_start()
+    calls = run_bench(monkeypatch, tmp_path, start)
+    runs = [call for call in calls if call[0] == "transistor"]
+    assert len(runs) == 1 and runs[0][1:3] == (start.pvt, start.acq)
+    assert "start_stored = 1" in capsys.readouterr().out
+    assert sorted(call[1:] for call in calls if call[0] == "search") == [(start.pvt, start.acq, count)
+                                                                          for count in (0, 8, 16)]
+
+
+def test_stale_start_runs_again_from_the_search(monkeypatch, tmp_path, capsys):
+    from omelock import loop_start
+    start = searched_start()
+    stale = loop_start.Start(start.pvt, start.acq, start.gain * 1.5, start.lock_units, start.tdc_step_ps)
+    calls = run_bench(monkeypatch, tmp_path, stale)
+    runs = [call for call in calls if call[0] == "transistor"]
+    assert len(runs) == 2
+    assert runs[0][3] == round(stale.gain, 6) and runs[1][3] == round(start.gain, 6)
+    assert calls.index(runs[1]) > max(index for index, call in enumerate(calls) if call[0] == "search")
+    captured = capsys.readouterr()
+    assert "start_stored = 0" in captured.out and "G " in captured.err
+    assert loop_start.read_folder(tmp_path) == start
+
+
+def test_start_with_other_codes_searches_the_banks(monkeypatch, tmp_path, capsys):
+    from omelock import loop_start
+    start = searched_start()
+    moved = loop_start.Start(start.pvt + 1, start.acq, start.gain, start.lock_units, start.tdc_step_ps)
+    calls = run_bench(monkeypatch, tmp_path, moved)
+    runs = [call for call in calls if call[0] == "transistor"]
+    assert [run[1:3] for run in runs] == [(moved.pvt, moved.acq), (start.pvt, start.acq)]
+    assert "start_stored = 0" in capsys.readouterr().out
+
+
+def test_no_stored_start_runs_after_the_search(monkeypatch, tmp_path, capsys):
+    calls = run_bench(monkeypatch, tmp_path, None)
+    runs = [index for index, call in enumerate(calls) if call[0] == "transistor"]
+    assert len(runs) == 1
+    assert runs[0] > max(index for index, call in enumerate(calls) if call[0] == "search")
+    assert "start_stored = 0" in capsys.readouterr().out

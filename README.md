@@ -117,6 +117,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/omelock.
 | `make benches CORNER=ss` | every block bench at one corner |
 | `make model` (`make -j3 model`) | the model bench at tt, ss and ff, and the fitted parameters into tests/cases/model_CORNER.json |
 | `make loop CORNER=tt` | the loop bench at one corner |
+| `make loop-start LOOP_RUNS=DIR` | benches/loop_start.toml, the loop bench's stored start, from the start.json of each corner's loop run folder (default build/signoff/omelock/spec/loop) |
 | `make logic` | the logic bench (cocotb in Icarus around the model), then the whole OpenROAD flow of the logic (flow/run.sh) |
 | `make datasheet SIGNOFF_OUT=DIR` | doc/datasheet.md and its plots from a sign-off run's output (default build/signoff); COMMIT=REV where no repository holds DIR |
 | `make layout` | the DCO core drawn, extracted and merged into build/extracted/dco_merged.spice |
@@ -173,7 +174,7 @@ CPU time of one ngspice thread a run, measured while other runs shared the 8-cor
 |---|---|---|
 | loop | DCO search in five rounds of up to three runs beside the TDC transfer, then the settling run and the transistor run side by side, at five nice steps above the other benches | in CI1: DCO search 700 to 737 s of CPU (9.3 min of wall), TDC transfer 293 to 338 s, settling run 1,014 to 1,082 s and transistor run 3,187 to 3,430 s |
 | model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time | 806 to 853 s in CI1 |
-| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2, 30 minutes of CI) | 27.4 minutes of wall to global routing on the RTL of c5f149f, two threads of a loaded machine, 11.5 of them in pin access (flow10, flow run-time note) |
+| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2, 15 minutes of CI) | 27.4 minutes of wall to global routing on the RTL of c5f149f, two threads of a loaded machine, 11.5 of them in pin access (flow10, flow run-time note) |
 | div30 | the forced illegal state beside the sweep of three phases and two bisections of both jumps | about 16 min of CPU at tt and ff, 14 min of wall at tt (check run div30par) |
 | div2 | 30 mismatch samples, 4 ps step ceiling | about 52 s a sample on an idle core, half the 2 ps bench's (divider bench CPU note) |
 | dco | 29 runs (7 hold, 6 step, 16 sweep) and three small-signal runs, on the extracted DCO | 7.3 to 8.7 min |

@@ -83,6 +83,6 @@ The whole flow was then run once on the RTL of commit ce98899 (`NUM_CORES=4 flow
 ## Open points
 
 - Setup misses by about 15 ns at the slow corner. The fix is in the RTL, and the flow attempts are recorded.
-- The bench has not finished within its 30 minutes. The setup repair after global routing spent over 12 minutes on the worst path, which no repair can mend, so it is now skipped. That also skips the repair of slew and capacitance after global routing, and no hold repair follows the clock tree's.
+- The bench has not finished within its CI time, now the plan's 15 minutes. The setup repair after global routing spent over 12 minutes on the worst path, which no repair can mend, so it is now skipped. That also skips the repair of slew and capacitance after global routing, and no hold repair follows the clock tree's.
 - Routing, antenna and the routed figures have not been reached. The first detailed-routing pass alone takes about 45 minutes of wall time on this netlist, and its violations are mostly on Metal2.
 - The run time follows the cell count, most of which is the 18 multipliers of the loop filter and the sequencer. Fewer or narrower multipliers in the RTL would shorten every stage.

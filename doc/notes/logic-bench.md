@@ -21,7 +21,7 @@ Cases run on tests/cases/plant_nominal.json (hand-written design values), on two
 
 ## Figure
 
-`python3 -m omelock.logic_bench`, started in the project root, builds the RTL in $SIGNOFF_DIR (or build/logic_bench when run by hand), runs every case, and prints one line a case and `failures = N`. N counts the failed cases that are not listed misses. A listed miss is printed with its reason and not counted. A compile error, a simulator crash, a missing or unreadable results file, a case without a result or a result for an unlisted case makes the bench exit with 1 and print no figure.
+`python3 -m omelock.logic_bench`, started in the project root, builds the RTL in $SIGNOFF_DIR (or build/logic_bench when run by hand), runs every case, and prints one line a case and `failures = N`. The cases are shared out over four Icarus processes (`--jobs N`), longest first from a table of case times, each in a run_N folder of its own with its own build and results file and the same seed; every case of the list must come back exactly once from one of them. On a shared machine four processes took 59 s of wall against 105 s for one (the serial run's 170 logged lines matched line for line). N counts the failed cases that are not listed misses. A listed miss is printed with its reason and not counted. A compile error, a simulator crash, a missing or unreadable results file, a case without a result or a result for an unlisted case makes the bench exit with 1 and print no figure.
 
 The only listed misses are the cases at tt, ss and ff while the model's parameter file for that corner is missing. The list is built when the bench runs, so such a case counts again as soon as make model has written its file.
 
