@@ -17,3 +17,7 @@ The first table comes from the DCO search and TDC transfer waveforms of the clea
 
 - tests/test_loop_start.py: the table round trip, every malformed entry refused, each disagreement caught with the values in both orders, half the gain caught, the generator writing all three corners or nothing.
 - tests/test_loop.py: the bench's order with a stored start (one transistor run, three DCO runs), a stale G (the run repeated after the search from the search's values), stored codes off by one PVT step (searched and repeated), and no table entry (the run after the search); the seeded search against the binary search on synthetic banks.
+
+## Check run
+
+The loop bench at tt on this code (`signoff sim signoff/omelock.toml loop --corner tt`, folder loopnew, schematic blocks with the extracted DCO) started its transistor run at once and confirmed the stored start with three DCO runs in one round: start_stored = 1, and every loop figure equal to the clean-clone CI run of 2d3273e (model_error_pct 3.23036 %, power 68.8404 mW, lock at 0.604 us in the settling run). The search and the TDC transfer took 616 s of wall beside the transistor run, and the settling run 1,066 s of CPU after them, both well inside the transistor run's 3,559 s of CPU on a machine loaded to nine or ten runs by other work.
