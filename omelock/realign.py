@@ -318,7 +318,8 @@ class Bench:
         # The deck includes its schedule and control by name, so a run beside another needs a folder of its own.
         folder = self.folder if folder is None else Path(folder)
         (folder / "realign_schedule.spice").write_text(sources)
-        control = [*extra, f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}", ".control", "set num_threads=1", "run",
+        control = [*extra, f".save {vectors}", f".tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}", ".control",
+                   "set num_threads=1", "run",
                    "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}", "quit 0", ".endc"]
         (folder / "realign_control.spice").write_text("\n".join(control) + "\n")
         deck = folder / f"{name}.sp"
@@ -332,7 +333,10 @@ class Bench:
     def run(self, offsets, tail=0.0):
         sources, realigns, stop = schedule(offsets, tail)
         self.sweeps += 1
-        data = self.simulate(f"realign_{self.sweeps}", sources, stop, "v(fdiv) v(ck_i) v(fref) i(vmdiv) i(vmret)")
+        # At tt, ss and ff both gmin steppings fail on the sweep decks before source stepping finds the
+        # operating point, so the sweep runs go straight to source stepping, which saves about 20 s a run.
+        data = self.simulate(f"realign_{self.sweeps}", sources, stop, "v(fdiv) v(ck_i) v(fref) i(vmdiv) i(vmret)",
+                             extra=[".options gminsteps=0"])
         return data, realigns
 
     def run_illegal(self):

@@ -310,6 +310,32 @@ def test_worst_of_nothing_fails():
         realign.worst([], [])
 
 
+# RUN CONTROL
+
+def test_runs_keep_only_their_written_vectors_and_the_sweep_skips_gmin_stepping(tmp_path, monkeypatch):
+    controls = {}
+
+    def run(deck, folder):
+        controls[deck.stem] = (folder / "realign_control.spice").read_text().splitlines()
+        return "", 1.5
+
+    monkeypatch.setattr(realign.spice, "run", run)
+    monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(realign.waves, "read_wrdata", lambda path: {"time": np.zeros(1)})
+    bench = realign.Bench(tmp_path, "header.spice", "cells.spice", VDD)
+    bench.run([0.0, TV / 2])
+    bench.run_illegal()
+    assert sorted(controls) == ["illegal", "realign_1"]
+    for lines in controls.values():
+        saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+        written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+        assert saved == written and len(saved) >= 4
+        assert lines.index(next(line for line in lines if line.startswith(".save"))) < lines.index(".control")
+    assert ".options gminsteps=0" in controls["realign_1"]
+    assert not any("gminsteps" in line for line in controls["illegal"])
+    assert bench.runs == 2 and bench.cpu == pytest.approx(3.0)
+
+
 def test_main_needs_its_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
