@@ -66,6 +66,7 @@ class Loop:
         self.start_phase_s = start_phase_s
         self.pll = plant.Pll(params, seed=seed)
         self.tdc = plant.Tdc(params, seed=seed + 1)
+        self.dither = lf.Dither()
         self.codes = (controller.pvt, controller.acq, controller.trk_code)
         self.observed_s = self.pll.error_s
         self.realign_at = None
@@ -82,7 +83,10 @@ class Loop:
         iteration = len(self.result.error_s)
         self.record()
 
-        word = self.tdc.word(self.observed_s)
+        # The word of this edge was taken at the code set on the last falling edge, and the code
+        # steps on this falling edge with the mode that the coming rising edge replaces.
+        word = self.tdc.word(self.observed_s, self.dither.code)
+        self.dither.step(self.controller.tracking(pd) and self.controller.mode == lf.MODE_NARROW)
         arm_before = self.controller.arm
         out = self.controller.cycle(word, addr, wdata, we, pd)
         if out.arm and not arm_before:

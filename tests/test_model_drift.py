@@ -154,11 +154,9 @@ def pvt_step(corner, pvt, acq, cycles=400):
 
 
 RAILED_MISSES = {
-    "ss": ("on the fits of the resized ACQ bank (model bench, extracted DCO) TRK reaches 0 at update 236, leaves it "
-           "once at 239 and holds it from 240; ACQ steps at 244, four updates on the rail but eight after the first "
-           "touch"),
-    "ff": ("on the same fits TRK reaches 0 at update 67 and leaves it twice, at 68 and 71, before it holds it from "
-           "72; ACQ steps at 76, four updates on the rail but nine after the first touch"),
+    "ff": ("on the fits of the resized ACQ bank (model bench, extracted DCO), with the dither driven, TRK reaches 0 "
+           "at update 36 and leaves it three times, at 37, 39 and 41, before it holds it from 42; ACQ steps at 46, "
+           "four updates on the rail but ten after the first touch"),
 }
 
 

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from omelock import loopfilter as logic
-from omelock import plant
-from omelock.model import lock, response, spur
+from omelock import plant, sequence
+from omelock import sequencer as sq
+from omelock.model import lock, spur
 
 NOMINAL = plant.CASES / "plant_nominal.json"
 
@@ -49,37 +50,6 @@ def test_settled_error_follows_the_tdc_offset(params, offset):
     shifted(params, offset)
     errors = [settled_error(params, seed) for seed in range(3)]
     assert np.all(np.abs(np.array(errors) - params.tdc_offset_s) < params.tdc_step_s)
-
-
-def test_tone_gain_reads_a_known_ratio():
-    index = np.arange(2000)
-    reference = np.sin(2 * math.pi * 0.01 * index)
-    edges = 0.5 * np.sin(2 * math.pi * 0.01 * index - 0.3)
-    assert lock.tone_gain(edges, reference, 0.01 * 125e6, 125e6) == pytest.approx(0.5, rel=1e-3)
-    assert lock.tone_gain(reference, edges, 0.01 * 125e6, 125e6) == pytest.approx(2.0, rel=1e-3)
-
-
-def test_quantised_loop_with_fine_tracking_and_a_dithered_tdc_follows_the_linear_loop(params):
-    """TDC noise of half a step makes the TDC's mean gain 1/dt and a tracking bank 5 times finer
-    makes rounding small, so the tone must see the linear loop."""
-    params.c_trk_f = [value / 5 for value in params.c_trk_f]
-    params.dco_walk_s, params.tdc_noise_s, params.bank_tau_s = 0.0, 0.5 * params.tdc_step_s, 1e-12
-    tones = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6)
-    measured = lock.quantised_response(params, 0.0, tones=tones)
-    pvt, acq = lock.lock_codes(params)
-    unit = lock.tracking_unit_hz(params, pvt, acq)
-    loop_gain = lock.normalised_gain(params, pvt, acq) * lock.drift_per_unit(params, unit)
-    narrow = logic.LoopLogic()
-    alpha, rho = (value / (1 << logic.COEF_FRAC) for value in (narrow.alpha_narrow, narrow.rho_narrow))
-    linear = np.abs(response.discrete_response(np.array(tones), alpha, rho, params.f_ref_hz, loop_gain))
-    assert measured == pytest.approx(linear, rel=0.15)
-
-
-def test_worst_bandwidth_is_the_furthest_from_target():
-    figures = [(0.0, 1.8e6, 1.0), (0.5, 2.6e6, 1.2)]
-    assert lock.worst_bandwidth(figures) == 2.6e6
-    assert lock.worst_bandwidth(figures[::-1]) == 2.6e6
-    assert lock.worst_bandwidth([(0.0, 1.3e6, 1.0), (0.5, 2.6e6, 1.2)]) == 1.3e6
 
 
 def test_tone_amplitude_and_sideband():
@@ -137,3 +107,31 @@ def test_settled_error_of_the_loop_benchs_settling_run():
         loop.pll.error_s = case["lag_steps"] * params.tdc_step_s
         trace = loop.run(np.zeros(case["cycles"]))
         assert np.mean(trace.error_s[-32:]) * 1e12 == pytest.approx(case["settle_error_mean_ps"], abs=1.5)
+
+
+def recorded_dither(monkeypatch):
+    codes = []
+    word = plant.Tdc.word
+
+    def recording(self, error_s, dither=plant.DITHER_IDLE):
+        codes.append(dither)
+        return word(self, error_s, dither)
+
+    monkeypatch.setattr(plant.Tdc, "word", recording)
+    return codes
+
+
+def test_cold_start_and_relock_drive_the_dither_in_the_narrow_gear(monkeypatch):
+    """The word of cycle n is taken at the code the falling edge of cycle n - 1 set."""
+    params = plant.Parameters.for_corner("tt")
+    assert plant.dither_delays(params) is not None
+    for run in (sequence.cold_start, sequence.relock):
+        codes = recorded_dither(monkeypatch)
+        result = run(params, seed=1)
+        states = result.state
+        assert len(codes) == len(states)
+        tracking = [codes[n] for n in range(1, len(states)) if states[n - 1] == sq.TRACK]
+        searching = [codes[n] for n in range(1, len(states)) if states[n - 1] in (sq.START, sq.BAND, sq.ACQUIRE,
+                                                                                   sq.RESTART)]
+        assert set(tracking) == set(range(plant.DITHER_CODES))
+        assert searching and set(searching) == {plant.DITHER_IDLE}

@@ -363,15 +363,20 @@ def figures(params, runs, operating, report=None):
         bandwidth_linear_mhz=linear_bandwidth / 1e6,
         peaking_linear_db=linear_peaking,
     )
-    # A loop that cannot follow the tones, or rails while it tries, has no bandwidth to give. The
-    # figures are then left out, so their rows fail as not measured, and the others still print.
+    # A loop that rails under the stimulus, or whose response never falls through -3 dB, has no
+    # bandwidth to give. The figures are then left out, so their rows fail as not measured, and the
+    # others still print.
     try:
-        quantised = lock.quantised_figures(params, gain=gain)
+        read = lock.judged(lock.quantised_figures(params, gain=gain))
         result.update(
-            bandwidth_mhz=lock.worst_bandwidth(quantised) / 1e6,
-            bandwidth_min_mhz=min(item[1] for item in quantised) / 1e6,
-            bandwidth_max_mhz=max(item[1] for item in quantised) / 1e6,
-            peaking_db=max(item[2] for item in quantised),
+            bandwidth_mhz=read["bandwidth_hz"] / 1e6,
+            bandwidth_min_mhz=read["bandwidth_min_hz"] / 1e6,
+            bandwidth_max_mhz=read["bandwidth_max_hz"] / 1e6,
+            peaking_db=read["peaking_db"],
+            peaking_min_db=read["peaking_min_db"],
+            peaking_max_db=read["peaking_db"],
+            loop_stimulus_ps=lock.STIMULUS_STEPS * params.tdc_step_s * 1e12,
+            loop_readings=len(lock.POSITIONS) * len(lock.SEEDS),
         )
     except (ValueError, lock.LockError) as error:
         runs.setdefault("unmeasured", []).append(f"no bandwidth or peaking from the quantised loop: {error}")

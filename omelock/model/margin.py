@@ -196,10 +196,9 @@ def start_gain_sweep(params, factors=START_GAIN_FACTORS):
 
 
 def loop_figures(params, gain):
-    quantised = lock.quantised_figures(params, gain=gain)
+    read = lock.judged(lock.quantised_figures(params, gain=gain))
     level, _, _ = spur.largest_spur(params, gain=gain)
-    return {"bandwidth_mhz": lock.worst_bandwidth(quantised) / 1e6,
-            "peaking_db": max(item[2] for item in quantised), "ref_spur_dbc": level}
+    return {"bandwidth_mhz": read["bandwidth_hz"] / 1e6, "peaking_db": read["peaking_db"], "ref_spur_dbc": level}
 
 
 def recentred(params, per_side_f, origin):

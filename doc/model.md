@@ -64,13 +64,34 @@ The linear loop is the closed-loop response of Digital Radio Processor (DRP) Alt
 
     L(z) = g (alpha (z - 1) + rho) / (z (z - 1)^2),   H = L / (1 + L)
 
-with g the product of G and the drift a tracking unit causes in TDC steps (1 after normalisation). At alpha = 0.07 and rho = 1.0e-3 it gives 1.86 MHz and 1.16 dB.
+with g the product of G and the drift a tracking unit causes in TDC steps (1 after normalisation). At the narrow gear's alpha = 0.075 and rho = 1.0e-3 it gives 1.97 MHz and 1.04 dB.
 
-bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, the TDC word and the bit-true filter in the narrow gear with every noise source, and a 1 ps sinusoid on the FREF edges at 14 frequencies from 0.5 to 35 MHz. The response at each tone is the FDIV edge's component over the reference's. The lock point is placed at four positions between two tracking codes, and the bandwidth furthest from 2 MHz and the largest peaking are printed. G is the one the sequencer's gain normalisation leaves at the end of the slowest cold start, when that cold start settles, and otherwise computed as normalisation would land it (the bench says which on stderr).
+bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, the TDC word with its dither and the bit-true filter in the narrow gear, with every noise source. G is the one the sequencer's gain normalisation leaves at the end of the slowest cold start, when that cold start settles, and otherwise computed as normalisation would land it (the bench says which on stderr).
+
+The stimulus is Gaussian phase noise on the FREF edges, one TDC step rms, with a density that goes as 1 + (1 MHz / f)^2 from 0.1 to 4 MHz and is zero outside. The flat part holds the TDC input near half a step rms, so the TDC works over several thresholds and not as a bang-bang detector. The 1/f^2 part adds signal near the peak (about 0.45 MHz), where the loop follows it and it takes little of the tracking bank. Twice this stimulus still keeps TRK off its rails at tt (four positions and four seeds of 65,536 cycles, model).
+
+|H| is the cross-spectral estimate |S_xy / S_xx| from the FREF edges to the FDIV edges, over Welch segments of 4096 cycles with a Hann window. Each point is the mean of the bin ratios within 20 % of its frequency (in log frequency), and the points run from 0.15 to 3.2 MHz. The bandwidth is the first -3 dB crossing and the peaking is the largest |H| above 0 dB. Each reading runs 131,072 cycles after 600 of warm-up.
+
+The lock point is placed at four positions between two tracking codes, and each position runs with four fixed seeds (plant noise and stimulus), 16 readings in four processes. The bench prints the worst as bandwidth_mhz (furthest from 2 MHz) and peaking_db (largest), and the spread as bandwidth_min_mhz, bandwidth_max_mhz, peaking_min_db and peaking_max_db. A reading in which TRK touches a rail, or whose response does not fall through -3 dB below 3.2 MHz, leaves both figures out, so their rows fail as not measured.
+
+tests/test_model_reading.py holds the reading to known cases:
+- the sampled linear loop with no quantiser reads within 0.05 MHz and 0.05 dB of the linear figures (1.944 MHz and 1.02 to 1.03 dB against 1.971 MHz and 1.042 dB);
+- at the tt parameters the quantised loop reads within 0.1 MHz and 0.1 dB from half to twice the stimulus (table below);
+- the quantised loop at half the gain reads under 0.75 of the bandwidth;
+- a record with a non-number, too short a record, unequal lengths, an empty stimulus, a band the stimulus does not cover and a stimulus that rails TRK are refused.
+
+| Stimulus (TDC steps rms) | 0.5 | 1 | 2 |
+|---|---|---|---|
+| bandwidth (MHz) | 2.305 | 2.309 | 2.300 |
+| peaking (dB) | 1.123 | 1.161 | 1.103 |
+
+These come from the model on tests/cases/model_tt.json at the normalised G of that file, at one position (0.5), seeds 1 and 2 and 65,536 cycles, as the test runs them. At one position the four seeds spread the peaking by about 0.07 to 0.09 dB at tt, which is the estimate's own noise and the loop's together, so most of the printed peaking spread is noise and not a property of the positions.
+
+The quantised loop reads about 0.3 MHz above the linear figure. In a scratch run at tt (position 0.5, two seeds) it read 2.16 to 2.21 MHz as fitted and 1.92 to 1.94 MHz with the tracking bank's settling taken out (trk_ratio of 9 over 1.07 ns), so the difference goes with that fitted settling, which the linear loop leaves out. The single-tone reading that came before is in the note on the single-tone reading of bandwidth and peaking.
 
 ## Cold start, relock and spur
 
-cold_start_us and relock_us call omelock.sequence.cold_start and relock from four starting phases of FREF, the worst taken, and print the cycles spent in each step of the sequence. A run that does not settle prints its own length and NAME_settled = 0.
+cold_start_us and relock_us call omelock.sequence.cold_start and relock from four starting phases of FREF, the worst taken, and print the cycles spent in each step of the sequence. A run that does not settle prints its own length and NAME_settled = 0. In every sequence, drift in lock included, the TDC takes the code that the bit-true dither copy sets on each falling edge, as the logic drives it, so the narrow gear tracks with the permuted codes and every other mode runs at the idle code.
 
 ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions and at the same G as the bandwidth, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
 
@@ -206,6 +227,37 @@ Of the design checks, these miss (margins_met = 0 at every corner):
 - The wide gear's three-step kick is 6.22 units at tt and 8.72 at ss against 6. ALPHA_WIDE belongs to the loop filter, not to the sequencer's settings.
 
 Two checks were mended by the sequencer's settings against the fits of the CI run of 93acfb5 refitted with the capacitance slope. ACQ_UNITS moved from 5.58 to 5.18, which brought tt within its window (+0.39 units before) and halved the error at ff (+0.78 before). UNWIND_RATE moved from 0.18 to 0.14 step a cycle, which cleared the ramp headroom at tt (-0.35 units before) for 0.02 us of cold start. Earlier results, on the schematic and on the first drawing of the DCO, are in this document's history.
+
+### Broadband reading at tt
+
+The bandwidth and peaking rows of the first table are single-tone readings. With the reading of the section Loop and the dither driven in every sequence, the model bench (`signoff sim signoff/omelock.toml model --corner C`, commit 823357c with these changes, the same extracted DCO and schematic blocks) gave the figures below at tt, against the single-tone reading of the model run in the README's results (`make -j3 model` with the former reset values).
+
+| Figure (model, tt) | single-tone reading | broadband reading |
+|---|---|---|
+| bandwidth_mhz, worst of the readings | 1.640 | 2.219 |
+| bandwidth_min_mhz to bandwidth_max_mhz | not recorded | 2.150 to 2.219 over 16 readings |
+| peaking_db, worst of the readings | 1.255 | 1.150 |
+| peaking_min_db to peaking_max_db | not recorded | 1.083 to 1.150 |
+| G from normalisation, linear figures at that G | not recorded | 14.38, 1.893 MHz and 1.075 dB |
+| cold start, relock (us) | 3.544, 0.232 | 3.544, 0.232 |
+| drift: largest phase error (ps), lock held | not recorded, 1 | 15.1, 1 |
+| CPU of the bench (s, model_cpu_s) | not recorded | 597 |
+
+The reading takes about 200 s of those 597 (204 s in a run of the reading alone at tt), in four processes, and about 50 s of its wall.
+
+The same bench at ss and ff:
+
+| Figure (model) | ss | ff |
+|---|---|---|
+| bandwidth_mhz, worst of the readings (single tone before) | 2.172 (2.289) | 1.882 (1.791) |
+| bandwidth_min_mhz to bandwidth_max_mhz | 2.087 to 2.172 | 1.882 to 1.932 |
+| peaking_db, worst of the readings (single tone before) | 1.195 (0.800) | 1.232 (1.454) |
+| peaking_min_db to peaking_max_db | 1.100 to 1.195 | 1.192 to 1.232 |
+| cold start, relock (us) | 3.584, 0.280 | 3.520, 0.248 |
+| drift: largest phase error (ps), lock held | 18.4, 1 | 21.4, 1 |
+| CPU of the bench (s, model_cpu_s) | 518 | 533 |
+
+Every model row is met at the three corners with the new reading.
 
 ## Not covered
 
