@@ -605,6 +605,31 @@ review.
        no static inverter is forced to equal levels.
      - realign_first_edge, realign_count, realign_duty and div30_illegal_recovery.
 
+Review of the calibrated loop, the drawn DCO and the flow
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-3
+     - Bandwidth and peaking came from a 1 ps tone against a TDC step of 5.4 to 10 ps, and
+       the reading followed the tone's size (1.82 to 2.40 MHz at tt, 0.18 to 1.92 dB at ss
+       over 0.3 to 10 ps). Cold start, relock and drift ran the TDC at the dither's idle code.
+     - serious
+     - Broadband FREF phase noise of one TDC step rms and a cross-spectral estimate, 16
+       readings over four lock positions and four fixed seeds, the worst judged and the
+       spread printed. The dither copy drives the TDC in every sequence.
+     - Rows bandwidth_low, bandwidth_high and peaking at tt, ss and ff (model bench);
+       tests/test_model_reading.py (half and twice the stimulus within 0.1 MHz and 0.1 dB at
+       tt, the linear loop's known answer, half the gain rejected, garbled records refused);
+       tests/test_model_lock.py (every dither code reaches the TDC while tracking).
+
 Review of the plan revised after the calibrated loop
 ----------------------------------------------------
 

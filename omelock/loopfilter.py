@@ -80,7 +80,7 @@ def integ_word(value):
     return round(value * (1 << INTEG_FRAC))
 
 
-GAIN_RESET = gain_word(15.0)  # GainReset in omelock_pkg
+GAIN_RESET = gain_word(15.3711)  # GainReset in omelock_pkg
 
 
 def to_signed(word, width):

@@ -76,7 +76,7 @@ def rate_word(steps_a_cycle):
 
 
 RATE_MAX = rate_word(0.18)
-ACQ_UNITS_RESET = round(5.18 * (1 << UNITS_FRAC))
+ACQ_UNITS_RESET = round(5.02344 * (1 << UNITS_FRAC))
 
 # SEQUENCE SETTINGS, read and written through SEQ_INDEX and SEQ_DATA
 SETTINGS = (
@@ -106,7 +106,7 @@ SETTINGS = (
     Setting("acq_integ", 24, (ACQ_UNITS_RESET << (INTEG_FRAC + lf.GAIN_FRAC - UNITS_FRAC)) // lf.GAIN_RESET, 0,
             INTEG_MAX),
     Setting("narrow_delay", 8, 16, 0, 255),
-    Setting("start_gain", 16, lf.gain_word(17.5), 1, 0xFFFF),
+    Setting("start_gain", 16, lf.gain_word(18.1875), 1, 0xFFFF),
 )
 SETTING_INDEX = {setting.name: index for index, setting in enumerate(SETTINGS)}
 

@@ -187,7 +187,7 @@ package omelock_pkg;
   localparam logic [CoefWidth-1:0]      RhoNarrowReset   = 18'd131;    // 1.0e-3
   localparam logic [CoefWidth-1:0]      AlphaWideReset   = 18'd18350;  // 0.14, 1.87 alpha_narrow
   localparam logic [CoefWidth-1:0]      RhoWideReset     = 18'd524;    // 4 rho
-  localparam logic [GainWidth-1:0]      GainReset        = 16'h0f00;   // 15.0
+  localparam logic [GainWidth-1:0]      GainReset        = 16'h0f5f;   // 15.3711
   localparam logic [BandWidth-1:0]      BandMid          = 5'd16;
   localparam logic [WideCountWidth-1:0] WideCyclesReset  = 12'd40;
   localparam logic [RateWidth-1:0]      RampRateReset    = 16'd9175;   // 0.14 step a cycle
@@ -211,7 +211,7 @@ package omelock_pkg;
     4'd2,             // rail_margin
     16'd512,          // gain_min, 2.0
     16'd16384,        // gain_max, 64.0
-    12'd1326,         // acq_units, 5.18 units
+    12'd1286,         // acq_units, 5.02344 units
     3'd6,             // drift_units
     8'd40,            // relock_wide
     5'd2,             // relock_capture
@@ -219,9 +219,9 @@ package omelock_pkg;
     10'd512,          // lock_timeout
     BandMid,          // stored_pvt
     BandMid,          // stored_acq
-    24'd90521,        // acq_integ, 5.18 units at G = 15
+    24'd85671,        // acq_integ, 5.02344 units at G = 15.3711
     8'd16,            // narrow_delay
-    16'd4480          // start_gain, 17.5
+    16'd4656          // start_gain, 18.1875
   };
 
   // A written setting is cut to its width, then clamped into these bounds.

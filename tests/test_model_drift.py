@@ -153,11 +153,7 @@ def pvt_step(corner, pvt, acq, cycles=400):
     return trace, controller
 
 
-RAILED_MISSES = {
-    "ff": ("on the fits of the resized ACQ bank (model bench, extracted DCO), with the dither driven, TRK reaches 0 "
-           "at update 36 and leaves it three times, at 37, 39 and 41, before it holds it from 42; ACQ steps at 46, "
-           "four updates on the rail but ten after the first touch"),
-}
+RAILED_MISSES = {}
 
 
 @pytest.mark.parametrize("corner, pvt, acq", [

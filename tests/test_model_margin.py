@@ -141,6 +141,7 @@ SPREAD = "the mean ACQ step at the lock codes runs from 4.69 units at ff to 5.36
 WIDE = "ALPHA_WIDE is the loop filter's, and three TDC steps in the wide gear ask {} units at G = {}"
 MISSES = {
     ("tt", "wide_step_units"): WIDE.format(6.29, 14.98),
+    ("ss", "acq_units_error"): SPREAD,
     ("ff", "acq_units_error"): SPREAD,
     ("ss", "ramp_headroom_units"): ("G at ss is 20.84, so 0.14 G and half the largest ACQ step of 6.53 units leave "
                                     "0.19 units less than RAIL_MARGIN"),

@@ -100,7 +100,7 @@ def start(controller=None):
 def test_start_waits_16_cycles_with_mid_codes():
     controller = start()
     assert (controller.state, controller.pvt, controller.acq, controller.trk_code) == (sq.START, 16, 16, 8)
-    assert controller.gain == lf.gain_word(17.5)
+    assert controller.gain == lf.gain_word(18.1875)
     for _ in range(15):
         controller.cycle(MID)
         assert controller.state == sq.START
@@ -530,7 +530,7 @@ def test_code_writes_are_refused_while_the_sequencer_runs():
     controller = start()
     for addr in (lf.ADDR_GAIN, lf.ADDR_INTEG, lf.ADDR_PVT, lf.ADDR_ACQ):
         write(controller, addr, 3)
-    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(17.5), 0, 16, 16)
+    assert (controller.gain, controller.integ, controller.pvt, controller.acq) == (lf.gain_word(18.1875), 0, 16, 16)
     write(controller, lf.ADDR_CTRL, lf.ctrl_word(lf.MODE_HOLD))
     assert controller.state == sq.IDLE
     write(controller, lf.ADDR_PVT, 3)
@@ -665,10 +665,10 @@ def test_drift_in_lock_steps_acq_and_keeps_lock(hz_per_cycle):
 
 
 @pytest.mark.xfail(strict=False, reason=(
-    "listed miss: the ACQ step of a single transition runs from 3.0 to 9.4 tracking units at the lock codes "
-    "of the merged extracted DCO (model bench fits) against ACQ_UNITS of 5.18, so the I that replaces an ACQ "
-    "step in lock is off by several units at the code crossed, and the edge moves by 10 to 20 ps before the "
-    "narrow integrator takes the rest"))
+    "listed miss: the ACQ step of a single transition runs from 2.4 to 6.5 tracking units at the lock codes "
+    "of the extracted DCO (model bench fits) against ACQ_UNITS of 5.02, so the I that replaces an ACQ step in "
+    "lock is off by up to a few units at the code crossed, and the edge moves by 9 to 12 ps before the narrow "
+    "integrator takes the rest"))
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("hz_per_cycle", [2e3, -2e3])
 def test_drift_at_the_model_corners_keeps_the_edge_within_5_ps(corner, hz_per_cycle):

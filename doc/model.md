@@ -121,9 +121,9 @@ Every reset value of the sequencer that depends on the DCO is held to the figure
 
 | Setting | Reset | Figure it depends on | Held to |
 |---|---|---|---|
-| START_GAIN | 17.5 | G | 0.7 to 2.0 times G |
+| START_GAIN | 18.1875 | G | 0.7 to 2.0 times G |
 | GAIN_MIN, GAIN_MAX | 2.0, 64.0 | G | at most G/2, at least 2G |
-| ACQ_UNITS | 5.18 | mean ACQ step over the bank, in tracking units | within 0.25 units |
+| ACQ_UNITS | 5.02344 | mean ACQ step over the bank, in tracking units | within 0.25 units |
 | DRIFT_UNITS | 6 | largest ACQ step | at least half of it plus one unit, and at most 8 - RAIL_MARGIN |
 | RAMP_RATE, UNWIND_RATE, RAIL_MARGIN | 0.14, 0.14, 2 | G, largest ACQ step | the larger rate times G plus half the largest ACQ step at most 8 - RAIL_MARGIN units |
 | ALPHA_WIDE | 0.14 | G | a three-step phase error moves TRK by at most 8 - RAIL_MARGIN units |
@@ -132,7 +132,7 @@ Every reset value of the sequencer that depends on the DCO is held to the figure
 
 The START_GAIN window comes from cold starts with START_GAIN swept from 0.25 to 4 times G (`python3 -m omelock.model.margin --start-gains`, model, parameter files of the schematic). From 0.5 to 2.8 times G every corner settled within 3.7 us with G within 10 % of the G of the central TDC steps, and the window keeps a factor 1.4 inside that. GAIN itself resets to the middle of the measured G, for benches that track by hand. It is not held to a window, since no single value lies within 0.80 to 1.34 of G at every corner, so such a bench writes G. `omelock.model.margin.design_values` gives the centred values from a set of corners.
 
-On the resized ACQ bank and the 12.6 um tail share (`make -j3 model`, fits of the extracted DCO in tests/cases/model_tt.json, model_ss.json and model_ff.json), `python3 -m omelock.model.margin tt ss ff --per-side-ff 0` gives G = 14.98, 20.84 and 11.33 and a mean ACQ step of 5.08, 5.36 and 4.69 units at tt, ss and ff, and centres GAIN at 15.3711, START_GAIN at 18.1875 and ACQ_UNITS at 5.02344. We tried those values, and the model bench of the clean-clone CI run of 5769f05 gave 1.566 dB of peaking at ff against 1.454 dB with the values above, on the same DCO, for a normalised G only 0.3 % apart. The peaking reading is that sensitive to G, so the former values stay until the reading is mended, and the case is listed. DRIFT_UNITS stays at 6 in either case, because ACQ toggles in lock unless its widest transition is at most 2 DRIFT_UNITS - 2 units, and the DCO bench on the extracted core measured the widest at 8.31 units at ss, where the model's fit gives 6.53.
+The reset values now come from the model bench runs on the resized ACQ bank and the 12.6 um tail share (`make -j3 model`, fits of the extracted DCO written to tests/cases/model_tt.json, model_ss.json and model_ff.json), where `python3 -m omelock.model.margin tt ss ff --per-side-ff 0` gives G = 14.98, 20.84 and 11.33 and a mean ACQ step of 5.08, 5.36 and 4.69 units at tt, ss and ff (single steps of 3.53 to 5.84, 3.78 to 6.53 and 2.37 to 5.45), and centres GAIN at 15.3711, START_GAIN at 18.1875 and ACQ_UNITS at 5.02344. The same command asks for a DRIFT_UNITS of 5 from the largest fitted step, 6.53 units at ss, but we keep 6. ACQ toggles in lock on a transition wider than 2 DRIFT_UNITS - 2 units, and the DCO bench on the extracted core measured the widest at 8.31 units at ss (`signoff sim signoff/omelock.toml dco`). Before this, ACQ_UNITS had followed the earlier drawings of the DCO from 4.4 to 5.58 and 5.18. These values were first tried with the single-tone reading, which gave 1.566 dB of peaking at ff for a normalised G only 0.3 % from that of the former values (15.0, 17.5 and 5.18), so the former values stood until the reading held. With the broadband reading of the section Loop the model bench gave, with these values, 2.200, 2.174 and 1.890 MHz (2.111 to 2.200, 2.099 to 2.174 and 1.890 to 1.931 over the readings) and 1.162, 1.184 and 1.248 dB of peaking at tt, ss and ff, cold start 3.528, 3.584 and 3.512 us and relock 0.232, 0.280 and 0.248 us, every model row met (`signoff sim signoff/omelock.toml model --corner C` on commit a6643f0 with these values, 660 to 685 s of CPU a corner with the three corners and a logic bench sharing the machine).
 
 ## Extracted DCO
 
@@ -148,7 +148,7 @@ We ran the model bench at tt, ss and ff with the DCO core drawn and extracted (`
 
 The tracking unit falls to less than half, so G roughly doubles. To set the design values we made stand-ins of the three fitted tanks with 78 fF of differential capacitance taken off, which centres 7.5 GHz in the tt range (`python3 -m omelock.model.margin --recentre -156 ...`, each labelled as a stand-in, and removed once `make model` had fitted the merged extracted DCO). Fixed capacitance barely moves the gain at 7.5 GHz, as the study below shows, so the stand-ins carry the extracted unit and bank steps. At the lock codes they give G = 13.7, 20.5 and 10.9 and a mean ACQ step of 4.55, 4.85 and 3.93 units at tt, ss and ff, the largest single ACQ step being 12.6 units at ss.
 
-From these, GAIN resets to 15.0, START_GAIN to 17.5, ACQ_UNITS to 4.4 and DRIFT_UNITS to 6 (it was 16.0, 8.0, 3.5 and 5 on the first cut's figures). ACQ_UNITS later moved to 5.58, the middle of the merged extracted DCO's mean ACQ steps on the DCO bench at the extreme corners (5.16 to 6.00 units, design review case RV5-3), and then to 5.18, the middle of the model bench's own mean ACQ steps at the lock codes (4.80 to 5.55 units), which is the step that the drift in lock crosses. On the stand-ins (`python3 -m omelock.model.margin tt_extracted ss_extracted ff_extracted --per-side-ff 0 --loop`, model):
+From these, GAIN was set to 15.0, START_GAIN to 17.5, ACQ_UNITS to 4.4 and DRIFT_UNITS to 6 (16.0, 8.0, 3.5 and 5 on the first cut's figures). With those values, on the stand-ins (`python3 -m omelock.model.margin tt_extracted ss_extracted ff_extracted --per-side-ff 0 --loop`, model):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -12,7 +12,7 @@ The loop logic has sixteen 24-bit register addresses on a simple write port (add
 | 0x3 | RHO_NARROW | 17:0 | RW | 131 (1.0e-3) | unsigned Q1.17 |
 | 0x4 | ALPHA_WIDE | 17:0 | RW | 18350 (0.14) | unsigned Q1.17 |
 | 0x5 | RHO_WIDE | 17:0 | RW | 524 (4.0e-3) | unsigned Q1.17 |
-| 0x6 | GAIN | 15:0 | RW | 0x0F00 (15.0) | G, unsigned Q8.8, tracking units per TDC step |
+| 0x6 | GAIN | 15:0 | RW | 0x0F5F (15.3711) | G, unsigned Q8.8, tracking units per TDC step |
 | 0x7 | INTEG | 23:0 | RW | 0 | I, signed Q6.18, TDC steps |
 | 0x8 | PVT | 4:0 | RW | 16 | binary code, higher is faster |
 | 0x9 | ACQ | 4:0 | RW | 16 | binary code, higher is faster |
@@ -85,7 +85,7 @@ Each setting is reached by writing its index to SEQ_INDEX and then reading or wr
 | 12 | RAIL_MARGIN | 4 | 2 | 0 to 7 | tracking units kept clear of the rail by the second ramp |
 | 13 | GAIN_MIN | 16 | 512 (2.0) | 1 to 65535 | smallest G that normalisation accepts |
 | 14 | GAIN_MAX | 16 | 16384 (64.0) | 1 to 65535 | largest G that normalisation accepts |
-| 15 | ACQ_UNITS | 12 | 1326 (5.18) | 1 to 4095 | tracking units of one ACQ step, Q4.8 |
+| 15 | ACQ_UNITS | 12 | 1286 (5.02344) | 1 to 4095 | tracking units of one ACQ step, Q4.8 |
 | 16 | DRIFT_UNITS | 3 | 6 | 1 to 7 | G I, in units, at which ACQ steps in tracking |
 | 17 | RELOCK_WIDE | 8 | 40 | 1 to 255 | wide-gear cycles of the relock |
 | 18 | RELOCK_CAPTURE | 5 | 2 | 1 to 16 | whole steps within which the relock restores ACQ |
@@ -93,8 +93,8 @@ Each setting is reached by writing its index to SEQ_INDEX and then reading or wr
 | 20 | LOCK_TIMEOUT | 10 | 512 | 64 to 1023 | tracking updates without lock before a failed relock |
 | 21 | STORED_PVT | 5 | 16 | 0 to 31 | PVT code of the relock |
 | 22 | STORED_ACQ | 5 | 16 | 0 to 31 | ACQ code of the relock |
-| 23 | ACQ_INTEG | 24 | 90521 | 0 to 8388607 | I of one ACQ step, Q6.18 (5.18 units at G = 15) |
+| 23 | ACQ_INTEG | 24 | 85671 | 0 to 8388607 | I of one ACQ step, Q6.18 (5.02344 units at G = 15.3711) |
 | 24 | NARROW_DELAY | 8 | 16 | 0 to 255 | wide-gear cycles after the unwind |
-| 25 | START_GAIN | 16 | 4480 (17.5) | 1 to 65535 | G loaded by the cold start |
+| 25 | START_GAIN | 16 | 4656 (18.1875) | 1 to 65535 | G loaded by the cold start |
 
-The sequencer writes STORED_PVT, STORED_ACQ and ACQ_INTEG itself as it runs, and a bench may preset them for a relock from idle. GAIN resets to 15.0, the middle of the G of the extracted DCO (10.9 to 20.5 over the corners), so that a bench that tracks by hand begins near the loop gain. The cold start loads START_GAIN, 17.5, which sits in the middle of the start gains from which normalisation lands (0.5 to 2.8 times the true G). Benches that know their plant write GAIN (the loop bench writes 1/s from its own DCO and TDC runs). The reset values of GAIN, START_GAIN, GAIN_MIN, GAIN_MAX, ACQ_UNITS, DRIFT_UNITS, RAIL_MARGIN and the ramp rates are held to the measured figures by omelock.model.margin, whose windows are given in the model note.
+The sequencer writes STORED_PVT, STORED_ACQ and ACQ_INTEG itself as it runs, and a bench may preset them for a relock from idle. GAIN resets to 15.3711, the middle on a log scale of the G of the extracted DCO (11.33 at ff to 20.84 at ss, model bench fits), so that a bench that tracks by hand begins near the loop gain. The cold start loads START_GAIN, 18.1875, which sits in the middle of the start gains from which normalisation lands (0.5 to 2.8 times the true G). DRIFT_UNITS stays at 6, one above the model's rule, because ACQ toggles in lock unless its widest transition is at most 2 DRIFT_UNITS - 2 units, and the DCO bench on the extracted core measured 8.31 units at ss. Benches that know their plant write GAIN (the loop bench writes 1/s from its own DCO and TDC runs). The reset values of GAIN, START_GAIN, GAIN_MIN, GAIN_MAX, ACQ_UNITS, DRIFT_UNITS, RAIL_MARGIN and the ramp rates are held to the measured figures by omelock.model.margin, whose windows are given in the model note.

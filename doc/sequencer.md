@@ -86,7 +86,7 @@ Let D = d * (I_1 - I_2). When D <= 0 the sequencer fails with cause 2. Otherwise
 
 1. G_new = floor(G * D / (4 * (R_out + R_back))). This is G D / (R_out + R_back) with G in Q8.8, I in Q6.18 and the rates in Q0.16. A G_new outside GAIN_MIN to GAIN_MAX (2.0 to 64.0) ends in cal_fail with cause 2 and codes held.
 2. q = min(floor(G * 2^14 / G_new), 2^20 - 1), the ratio G_old / G_new in Q6.14. The update that completes q loads G = G_new and I = clamp(floor(I_next * q / 2^14)), where I_next is the filter's own result of that update, and keeps r.
-3. ACQ_INTEG = min(floor(ACQ_UNITS * 2^18 / G_new), 2^23 - 1), the I of one ACQ step, with ACQ_UNITS in Q4.8 (5.18 units at reset, the middle of the model's mean ACQ steps at the lock codes of the merged extracted DCO over tt, ss and ff, 4.80 to 5.55 units).
+3. ACQ_INTEG = min(floor(ACQ_UNITS * 2^18 / G_new), 2^23 - 1), the I of one ACQ step, with ACQ_UNITS in Q4.8 (5.02344 units at reset, the middle of the model's mean ACQ steps at the lock codes of the extracted DCO over tt, ss and ff, 4.69 to 5.36 units).
 
 All three are floor quotients of non-negative operands. A divider of 24 quotient bits serves, provided it reports a quotient of 2^24 or more, which fails the range test in stage 1 and saturates in stages 2 and 3.
 
