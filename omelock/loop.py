@@ -972,7 +972,7 @@ def model_error_pct(measured_ps, modelled_ps, step_ps):
 TDC_ONES_EARLY = False  # the TDC gives more ones as FDIV comes later
 SETTLE_CYCLES = 104
 HELD_CYCLES = 16
-PRIORITY_STEP = 5  # nice steps; three times the CPU share of a run at the default priority
+PRIORITY_STEP = 10  # nice steps; about nine times the CPU share of a run at the default priority
 LOCK_WINDOW_STEPS = 2
 
 

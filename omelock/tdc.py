@@ -7,6 +7,7 @@ threshold, so the code (the number of ones) rises as FDIV moves later. The thres
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -547,6 +548,24 @@ def bench_figures(phases, words):
     return figures
 
 
+def run_both(header, netlist, vdd, folder, sweep=None):
+    """The transfer and dither runs side by side; returns run_transfer's and run_dither's results.
+
+    Both runs share the folder's .spiceinit, so it is written before either starts.
+    """
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise WaveError(f"{path}: no such file")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").exists():
+        spice.write_spiceinit(folder, ["set norefvalue"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transfer_run = pool.submit(run_transfer, header, netlist, vdd, folder, sweep)
+        dither_run = pool.submit(run_dither, header, netlist, vdd, folder)
+        return transfer_run.result(), dither_run.result()
+
+
 def run_transfer(header, netlist, vdd, folder, sweep=None):
     """Write and run the transfer deck; return the pin phases, the words and the CPU seconds."""
     folder = Path(folder).resolve()
@@ -574,9 +593,8 @@ def transfer(header, netlist, vdd, folder):
     code against the idle code, at which the sweep is made) and cpu_s of both runs. The events overlap; against isolated events at the top
     level's 8 ns cycle the offset agreed at tt and came 2.2 ps late at ss.
     """
-    phases, words, seconds = run_transfer(header, netlist, vdd, folder)
+    (phases, words, seconds), (delays, dither_seconds) = run_both(header, netlist, vdd, folder)
     result = analyse(phases, words)
-    delays, dither_seconds = run_dither(header, netlist, vdd, folder)
     result["dither_s"] = delays.tolist()
     for code, delay in enumerate(delays):
         result[f"dither_{code}_s"] = float(delay)
@@ -632,9 +650,8 @@ def main():
     try:
         # The bench's window check needs a finer sweep than the loop's and the model's fits.
         sweep = plan(sweep_phases_ps(BENCH_FINE_STEP_PS))
-        phases, words, seconds = run_transfer(header, netlist, float(vdd), folder, sweep)
+        (phases, words, seconds), (delays, dither_seconds) = run_both(header, netlist, float(vdd), folder, sweep)
         figures = bench_figures(phases, words)
-        delays, dither_seconds = run_dither(header, netlist, float(vdd), folder)
         step = analyse(phases, words)["step_s"]
         figures.update(dither_figures(delays, step))
         seconds += dither_seconds

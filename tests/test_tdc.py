@@ -1,3 +1,6 @@
+import threading
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -376,3 +379,30 @@ def test_transfer_deck_holds_the_idle_code():
     lines = tdc.dither_drivers(VDD, [(0.0, tdc.DITHER_IDLE)])
     levels = [float(line.split()[-1]) for line in lines if line.startswith("vdth")]
     assert levels == [0.0, 0.0, VDD]
+
+
+def test_transfer_runs_its_two_decks_side_by_side(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    write(tmp_path / tdc.TRANSFER_WAVES, run_wave(tdc.plan(), uniform(8.0, 2.0)))
+    write(tmp_path / tdc.DITHER_WAVES, dither_wave(SUBSTEPS))
+    both = threading.Barrier(2, timeout=10)
+    seen = []
+
+    def run(deck, folder):
+        seen.append((Path(deck).name, (Path(folder) / ".spiceinit").read_text()))
+        both.wait()
+        return "", 1.0
+
+    monkeypatch.setattr(spice, "run", run)
+    result = tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)
+    assert sorted(name for name, _ in seen) == ["tdc_dither.sp", "tdc_transfer.sp"]
+    assert all("set norefvalue" in text for _, text in seen)
+    assert result["cpu_s"] == 2.0
+
+
+def test_transfer_with_a_missing_netlist_starts_no_run(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* empty\n")
+    monkeypatch.setattr(spice, "run", lambda deck, folder: pytest.fail("a run started"))
+    with pytest.raises(WaveError):
+        tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)

@@ -168,20 +168,20 @@ Setup misses because the path from the falling-edge TDC sample to I has half a p
 
 ## Bench run times
 
-CPU time of one ngspice thread a run, measured while other runs shared the 8-core machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows, longest first, and runs them side by side.
+Figures from CI4, the clean-clone CI run of 9b13455 on this 8-core machine (`bash .ci/run`, CI=true, empty HOME, one niced pytest process of another tree beside it for its first ten minutes). CPU is one ngspice thread a run, measured while the other runs shared the machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows and runs nine jobs side by side.
 
-| Bench | Runs a corner | CPU a corner |
+| Bench | Runs a corner | CPU a corner, wall |
 |---|---|---|
-| loop | DCO search in five rounds of up to three runs beside the TDC transfer, then the settling run and the transistor run side by side, at five nice steps above the other benches | in CI1: DCO search 700 to 737 s of CPU (9.3 min of wall), TDC transfer 293 to 338 s, settling run 1,014 to 1,082 s and transistor run 3,187 to 3,430 s |
-| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time | 806 to 853 s in CI1 |
-| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2, 15 minutes of CI) | 27.4 minutes of wall to global routing on the RTL of c5f149f, two threads of a loaded machine, 11.5 of them in pin access (flow10, flow run-time note) |
-| div30 | the forced illegal state beside the sweep of three phases and two bisections of both jumps | about 16 min of CPU at tt and ff, 14 min of wall at tt (check run div30par) |
-| div2 | 30 mismatch samples, 4 ps step ceiling | about 52 s a sample on an idle core, half the 2 ps bench's (divider bench CPU note) |
-| dco | 29 runs (7 hold, 6 step, 16 sweep) and three small-signal runs, on the extracted DCO | 7.3 to 8.7 min |
-| tdc | transfer of 123 overlapping events, then the dither's eight codes | 339 to 397 s |
-| tdc_far | 1 | 71 to 119 s |
-| pd | one 5 ns run of the whole IP in power-down | about 40 s |
-| bias | 1 | about 3 s |
-| logic | cocotb in Icarus, 45 cases, once | about 164 s wall |
+| loop | the transistor run from the stored start at once, at raised priority, beside the stored codes' three tracking runs and the TDC transfer, then the settling run | transistor run 1,883 to 2,061 s of CPU and 2,305 s of wall at ff (the critical path), tracking runs 104 to 108 s, TDC transfer 207 to 235 s, settling run 606 to 621 s |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time, then 16 broadband readings in four processes | 685 to 775 s; 880 s of wall at tt, of which the TDC transfer took 554 |
+| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
+| div30 | the forced illegal state beside the sweep of three phases and two bisections of both jumps | 433 to 441 s at tt and ff |
+| div2 | 30 mismatch samples, 4 ps step ceiling | 31 to 132 s of wall a sample, median 48 |
+| dco | 29 runs (7 hold, 6 step, 16 sweep) and three small-signal runs on the extracted DCO, and one run at 125 C | 528 s of wall at tt under load (5.3 minutes idle) |
+| tdc | transfer of 123 overlapping events and the dither's eight codes | 187 to 228 s |
+| tdc_far, pd, bias | 1 each | under 2 minutes each |
+| logic | cocotb in Icarus, 55 cases, four processes | 52 s of wall |
 
-The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench's top-code hold run at three corners and the missing-contact fault) runs beside the top level's on two cores and took 604 s for its spec check in CI1, against 4,345 s with the whole DCO bench. CI1 took 5,188 s on this machine with nothing else on it: about 4 minutes to build and test, 4,321 s for the spec check, whose last runs were the loop bench's transistor runs (about 65 minutes from the start of the spec check) and the div30 bench, and 786 s for the faults check. That is within CI's 120 minutes but far over our 45-minute budget for a clean-clone run. The loop bench alone is about 65 minutes of it, so its search and transistor runs are the next cut.
+The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench's top-code hold run at three corners and the missing-contact fault) runs beside the top level's on two cores.
+
+CI4 took 2,834 s: about 95 s to build and test, 2,354 s for the spec check, whose last runs were the loop bench's transistor run at ff (ended 2,404 s after the start) and the div30 bench, and 384 s for the faults check, whose longest rerun holds the model bench's TDC transfer. That is 47 minutes against the 45-minute budget on an idle 8-core machine. Since then the unit tests run beside the sign-off, the transistor runs have ten nice steps instead of five, and the TDC transfer and dither runs run side by side in the tdc and model benches (identical figures, 168 s of wall at tt on an idle machine).
