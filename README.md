@@ -25,58 +25,55 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-This version resized the DCO's acquisition bank and lowered its tail current (DCO and bias notes, DCO crossing attempts). Its figures come from these runs:
-- CI1: the clean-clone CI run of 5769f05 (`bash .ci/run`, CI=true, empty HOME, nothing else on the machine). It took 5,188 s and ended "SIGNOFF FAIL omelock": the spec check (4,321 s) missed peaking at ff, 1.566 dB against 1.5, with the sequencer's reset values centred on the new fits. Every other failed row was on the pending list. Commit 2d3273e put the former reset values back, and b30a22e centred them again once the model's reading held (run model3).
-- model3: the model bench at tt, ss and ff (`signoff sim signoff/omelock.toml model --corner C`) on b30a22e, which reads bandwidth and peaking from broadband FREF phase noise (model note, section Loop) and carries the sequencer reset values centred on the resized ACQ bank. The model bench is deterministic for given circuits and logic.
-- The DCO, TDC, bias, divider, div30 and power-down figures do not depend on the reset values, and the loop bench writes G and I itself; its three corners gave the same figures in CI1 and in check runs with the former logic.
+Its figures come from CI5, the clean-clone CI run of d6b37a6 (`bash .ci/run`, CI=true, empty HOME, nothing else on the machine), which took 2,333 s and ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. Since the clean-clone run of 5769f05 (CI1) the circuits are unchanged, and every DCO, TDC, bias, divider, div30, power-down and loop figure of CI5 equals CI1's to the digits shown. The model now reads bandwidth and peaking from broadband FREF phase noise (model note, section Loop), and the sequencer's reset values are centred on the resized ACQ bank again.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI1 | met |
-| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI1 | met |
-| model_agreement (%) | at most 20 | 3.23 | 2.32 | 13.72 | model against extracted DCO, loop bench | CI1 | met |
-| power (mW), in lock | at most 100 | 68.84 | | | extracted DCO, loop bench | CI1 | met |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.515 | 0.840 | 0.392 | model (estimate from device noise) | model3 | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither, worst of 16 broadband readings | 1.5 to 2.5 | 2.200 | 2.174 | 1.890 | model | model3 | met |
-| peaking (dB), worst of the same readings | at most 1.5 | 1.162 | 1.184 | 1.248 | model | model3 | met |
-| cold_start (us) | at most 5 | 3.528 | 3.584 | 3.512 | model | model3 | met |
-| relock (us) | at most 1 | 0.232 | 0.280 | 0.248 | model | model3 | met |
-| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | model3 | met |
-| ref_spur (dBc, stretch) | at most -45 | -50.37 | -48.45 | -53.41 | model | model3 | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI1, and a run of 2d3273e's logic bench | met |
+| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI5 | met |
+| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI5 | met |
+| model_agreement (%) | at most 20 | 3.23 | 2.32 | 13.72 | model against extracted DCO, loop bench | CI5 | met |
+| power (mW), in lock | at most 100 | 68.84 | | | extracted DCO, loop bench | CI5 | met |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.515 | 0.840 | 0.392 | model (estimate from device noise) | CI5 | met, stretch met |
+| bandwidth (MHz), quantised loop in lock with the dither, worst of 16 broadband readings | 1.5 to 2.5 | 2.200 | 2.174 | 1.890 | model | CI5 | met |
+| peaking (dB), worst of the same readings | at most 1.5 | 1.162 | 1.184 | 1.248 | model | CI5 | met |
+| cold_start (us) | at most 5 | 3.528 | 3.584 | 3.512 | model | CI5 | met |
+| relock (us) | at most 1 | 0.232 | 0.280 | 0.248 | model | CI5 | met |
+| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI5 | met |
+| ref_spur (dBc, stretch) | at most -45 | -50.37 | -48.45 | -53.41 | model | CI5 | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI5 | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
-| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI1 | listed |
-| iq_spacing (deg) | 87 to 93 | 79.28 to 98.90 | 46.78 to 128.61 (29 samples) | 80.75 to 97.50 | transistors, div2 bench | CI1 (from the samples' post logs: ss sample 28 printed no figure, so the row has no statistic) | missed, listed |
-| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI1 | met |
-| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI1 | met (dco_high_drawn listed until div2 and bias are drawn) |
-| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI1 | met |
-| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI1 | met |
-| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI1 | met |
-| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI1 | met |
-| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI1 | met |
-| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI1 | met |
-| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI1 | met |
-| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI1 | met |
-| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI1 | met |
-| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI1 | met |
-| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI1 | met |
-| realign_first_edge, realign_count, realign_duty, div30_illegal_recovery (own rows) | 133.3 ps, 1, 45 to 55 %, 46 | met at tt | no FDIV edge after the first realignment | first edge missed | transistors, div30 bench | CI1 | ss not measured, ff missed, listed |
-| power_down_current (own row, uA) | at most 50 | 103.2 | 112.8 | 150.9 | transistors, power-down bench | CI1 | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
+| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI5 | listed |
+| iq_spacing (deg) | 87 to 93 | 79.28 to 98.90 | 46.78 to 128.61 (29 samples) | 80.75 to 97.50 | transistors, div2 bench | CI5 (from the samples' post logs: ss sample 28 printed no figure, so the row has no statistic) | missed, listed |
+| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI5 | met |
+| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI5 | met (dco_high_drawn listed until div2 and bias are drawn) |
+| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI5 | met |
+| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI5 | met |
+| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI5 | met |
+| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI5 | met |
+| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI5 | met |
+| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI5 | met |
+| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI5 | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI5 | met |
+| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI5 | met |
+| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI5 | met |
+| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI5 | met |
+| realign_first_edge, realign_count, realign_duty, div30_illegal_recovery (own rows) | 133.3 ps, 1, 45 to 55 %, 46 | met at tt | no FDIV edge after the first realignment | first edge missed | transistors, div30 bench | CI5 | ss not measured, ff missed, listed |
+| power_down_current (own row, uA) | at most 50 | 103.2 | 112.8 | 150.9 | transistors, power-down bench | CI5 | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
 
-Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI1 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 786 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
+Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI5 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 297 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
 
 | Fault | Deliberate slip | Row it must fail | Last run on a patched copy |
 |---|---|---|---|
-| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI1: caught |
-| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI1: caught |
-| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI1: caught |
-| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI1: caught |
+| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI5: caught |
+| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI5: caught |
+| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI5: caught |
+| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI5: caught |
 
-- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). On the resized bank both loop runs locked at tt, ss and ff in CI1.
-- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. The TDC reference dither brings the quantised loop's bandwidth down to 1.6 to 2.3 MHz. The peaking reading moves by about 0.1 dB for a 0.3 % change of the normalised G (sequencer_resets in the pending list, review case R7-3).
-- The drawn DCO's configuration (signoff/dco.toml) in CI1: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
+- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). On the resized bank both loop runs locked at tt, ss and ff in CI5.
+- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), 1.89 to 2.20 MHz and at most 1.25 dB over the corners.
+- The drawn DCO's configuration (signoff/dco.toml) in CI5: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -184,4 +181,4 @@ Figures from CI4, the clean-clone CI run of 9b13455 on this 8-core machine (`bas
 
 The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration (signoff/dco.toml: DRC, LVS, extraction, the DCO bench's top-code hold run at three corners and the missing-contact fault) runs beside the top level's on two cores.
 
-CI4 took 2,834 s: about 95 s to build and test, 2,354 s for the spec check, whose last runs were the loop bench's transistor run at ff (ended 2,404 s after the start) and the div30 bench, and 384 s for the faults check, whose longest rerun holds the model bench's TDC transfer. That is 47 minutes against the 45-minute budget on an idle 8-core machine. Since then the unit tests run beside the sign-off, the transistor runs have ten nice steps instead of five, and the TDC transfer and dither runs run side by side in the tdc and model benches (identical figures, 168 s of wall at tt on an idle machine).
+CI4 took 2,834 s: about 95 s to build and test, 2,354 s for the spec check, whose last runs were the loop bench's transistor run at ff (ended 2,404 s after the start) and the div30 bench, and 384 s for the faults check, whose longest rerun holds the model bench's TDC transfer. That is 47 minutes against the 45-minute budget on an idle 8-core machine. Since then the unit tests run beside the sign-off, the transistor runs have ten nice steps instead of five, and the TDC transfer and dither runs run side by side in the tdc and model benches (identical figures, 168 s of wall at tt on an idle machine). With these, CI5 (d6b37a6) took 2,333 s, 39 minutes: the spec check 2,016 s with the loop bench's transistor runs ending 1,747 to 1,874 s after the start (1,564 to 1,699 s of CPU), the faults check 297 s, and the unit tests 405 s beside the sign-off. The model bench took 591 to 613 s of CPU a corner.
