@@ -367,7 +367,8 @@ def figures(params, runs, operating, report=None):
     # bandwidth to give. The figures are then left out, so their rows fail as not measured, and the
     # others still print.
     try:
-        read = lock.judged(lock.quantised_figures(params, gain=gain))
+        readings = lock.quantised_figures(params, gain=gain)
+        read = lock.judged(readings)
         result.update(
             bandwidth_mhz=read["bandwidth_hz"] / 1e6,
             bandwidth_min_mhz=read["bandwidth_min_hz"] / 1e6,
@@ -376,7 +377,7 @@ def figures(params, runs, operating, report=None):
             peaking_min_db=read["peaking_min_db"],
             peaking_max_db=read["peaking_db"],
             loop_stimulus_ps=lock.STIMULUS_STEPS * params.tdc_step_s * 1e12,
-            loop_readings=len(lock.POSITIONS) * len(lock.SEEDS),
+            loop_readings=len(readings),
         )
     except (ValueError, lock.LockError) as error:
         runs.setdefault("unmeasured", []).append(f"no bandwidth or peaking from the quantised loop: {error}")
