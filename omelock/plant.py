@@ -35,7 +35,7 @@ class Parameters:
     bank_tau_s: float           # settling time constant of the banks after a code change
     startup_s: float
     tdc_thresholds_s: list      # input at which q[k] rises, k = 0..31
-    realign_centre_s: float
+    realign_centre_s: float     # None for both where the div30 run gave no realigned edge
     realign_grid_s: float       # the residual spans one grid, centred on realign_centre_s
     dco_walk_s: float           # rms FDIV edge wander a reference cycle from DCO noise
     ref_jitter_s: float         # rms FREF edge jitter
@@ -46,6 +46,10 @@ class Parameters:
     bias_startup_s: float = 0.0     # bias block from pd low to its tail current, before the DCO starts
     c_slope_f_per_hz: float = 0.0   # change of the tank capacitance with frequency about TANK_REFERENCE_HZ
     details: dict = field(default_factory=dict)
+
+    @property
+    def realigned(self):
+        return self.realign_grid_s is not None
 
     @property
     def tdc_step_s(self):
@@ -96,13 +100,19 @@ class Parameters:
 
         if not isinstance(self.corner, str) or not self.corner:
             raise PlantError(f"{origin}: corner must be a name")
-        for name in ("f_ref_hz", "inductance_h", "c_max_f", "bank_tau_s", "startup_s", "realign_grid_s"):
+        for name in ("f_ref_hz", "inductance_h", "c_max_f", "bank_tau_s", "startup_s"):
             positive(name)
+        if (self.realign_centre_s is None) != (self.realign_grid_s is None):
+            raise PlantError(f"{origin}: realign_centre_s and realign_grid_s are given together or not at all")
+        if self.realigned:
+            positive("realign_grid_s")
         if not isinstance(self.divide, int) or self.divide <= 0:
             raise PlantError(f"{origin}: divide must be a positive integer")
         for name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "realign_centre_s", "bank_ratio", "trk_tau_s",
                      "trk_ratio", "bias_startup_s", "c_slope_f_per_hz"):
             value = getattr(self, name)
+            if name == "realign_centre_s" and value is None:
+                continue
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise PlantError(f"{origin}: {name} must be a finite number")
             if name in ("dco_walk_s", "ref_jitter_s", "tdc_noise_s", "trk_tau_s", "bias_startup_s") and value < 0:
@@ -325,6 +335,8 @@ class Pll:
 
     def realign_residual(self, fref_phase_s):
         """First FDIV edge after realignment against FREF, a sawtooth over FREF's phase to the clock."""
+        if not self.params.realigned:
+            raise PlantError(f"{self.params.corner}: no realignment residual was measured")
         grid = self.params.realign_grid_s
         return self.params.realign_centre_s + grid * (0.5 - (fref_phase_s / grid) % 1.0)
 

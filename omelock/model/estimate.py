@@ -6,7 +6,7 @@ import numpy as np
 
 from omelock import dco as dco_bench
 from omelock import loopfilter as logic
-from omelock import plant, sequence, tdc, waves
+from omelock import plant, realign, sequence, spice, tdc, waves
 from omelock.model import blocks, drift, fit, lock, margin, noise, response, spur
 
 PARAMETER_FILE = "model_params.json"
@@ -27,6 +27,18 @@ def tdc_transfer(corner):
     return tdc.transfer(corner.header, corner.netlist, corner.vdd, corner.folder / "tdc")
 
 
+def realignment(corner):
+    """The div30 bench's residual sweep at this corner, or the reason it gave no residual."""
+    folder = corner.folder / "realign"
+    folder.mkdir(exist_ok=True)
+    spice.write_spiceinit(folder)
+    bench = realign.Bench(folder, corner.header, corner.netlist, corner.vdd)
+    try:
+        return realign.sweep(bench), None
+    except waves.WaveError as error:
+        return None, str(error)
+
+
 def bias_points(corner, count=NOISE_PHASES):
     """outp and outn at count evenly spaced phases of the last full cycle of the mid-code run."""
     time, value, outp, outn = blocks.code_wave(corner, blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
@@ -44,8 +56,9 @@ def block_runs(corner):
     runs = {}
     mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
     # Four at a time, because the faults check repeats this bench after the spec check on a machine
-    # that is otherwise nearly idle.
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    # that is otherwise nearly idle. The realignment sweep, three runs in a row, takes a fifth worker.
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        realigned = pool.submit(realignment, corner)
         transfer = pool.submit(tdc_transfer, corner)
         first = pool.submit(blocks.dco_frequency, corner, *mid, stop=blocks.SETTLE_STOP)
         codes = {code: pool.submit(blocks.dco_frequency, corner, *code) for code in blocks.FIT_CODES if code != mid}
@@ -75,11 +88,26 @@ def block_runs(corner):
         runs["kicks"] = kicks.result()[:2]
         runs["bias"] = [future.result()[:2] for future in points]
         runs["tdc"] = transfer.result()
+        runs["realign"] = realigned.result()
     runs["cpu_runs_s"] = cpu_seconds() - started
     return runs
 
 
 # PARAMETERS
+def realign_window(residual):
+    """Centre and span of the realignment residual from the div30 sweep's extremes, in seconds.
+
+    The extremes bound one sawtooth of the residual over FREF's phase to the clock.
+    """
+    try:
+        low, high = float(residual["first_edge_min_ps"]) * 1e-12, float(residual["first_edge_max_ps"]) * 1e-12
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"no residual extremes in the div30 figures: {error}") from None
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise ValueError(f"residual extremes {low!r} and {high!r} span no window")
+    return (low + high) / 2, high - low
+
+
 def tank_frequency(tank, inductance, pvt, acq, trk):
     capacitance = tank["c_max_f"] - sum(((pvt >> k) & 1) * value for k, value in enumerate(tank["c_pvt_f"]))
     capacitance -= sum(((acq >> k) & 1) * value for k, value in enumerate(tank["c_acq_f"]))
@@ -166,7 +194,15 @@ def parameters(corner, runs):
     buffers = buffer_jitter(runs, corner.vdd)
     offsets = noise.offsets_grid()
     reference = noise.integrated_jitter(offsets, noise.reference_noise(offsets), blocks.F_REF)
-    output_period = 2 / f_carrier
+
+    residual, failure = runs["realign"]
+    if residual is None:
+        centre = grid = None
+        realigned = f"no residual: the div30 run at this corner gave no realigned FDIV edge to measure ({failure})"
+    else:
+        centre, grid = realign_window(residual)
+        realigned = (f"div30 run at this corner: first realigned FDIV edge {(centre - grid / 2) * 1e12:.1f} to "
+                     f"{(centre + grid / 2) * 1e12:.1f} ps from FREF, count_ok {residual['count_ok']}")
 
     details = {
         "fit_residual_hz": tank["residual_hz"],
@@ -176,7 +212,7 @@ def parameters(corner, runs):
         "tdc_transfer": {key: value for key, value in runs["tdc"].items() if key != "thresholds_s"
                          and isinstance(value, (int, float))},
         "edge_jitter_s": buffers,
-        "realign": "assumed: half-period grid of the output period, centred on FREF; not from a run",
+        "realign": realigned,
         "div30": "assumed: FDIV edge jitter is sqrt(2) times the c2c's; no div30 run",
         **dco_details,
     }
@@ -188,7 +224,7 @@ def parameters(corner, runs):
         c_slope_f_per_hz=tank["c_slope_f_per_hz"],
         bank_tau_s=tau, bank_ratio=ratio, trk_tau_s=trk_tau, trk_ratio=trk_ratio, startup_s=startup,
         bias_startup_s=runs["bias_startup_s"], tdc_thresholds_s=thresholds,
-        realign_centre_s=0.0, realign_grid_s=output_period / 2,
+        realign_centre_s=centre, realign_grid_s=grid,
         dco_walk_s=walk, ref_jitter_s=reference, tdc_noise_s=buffers["div30"], details=details)
 
 
@@ -328,29 +364,38 @@ def figures(params, runs, operating, report=None):
     printed = set(result)
 
     # COLD START AND RELOCK
-    found = sequences(params)
-    for name, (time, run) in found.items():
-        # A run that never settles prints its own length, a bound the row fails by.
-        settled = math.isfinite(time)
-        result[f"{name}_us"] = (time if settled else len(run.error_s) * run.period_s) * 1e6
-        result[f"{name}_settled"] = int(settled)
-        for step, cycles in run.steps().items():
-            result[f"{name}_{step}_cycles"] = cycles
+    # Every band-search and acquisition step realigns div30, so without a measured residual there
+    # is no cold start, relock or drift case to run, and their rows fail as not measured.
+    found = None
+    if params.realigned:
+        found = sequences(params)
+        for name, (time, run) in found.items():
+            # A run that never settles prints its own length, a bound the row fails by.
+            settled = math.isfinite(time)
+            result[f"{name}_us"] = (time if settled else len(run.error_s) * run.period_s) * 1e6
+            result[f"{name}_settled"] = int(settled)
+            for step, cycles in run.steps().items():
+                result[f"{name}_{step}_cycles"] = cycles
+        result.update(realign_centre_ps=params.realign_centre_s * 1e12, realign_grid_ps=params.realign_grid_s * 1e12)
+    else:
+        runs.setdefault("unmeasured", []).append("no cold start, relock or drift case: " + details["realign"])
 
     # DRIFT IN LOCK
-    drifted, found_drift = drift_figures(params, operating)
-    result.update(drifted)
-    if not found_drift.held:
-        runs.setdefault("unmeasured", []).append(
-            f"drift in lock: {found_drift.reason} at {found_drift.failed_at[0]:.1f} C and "
-            f"{found_drift.failed_at[1]:.3f} V")
+    if params.realigned:
+        drifted, found_drift = drift_figures(params, operating)
+        result.update(drifted)
+        if not found_drift.held:
+            runs.setdefault("unmeasured", []).append(
+                f"drift in lock: {found_drift.reason} at {found_drift.failed_at[0]:.1f} C and "
+                f"{found_drift.failed_at[1]:.3f} V")
 
     # LOOP
-    # G is the one the sequencer's normalisation left at the end of the slowest cold start, when
-    # that cold start settled; otherwise it is computed as normalisation would land it.
+    # G is the one the sequencer's normalisation left at the end of the slowest cold start. Where no
+    # cold start settled, G is computed as normalisation would land it, and the loop's reading is
+    # printed under its own names, since the rows ask for the loop after gain normalisation.
     alpha, rho = loop_coefficients()
     gain = lock.normalised_gain(params, pvt, acq)
-    normalised = math.isfinite(found["cold_start"][0])
+    normalised = found is not None and math.isfinite(found["cold_start"][0])
     if normalised:
         gain = found["cold_start"][1].gain[-1]
     runs["gain_normalised"] = normalised
@@ -369,16 +414,20 @@ def figures(params, runs, operating, report=None):
     try:
         readings = lock.quantised_figures(params, gain=gain)
         read = lock.judged(readings)
-        result.update(
-            bandwidth_mhz=read["bandwidth_hz"] / 1e6,
-            bandwidth_min_mhz=read["bandwidth_min_hz"] / 1e6,
-            bandwidth_max_mhz=read["bandwidth_max_hz"] / 1e6,
-            peaking_db=read["peaking_db"],
-            peaking_min_db=read["peaking_min_db"],
-            peaking_max_db=read["peaking_db"],
-            loop_stimulus_ps=lock.STIMULUS_STEPS * params.tdc_step_s * 1e12,
-            loop_readings=len(readings),
-        )
+        suffix = "" if normalised else "_computed_gain"
+        result.update({
+            f"bandwidth{suffix}_mhz": read["bandwidth_hz"] / 1e6,
+            f"bandwidth_min{suffix}_mhz": read["bandwidth_min_hz"] / 1e6,
+            f"bandwidth_max{suffix}_mhz": read["bandwidth_max_hz"] / 1e6,
+            f"peaking{suffix}_db": read["peaking_db"],
+            f"peaking_min{suffix}_db": read["peaking_min_db"],
+            f"peaking_max{suffix}_db": read["peaking_db"],
+            "loop_stimulus_ps": lock.STIMULUS_STEPS * params.tdc_step_s * 1e12,
+            "loop_readings": len(readings),
+        })
+        if not normalised:
+            runs.setdefault("unmeasured", []).append(
+                "no bandwidth or peaking after gain normalisation: no cold start settled")
     except (ValueError, lock.LockError) as error:
         runs.setdefault("unmeasured", []).append(f"no bandwidth or peaking from the quantised loop: {error}")
     report({name: value for name, value in result.items() if name not in printed})

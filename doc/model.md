@@ -22,11 +22,11 @@ where each deviation d starts at the ratio times the frequency step of its bank 
 | dco_walk_s | white part of the DCO phase noise, as a random walk a reference cycle |
 | tdc_noise_s | FDIV edge jitter at the TDC input |
 | ref_jitter_s | the assumed reference, integrated over 10 kHz to 62.5 MHz |
-| realign_grid_s, realign_centre_s | assumed: half an output period, centred on FREF |
+| realign_grid_s, realign_centre_s | span and centre of the first FDIV edge after arm, from the div30 bench's residual sweep at the same corner; none where that run gives no realigned edge |
 
 ## Block runs
 
-All runs are plain ngspice decks written by omelock/model/blocks.py, four at a time, with the DCO, coil, div2, bias and the kit's bank drivers connected as in the top level. The tank starts from a 60 ps kick of 7 mA, and every code's frequency is the mean over 1.2 to 2.5 ns. The mid-code run goes on to 6.5 ns. Its last nanosecond corrects all code frequencies for the drift that follows the kick (window_bias), and it is the reference that the settling runs are compared with.
+All runs are plain ngspice decks, most of them written by omelock/model/blocks.py, four at a time, with the DCO, coil, div2, bias and the kit's bank drivers connected as in the top level. The tank starts from a 60 ps kick of 7 mA, and every code's frequency is the mean over 1.2 to 2.5 ns. The mid-code run goes on to 6.5 ns. Its last nanosecond corrects all code frequencies for the drift that follows the kick (window_bias), and it is the reference that the settling runs are compared with.
 
 | Run | Deck | Gives |
 |---|---|---|
@@ -39,6 +39,7 @@ All runs are plain ngspice decks written by omelock/model/blocks.py, four at a t
 | coil | .noise of the coil with both ends held | tank loss noise |
 | switching | .noise of div2 and a c2c with the tank held at its crossing | buffer edge jitter |
 | tdc transfer | omelock.tdc.transfer | thresholds, step, offset |
+| realign | omelock.realign.sweep, the div30 bench's residual sweep (div30, retime, c2c, div2 and bias), three runs in a row on a fifth worker | realignment residual |
 
 The noise runs use the default sparse solver, since KLU breaks .noise.
 
@@ -66,7 +67,7 @@ The linear loop is the closed-loop response of Digital Radio Processor (DRP) Alt
 
 with g the product of G and the drift a tracking unit causes in TDC steps (1 after normalisation). At the narrow gear's alpha = 0.075 and rho = 1.0e-3 it gives 1.97 MHz and 1.04 dB.
 
-bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, the TDC word with its dither and the bit-true filter in the narrow gear, with every noise source. G is the one the sequencer's gain normalisation leaves at the end of the slowest cold start, when that cold start settles, and otherwise computed as normalisation would land it (the bench says which on stderr).
+bandwidth_mhz and peaking_db come from the quantised loop in lock: the plant, the TDC word with its dither and the bit-true filter in the narrow gear, with every noise source. G is the one the sequencer's gain normalisation leaves at the end of the slowest cold start. Where no cold start settles, the reading is printed under other names (section Cold start, relock and spur).
 
 The stimulus is Gaussian phase noise on the FREF edges, one TDC step rms, with a density that goes as 1 + (1 MHz / f)^2 from 0.1 to 4 MHz and is zero outside. The flat part holds the TDC input near half a step rms, so the TDC works over several thresholds and not as a bang-bang detector. The 1/f^2 part adds signal near the peak (about 0.45 MHz), where the loop follows it and it takes little of the tracking bank. Twice this stimulus still keeps TRK off its rails at tt (four positions and four seeds of 65,536 cycles, model).
 
@@ -94,6 +95,8 @@ The quantised loop reads about 0.3 MHz above the linear figure. In a scratch run
 cold_start_us and relock_us call omelock.sequence.cold_start and relock from four starting phases of FREF, the worst taken, and print the cycles spent in each step of the sequence. A run that does not settle prints its own length and NAME_settled = 0. In every sequence, drift in lock included, the TDC takes the code that the bit-true dither copy sets on each falling edge, as the logic drives it, so the narrow gear tracks with the permuted codes and every other mode runs at the idle code.
 
 ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions and at the same G as the bandwidth, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
+
+Every band-search and acquisition step arms div30, and the plant then sets the error to the residual of the first realigned FDIV edge. The bench takes that residual from its own div30 sweep at the corner (block run realign), as a sawtooth from the sweep's least to its greatest first edge. Where that run gives no realigned FDIV edge, no cold start, relock or drift case is run, and those rows fail as not measured. bandwidth_mhz and peaking_db need the G that normalisation leaves, so where no cold start settles the quantised loop's reading is printed only under the names bandwidth_computed_gain_mhz and peaking_computed_gain_db, with G computed as normalisation would land it.
 
 relock_us counts the bias block's start-up as well as the DCO's, since pd turns both off. The plant keeps FDIV stopped for bias_startup_s after pd falls, so an arm raised before then presets a divider without a clock.
 
@@ -261,7 +264,6 @@ Every model row is met at the three corners with the new reading.
 
 ## Not covered
 
-- The realignment residual is assumed (half an output period, centred on FREF), not taken from the div30 bench. The div30 bench now gives a first FDIV edge after realignment at tt and ff but not at ss (pending list). A measured figure would need the residual over a continuous FREF phase from div30 and retime at the same corner, inside the model bench, since benches share no results. The div30 bench takes about 16 minutes of CPU a corner against the model bench's budget of about 10, so that run is not made.
 - div30's edge jitter is assumed to be sqrt(2) times the c2c's. A measured figure would need .noise of div30 at its switching point with the slew of a run that gives an FDIV edge at that corner.
 - The drift case takes the DCO's temperature and supply sensitivity at the typical process for every corner.
 - What happens inside the first 0.8 ns after a bank code change (the drivers' edges coupling into the tank) is not in the plant.
