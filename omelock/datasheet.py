@@ -181,6 +181,7 @@ class Row:
     high: float | None
     stretch: bool
     corners: list
+    statistic: str = ""
 
 
 def rows_of(config_name, config):
@@ -191,7 +192,8 @@ def rows_of(config_name, config):
             raise DatasheetError(f"{config_name}: row {spec.get('name')} has no limit")
         found.append(Row(config_name, spec["name"], spec["figure"], spec.get("about", ""), spec.get("unit", ""),
                          spec.get("min"), spec.get("max"), bool(spec.get("stretch", False)),
-                         list(spec.get("corners", names))))
+                         list(spec.get("corners", names)),
+                         spec.get("statistic", "") if spec.get("samples") else ""))
     return found
 
 
@@ -232,6 +234,82 @@ def save(figure, path):
     figure.savefig(buffer, dpi=DPI, format="png")
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(PALETTE).save(path, optimize=True)
+
+
+# BENCH LOGS
+# signoff leaves a row out of values.csv at every corner once one of its runs gives no value. Such a
+# row is read from its bench's own log at each corner instead, so that a corner that was measured
+# shows its figure and one that failed says why.
+REASONS = (
+    ("no FDIV edge within a FREF period", "no FDIV edge after realignment"),
+    ("the div30 run at this corner gave no realigned FDIV edge", "no realigned FDIV edge in the model bench's div30 run"),
+    ("no bandwidth or peaking after gain normalisation", "no cold start settled, so no gain normalisation"),
+)
+
+
+@dataclass
+class Logged:
+    value: float | None    # the figure the bench printed at that corner
+    reason: str = ""       # why there is none
+
+
+def logged_figure(spec, row, corner):
+    """The row's figure at one corner from its bench's command.log, or the reason it has none."""
+    bench_name, figure_name = row.figure.split(".", 1)
+    log = spec / bench_name / corner / "command.log"
+    if not log.is_file():
+        return Logged(None, "not run")
+    try:
+        figures = read_figures(log)
+    except DatasheetError:
+        figures = None
+    if figures and figure_name in figures:
+        return Logged(figures[figure_name])
+    text = log.read_text()
+    for pattern, reason in REASONS:
+        if pattern in text:
+            return Logged(None, f"fails: {reason}")
+    if figures is None:
+        return Logged(None, "fails: the bench log holds lines that are not figures")
+    return Logged(None, "fails: no figure printed")
+
+
+def logged_statistic(row, samples):
+    """mean +-3 sigma of the samples that printed a figure, for a 3sigma row that signoff left out."""
+    if row.statistic != "3sigma":
+        raise DatasheetError(f"{row.name}: no reading of statistic {row.statistic!r} from the samples")
+    values, failed = samples
+    if len(values) < 2:
+        raise DatasheetError(f"{row.name}: fewer than two samples printed a figure")
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    return mean - 3 * sigma, mean + 3 * sigma, len(values), len(failed)
+
+
+def missed_text(figure, unit, detail=""):
+    return f"missed ({figure}{' ' + unit if unit else ''}{', ' + detail if detail else ''})"
+
+
+def logged_cells(row, readings, unit):
+    """Cell texts and status of a row read from the bench logs: met figures as numbers, missed ones
+    as missed with the figure, and failed corners with their reason."""
+    cells, found, failures = {}, [], []
+    for corner, reading in readings.items():
+        if isinstance(reading, tuple):
+            low, high, count, failed = reading
+            found += [(corner, low), (corner, high)]
+            span = f"{number(low)} to {number(high)}"
+            detail = f"{count} samples" + (f", {failed} without a figure" if failed else "")
+            met = min(margin(row, low), margin(row, high)) >= 0
+            cells[corner] = f"{span} ({detail})" if met else missed_text(span, unit, detail)
+        elif reading.value is None:
+            cells[corner] = reading.reason
+            if reading.reason.startswith("fails"):
+                failures.append(corner)
+        else:
+            found.append((corner, reading.value))
+            met = margin(row, reading.value) >= 0
+            cells[corner] = number(reading.value) if met else missed_text(number(reading.value), unit)
+    return cells, found, failures
 
 
 # SOURCES
@@ -282,13 +360,20 @@ def row_source(row, config, extracted):
     return netlist
 
 
-def status(row, values, pending):
-    """met or missed over the values given as (where, value), and the corners the row lacks."""
-    absent = [corner for corner in row.corners if corner not in {corner_of(where) for where, _ in values}]
-    if not values:
+def status(row, values, pending, failures=()):
+    """met or missed over the values given as (where, value), the corners whose run failed, and the
+    corners the row lacks."""
+    seen = {corner_of(where) for where, _ in values} | set(failures)
+    absent = [corner for corner in row.corners if corner not in seen]
+    if not values and not failures:
         text = "not measured"
     else:
-        text = "met" if worst(row, values)[2] >= 0 else "missed"
+        parts = []
+        if values:
+            parts.append("met" if worst(row, values)[2] >= 0 else "missed")
+        if failures:
+            parts.append(f"fails at {', '.join(failures)}")
+        text = ", ".join(parts)
         if absent:
             text += f", not measured at {', '.join(absent)}"
     if row.stretch:
@@ -298,29 +383,39 @@ def status(row, values, pending):
     return text
 
 
-def results_table(rows, values, corners, sources, pending, remarks=None):
+def results_table(rows, values, corners, sources, pending, remarks=None, logged=None):
     """Markdown table of every row at every corner, with its limit, worst margin and status.
 
     remarks holds a word to print after a row's value at a corner, keyed by (row name, corner).
+    logged holds, keyed by (configuration, row name), the readings of the bench logs by corner for
+    rows that values.csv leaves out.
     """
     remarks = remarks or {}
+    logged = logged or {}
     head = ["Row", "Unit", "Limit", *corners, "Worst margin", "Source", "Status"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
         found = [(where, value) for name, where, value in values.get(row.config, []) if name == row.name]
         qualifiers = sorted({where[len(corner_of(where)):].strip(" ,") for where, _ in found} - {""})
         label = f"`{row.name}`" + (f" ({'; '.join(qualifiers)})" if qualifiers else "")
-        cells = []
-        for corner in corners:
-            here = sorted(value for where, value in found if corner_of(where) == corner)
-            text = " to ".join(number(value) for value in here[::max(len(here) - 1, 1)])
-            if not here and corner in row.corners:
-                text = "not measured"
-            cells.append(f"{text} ({remarks[row.name, corner]})" if here and (row.name, corner) in remarks else text)
+        failures = []
+        if not found and (row.config, row.name) in logged:
+            texts, found, failures = logged_cells(row, logged[row.config, row.name], row.unit)
+            cells = [texts.get(corner, "") for corner in corners]
+        else:
+            cells = []
+            for corner in corners:
+                here = sorted(value for where, value in found if corner_of(where) == corner)
+                text = " to ".join(number(value) for value in here[::max(len(here) - 1, 1)])
+                if not here and corner in row.corners:
+                    text = "not measured"
+                cells.append(f"{text} ({remarks[row.name, corner]})" if here and (row.name, corner) in remarks
+                             else text)
         least = worst(row, found)
         worst_text = f"{least[2]:+.4g} at {corner_of(least[0])}" if least else ""
         lines.append("| " + " | ".join([label, row.unit, limit_text(row), *cells, worst_text,
-                                        sources[row.config, row.name], status(row, found, pending)]) + " |")
+                                        sources[row.config, row.name], status(row, found, pending, failures)])
+                     + " |")
     return "\n".join(lines)
 
 
@@ -551,7 +646,7 @@ Every figure here comes from the `signoff run` of {named} on {run['configs']}, u
 
 ## Specification rows
 
-The margin is the distance to the nearest limit in the row's unit, positive where the row is met, and the worst margin is the least over the corners. A row marked pending stands in the project's pending list (`signoff/pending`) with its reason. A row with no figure was not measured in this run.
+The margin is the distance to the nearest limit in the row's unit, positive where the row is met, and the worst margin is the least over the corners. A row marked pending stands in the project's pending list (`signoff/pending`) with its reason. Where one corner of a row gave no figure, signoff reports none for that row, and the row is read from its bench's own log at each corner of the same run instead. A missed figure then reads "missed" with the figure, and a corner whose run gave no figure reads "fails" with the reason the bench printed. A 3-sigma row is read from the mismatch samples that printed a figure, as mean +-3 sigma. A row with no figure and no such reason was not measured in this run.
 
 {tables['results']}
 
@@ -673,10 +768,28 @@ def generate(out, doc, commit=None):
 
     iq_row = next(row for row in rows if row.figure == "div2.iq_spacing_deg")
     samples = {corner: iq_samples(spec / "div2", corner) for corner in iq_row.corners}
+
+    # ROWS THAT VALUES.CSV LEAVES OUT
+    logged = {}
+    for row in rows:
+        if any(name == row.name for name, _, _ in by_config[row.config]):
+            continue
+        if row is iq_row:
+            logged[row.config, row.name] = {corner: logged_statistic(row, samples[corner]) for corner in row.corners}
+        elif not row.statistic:
+            readings = {corner: logged_figure(out / row.config / "spec", row, corner) for corner in row.corners}
+            for corner, reading in readings.items():
+                if reading.value is not None and (row.name, corner) in remarks:
+                    readings[corner] = Logged(None, f"fails: {remarks[row.name, corner]} ({number(reading.value)}"
+                                                    f"{' ' + row.unit if row.unit else ''})")
+            logged[row.config, row.name] = readings
+
     bounds = {}
     for row, where, value in by_config["omelock"]:
         if row == iq_row.name:
             bounds.setdefault(corner_of(where), []).append(value)
+    if not bounds and (iq_row.config, iq_row.name) in logged:
+        bounds = {corner: list(reading[:2]) for corner, reading in logged[iq_row.config, iq_row.name].items()}
     plot_iq(samples, bounds, iq_row, pictures / "iq_spacing.png")
 
     # TEXT
@@ -684,7 +797,7 @@ def generate(out, doc, commit=None):
            .strftime("%Y-%m-%d %H:%M"),
            "configs": " and ".join(f"signoff/{name}.toml" for name in CONFIGS), "dco_source": dco_source}
     tables = {"corners": corner_table(main),
-              "results": results_table(rows, by_config, corners, sources, pending, remarks),
+              "results": results_table(rows, by_config, corners, sources, pending, remarks, logged),
               "notes": "\n".join(f"- {note}" + ("" if len(found) == len(corners) else f" ({', '.join(found)})")
                                  for note, found in notes.items()),
               "definitions": definitions_table(rows),

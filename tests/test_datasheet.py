@@ -227,3 +227,68 @@ def test_run_inputs_must_match_the_commit():
     inputs["Makefile"] = "0" * 64
     with pytest.raises(DatasheetError, match="differs from commit"):
         datasheet.run_commit(datasheet.ROOT, inputs)
+
+
+# ROWS READ FROM THE BENCH LOGS
+REALIGN = Row("omelock", "realign_first_edge", "div30.first_edge_ps", "", "ps", None, 133.3, False, CORNERS)
+COLD_START = Row("omelock", "cold_start", "model.cold_start_us", "", "us", None, 5.0, False, CORNERS)
+
+
+def write_log(spec, bench, corner, text):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_row_left_out_of_values_is_read_from_each_corner_log(tmp_path):
+    write_log(tmp_path, "div30", "tt", "first_edge_ps = 90.1\ncount_ok = 1\n")
+    write_log(tmp_path, "div30", "ff", "first_edge_ps = 705.9\ncount_ok = 1\n")
+    write_log(tmp_path, "div30", "ss", "realign: no FDIV edge within a FREF period of the realignment at 8.8e-09\n")
+    readings = {corner: datasheet.logged_figure(tmp_path, REALIGN, corner) for corner in CORNERS}
+    assert readings["tt"].value == pytest.approx(90.1)
+    assert readings["ff"].value == pytest.approx(705.9)
+    assert readings["ss"].value is None and readings["ss"].reason == "fails: no FDIV edge after realignment"
+    table = datasheet.results_table([REALIGN], {}, CORNERS, {("omelock", REALIGN.name): "schematic"},
+                                    {"omelock:spec:realign_first_edge"}, logged={("omelock", REALIGN.name): readings})
+    cells = table.splitlines()[-1].split(" | ")
+    assert cells[3:6] == ["90.1", "fails: no FDIV edge after realignment", "missed (705.9 ps)"]
+    assert cells[6] == "-572.6 at ff"
+    assert cells[-1] == "missed, fails at ss (pending) |"
+
+
+def test_met_logged_corners_and_a_failed_one_are_not_called_missed(tmp_path):
+    write_log(tmp_path, "model", "tt", "cold_start_us = 3.5\nmodel: G comes from the sequencer\n")
+    write_log(tmp_path, "model", "ss", "jitter_ps = 0.84\nmodel: no cold start, relock or drift case: no residual: "
+                                       "the div30 run at this corner gave no realigned FDIV edge to measure (x)\n")
+    readings = {corner: datasheet.logged_figure(tmp_path, COLD_START, corner) for corner in CORNERS}
+    assert readings["ss"].reason == "fails: no realigned FDIV edge in the model bench's div30 run"
+    assert readings["ff"].reason == "not run"
+    cells, found, failures = datasheet.logged_cells(COLD_START, readings, "us")
+    assert cells == {"tt": "3.5", "ss": "fails: no realigned FDIV edge in the model bench's div30 run",
+                     "ff": "not run"}
+    assert failures == ["ss"] and found == [("tt", 3.5)]
+    assert datasheet.status(COLD_START, found, set(), failures) == "met, fails at ss, not measured at ff"
+
+
+def test_logged_figure_without_a_known_reason_or_with_garbage(tmp_path):
+    write_log(tmp_path, "model", "tt", "jitter_ps = 0.5\n")
+    assert datasheet.logged_figure(tmp_path, COLD_START, "tt").reason == "fails: no figure printed"
+    write_log(tmp_path, "model", "ss", "cold_start_us = 3.5\nTraceback (most recent call last):\n")
+    reading = datasheet.logged_figure(tmp_path, COLD_START, "ss")
+    assert reading.value is None and "not figures" in reading.reason
+
+
+def test_logged_statistic_is_mean_and_three_sigma_of_the_samples():
+    row = Row("omelock", "iq_spacing", "div2.iq_spacing_deg", "", "deg", 87, 93, False, CORNERS, "3sigma")
+    low, high, count, failed = datasheet.logged_statistic(row, ([88.0, 90.0, 92.0], ["ss_sample_28"]))
+    assert (low, high) == (pytest.approx(84.0), pytest.approx(96.0))
+    assert (count, failed) == (3, 1)
+    cells, found, _ = datasheet.logged_cells(row, {"tt": (low, high, count, failed),
+                                                   "ff": (89.0, 91.0, 30, 0)}, "deg")
+    assert cells["tt"] == "missed (84 to 96 deg, 3 samples, 1 without a figure)"
+    assert cells["ff"] == "89 to 91 (30 samples)"
+    assert datasheet.worst(row, found)[0] in ("tt",)
+    with pytest.raises(DatasheetError):
+        datasheet.logged_statistic(row, ([90.0], []))
+    with pytest.raises(DatasheetError):
+        datasheet.logged_statistic(Row("omelock", "x", "b.x", "", "", 0, 1, False, CORNERS, "sigma"), ([1.0, 2.0], []))
