@@ -601,6 +601,18 @@ def plot_iq(samples, bounds, row, path):
 
 
 # DOCUMENT
+# Crossings of the specification's ranges that are outside the sign-off corners and stand in the
+# pending list with a fault an IP user must know about, and the sentence that says so.
+CROSSING_FAULTS = {
+    "crossings_c2c_ss_cold": "At ss, 1.14 V and -40 C the lane buffers give no clock (listed).",
+}
+
+
+def crossing_text(pending):
+    lines = [text for key, text in CROSSING_FAULTS.items() if key in pending]
+    return "\n" + " ".join(lines) + "\n" if lines else ""
+
+
 def corner_table(config):
     lines = ["| Corner | Process | Supply (V) | Temperature (C) |", "|---|---|---|---|"]
     for corner in config["corner"]:
@@ -643,7 +655,7 @@ Every figure here comes from the `signoff run` of {named} on {run['configs']}, u
 - RTL: the logic in Icarus, closed around the model
 
 {tables['corners']}
-
+{tables['crossings']}
 ## Specification rows
 
 The margin is the distance to the nearest limit in the row's unit, positive where the row is met, and the worst margin is the least over the corners. A row marked pending stands in the project's pending list (`signoff/pending`) with its reason. Where one corner of a row gave no figure, signoff reports none for that row, and the row is read from its bench's own log at each corner of the same run instead. A missed figure then reads "missed" with the figure, and a corner whose run gave no figure reads "fails" with the reason the bench printed. A 3-sigma row is read from the mismatch samples that printed a figure, as mean +-3 sigma. A row with no figure and no such reason was not measured in this run.
@@ -797,6 +809,7 @@ def generate(out, doc, commit=None):
            .strftime("%Y-%m-%d %H:%M"),
            "configs": " and ".join(f"signoff/{name}.toml" for name in CONFIGS), "dco_source": dco_source}
     tables = {"corners": corner_table(main),
+              "crossings": crossing_text(pending),
               "results": results_table(rows, by_config, corners, sources, pending, remarks, logged),
               "notes": "\n".join(f"- {note}" + ("" if len(found) == len(corners) else f" ({', '.join(found)})")
                                  for note, found in notes.items()),

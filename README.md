@@ -89,7 +89,7 @@ The extraction put 71 fF of wiring on each tank node against the 10 fF that the 
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ff transistors with the slow passives, and ss transistors with the fast ones (crossings/crossings.toml, `make crossings`, which now takes the DCO as drawn and extracted). doc/crossings.md holds every run and its figures. Two thirds of the DCO's tail come from a VGS over R reference in the bias block, whose loop now has a zero resistor for its phase margin (own row bias_phase_margin). The pair sees its largest voltage at ss, 1.26 V and 125 C with the fast passives, a fifth point of crossings/crossings.toml (ss_fast_1v26) where `make crossings` runs the DCO bench alone. With the VGS over R share of the tail at 12.6 um the pair sees 1.641 V there against the 1.65 V rating, with a start-up margin of 3.07 at the CI ss corner (DCO crossing attempts, attempt 4). On the resized ACQ bank the DCO bench meets its rows at every crossing except the settling at ss with the fast passives and 1.14 V, 1.010 tracking units against 1, which is listed. The c2c buffers and the TDC bench at ss and -40 C, and div30's present release path at the crossings, are listed in `signoff/pending`.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, ff transistors with the slow passives, and ss transistors with the fast ones (crossings/crossings.toml, `make crossings`, which now takes the DCO as drawn and extracted). doc/crossings.md holds every run and its figures. Two thirds of the DCO's tail come from a VGS over R reference in the bias block, whose loop now has a zero resistor for its phase margin (own row bias_phase_margin). The pair sees its largest voltage at ss, 1.26 V and 125 C with the fast passives, a fifth point of crossings/crossings.toml (ss_fast_1v26) where `make crossings` runs the DCO bench alone. With the VGS over R share of the tail at 12.6 um the pair sees 1.641 V there against the 1.65 V rating, with a start-up margin of 3.07 at the CI ss corner (DCO crossing attempts, attempt 4). On the resized ACQ bank the DCO bench meets its rows at every crossing except the settling at ss with the fast passives and 1.14 V, 1.010 tracking units against 1, which is listed. At ss, 1.14 V and -40 C the lane buffers give no clock (listed). The TDC bench there, and div30's present release path at the crossings, are listed in `signoff/pending` too.
 
 ## Running it
 
