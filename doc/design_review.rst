@@ -604,6 +604,12 @@ review.
      - The forced nodes are attempt 5's own, and a test checks that each exists and that
        no static inverter is forced to equal levels.
      - realign_first_edge, realign_count, realign_duty and div30_illegal_recovery.
+   * - L-16
+     - At ss and ff the first realigned FDIV edge lands outside the TDC's range, so no cold
+       start or relock settles.
+     - serious
+     - Not mended (realignment attempts 10 to 14).
+     - The model bench's own div30 run; rows listed.
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

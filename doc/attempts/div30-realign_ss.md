@@ -2,9 +2,9 @@
 
 The rows realign_first_edge and realign_count at ss. Every attempt below is a schematic run of the div30 testbench at ss (1.14 V, 125 C, slow devices and passives), in a scratch deck with the internal nodes written or through the command bench, four realignments a quarter period apart.
 
-Attempts 7 to 9 were run one realignment at a time, at the first phase of the sweep, with the internal nodes written.
+Attempts 7 to 9 were run one realignment at a time, at the first phase of the sweep, with the internal nodes written. Attempts 10 to 13 were run the same way at tt, ss and ff, in scratch decks built by the bench's own classes from the cells of the attempt, and attempt 14 through the command bench at all three corners, on a scratch branch whose bench sweeps two clock periods.
 
-| Attempt | Design | Result at ss |
+| Attempt | Design | Result |
 |---|---|---|
 | 1 | Count at the clock rate: TSPC divide-by-three and divide-by-five with a complement inverter in each loop, terminal-count flop, toggle flop for fdiv | divide-by-five ran with a period of six and divide-by-three with a period of two; no 30-cycle period |
 | 2 | Half-rate counter behind a gated clock (ckc and a latched enable) | the enable latch reached 0.55 V in its 100 ps window; runt clock pulses, counter stepped on full-rate edges |
@@ -15,6 +15,11 @@ Attempts 7 to 9 were run one realignment at a time, at the first phase of the sw
 | 7 | Release path in TSPC stages: a static flop on fref_r, four TSPC stages and a static flop in each synchroniser, flush, its complement and flush one cycle late as TSPC stages on ckc (not committed) | 1564 ps, no second FDIV period. The TSPC outputs dipped to 0.37 V at every edge, and the floating outputs shared charge with the masters of the static flops behind them, so five stages took seven and nine cycles. With an inverter before each static master the residual was -2169 ps (tt 308 ps): the last static stage sampled the dip on the edge that starts it and stayed near mid-rail for several cycles |
 | 8 | Attempt 7 with an output stage that cannot dip on the last TSPC stage and on flush (a third series NMOS, off while the first-stage node is high) (not committed) | 1298 ps (tt 308 ps). The complement taken from the slave node of the last static flop through the mux rose too slowly, and its clocked keeper pulled it back |
 | 9 | A static flop on fref_r, then six TSPC stages, the last without dips, a static inverter before the mux, flush as a TSPC stage without dips and flushn its static complement (committed) | first runs of the steps: -2440, -2974, -2711 and 1027 ps (tt -229, -229, 37.8 and 37.5 ps) while the mux drive and the stage count were set. The committed sizes gave -2706 ps with counts of 30 and 30, tt 37.5 ps and ff -89.3 ps. At ss the trigger reached the flush stage 0.3 ps after its edge, and the flush, five and a half cycles long in this bench, let fdiv fall once before the release |
+| 10 | Half-rate class, first cut: four half-rate phases from TSPC stages (ta toggling on I, tc taking ta on I, tb and td taking ta and tc on Ib), four FREF samples in the retime block, a two-flop synchroniser per phase, the or of the four as trigger, three release flops on the selected phase and the counter on the phase before it (scratch) | tt 832 ps at the first phase, count 30: the TSPC phases were high for a third of a period, and fi missed h (TSPC phase duty note); not run at ss |
+| 11 | Attempt 10 with a nor latch per complementary pair of phase stages and the synchronisers on held-on copies of the mux gates (scratch) | ss: the latch took 200 ps to flip and ph0 never switched (phase latch note); tt: the counter clock stayed below 0.3 V after the mux switched; ff 238 ps |
+| 12 | Attempt 11 with an aoi per phase in place of the latch, 3 um TSPC output stages, a six-stage delay on the retime clocks and four inverters on the synchroniser clocks (scratch, two runs) | tt 331 ps with a two-stage retime delay, then 25 ps at ff; at ss tc stayed below 0.7 V because the TSPC stages sample outputs that change during their own evaluation (TSPC phase race note), and at tt the counter clock stopped in the second run |
+| 13 | New phase class: a ring of four clocked inverters with cross-coupled keepers, three-stage phase buffers, two more inverters on the release clock, the select latch open while rel1 is high, fi taking the slave node of the h flop (scratch, five runs) | first run: tt 61.8 ps, ss phases of 0.11 to 0.89 V, ff no operating point (ring load and operating point notes); after the select latch and fi changes (select latch and fi notes) tt 22.9 ps, ss 185.7 ps, ff -8.5 ps at the first phase, every count 30 |
+| 14 | Attempt 13 with narrower delay stages in the retime block and on the synchroniser clocks (div30 bench with a sweep over two clock periods, six phases and four jumps; not in the product, section Attempt 14 and the product) | tt 127.8 ps, ss 390.8 ps (79.6 to 390.8), ff 99.0 ps, every count 30, duty 50.2 to 50.8 %; at ss the centre sits about 130 ps late and one phase reads a late sample |
 
 The rows stay unmet at ss. Attempts 1 to 6 showed that every static flop on ckc needs about 150 ps from clock to output and more than 100 ps of setup at ss, so a flop followed by one gate does not fit in 267 ps. Attempts 7 to 9 moved the release path into TSPC stages. They needed three rules, each learnt from a failure in these runs: a TSPC output drives gates only, the stages whose outputs leave the TSPC chain cannot dip, and the static parts take static signals. The committed design (attempt 9) meets realign_first_edge at tt and improves ff, in the bench run of 259f62b, but at ss its release still meets the flush stage at the clock edge and the flush is short.
 
@@ -25,6 +30,18 @@ The rows stay unmet at ss. Attempts 1 to 6 showed that every static flop on ckc 
 | ff | 628.7 ps (rising slope assumed) | 167.1 ps, count and duty met |
 
 The attempt 5 figures came from the bench before the note on the sign of the residual's slope and are lower than that design's true worst. In the corrected bench (the div30 bench note, runs of attempt 5 as it is in the product) attempt 5 gives 90.1 ps at tt with the count and duty met, and at ss no FDIV edge follows the first realignment within a FREF period, so the bench stops there. A next design for ss should give the flush stage more setup, for example with a faster path from the last synchroniser stage through its inverter and the mux, which take about 105 ps at ss, and should start the flush without the kit flop en in its path.
+
+## The half-rate class
+
+Attempts 1 to 9 all kept the synchronisers and the release at the full clock rate, where a static flop at ss needs more than the 267 ps period and a TSPC stage needed rules that the release path could not keep. That class cannot get there, so attempts 10 to 14 moved every synchroniser, release and counter path onto four half-rate phases, each with 533 ps, and took the half-period resolution from the phases instead. Attempts 10 to 12 built the phases from TSPC stages and missed for reasons of the phase generator alone: a TSPC output is high for only a third of a period, and a TSPC stage that samples another half a clock period after that stage's edge races at ss. After three attempts the phase generator changed class to a ring of clocked inverters (attempts 13 and 14).
+
+| Corner | Attempt 14, div30 bench |
+|---|---|
+| tt | 127.8 ps (-29.8 to 127.8), count and duty met, illegal-state recovery 46 |
+| ss | 390.8 ps (79.6 to 390.8), count and duty met, illegal-state recovery 47 |
+| ff | 99.0 ps (-78.7 to 99.0), count and duty met, illegal-state recovery 46 |
+
+The half-rate class meets realign_first_edge at tt and ff and gives a count and a duty at ss, which no earlier attempt did. At ss two causes remain. The centre of the residual moves about 130 ps later than at tt, because the delay from a phase edge to fdiv grows by 60 % at ss and the retime block's delay chain by 40 %, and at one phase a FREF sample that resolves late leaves the code naming neither sample. A select clock delayed by about 100 ps (scratch, one realignment at that phase) made that phase worse, 635.6 ps, because the code then named the late sample while the trigger followed the next one.
 
 ## Attempt 9 in the loop bench
 
