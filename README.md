@@ -1,6 +1,6 @@
 # Omelock
 
-Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist.
+Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist. At the ss and ff corners the cold start does not lock yet, because div30's first realigned FDIV edge lands outside the TDC's range (section Results).
 
 ```
  FREF 125 MHz --+------------------------------------------+ clk
@@ -36,11 +36,12 @@ Its figures come from CI5, the clean-clone CI run of d6b37a6 (`bash .ci/run`, CI
 | model_agreement (%) | at most 20 | 3.23 | 2.32 | 13.72 | model against extracted DCO, loop bench | CI5 | met |
 | power (mW), in lock | at most 100 | 68.84 | | | extracted DCO, loop bench | CI5 | met |
 | jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.515 | 0.840 | 0.392 | model (estimate from device noise) | CI5 | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither, worst of 16 broadband readings | 1.5 to 2.5 | 2.200 | 2.174 | 1.890 | model | CI5 | met |
-| peaking (dB), worst of the same readings | at most 1.5 | 1.162 | 1.184 | 1.248 | model | CI5 | met |
-| cold_start (us) | at most 5 | 3.528 | 3.584 | 3.512 | model | CI5 | met |
-| relock (us) | at most 1 | 0.232 | 0.280 | 0.248 | model | CI5 | met |
-| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI5 | met |
+| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.219 | fails: no cold start settles, so no normalised G (2.312 with G computed as normalisation would land it) | fails, as at ss (2.053 with G computed) | model | CI6 | met at tt, fails at ss and ff, listed |
+| peaking (dB), worst of the same readings | at most 1.5 | 1.161 | fails, as bandwidth (1.149 with G computed) | fails, as bandwidth (1.200 with G computed) | model | CI6 | met at tt, fails at ss and ff, listed |
+| cold_start (us), with the realignment residual of the model bench's own div30 run | at most 5 | 3.512 | fails: the div30 run gives no realigned FDIV edge, so no cold start is run | fails: no start settles within its 8 us run (first realigned edge -705.9 to -550.0 ps) | model | CI6 | met at tt, fails at ss and ff, listed |
+| relock (us), with the same residual | at most 1 | 0.280 | fails, as cold_start | fails: no relock settles within its 11.3 us run | model | CI6 | met at tt, fails at ss and ff, listed |
+| drift_in_lock (own row, lock held) | 1 | 1 | fails, as cold_start | 0: the cold start before the ramp does not lock | model | CI6 | met at tt, fails at ss and ff, listed |
+| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | fails, as cold_start | 0, 0 | model | CI6 | met at tt, fails at ss and ff, listed |
 | ref_spur (dBc, stretch) | at most -45 | -50.37 | -48.45 | -53.41 | model | CI5 | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI5 | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
@@ -59,7 +60,8 @@ Its figures come from CI5, the clean-clone CI run of d6b37a6 (`bash .ci/run`, CI
 | startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI5 | met |
 | bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI5 | met |
 | dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI5 | met |
-| realign_first_edge, realign_count, realign_duty, div30_illegal_recovery (own rows) | 133.3 ps, 1, 45 to 55 %, 46 | met at tt | no FDIV edge after the first realignment | first edge missed | transistors, div30 bench | CI5 | ss not measured, ff missed, listed |
+| realign_first_edge (own row, ps) | at most 133.3 | 90.1 | fails: no FDIV edge after realignment | missed (705.9: the edge comes 550 to 706 ps early) | transistors, div30 bench | CI6 | met at tt, fails at ss, missed at ff, listed |
+| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.23, 46 | fails, as realign_first_edge | 1, 50.08, 45 | transistors, div30 bench | CI6 | met at tt and ff, fails at ss, listed |
 | power_down_current (own row, uA) | at most 50 | 103.2 | 112.8 | 150.9 | transistors, power-down bench | CI5 | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
 
 Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI5 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 297 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
@@ -72,7 +74,8 @@ Four faults of the specification's kinds are in place: two in circuits (one move
 | dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI5: caught |
 
 - Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). On the resized bank both loop runs locked at tt, ss and ff in CI5.
-- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), 1.89 to 2.20 MHz and at most 1.25 dB over the corners.
+- Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), read with the G that the slowest cold start's normalisation leaves.
+- The PLL does not lock from a cold start at ss and ff. Every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge from its own div30 run at each corner. At ff that edge comes 550 to 706 ps early, far outside the TDC's range of about +-85 ps, and at ss no FDIV edge follows the first realignment within a FREF period, so the sequencer never leaves the acquisition. Cold start, relock, bandwidth, peaking and drift in lock therefore fail at ss and ff, and they are listed with their best figures. div30's release path is the cause (realignment attempts record). A half-rate release on four phases (attempts 10 to 14) gives a residual that the model recovers from at every corner, but it is not in the product, because its phase ring has no parked state in power-down and its select logic can name no sample.
 - The drawn DCO's configuration (signoff/dco.toml) in CI5: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.

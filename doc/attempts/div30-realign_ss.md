@@ -43,6 +43,19 @@ Attempts 1 to 9 all kept the synchronisers and the release at the full clock rat
 
 The half-rate class meets realign_first_edge at tt and ff and gives a count and a duty at ss, which no earlier attempt did. At ss two causes remain. The centre of the residual moves about 130 ps later than at tt, because the delay from a phase edge to fdiv grows by 60 % at ss and the retime block's delay chain by 40 %, and at one phase a FREF sample that resolves late leaves the code naming neither sample. A select clock delayed by about 100 ps (scratch, one realignment at that phase) made that phase worse, 635.6 ps, because the code then named the late sample while the trigger followed the next one.
 
+## Attempt 14 and the product
+
+Attempt 14 gives a residual that the model's cold start and relock recover from at every corner. The model bench on it at ss (check run on a scratch branch, model fitted to transistor runs with the extracted DCO, residual read from single realignments) met every model row, with the first realigned edge at 55.4 to 410.7 ps, cold start 4.072 us, relock 0.232 us, 2.198 MHz and 1.191 dB. The sequences of the model on the committed parameter files of tt and ff, with attempt 14's windows, settle in 3.528 and 3.976 us (cold start) and 0.280 and 0.272 us (relock).
+
+It is not in the product, for these reasons:
+- The phase ring has no stable state with both clocks parked low. The power-down bench (extracted DCO, the cell of attempt 14, with the ring's state set for the operating point) gave 815.1, 65.0 and 1754.7 uA at tt, ss and ff, against 103.2, 112.9 and 151.0 uA with attempt 5.
+- Without that state set, the whole top level found no operating point at tt and ff (loop bench transistor run) and the power-down bench none at ff.
+- At one phase at ss a FREF sample that resolves late leaves the select code naming neither sample, a fault of the select logic and not of its timing.
+- The div30 bench takes 1115 to 1420 s of CPU a corner in four runs against 357 to 374 s, and the model bench's own residual reading adds about 1000 s of CPU a corner, which with the faults check's rerun of the model bench would take CI past its budget.
+- illegal_recovery_cycles is 47 at ss against 46.
+
+LOOP_RESULT
+
 ## Attempt 9 in the loop bench
 
 The loop bench's transistor runs with attempt 9 (CI run of fb3b40d, stopped after its spec runs, and the loop runs of that run left to finish) locked at ss but gave no tracked FREF edge at tt and ff. At tt the FDIV rising edges after the realignment came at 8.48, 16.48 and 24.48 ns, half a FREF period from the FREF edges at 12.18, 20.18 and 28.18 ns, so no FDIV edge fell in the bench's window of 18 to 22 ns for the realigned one. The div30 bench, which arms and releases div30 with its own sources, had met the count and first-edge rows at tt and ff with the same cell. The difference between the two stimuli was not traced. cells/div30.spice is back at attempt 5, the design that the loop bench locked with at every corner in the CI run of 93acfb5, and attempt 9 stays in the history of this file's record.
