@@ -54,6 +54,7 @@ In power-down the whole IP draws 103.2, 112.9 and 151.0 uA at tt, ss and ff (pow
 
 ## Open problems
 
+- A release on four half-rate phases (attempts 10 to 14 of the realignment attempts record) realigns at every corner in the div30 bench, but it is not in the product, because its phase ring has no parked state in power-down and its select logic can name no sample.
 - The design does not work at ss. The bench stops at the first realignment of its first run, where no FDIV edge follows within a FREF period. The attempts record for the realignment at ss lists the nine designs tried.
 - At ff the realigned edge comes 550 to 706 ps early, against the specification's 133.3 ps.
 - At ss the TSPC counter outputs settle near 0.9 V when high. From the forced illegal state the divider needed 49 edges against the bit-level bound of 46, seen in the log only, since the bench stops at ss before printing.
