@@ -54,7 +54,7 @@ It is not in the product, for these reasons:
 - The div30 bench takes 1115 to 1420 s of CPU a corner in four runs against 357 to 374 s, and the model bench's own residual reading adds about 1000 s of CPU a corner, which with the faults check's rerun of the model bench would take CI past its budget.
 - illegal_recovery_cycles is 47 at ss against 46.
 
-LOOP_RESULT
+In the loop bench (extracted DCO, schematic blocks, check runs on the scratch branch) attempt 14 locked at ss: the transistor run locked, the realigned edge came 177.0 ps from FREF, and the model agreed within 1.41 %. The runs at tt and ff, with the ring's state set for the operating point, were stopped at 58.6 and 54.4 ns of their 110 ns to free the machine for CI, so attempt 14 has no loop figure there.
 
 ## Attempt 9 in the loop bench
 
