@@ -55,8 +55,9 @@ cwcki ck_i vss 10f
 cwckqb ck_qb vss 10f
 cwckib ck_ib vss 10f
 cwckq ck_q vss 10f
-xdiv30ck div30_in ck_i vdd vss sg13g2_inv_1       ; div30 clock input
-xretck retime_in ck_qb vdd vss sg13g2_inv_1       ; retime clock input
+* div30's clocked inverters put 6 um of gate on each of I and Ib (an inv_4 has 7.4 um); Q drives no block.
+xdiv30ck div30_in ck_i vdd vss sg13g2_inv_4       ; div30 clock input
+xdiv30ckb div30_inb ck_ib vdd vss sg13g2_inv_4    ; div30 clock input
 
 * START STATE
 * The nominal run is exactly symmetric and could rest at the metastable point, so I starts high.

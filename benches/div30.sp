@@ -38,9 +38,15 @@ xa2 arm armb vdd 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST
 vmret vdd vdd_ret 0
-xret fref ck_q ck_qb fref_r sel vdd_ret 0 retime
+xret fref ph0 ph1 ph2 ph3 fs0 fs1 fs2 fs3 sel0 sel1 vdd_ret 0 retime
 vmdiv vdd vdd_div 0
-xdiv30 ck_i ck_ib arm fref_r sel fdiv vdd_div 0 div30
+xdiv30 ck_i ck_ib arm fs0 fs1 fs2 fs3 sel0 sel1 ph0 ph1 ph2 ph3 fdiv vdd_div 0 div30
+cwfs0 fs0 0 3f
+cwfs1 fs1 0 3f
+cwfs2 fs2 0 3f
+cwfs3 fs3 0 3f
+cwsel0 sel0 0 3f
+cwsel1 sel1 0 3f
 cwfdiv fdiv 0 10f
 xtdcdiv tdcdiv fdiv vdd 0 sg13g2_inv_2
 
@@ -50,6 +56,6 @@ xtdcdiv tdcdiv fdiv vdd 0 sg13g2_inv_2
 * clock period.
 * The c2c outputs rest at mid-rail at DC, where the operating point of the divider does not
 * converge. They are held at opposite rails for the operating point alone.
-.ic v(ck_i)=0 v(ck_ib)={vdd} v(ck_q)=0 v(ck_qb)={vdd}
+.ic v(ck_i)=0 v(ck_ib)={vdd} v(ck_q)=0 v(ck_qb)={vdd} v(xdiv30.ta)=0 v(xdiv30.tc)={vdd}
 .include realign_control.spice
 .end

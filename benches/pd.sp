@@ -69,6 +69,9 @@ xlqb3 lane3_qb vdd vss lane_load
 .options method=trap klu rshunt=1e10
 * The parked IP's operating point converges only with a shunt on every node. At 10 Gohm the
 * 8900 nodes add at most 1.1 uA to the supply current.
+* One state of div30's phase ring for the operating point, because its two bistable pairs leave source
+* stepping without a start at ff.
+.ic v(xdut.xdiv30.ta)=0 v(xdut.xdiv30.tc)={vdd}
 .tran 10p 5n
 
 .control

@@ -46,7 +46,7 @@ xm11 cp bp1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.6e-12 ad=2.16e-12 ps=6.
 xr6 cpf bp1 vss rppd w=0.5u l=20u
 xm36 cp run cpf vss sg13_lv_nmos w=2u l=0.13u ng=1 as=5.8e-13 ad=5.8e-13 ps=2.58e-06 pd=2.58e-06
 xm46 cp park cpf vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16e-12 ad=1.16e-12 ps=8.58e-06 pd=8.58e-06
-xm37 bp1 park vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
+xm37 bp1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06 ; park to vdd, so outb rests high and the two outputs at opposite rails
 
 * INVERTER CHAIN
 * Two stages between the self-biased inverters and the drivers keep full swing at ss, so out is taken from the an side.
@@ -67,7 +67,8 @@ xm23 outb ep vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 as=7.64e-12 ad=7.2e-12 ps=
 
 * POWER-DOWN PARK
 * The bias block stops its mirrors in power-down and ibias falls, so park rises. Each self-biased inverter
-* then has its feedback opened and its input held at vss, which leaves out and outb low.
+* then has its feedback opened and its input held at a rail: vss on the out side and vdd on the outb
+* side, so out rests low and outb high, and a divider clocked by both sees a clock parked low.
 * The diode alone lets ibias sink only slowly below threshold, so park also pulls ibias down once it rises.
 xm26 park vss vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07           ; 0.8 to 2.4 uA over the corners
 xm27 park ibias vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06      ; 7 uA copy of the diode, trips near a quarter of the bias

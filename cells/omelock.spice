@@ -51,14 +51,20 @@ xcq3 qp qn lane3_q lane3_qb ibias_q vdd vss c2c
 xci4 ip in ck_i ck_ib ibias_i vdd vss c2c
 xcq4 qp qn ck_q ck_qb ibias_q vdd vss c2c
 cwcki ck_i vss 10f  ; c2c to div30
-cwckqb ck_qb vss 10f  ; c2c to retime
+cwckqb ck_qb vss 10f  ; Q clock wire, no longer loaded
 cwckib ck_ib vss 10f  ; c2c to div30
-cwckq ck_q vss 10f  ; c2c to retime
+cwckq ck_q vss 10f  ; Q clock wire, no longer loaded
 
 * REFERENCE PATH
 cwfref fref vss 20f  ; FREF to TDC, retime and logic
-xret fref ck_q ck_qb fref_r sel vdd vss retime
-xdiv30 ck_i ck_ib arm fref_r sel fdiv vdd vss div30
+xret fref ph0 ph1 ph2 ph3 fs0 fs1 fs2 fs3 sel0 sel1 vdd vss retime
+xdiv30 ck_i ck_ib arm fs0 fs1 fs2 fs3 sel0 sel1 ph0 ph1 ph2 ph3 fdiv vdd vss div30
+cwfs0 fs0 vss 3f  ; retime to div30
+cwfs1 fs1 vss 3f
+cwfs2 fs2 vss 3f
+cwfs3 fs3 vss 3f
+cwsel0 sel0 vss 3f
+cwsel1 sel1 vss 3f
 cwfdiv fdiv vss 10f  ; div30 to TDC
 xtdc fref fdiv q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 dth0 dth1 dth2 vdd vss tdc
 cwq0 q0 vss 3f  ; TDC word to the logic

@@ -530,8 +530,9 @@ list.
      - serious
      - Power-down devices that hold each TSPC stage's nodes at a rail, and complementary clock
        levels while parked.
-     - Listed in the pending list (review_div30_power_down); the power_down_current row's figure
-       is not a circuit figure until then.
+     - The c2c parks outb high, so div30's phase ring and the phases it clocks rest at rails
+       (power-down attempt 2); the TSPC stages' nodes are not parked, and a second shunt value
+       was not run (review_div30_power_down in the pending list).
    * - RV6-4
      - At ss the centring trial starts in 15 of 16 cold starts and is rejected in each; the
        neighbour codes cannot bring TRK nearer mid-code, and the cold start lengthens from 3.5 to
@@ -608,8 +609,9 @@ review.
      - At ss and ff the first realigned FDIV edge lands outside the TDC's range, so no cold
        start or relock settles.
      - serious
-     - Not mended (realignment attempts 10 to 14).
-     - The model bench's own div30 run; rows listed.
+     - div30 releases on four half-rate phases; the select code names the later of two
+       late samples; the c2c parks outb high.
+     - The model bench's own div30 run at every corner.
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

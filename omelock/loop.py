@@ -730,8 +730,9 @@ def transistor_deck(corner, preset, step_s):
     # ngspice cuts trtol to 1 once XSPICE devices are present; xtrtol restores the default, so the
     # DCO steps at the ceiling of 50 steps a cycle exactly as in the DCO search.
     lines += [
-        ".ic v(xdut.outp)={vdd+0.05} v(xdut.outn)={vdd-0.05}",
-        "* The operating point needs a path at the dynamic nodes of the TDC and div30.",
+        ".ic v(xdut.outp)={vdd+0.05} v(xdut.outn)={vdd-0.05} v(xdut.xdiv30.ta)=0 v(xdut.xdiv30.tc)={vdd}",
+        "* The operating point needs a path at the dynamic nodes of the TDC and div30, and one state",
+        "* of div30's phase ring, whose two bistable pairs leave source stepping without a start.",
         ".options klu rshunt=1e9",
         ".control",
         "set num_threads=1",

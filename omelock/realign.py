@@ -12,33 +12,41 @@ from omelock import spice, waves
 F_REF = 125e6
 CYCLES = 30
 TV = 1 / (F_REF * CYCLES)
-SPACING = 40 * TV  # realignments a whole number of clock periods apart keep their phase offsets
+SPACING = 40 * TV  # an even number of clock periods, so the realignments keep their offsets to the half-rate phases
 FIRST_REALIGN = 8.5e-9
+FREF_LOW = 0.5 / F_REF
 COUNT_PERIODS = 2
 BISECTIONS = 2
-START_PHASES = 3  # the two jumps are half a period apart, so no third of a period holds both
+START_PHASES = 6  # the four jumps are a quarter of SWEEP_PERIOD apart, so no sixth of it holds two
+SWEEP_PERIOD = 2 * TV  # the counter runs on one of four half-rate phases, which repeat every two clock periods
 STEP = 5e-12  # the residual moved by 0.7 ps from 2.5 ps at tt; the clock edges keep six points or more
 
-# Worst state of the bit-level check among those with t low: c0 c1 = 01, a0 a1 a2 = 111 (outside the
-# divide-by-five cycle), h, fi and fj high. With t and ckc low every counter stage floats, so the forced
-# levels hold at the operating point and until the first clock edge. The nodes are those of div30 as
-# it stands (the static flush, flush2 and select latch), and the xen nodes are inside the kit flop en.
-ILLEGAL_STATE = (0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1)
+# Worst state of the bit-level check among those with the counter clock low and no flush: c0 c1 = 01,
+# a0 a1 a2 = 111 (outside the divide-by-five cycle), h, fi and fj high. The select latch is forced to
+# code 1, so the counter runs on ph0, and the phase stages to the levels they hold while I is low and
+# Ib high, where ph0 is low. The counter stages then float and hold their forced levels until the
+# first rising edge of ph0. The xen nodes are inside the kit flop en.
+ILLEGAL_STATE = (0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1)
 ILLEGAL_LEVELS = {
-    "tq": 0, "nc0": 1, "c1": 1, "na0": 0, "a1": 1, "na2": 0,
+    "nc0": 1, "c1": 1, "na0": 0, "a1": 1, "na2": 0,
     "hfslv": 1, "hn": 0, "fomst": 1, "fomstb": 0, "foslv": 0, "fi": 1, "fpslv": 0, "fj": 1,
-    "flslv": 1, "flush": 0, "flushn": 1, "fmslv": 1, "flush2": 0, "flush2n": 1,
-    "lt": 1, "sel_ln": 0, "sel_l": 1,
+    "faslv": 1, "rel1": 0, "fbslv": 1, "rel2": 0, "fcslv": 1, "flush": 0, "flushn": 1,
+    "l0": 1, "l0n": 0, "l0p": 1, "l1": 0, "l1n": 1, "l1p": 0,
+    "ta": 0, "tc": 1, "td": 0, "tb": 1,
     "xen.net5": 0, "xen.net2": 1, "xen.net4": 0, "xen.net6": 1,
 }
 RECOVERY_RUN = 84 * TV + 3e-9  # the clocks start up to 2.2 ns late at ss
+CLOCK = "v(ck_i)"
+COUNTER_CLOCK = "v(xdiv30.tclk)"
+FLUSH = "v(xdiv30.flush)"
 
 
 # DIVIDER LOGIC
-# Bit-level copy of div30, one step a ckc edge. t toggles on ckc and is held low for the cycle after
-# the flush ends. The counter (c0 c1, a0 a1 a2) and h advance on the rising edges of t, fi takes h on
-# the falling edges and fj takes fi on the rising edges, and fdiv is fi and fj. flush2, the flush one cycle late,
-# forces the counter to 000/00 and h high.
+# Bit-level copy of div30, one step a clock period. The counter clock t toggles at every step. On its
+# rising edges the counter (c0 c1, a0 a1 a2) and h take the flush as it stands, fj takes fi, and then
+# the release flops, clocked a quarter of a t period later, shift the request into rel1, rel2 and the
+# flush. fi takes h on the falling edges of t, and fdiv is fi and fj. The flush forces the counter to
+# 000/00 and h high.
 
 def counter_step(state, flush):
     """Next (c0, c1, a0, a1, a2, h) on a rising edge of t."""
@@ -51,18 +59,16 @@ def counter_step(state, flush):
     return (int(not (c0 or c1)), c0, int(not (a1 or a2)), a0, a1, h)
 
 
-def divider_step(state, flush=0):
-    """Next (flush, flush2, t, c0, c1, a0, a1, a2, h, fi, fj) after one ckc edge with the flush flop taking flush."""
-    old_flush, flush2, t, *count, fi, fj = state
-    hold = flush2 and not old_flush
-    new_t = int(not (t or hold))
-    if new_t and not t:
-        # flush2 as it stands after this edge; the two can differ only where a flush starts.
+def divider_step(state, request=0):
+    """Next (rel1, rel2, flush, t, c0, c1, a0, a1, a2, h, fi, fj) after one clock period with the release request given."""
+    rel1, rel2, flush, t, *count, fi, fj = state
+    if not t:
         fj = fi
-        count = list(counter_step(tuple(count), old_flush))
-    elif t and not new_t:
+        count = list(counter_step(tuple(count), flush))
+        rel1, rel2, flush = request, rel1, rel2
+    else:
         fi = count[-1]
-    return (flush, old_flush, new_t, *count, fi, fj)
+    return (rel1, rel2, flush, 1 - t, *count, fi, fj)
 
 
 def fdiv_of(state):
@@ -70,7 +76,7 @@ def fdiv_of(state):
 
 
 def fdiv_sequence(state, cycles, flush_cycles=0):
-    """fdiv after each of cycles ckc edges, the first flush_cycles of them with the flush on."""
+    """fdiv after each of cycles steps, the first flush_cycles of them with the request on."""
     values = []
     for cycle in range(cycles):
         state = divider_step(state, 1 if cycle < flush_cycles else 0)
@@ -83,7 +89,7 @@ def rising_edges(values):
 
 
 def recovery_edge(state, cycles=200):
-    """ckc edges until fdiv rises at the start of a period of exactly 30 cycles, 15 of them high."""
+    """Steps until fdiv rises at the start of a period of exactly 30 steps, 15 of them high."""
     values = fdiv_sequence(state, cycles)
     rises = rising_edges(values)
     for start, end in zip(rises, rises[1:]):
@@ -168,14 +174,15 @@ def schedule(offsets, tail):
         raise ValueError("no realignments to schedule")
     edge = 30e-12
     fref = [(1.0e-9, 1), (2.0e-9, 0), (3.0e-9, 1)]
-    arm = [(5.0e-9, 1)]
+    arm = [(4.0e-9, 1)]
     times = []
     for index, offset in enumerate(offsets):
         if not 0 <= offset < SPACING - 9e-9:
             raise ValueError(f"offset {offset} outside the schedule")
         realign = FIRST_REALIGN + index * SPACING + offset
         times.append(realign)
-        fref += [(realign - 2.5e-9, 0), (realign, 1), (realign + 2.0e-9, 0), (realign + 3.5e-9, 1)]
+        # FREF is low for half its period before the realigning edge, as it is in the loop.
+        fref += [(realign - FREF_LOW, 0), (realign, 1), (realign + 2.0e-9, 0), (realign + 3.5e-9, 1)]
         arm += [(realign + 1.5e-9, 0)]
         if index + 1 < len(offsets):
             # FREF reaches trig up to about 2.6 ns late at ss, and arm must still be low then.
@@ -241,40 +248,44 @@ def periods(data, level, after):
 
 
 def recovery(data, level):
-    """ckc rising edges from the one that first toggles t to the first FDIV rising edge that starts a
-    period of 30 cycles, 15 of them high.
+    """Clock rising edges from the last one before the counter clock first rises to the first FDIV
+    rising edge that starts a period of 30 cycles, 15 of them high.
 
-    Counting from the first toggle of t leaves out the edges that ckc makes while the clocks start.
+    Counting from the first rise of the counter clock leaves out the edges made while the clocks start.
     """
-    for name in ("time", "v(fdiv)", "v(xdiv30.ckc)", "v(xdiv30.tq)", "v(xdiv30.flush2)"):
+    for name in ("time", "v(fdiv)", CLOCK, COUNTER_CLOCK, FLUSH):
         if name not in data:
             raise waves.WaveError(f"no vector {name}")
     time = data["time"]
-    if np.max(data["v(xdiv30.flush2)"]) > level:
+    if np.max(data[FLUSH]) > level:
         raise waves.WaveError("the counter was flushed in the illegal-state run")
     rises = waves.crossings(time, data["v(fdiv)"], level, "rise")
     falls = waves.crossings(time, data["v(fdiv)"], level, "fall")
-    clock = waves.crossings(time, data["v(xdiv30.ckc)"], level, "rise")
-    toggles = waves.crossings(time, data["v(xdiv30.tq)"], level, "rise")
-    if toggles.size == 0 or not np.any(clock < toggles[0]):
-        raise waves.WaveError("t never toggled on a ckc edge in the illegal-state run")
-    first = clock[clock < toggles[0]][-1]
+    clock = waves.crossings(time, data[CLOCK], level, "rise")
+    toggles = waves.crossings(time, data[COUNTER_CLOCK], level, "rise")
+    if toggles.size == 0 or clock.size == 0:
+        raise waves.WaveError("no clock or counter clock edge in the illegal-state run")
+    # While the clocks start, the phase ring can take its first step on an edge of I that does not
+    # yet cross mid-rail. The count then starts at the counter clock's first rise, one clock period
+    # after that edge, and the step it made is added.
+    before = clock[clock < toggles[0]]
+    first, extra = (before[-1], 0) if before.size else (toggles[0], 1)
     for start, end in zip(rises[:-1], rises[1:]):
         cycles = np.count_nonzero((clock >= start) & (clock < end))
         inside = falls[(falls > start) & (falls < end)]
         if cycles != CYCLES or inside.size != 1:
             continue
-        # Rise and fall come from different edges of t, so the high time is judged to half a cycle.
+        # Rise and fall come from different edges of the counter clock, so the high time is judged to half a cycle.
         if abs((inside[0] - start) / (end - start) * CYCLES - CYCLES / 2) < 0.5:
-            return int(np.count_nonzero((clock >= first) & (clock < start)))
+            return int(np.count_nonzero((clock >= first) & (clock < start))) + extra
     raise waves.WaveError("no FDIV period of 30 cycles with 15 high in the illegal-state run")
 
 
 def jumps(phases, values):
-    """Pairs of neighbouring phases (cyclic, one clock period) between which the residual jumps up.
+    """Pairs of neighbouring phases (cyclic over SWEEP_PERIOD) between which the residual jumps up.
 
     The FDIV edge stays on its clock edge while FREF moves later, so between jumps the residual falls
-    with unit slope as the phase offset grows, and it rises by half a period at each jump.
+    with unit slope as the phase offset grows, and it rises by about half a clock period at each jump.
     """
     order = np.argsort(phases)
     phases = np.asarray(phases, dtype=float)[order]
@@ -282,7 +293,7 @@ def jumps(phases, values):
     found = []
     for index in range(len(phases)):
         following = (index + 1) % len(phases)
-        upper = phases[following] + (TV if following == 0 else 0.0)
+        upper = phases[following] + (SWEEP_PERIOD if following == 0 else 0.0)
         expected = values[index] - (upper - phases[index])
         if values[following] > expected + TV / 8:
             found.append((phases[index], values[index], upper, values[following]))
@@ -346,13 +357,70 @@ class Bench:
         spice.write_spiceinit(folder)
         sources = f"vfref frefsrc 0 0\nvarm armsrc 0 0\n"
         levels = " ".join(f"v(xdiv30.{node})={{{level}*vdd}}" for node, level in ILLEGAL_LEVELS.items())
-        return self.simulate("illegal", sources, RECOVERY_RUN, "v(fdiv) v(xdiv30.ckc) v(xdiv30.tq) v(xdiv30.flush2)",
+        return self.simulate("illegal", sources, RECOVERY_RUN, f"v(fdiv) {CLOCK} {COUNTER_CLOCK} {FLUSH}",
                              extra=[f".ic {levels}"], folder=folder)
+
+
+def narrow(brackets, middles, values):
+    """Each jump's bracket halved to the side of its middle that still holds the jump."""
+    narrowed = []
+    for (low, low_value, high, high_value), middle, value in zip(brackets, middles, values):
+        if value > low_value - (middle - low) + TV / 8:
+            narrowed.append((low, low_value, middle, value))
+        else:
+            narrowed.append((middle, value, high, high_value))
+    return narrowed
+
+
+def extremes(samples, brackets):
+    """Least and greatest residual: every sample, and each jump's ends extended along the unit slope."""
+    if not samples:
+        raise waves.WaveError("no residuals")
+    least = min(samples + [low_value - (high - low) for low, low_value, high, _ in brackets])
+    greatest = max(samples + [high_value + (high - low) for low, _, high, high_value in brackets])
+    return least, greatest
+
+
+def window(bench, workers, bisections=1):
+    """Least and greatest residual over a continuous phase, for the model bench.
+
+    Each realignment runs in a deck and folder of its own, workers at a time, so the reading takes
+    a few single realignments of wall instead of the sweep's long runs in a row. It measures no
+    count, duty or current.
+    """
+    def residual(offset):
+        with bench.lock:
+            bench.sweeps += 1
+            name = f"phase_{bench.sweeps}"
+        folder = bench.folder / name
+        folder.mkdir(exist_ok=True)
+        spice.write_spiceinit(folder)
+        # Half a nanosecond past the latest first edge of the sweeps, so the edge is inside the run.
+        sources, realigns, stop = schedule([offset], 0.5e-9)
+        data = bench.simulate(name, sources, stop, "v(fdiv) v(ck_i) v(fref)", extra=[".options gminsteps=0"],
+                              folder=folder)
+        return residuals(data, bench.vdd / 2, realigns)[0]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        offsets = [index * SWEEP_PERIOD / START_PHASES for index in range(START_PHASES)]
+        values = list(pool.map(residual, offsets))
+        samples = list(values)
+        brackets = jumps(offsets, values)
+        if not brackets:
+            raise waves.WaveError("no jump found in the residual over the sweep period")
+        for _ in range(bisections):
+            middles = [(low + high) / 2 for low, _, high, _ in brackets]
+            values = list(pool.map(residual, [middle % SWEEP_PERIOD for middle in middles]))
+            samples += values
+            brackets = narrow(brackets, middles, values)
+    least, greatest = extremes(samples, brackets)
+    return {"first_edge_min_ps": least * 1e12, "first_edge_max_ps": greatest * 1e12,
+            "jump_bracket_ps": max(high - low for low, _, high, _ in brackets) * 1e12, "runs": bench.runs}
 
 
 def sweep(bench):
     """Residual over a continuous phase: START_PHASES even phases, then bisection at each jump."""
-    offsets = [index * TV / START_PHASES for index in range(START_PHASES)]
+    offsets = [index * SWEEP_PERIOD / START_PHASES for index in range(START_PHASES)]
     data, realigns = bench.run(offsets, tail=COUNT_PERIODS * CYCLES * TV + 1e-9)
     values = residuals(data, bench.vdd / 2, realigns)
     counts, duty = periods(data, bench.vdd / 2, realigns[-1] + 4e-9)
@@ -361,23 +429,18 @@ def sweep(bench):
     samples = list(values)
     brackets = jumps(offsets, values)
     if not brackets:
-        raise waves.WaveError("no jump found in the residual over one clock period")
+        raise waves.WaveError("no jump found in the residual over the sweep period")
     for _ in range(BISECTIONS):
         middles = [(low + high) / 2 for low, _, high, _ in brackets]
-        data, realigns = bench.run([middle % TV for middle in middles])
+        data, realigns = bench.run([middle % SWEEP_PERIOD for middle in middles])
         values = residuals(data, bench.vdd / 2, realigns)
         samples += values
-        narrowed = []
-        for (low, low_value, high, high_value), middle, value in zip(brackets, middles, values):
-            if value > low_value - (middle - low) + TV / 8:
-                narrowed.append((low, low_value, middle, value))
-            else:
-                narrowed.append((middle, value, high, high_value))
-        brackets = narrowed
+        brackets = narrow(brackets, middles, values)
+    least, greatest = extremes(samples, brackets)
     return {
         "first_edge_ps": worst(samples, brackets) * 1e12,
-        "first_edge_min_ps": min(samples + [low_value - (high - low) for low, low_value, high, _ in brackets]) * 1e12,
-        "first_edge_max_ps": max(samples + [high_value + (high - low) for low, _, high, high_value in brackets]) * 1e12,
+        "first_edge_min_ps": least * 1e12,
+        "first_edge_max_ps": greatest * 1e12,
         "jump_bracket_ps": max(high - low for low, _, high, _ in brackets) * 1e12,
         "count_ok": int(all(count == CYCLES for count in counts)),
         "duty_pct": max(duty, key=lambda value: abs(value - 0.5)) * 100,

@@ -13,8 +13,9 @@ EDGE = 20e-12
 
 # DIVIDER LOGIC
 
-BITS = 11
-RELEASE_TO_EDGE = 20
+BITS = 12
+RELEASE_TO_EDGE = 24
+FLUSH = 10
 
 
 def every_state():
@@ -22,7 +23,7 @@ def every_state():
 
 
 def test_divides_by_thirty_with_fifteen_high():
-    values = realign.fdiv_sequence((0,) * BITS, 200, flush_cycles=5)
+    values = realign.fdiv_sequence((0,) * BITS, 200, flush_cycles=FLUSH)
     edges = realign.rising_edges(values)[1:]
     assert len(edges) > 4 and np.all(np.diff(edges) == 30)
     period = values[edges[1]:edges[2]]
@@ -31,8 +32,8 @@ def test_divides_by_thirty_with_fifteen_high():
 
 def legal_cycle():
     state = (0,) * BITS
-    for cycle in range(8):
-        state = realign.divider_step(state, 1 if cycle < 5 else 0)
+    for cycle in range(FLUSH + 6):
+        state = realign.divider_step(state, 1 if cycle < FLUSH else 0)
     states = []
     for _ in range(30):
         state = realign.divider_step(state)
@@ -56,23 +57,32 @@ def test_every_state_joins_the_count_within_one_period():
             state = realign.divider_step(state)
         assert state in legal
         slowest = max(slowest, cycle)
-    assert slowest <= 30
+    assert slowest <= 18
 
 
-@pytest.mark.parametrize("flush_cycles", [5, 6, 9])
+def release_step(state, flush_cycles):
+    """First step at or after the request falls that starts on a rising edge of the counter clock."""
+    for step in range(flush_cycles + 2):
+        if step >= flush_cycles and not state[3]:
+            return step
+        state = realign.divider_step(state, 1 if step < flush_cycles else 0)
+    raise AssertionError("no rising edge")
+
+
+@pytest.mark.parametrize("flush_cycles", [9, 10, 13])
 def test_flush_gives_the_same_first_edge_from_every_state(flush_cycles):
     for state in every_state():
         values = realign.fdiv_sequence(state, 80, flush_cycles=flush_cycles)
         after = [edge for edge in realign.rising_edges(values) if edge > flush_cycles + 2]
-        assert after[0] == flush_cycles + RELEASE_TO_EDGE
+        assert after[0] == release_step(state, flush_cycles) + RELEASE_TO_EDGE
 
 
 def test_the_forced_state_is_the_worst_with_t_low():
     legal = set(legal_cycle())
     assert realign.ILLEGAL_STATE not in legal
-    free = [state for state in every_state() if not state[0] and not state[1]]
+    free = [state for state in every_state() if not any(state[:3])]
     assert realign.recovery_edge(realign.ILLEGAL_STATE) == 45
-    assert max(realign.recovery_edge(state) for state in free if not state[2]) == 45
+    assert max(realign.recovery_edge(state) for state in free if not state[3]) == 45
     assert max(realign.recovery_edge(state) for state in free) == 46
 
 
@@ -83,9 +93,9 @@ def test_a_legal_state_recovers_at_its_next_rising_edge():
 
 
 def test_a_longer_flush_moves_the_edge_with_it():
-    short = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=4))
-    longer = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=7))
-    assert longer[-1] - short[-1] == 3
+    short = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=FLUSH))
+    longer = realign.rising_edges(realign.fdiv_sequence((0,) * BITS, 80, flush_cycles=FLUSH + 4))
+    assert longer[-1] - short[-1] == 4
 
 
 # SCHEDULE
@@ -196,18 +206,28 @@ def free_run(legal_from, periods=((20, 10), (30, 20)), flushed=False):
         falls.append(clock[edge + 15] + 60e-12)
         edge += 30
     time = np.arange(0.0, clock[-1] + TV, STEP)
-    flush2 = square(time, [1e-9], [1.2e-9]) if flushed else np.zeros(time.shape)
-    # Two edges while the clocks start, which t does not follow.
+    flush = square(time, [1e-9], [1.2e-9]) if flushed else np.zeros(time.shape)
+    # Two edges while the clocks start, which the counter clock does not follow.
     start = [0.05e-9, 0.12e-9]
     toggle = clock[::2] + 50e-12
     return {"time": time, "v(fdiv)": square(time, rises, falls),
-            "v(xdiv30.ckc)": square(time, start + list(clock), [x + 20e-12 for x in start] + list(clock + TV / 2)),
-            "v(xdiv30.tq)": square(time, toggle, toggle + TV), "v(xdiv30.flush2)": flush2}
+            realign.CLOCK: square(time, start + list(clock), [x + 20e-12 for x in start] + list(clock + TV / 2)),
+            realign.COUNTER_CLOCK: square(time, toggle, toggle + TV), realign.FLUSH: flush}
 
 
 @pytest.mark.parametrize("legal_from", [56, 61])
 def test_recovery_counts_the_clock_edges_before_the_first_legal_period(legal_from):
     assert realign.recovery(free_run(legal_from), VDD / 2) == legal_from
+
+
+def test_recovery_counts_a_first_step_made_before_the_clock_crosses_mid_rail():
+    data = free_run(56)
+    time = data["time"]
+    # No clock crossing before 0.15 ns, and one early step of the counter clock at 0.02 ns, which
+    # counts as one edge on top of the 56 from the first full clock edge.
+    data[realign.CLOCK] = np.where(time > 0.15e-9, data[realign.CLOCK], 0.0)
+    data[realign.COUNTER_CLOCK] = np.where((time > 0.02e-9) & (time < 0.1e-9), VDD, data[realign.COUNTER_CLOCK])
+    assert realign.recovery(data, VDD / 2) == 57
 
 
 def test_recovery_skips_a_thirty_cycle_period_of_the_wrong_duty():
@@ -218,7 +238,7 @@ def test_recovery_skips_a_thirty_cycle_period_of_the_wrong_duty():
 def test_recovery_fails_on_a_flush_a_missing_vector_or_no_legal_period():
     with pytest.raises(waves.WaveError):
         realign.recovery(free_run(56, flushed=True), VDD / 2)
-    for name in ("v(xdiv30.ckc)", "v(xdiv30.tq)"):
+    for name in (realign.CLOCK, realign.COUNTER_CLOCK):
         data = free_run(56)
         del data[name]
         with pytest.raises(waves.WaveError):
@@ -237,35 +257,39 @@ def sawtooth(phase, centre=10e-12, jump=30e-12):
     return centre + TV / 4 - position
 
 
+PERIOD = realign.SWEEP_PERIOD
+
+
 def test_jumps_are_found_between_the_right_phases():
-    phases = [index * TV / 4 for index in range(4)]
+    phases = [index * PERIOD / 8 for index in range(8)]
     values = [sawtooth(phase) for phase in phases]
     found = realign.jumps(phases, values)
-    assert len(found) == 2
-    assert found[0][0] < 30e-12 < found[0][2]
-    assert found[1][0] < 30e-12 + TV / 2 < found[1][2]
+    assert len(found) == 4
+    for index, (low, _, high, _) in enumerate(found):
+        assert low < 30e-12 + index * TV / 2 < high
 
 
 def test_jumps_of_a_falling_residual_and_not_of_a_rising_one():
-    phases = [0.0, TV / 3, 2 * TV / 3]
-    falling = [52.9e-12, -36.0e-12, 9.4e-12]
+    phases = [index * TV / 3 for index in range(6)]
+    falling = [52.9e-12, -36.0e-12, 9.4e-12] * 2
     found = realign.jumps(phases, falling)
-    assert [edge for low, _, high, _ in found for edge in (low, high)] == pytest.approx([TV / 3, 2 * TV / 3, 2 * TV / 3, TV])
-    rising = [-52.9e-12, 36.0e-12, -9.4e-12]
-    assert len(realign.jumps(phases, rising)) == 3
+    edges = [TV / 3, 2 * TV / 3, 2 * TV / 3, TV, 4 * TV / 3, 5 * TV / 3, 5 * TV / 3, 2 * TV]
+    assert [edge for low, _, high, _ in found for edge in (low, high)] == pytest.approx(edges)
+    rising = [-52.9e-12, 36.0e-12, -9.4e-12] * 2
+    assert len(realign.jumps(phases, rising)) == 6
 
 
 def test_jumps_do_not_depend_on_the_order_given():
-    phases = [index * TV / 4 for index in range(4)]
+    phases = [index * PERIOD / 8 for index in range(8)]
     values = [sawtooth(phase) for phase in phases]
     assert realign.jumps(phases[::-1], values[::-1]) == realign.jumps(phases, values)
 
 
 def test_a_jump_across_the_period_end_is_found():
-    phases = [index * TV / 4 + 20e-12 for index in range(4)]
+    phases = [index * PERIOD / 8 + 20e-12 for index in range(8)]
     values = [sawtooth(phase, jump=5e-12) for phase in phases]
     found = realign.jumps(phases, values)
-    assert any(high > TV for _, _, high, _ in found)
+    assert any(high > PERIOD for _, _, high, _ in found)
 
 
 @pytest.mark.parametrize("centre", [25e-12, -25e-12])
@@ -291,7 +315,7 @@ def test_bisection_brackets_the_worst_of_a_known_sawtooth(centre):
     exact = TV / 4 + abs(centre)
     assert figures["first_edge_ps"] == pytest.approx(exact * 1e12, abs=figures["jump_bracket_ps"] + 0.5)
     assert figures["first_edge_ps"] >= exact * 1e12 - 0.5
-    assert figures["jump_bracket_ps"] < TV / realign.START_PHASES / 2 ** realign.BISECTIONS * 1e12 + 1
+    assert figures["jump_bracket_ps"] < PERIOD / realign.START_PHASES / 2 ** realign.BISECTIONS * 1e12 + 1
     assert (figures["first_edge_max_ps"] > 0) and (figures["first_edge_min_ps"] < 0)
     assert figures["count_ok"] == 1
     assert bench.runs == 1 + realign.BISECTIONS
@@ -385,8 +409,8 @@ def test_forced_levels_agree_with_every_inverter():
     cell = (spice.ROOT / "cells" / "div30.spice").read_text()
     pairs, wrong = clashes(realign.ILLEGAL_LEVELS, cell)
     assert len(pairs) >= 10 and wrong == []
-    wrong_slave = dict(realign.ILLEGAL_LEVELS, fmslv=0)
-    assert clashes(wrong_slave, cell)[1] == [("flush2", "fmslv")]
+    wrong_slave = dict(realign.ILLEGAL_LEVELS, fcslv=0)
+    assert clashes(wrong_slave, cell)[1] == [("flush", "fcslv")]
 
 
 GATES = """.subckt div30 a b y yn vdd vss
@@ -402,3 +426,66 @@ xn2n mid b vss vss sg13_lv_nmos w=1u l=0.13u
 
 def test_an_inverter_is_found_and_a_nand_is_not():
     assert realign.inverters(GATES) == {"yn": "a"}
+
+
+@pytest.mark.parametrize("centre", [25e-12, -25e-12])
+def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path, monkeypatch):
+    scheduled = []
+    original = realign.schedule
+
+    def schedule(offsets, tail):
+        sources, realigns, stop = original(offsets, tail)
+        scheduled.append((realigns, [sawtooth(offset, centre=centre) for offset in offsets]))
+        return sources, realigns, stop
+
+    class Fake:
+        vdd = VDD
+        folder = tmp_path
+        runs = 0
+        sweeps = 0
+        lock = realign.threading.Lock()
+
+        def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
+            self.runs += 1
+            assert folder is not None and folder.parent == tmp_path
+            return waveforms(*scheduled[-1])
+
+    monkeypatch.setattr(realign, "schedule", schedule)
+    monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
+    bench = Fake()
+    figures = realign.window(bench, workers=1, bisections=1)
+    bracket = figures["jump_bracket_ps"]
+    assert bracket < PERIOD / realign.START_PHASES / 2 * 1e12 + 1
+    assert figures["first_edge_max_ps"] == pytest.approx((TV / 4 + centre) * 1e12, abs=bracket + 0.5)
+    assert figures["first_edge_min_ps"] == pytest.approx((centre - TV / 4) * 1e12, abs=bracket + 0.5)
+    assert figures["first_edge_max_ps"] >= (TV / 4 + centre) * 1e12 - 0.5
+    assert figures["first_edge_min_ps"] <= (centre - TV / 4) * 1e12 + 0.5
+    assert bench.runs == realign.START_PHASES + 4
+    assert all(len(realigns) == 1 for realigns, _ in scheduled)
+
+
+def test_window_without_a_realigned_edge_fails(tmp_path, monkeypatch):
+    class Fake:
+        vdd = VDD
+        folder = tmp_path
+        runs = 0
+        sweeps = 0
+        lock = realign.threading.Lock()
+
+        def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
+            data = waveforms(self.realigns, [0.0])
+            data["v(fdiv)"] = np.zeros(data["time"].shape)
+            return data
+
+    original = realign.schedule
+    bench = Fake()
+
+    def schedule(offsets, tail):
+        sources, realigns, stop = original(offsets, tail)
+        bench.realigns = realigns
+        return sources, realigns, stop
+
+    monkeypatch.setattr(realign, "schedule", schedule)
+    monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
+    with pytest.raises(waves.WaveError):
+        realign.window(bench, workers=1)

@@ -12,6 +12,7 @@ from omelock.model import blocks, drift, fit, lock, margin, noise, response, spu
 PARAMETER_FILE = "model_params.json"
 NOISE_PHASES = 8
 START_PHASES = 4
+REALIGN_WORKERS = 4
 KICK_GUARD = 5e-12
 
 
@@ -34,7 +35,7 @@ def realignment(corner):
     spice.write_spiceinit(folder)
     bench = realign.Bench(folder, corner.header, corner.netlist, corner.vdd)
     try:
-        return realign.sweep(bench), None
+        return realign.window(bench, REALIGN_WORKERS), None
     except waves.WaveError as error:
         return None, str(error)
 
@@ -56,7 +57,7 @@ def block_runs(corner):
     runs = {}
     mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
     # Four at a time, because the faults check repeats this bench after the spec check on a machine
-    # that is otherwise nearly idle. The realignment sweep, three runs in a row, takes a fifth worker.
+    # that is otherwise nearly idle. The realignment reading runs its own single realignments beside them.
     with ThreadPoolExecutor(max_workers=5) as pool:
         realigned = pool.submit(realignment, corner)
         transfer = pool.submit(tdc_transfer, corner)
@@ -201,8 +202,9 @@ def parameters(corner, runs):
         realigned = f"no residual: the div30 run at this corner gave no realigned FDIV edge to measure ({failure})"
     else:
         centre, grid = realign_window(residual)
-        realigned = (f"div30 run at this corner: first realigned FDIV edge {(centre - grid / 2) * 1e12:.1f} to "
-                     f"{(centre + grid / 2) * 1e12:.1f} ps from FREF, count_ok {residual['count_ok']}")
+        realigned = (f"div30 runs at this corner: first realigned FDIV edge {(centre - grid / 2) * 1e12:.1f} to "
+                     f"{(centre + grid / 2) * 1e12:.1f} ps from FREF, jumps bracketed to "
+                     f"{residual['jump_bracket_ps']:.1f} ps")
 
     details = {
         "fit_residual_hz": tank["residual_hz"],

@@ -98,3 +98,13 @@ index d3e9cb8..8902e38 100644
  xtdc fref fdiv q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 dth0 dth1 dth2 vdd vss tdc
  cwq0 q0 vss 3f  ; TDC word to the logic
 ```
+
+## Attempt 2
+
+The c2c's outb park of attempt 1 (a 0.3 um PMOS gated by run on the second input of the outb side, in place of the 0.3 um NMOS gated by park), with div30's realignment attempt 15, whose phase ring is a static loop of clocked inverters with keepers. With I low and Ib high the ring's ta and tc stages are shut and td and tb pass their complements, so the keepers hold a state in which no stage conducts and the phases rest at rails. div30 gets no pd input and no park devices of its own.
+
+- Power-down bench (`signoff sim signoff/omelock.toml pd --corner CORNER`, this tree, schematic with the extracted DCO): 0.546, 8.29 and 0.498 uA at tt, ss and ff, every lane output within 1 uV of a rail. The row is met at every corner.
+- div30 alone with both clocks parked, in a scratch operating point at tt with a 10 Gohm shunt, with the ring's local-complement variant in the same parked state: 0.093 uA. Not run at a second shunt value.
+- The c2c change moves no device used while running: the park device is off and of the same size. The div2 bench (lane I/Q spacing) is run in CI, not separately.
+
+This is the product. The row's CI figures are in README.

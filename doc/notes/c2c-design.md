@@ -15,7 +15,7 @@ Each c2c turns one CML phase from div2 into a full-swing CMOS clock and its comp
 The buffer parks itself when its bias stops, so it needs no pd port. A 1 um copy of the ibias diode holds the node park low against a weak PMOS (0.8 to 2.4 uA over the corners) while the mirror runs. When the bias block stops its mirrors, the copy's current falls below the pull-up and park rises. Park then does three things:
 
 - It opens the 10 kohm feedback of all four self-biased inverters through transmission gates (2 um NMOS, 4 um PMOS).
-- It pulls the four inverter inputs to vss through 0.3 um NMOS, so the chains settle with out and outb at vss.
+- It pulls the inverter inputs of the out side to vss through 0.3 um NMOS and the second input of the outb side to vdd through a 0.3 um PMOS gated by run, so out settles at vss and outb at vdd. The two outputs then rest at opposite rails, as a differential clock that stopped would, and div30's phase ring, clocked by both, has a state in which no stage conducts.
 - It pulls ibias to vss through a weak NMOS, since the diode alone lets the node fall only slowly below threshold.
 
 A single NMOS in the feedback path was not enough, because its resistance followed the inverter output and the rectified current moved the self-bias point (the power-down note of the c2c). Leaving power-down, the bias block's 500 uA into each group of five buffers overcomes the five weak pull-downs, park falls and the feedback closes again. In a scratch copy of the nominal divider bench at tt with pd falling at 3 ns, ibias came back to 0.438 V and the first lane0_i edge came at 20.3 ns, most of the wait being the bias block's own start-up. Without the pull-down on ibias it came at 18.6 ns. The supply current in power-down is in the power-down note of the c2c.
@@ -23,7 +23,7 @@ A single NMOS in the feedback path was not enough, because its resistance follow
 | Port | Direction | Connection |
 |---|---|---|
 | inp, inn | in | ip, in or qp, qn of div2 |
-| out, outb | out | lane sampler clocks, div30 ck (I, out) or retime ck (Q, outb) |
+| out, outb | out | lane sampler clocks, div30 ck and ckb (I) |
 | ibias | in | 100 uA into the diode NMOS (500 uA into five in parallel in the top level) |
 | vdd, vss | supply | |
 

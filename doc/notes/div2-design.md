@@ -22,7 +22,7 @@ Because the slave copies I half an input cycle after the master takes its value,
 
 ## Testbench
 
-The divider bench drives ckp and ckn with 7.5 GHz sines of 0.5 V a side about vdd through 165 ohm each, half the tank's parallel resistance at tt. The amplitude follows the DCO bench, whose tank settles to 1.025 V (tt), 1.061 V (ss) and 1.041 V (ff) of differential peak amplitude at mid code, and must be changed with it. The bias block feeds div2 and the two groups of five c2c exactly as in the top level. div2 drives ten c2c: lanes 0 to 3 on I and on Q with a lane_load on both outputs of each, one I buffer whose out drives an sg13g2_inv_1 and 10 fF (div30 clock), and one Q buffer whose outb drives an sg13g2_inv_1 and 10 fF (retime clock). The lane_load fixture holds the clock devices of one StrongARM sampler and 100 fF of wire.
+The divider bench drives ckp and ckn with 7.5 GHz sines of 0.5 V a side about vdd through 165 ohm each, half the tank's parallel resistance at tt. The amplitude follows the DCO bench, whose tank settles to 1.025 V (tt), 1.061 V (ss) and 1.041 V (ff) of differential peak amplitude at mid code, and must be changed with it. The bias block feeds div2 and the two groups of five c2c exactly as in the top level. div2 drives ten c2c: lanes 0 to 3 on I and on Q with a lane_load on both outputs of each, one I buffer whose out and outb each drive an sg13g2_inv_4 and 10 fF (div30 clocks), and one Q buffer with 10 fF on each output and no block behind it, as in the top level. The lane_load fixture holds the clock devices of one StrongARM sampler and 100 fF of wire.
 
 The transient runs 8 ns with a 2 ps step. The post script measures from 4.5 ns, after the bias loops and coupling caps have settled (the ss corner is the slowest).
 

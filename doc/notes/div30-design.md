@@ -2,61 +2,80 @@
 
 ## Design
 
-div30 divides the 3.75 GHz clock by 30 and realigns itself to FREF on a half-period grid. The counter runs on I or on Ib, as the retime block's select asks, and is flushed into a known state while it is armed. The flush is released by the realigning FREF edge, retimed on the same phase that clocks the counter, so the first FDIV edge lands a fixed number of half periods after the first Q or Qb edge that follows FREF.
+div30 divides the 3.75 GHz clock by 30 and realigns itself to FREF on a grid of half a clock period. Every synchroniser, release and counter path runs on one of four half-rate clocks (1.875 GHz, 533 ps a period), whose rising edges are 133 ps apart. The retime block samples FREF on all four, the first sample to catch it names the phase, and the counter is released on that phase, so the first FDIV edge lands a fixed number of half-rate periods after the phase edge that caught FREF.
 
 | Port | Direction | Use |
 |---|---|---|
 | ck, ckb | in | I and Ib, CMOS from one c2c |
 | arm | in | from the logic, slow |
-| fref_r | in | FREF retimed by the retime block, rises on the first Q or Qb edge after FREF |
-| sel | in | from the retime block, high when Qb caught FREF first |
+| fs0 to fs3 | in | FREF sampled by the retime block on phases 0 to 3 |
+| sel0, sel1 | in | from the retime block, the number of the sample that caught FREF first |
+| ph0 to ph3 | out | the four half-rate phases, to the retime block |
 | fdiv | out | 125 MHz to the TDC, high for 15 cycles and low for 15 |
 
-## Counter
+## Phases
 
-The count is split so that no path at the clock rate holds more than a flop and one gate:
+Four clocked inverters form a toggle. ta and tc are open while I is high and take the complements of td and tb, and td and tb are open while Ib is high and take the complements of tc and ta. ta toggles on every rising edge of I, tc is its complement, and td and tb follow ta and tc half a clock period later. Weak cross-coupled inverters hold each pair complementary, which rules out the state where a pair is equal and the ring stands still. Every stage is the same gate, so each phase is high for half its period, and in the scratch runs at tt, ss and ff the rising edges were 121 to 145 ps apart. Three inverters buffer each stage, and the first is small so that the ring is lightly loaded.
 
-- t, one TSPC stage on ckc, toggles on every edge (t = nor(t, hold)). Buffered, it is the half-rate clock of the rest of the counter, so each of those paths has two clock periods. t never stays high over an edge, so its output has no TSPC dip.
-- A divide-by-three (c0 = nor(c0, c1), c1 = c0) and a divide-by-five (a0 = nor(a1, a2), a1 = a0, a2 = a1) in TSPC stages run together on the rising edges of t, so the pair repeats every 15 steps (30 ckc cycles).
-- h, a static flop on t, is set at one state of the pair and reset eight steps later, so it is high for 16 ckc cycles.
-- fi takes h on the falling edge of t and fj takes fi on the next rising edge. fdiv is fi and fj, high for exactly 15 cycles, and it rises with fj.
+| Phase | Rises | Source |
+|---|---|---|
+| ph0 | on a rising edge of I | tc, inverted |
+| ph1 | 133 ps later, on Ib | tb, inverted |
+| ph2 | 267 ps later, on I | ta, inverted |
+| ph3 | 400 ps later, on Ib | td, inverted |
 
-Every part corrects itself. The divide-by-three and divide-by-five leave their illegal states within two steps, t has no illegal state, and h is set or reset once in every 15 steps. A bit-level copy of the logic in omelock.realign checks all 2048 states of its eleven flops (tests/test_realign.py): each joins the legal 30-state cycle within one FDIV period, and a flush of five cycles or more, from any state, gives the first FDIV rising edge exactly 20 cycles after its release.
+The ring is static, but two bistable loops are not a safe start for the simulator's operating point: in one run at ff source stepping failed. The div30 testbench sets ta low and tc high for the operating point.
 
-## Realignment
+## Release
 
 | Step | Event |
 |---|---|
 | 1 | The logic raises arm after a FREF rising edge. |
-| 2 | en is set on the next falling edge of trig (FREF falling, retimed), and the flush starts. flush2, the flush one cycle later, holds the counter at 000/00 and h high, so fdiv rises once and stays high. |
-| 3 | The select latch follows sel during the flush, and the clock mux puts the counter on the phase that sel names. |
-| 4 | The realigning FREF edge reaches the synchroniser of that phase as fref_r. Five edges later the mux output tm rises, the flush flop releases the flush on the next edge, and done is set from trig and holds the flush off. |
-| 5 | t is held low for the one cycle between flush and flush2 toggle, so it rises two cycles after the release whatever its phase was. fdiv falls 5 cycles after the release and rises 20 cycles after it, next to the following FREF edge. |
-| 6 | en and done clear over the next two FREF cycles once arm is low. |
+| 2 | en is set on the next falling edge of trig (FREF falling, retimed), and the request req rises. |
+| 3 | The request passes three release flops (rel1, rel2, flush). The select latch is open while rel1 is high, and the counter is held at 000/00 with h high while flush is high, so fdiv rises once and stays high. |
+| 4 | The realigning FREF edge is caught first by the retime flop of phase k, and sel0 and sel1 become k. The latch passes the code, and the clock muxes put the release flops on ph k and the counter on ph k - 1. |
+| 5 | Each FREF sample is taken twice more on its own phase (synchroniser k, clocked by yc k). trig is the or of the four, so it follows the first sample. done is set on its rising edge and holds the request off. |
+| 6 | The release flops take the low request on the next release edge. The flush falls two release edges later and the counter is released on the counter edge 400 ps after that. |
+| 7 | fdiv rises 12 half-rate periods after the counter edge of the first release edge, 15 after the counter edge just before the phase k edge that caught FREF. |
+| 8 | en and done clear over the next two FREF cycles once arm is low. |
 
-The two synchronisers sample fref_r on Ib and on I, each with five static flops. The one on Ib serves when Q caught FREF first, and the counter then runs on Ib, because fref_r arrives near the middle of an Ib period in that case. trig cannot glitch when sel changes, because sel changes only just after fref_r rises while both synchronisers still hold it low. The clock mux switches only during a flush, and the flush lasts at least five cycles after the switch, which the bit-level check shows is enough from any state.
+The clock code changes only while the latch is open, and the release flops then hold a request that is high, so a short pulse on the release clock while the mux switches moves no flop. The counter clock can switch before the flush reaches the counter, but the counter is flushed for at least two of its edges afterwards.
 
-Because t is held low over the edge where flush2 falls, the counter takes no clock edge while flush2 changes at the release.
+Each timing path has a whole half-rate period except the crossings named here:
 
-The release path (synchronisers, flush and flush2) is built of static flops. This is attempt 5 of the realignment attempts record. The TSPC release path of attempt 9 met the div30 bench at tt and ff but realigned half a FREF period off in the loop bench, as its own note records, so the cell went back to this design.
+- The retime flops sample on their phases delayed by about the delay from a phase edge to fdiv, less a quarter clock period (the retime block note). The synchroniser clocks yc0 to yc3 pass a gate held on, like the mux gates, and four inverters, so the FREF sample reaches the first synchroniser flop in the middle of its period at every corner.
+- The release clock has two inverters more than the counter clock. The trigger then reaches rel1 at least 150 ps before its edge at ss, and the flush leaves the release flops early enough for the counter edge 400 ps later.
+- fi takes h on the falling edge of the counter clock. Its master takes the slave node of the h flop, not h through two inverters, because with them the path missed the falling edge at ss and FDIV came a half-rate period late.
+
+## Counter
+
+The counter runs on the selected phase (tclk), so each of its paths has two clock periods:
+
+- A divide-by-three (c0 = nor(c0, c1), c1 = c0) and a divide-by-five (a0 = nor(a1, a2), a1 = a0, a2 = a1) in TSPC stages run together on the rising edges of tclk, so the pair repeats every 15 steps (30 clock cycles).
+- h, a static flop on tclk, is set at one state of the pair and reset eight steps later, so it is high for 16 cycles.
+- fi takes h on the falling edge of tclk and fj takes fi on the next rising edge. fdiv is fi and fj, high for exactly 15 cycles, and it rises with fj.
+
+Every part corrects itself. The divide-by-three and divide-by-five leave their illegal states within two steps, and h is set or reset once in every 15 steps. A bit-level copy of the counter and the release flops in omelock.realign checks all 4096 states of its twelve bits (tests/test_realign.py): each joins the legal 30-state cycle within 18 clock periods, and a request of nine clock periods or more, from any state, gives the first FDIV rising edge exactly 24 clock periods after the first release edge that takes it low.
 
 ## Power-down
 
-In power-down the c2c parks ck and ckb both low. ckc then stops, a stopped TSPC stage leaves a node floating, and the static flops rest with both latches half open, so div30 draws about 0.1 mA that follows the simulator's node shunt (design review case RV6-3). The note on div30's power-down current gives the causes, and the power-down current attempts record a park that is not in the product.
+In power-down the c2c parks I low and Ib high (the c2c design note). ta and tc are then shut, td and tb pass the complements of tc and ta, and the keepers hold the ring in a state in which no stage conducts, so the phases and everything clocked by them rest at rails. div30 has no pd input. The TSPC counter stages are not parked; the power-down bench's figures are in README.
 
 ## Results
 
-Schematic, `signoff sim signoff/omelock.toml div30 --corner CORNER`. The note on the div30 bench describes the runs and gives the table of figures. At tt the worst residual over a continuous phase is 90.1 ps, every period holds 30 cycles and fdiv is high for 50.2 % of it. At ff the count and the duty are met, but the realigned edge comes 550 to 706 ps early. div30 draws 1.19 mA at tt and the retime block 0.17 mA (1.42 and 0.20 mW).
+Schematic, div30 testbench (`signoff sim signoff/omelock.toml div30 --corner CORNER`), the cell of this note. The note on the div30 bench describes the runs.
 
-From the forced illegal state the divider reaches a legal 30-cycle period after 46 and 45 ckc edges at tt and ff, where the bit-level copy gives 45.
+| Cell | Corner | first_edge_ps | min, max (ps) | jump_bracket_ps | count_ok | duty_pct | illegal_recovery_cycles | current_ua | retime_current_ua | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| attempt 15 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1638 | 305 | 694 s, 4 runs |
+| attempt 15 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 640 s, 4 runs |
+| attempt 15 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1775 | 333 | 746 s, 4 runs |
 
-In power-down the whole IP draws 103.2, 112.9 and 151.0 uA at tt, ss and ff (power-down bench), nearly all of it in div30.
+These are runs of this tree made before the CI run; README holds the CI figures. At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 78.9 and 259.2 ps.
 
 ## Open problems
 
-- A release on four half-rate phases (attempts 10 to 14 of the realignment attempts record) realigns at every corner in the div30 bench, but it is not in the product, because its phase ring has no parked state in power-down and its select logic can name no sample.
-- The design does not work at ss. The bench stops at the first realignment of its first run, where no FDIV edge follows within a FREF period. The attempts record for the realignment at ss lists the nine designs tried.
-- At ff the realigned edge comes 550 to 706 ps early, against the specification's 133.3 ps.
-- At ss the TSPC counter outputs settle near 0.9 V when high. From the forced illegal state the divider needed 49 edges against the bit-level bound of 46, seen in the log only, since the bench stops at ss before printing.
-- The power-down current is not a circuit figure (RV6-3).
-- The crossings have not been run with this design.
+- At ss the residual's centre lies about 100 ps later than at tt. In scratch runs of attempt 14 at one phase the delay from a phase edge to fdiv grew from 327 ps at tt to 524 ps at ss, most of it between the counter clock and fj (82 and 180 ps, where the fi to fj half period is close to its limit), while the retime block's delay chain grew from 299 to 419 ps and its flops' setup time reached about 140 ps.
+- illegal_recovery_cycles is 47 at ss, one over the specification's 46. The bit-level copy gives 45 for the forced state.
+- div30 draws about 1.6 mA and the retime block about 0.3 mA at tt, against 1.19 mA and 0.17 mA for attempt 5. The four phase buffers, the delayed synchroniser clocks and the retime block's delay chains switch at 1.875 GHz.
+- The ring's two bistable pairs leave the simulator's operating point without a start, so every deck that holds div30 sets ta low and tc high with .ic.

@@ -2,19 +2,21 @@
 
 ## Design
 
-Two static master-slave flops sample FREF, one on Q and one on Qb, so between them FREF is sampled every half period of the 3.75 GHz clock. fref_r is the or of the two, so it rises a fixed delay after whichever of the two edges caught FREF first. A third flop, clocked by the Q sample, takes the Qb sample: it is high when Qb caught FREF first, since the two samples then rise half a period apart in that order. That bit is sel, and div30 uses it to run its counter on Ib or I.
+Four static master-slave flops sample FREF, one on each of div30's half-rate phases, so between them FREF is sampled every half clock period. Flop k takes phase k as its clock and phase k + 2, its complement, as the complement clock. Its output fs k goes to synchroniser k in div30, which runs on the same phase.
+
+Three more flops decide which sample caught FREF first. Flop k (k = 1, 2, 3) is clocked by fs k and takes fs k - 1. A sample that is not first rises half a clock period after the one before it, so the flop reads high, and it reads low only when sample k came first. sel1 is high when flop 2 or 3 reads low, and sel0 when flop 3 reads low or flop 1 reads low while flop 2 does not. The code is k when flop k alone reads low, 0 when none does, and the later of the two when two neighbouring flops read low, which happens when a sample resolves late (section Metastability).
 
 | Port | Direction | Use |
 |---|---|---|
 | d | in | FREF |
-| ckq, ckqb | in | Q and Qb, CMOS from one c2c |
-| q | out | fref_r to div30 |
-| sel | out | high when the Qb sample caught FREF first |
+| ph0 to ph3 | in | the half-rate phases from div30 |
+| fs0 to fs3 | out | FREF sampled on each phase, to div30 |
+| sel0, sel1 | out | the number of the sample that caught FREF first |
 
-Two inverters delay both sampling clocks. The delay moves the sampling moment later by about the delay from a ckc edge to fdiv in div30, which centres the realignment residual and makes it follow that delay over the corners. The select flop has half a period of margin either way, because the two samples always rise half a period apart.
+Six inverters delay each phase before it clocks its flop. The first four have 0.25 um devices, so the chain is short and switches little charge. The delay moves the sampling moment later by about the delay from a phase edge to fdiv in div30, less a quarter clock period, which centres the residual at tt. It is made of gates like that path, so it follows it over the corners in part (the results in the div30 design note).
 
-The flops take the sampling clocks directly as complementary pairs (Q and Qb), so they have no local clock inverters.
+The select flops have half a clock period of margin either way, because neighbouring samples rise half a period apart.
 
 ## Metastability
 
-While the loop is unlocked FREF can land inside the aperture of either flop. A late resolution of the first flop moves fref_r later, and the select flop then sees the two samples closer than half a period. We have not simulated a late resolution.
+While the loop is unlocked FREF can land inside the aperture of any of the four flops. A late resolution of sample k moves its synchroniser's output later, and the select flop of sample k + 1 then sees the two samples closer than half a period, so flops k and k + 1 can both read low. For k = 1 and 2 the code then names sample k + 1, which caught FREF whole, and the trigger, the or of the four synchronisers, reaches the release flops on phase k + 1 no later than that sample's own. Sample 0 has no select flop, so a late sample 3 beside it leaves the code at 3 and the trigger up to a quarter clock period later than sample 3's own; that case was not run alone. An encoder that or-ed the two codes named sample 3 for samples 1 and 2, a phase neither caught; at one phase at ss that gave a residual of 390.8 ps, and with the later sample named the worst at ss is 258.6 ps (realignment attempts 14 and 15).
