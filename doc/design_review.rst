@@ -606,12 +606,11 @@ review.
        no static inverter is forced to equal levels.
      - realign_first_edge, realign_count, realign_duty and div30_illegal_recovery.
    * - L-16
-     - At ss and ff the first realigned FDIV edge lands outside the TDC's range, so no cold
-       start or relock settles.
+     - At ss and ff the first realigned FDIV edge lands outside the TDC's range; no cold
+       start settles.
      - serious
-     - div30 releases on four half-rate phases; the select code names the later of two
-       late samples; the c2c parks outb high.
-     - The model bench's own div30 run at every corner.
+     - Release on four half-rate phases; the later late sample selected; done cleared with en.
+     - The model bench's own div30 run; loop bench.
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

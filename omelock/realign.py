@@ -381,6 +381,23 @@ def extremes(samples, brackets):
     return least, greatest
 
 
+def bisect_jumps(offsets, values, measure, bisections):
+    """Every residual read and the brackets left after halving each jump bisections times.
+
+    measure takes a list of phase offsets and returns the residual at each.
+    """
+    samples = list(values)
+    brackets = jumps(offsets, values)
+    if not brackets:
+        raise waves.WaveError("no jump found in the residual over the sweep period")
+    for _ in range(bisections):
+        middles = [(low + high) / 2 for low, _, high, _ in brackets]
+        values = measure([middle % SWEEP_PERIOD for middle in middles])
+        samples += values
+        brackets = narrow(brackets, middles, values)
+    return samples, brackets
+
+
 def window(bench, workers, bisections=1):
     """Least and greatest residual over a continuous phase, for the model bench.
 
@@ -403,16 +420,8 @@ def window(bench, workers, bisections=1):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         offsets = [index * SWEEP_PERIOD / START_PHASES for index in range(START_PHASES)]
-        values = list(pool.map(residual, offsets))
-        samples = list(values)
-        brackets = jumps(offsets, values)
-        if not brackets:
-            raise waves.WaveError("no jump found in the residual over the sweep period")
-        for _ in range(bisections):
-            middles = [(low + high) / 2 for low, _, high, _ in brackets]
-            values = list(pool.map(residual, [middle % SWEEP_PERIOD for middle in middles]))
-            samples += values
-            brackets = narrow(brackets, middles, values)
+        samples, brackets = bisect_jumps(offsets, list(pool.map(residual, offsets)),
+                                         lambda middles: list(pool.map(residual, middles)), bisections)
     least, greatest = extremes(samples, brackets)
     return {"first_edge_min_ps": least * 1e12, "first_edge_max_ps": greatest * 1e12,
             "jump_bracket_ps": max(high - low for low, _, high, _ in brackets) * 1e12, "runs": bench.runs}
@@ -426,16 +435,12 @@ def sweep(bench):
     counts, duty = periods(data, bench.vdd / 2, realigns[-1] + 4e-9)
     inside = data["time"] > realigns[-1] + 4e-9
     current = {name: float(np.mean(data[name][inside])) for name in ("i(vmdiv)", "i(vmret)")}
-    samples = list(values)
-    brackets = jumps(offsets, values)
-    if not brackets:
-        raise waves.WaveError("no jump found in the residual over the sweep period")
-    for _ in range(BISECTIONS):
-        middles = [(low + high) / 2 for low, _, high, _ in brackets]
-        data, realigns = bench.run([middle % SWEEP_PERIOD for middle in middles])
-        values = residuals(data, bench.vdd / 2, realigns)
-        samples += values
-        brackets = narrow(brackets, middles, values)
+
+    def measure(middles):
+        data, realigns = bench.run(middles)
+        return residuals(data, bench.vdd / 2, realigns)
+
+    samples, brackets = bisect_jumps(offsets, values, measure, BISECTIONS)
     least, greatest = extremes(samples, brackets)
     return {
         "first_edge_ps": worst(samples, brackets) * 1e12,

@@ -428,6 +428,17 @@ def test_an_inverter_is_found_and_a_nand_is_not():
     assert realign.inverters(GATES) == {"yn": "a"}
 
 
+class WindowBench:
+    """The parts of the div30 bench that realign.window uses; simulate is the test's own."""
+    vdd = VDD
+    runs = 0
+    sweeps = 0
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.lock = realign.threading.Lock()
+
+
 @pytest.mark.parametrize("centre", [25e-12, -25e-12])
 def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path, monkeypatch):
     scheduled = []
@@ -438,13 +449,7 @@ def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path,
         scheduled.append((realigns, [sawtooth(offset, centre=centre) for offset in offsets]))
         return sources, realigns, stop
 
-    class Fake:
-        vdd = VDD
-        folder = tmp_path
-        runs = 0
-        sweeps = 0
-        lock = realign.threading.Lock()
-
+    class Fake(WindowBench):
         def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
             self.runs += 1
             assert folder is not None and folder.parent == tmp_path
@@ -452,7 +457,7 @@ def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path,
 
     monkeypatch.setattr(realign, "schedule", schedule)
     monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
-    bench = Fake()
+    bench = Fake(tmp_path)
     figures = realign.window(bench, workers=1, bisections=1)
     bracket = figures["jump_bracket_ps"]
     assert bracket < PERIOD / realign.START_PHASES / 2 * 1e12 + 1
@@ -465,20 +470,14 @@ def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path,
 
 
 def test_window_without_a_realigned_edge_fails(tmp_path, monkeypatch):
-    class Fake:
-        vdd = VDD
-        folder = tmp_path
-        runs = 0
-        sweeps = 0
-        lock = realign.threading.Lock()
-
+    class Fake(WindowBench):
         def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
             data = waveforms(self.realigns, [0.0])
             data["v(fdiv)"] = np.zeros(data["time"].shape)
             return data
 
     original = realign.schedule
-    bench = Fake()
+    bench = Fake(tmp_path)
 
     def schedule(offsets, tail):
         sources, realigns, stop = original(offsets, tail)

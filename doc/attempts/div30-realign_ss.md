@@ -20,7 +20,8 @@ Attempts 7 to 9 were run one realignment at a time, at the first phase of the sw
 | 12 | Attempt 11 with an aoi per phase in place of the latch, 3 um TSPC output stages, a six-stage delay on the retime clocks and four inverters on the synchroniser clocks (scratch, two runs) | tt 331 ps with a two-stage retime delay, then 25 ps at ff; at ss tc stayed below 0.7 V because the TSPC stages sample outputs that change during their own evaluation (TSPC phase race note), and at tt the counter clock stopped in the second run |
 | 13 | New phase class: a ring of four clocked inverters with cross-coupled keepers, three-stage phase buffers, two more inverters on the release clock, the select latch open while rel1 is high, fi taking the slave node of the h flop (scratch, five runs) | first run: tt 61.8 ps, ss phases of 0.11 to 0.89 V, ff no operating point (ring load and operating point notes); after the select latch and fi changes (select latch and fi notes) tt 22.9 ps, ss 185.7 ps, ff -8.5 ps at the first phase, every count 30 |
 | 14 | Attempt 13 with narrower delay stages in the retime block and on the synchroniser clocks (div30 bench with a sweep over two clock periods, six phases and four jumps) | tt 127.8 ps, ss 390.8 ps (79.6 to 390.8), ff 99.0 ps, every count 30, duty 50.2 to 50.8 %; at ss the centre sits about 130 ps late and one phase reads a late sample |
-| 15 | Attempt 14 with a select encoder that names the later of two neighbouring samples that both read first, and the c2c's outb parked high in power-down (the product, section Attempt 15 in the product) | tt 127.7 ps (-29.7 to 127.7), ss 259.2 ps (78.9 to 259.2), ff 99.0 ps (-78.7 to 99.0), every count 30; illegal-state recovery 46, 47 and 46 |
+| 15 | Attempt 14 with a select encoder that names the later of two neighbouring samples that both read first, and the c2c's outb parked high in power-down (commit c3a8c19, reverted) | tt 127.7 ps (-29.7 to 127.7), ss 259.2 ps (78.9 to 259.2), ff 99.0 ps (-78.7 to 99.0), every count 30; illegal-state recovery 46, 47 and 46 ; in the loop bench (CI run of c3a8c19, CI7) no realignment at tt and ss, so no tracked FREF edge (the note on the arm control at power-up) |
+| 16 | Attempt 15 with done's reset input on en, so that done is clear whenever en is low (the product, section Attempt 16 in the product) | div30 bench figures equal attempt 15's to the digits shown; loop bench locked at tt, ss and ff (runs before CI) |
 
 The rows stay unmet at ss. Attempts 1 to 6 showed that every static flop on ckc needs about 150 ps from clock to output and more than 100 ps of setup at ss, so a flop followed by one gate does not fit in 267 ps. Attempts 7 to 9 moved the release path into TSPC stages. They needed three rules, each learnt from a failure in these runs: a TSPC output drives gates only, the stages whose outputs leave the TSPC chain cannot dip, and the static parts take static signals. The committed design (attempt 9) meets realign_first_edge at tt and improves ff, in the bench run of 259f62b, but at ss its release still meets the flush stage at the clock edge and the flush is short.
 
@@ -44,25 +45,27 @@ Attempts 1 to 9 all kept the synchronisers and the release at the full clock rat
 
 The half-rate class meets realign_first_edge at tt and ff and gives a count and a duty at ss, which no earlier attempt did. At ss two causes remain. The centre of the residual moves about 130 ps later than at tt, because the delay from a phase edge to fdiv grows by 60 % at ss and the retime block's delay chain by 40 %, and at one phase a FREF sample that resolves late leaves the code naming neither sample. A select clock delayed by about 100 ps (scratch, one realignment at that phase) made that phase worse, 635.6 ps, because the code then named the late sample while the trigger followed the next one.
 
-## Attempt 15 in the product
+## Attempt 16 in the product
 
-Attempt 14 gave a residual that the model's cold start and relock recover from at every corner, and was held out of the product for four reasons. Attempt 15 answers three of them:
+Attempt 14 gave a residual that the model's cold start and relock recover from at every corner, and was held out of the product for four reasons. Attempt 15 answered three of them:
 
 - The select code. Two neighbouring select flops read low when a FREF sample resolves late, and the encoder or-ed their codes, so samples 1 and 2 gave code 3, a phase neither caught; at ss that phase gave the 390.8 ps. The encoder now names the later of the two (the retime block note). With only that change (scratch run, schematic) ss gave 79.6 to 258.6 ps.
 - Power-down. The phase ring had no state with both clocks low. Three changes inside div30 were tried and each broke ss (the note on the phase ring in power-down): a local clock complement for every stage (575 to 709 ps, duty 44.7 %), the same for one pair of stages (no FDIV edge in the sweep, or no legal period in the illegal-state run), and a nand and a nor with pd in front of the ring (1 to 2.8 ns). The c2c now parks outb high instead, as in attempt 1 of the power-down record, so div30 sees I low and Ib high, and the ring is unchanged. The power-down bench gave 0.546, 8.29 and 0.498 uA at tt, ss and ff against 103.2, 112.9 and 151.0 with attempt 5.
 - The operating point. The benches and the loop deck set ta low and tc high with .ic, as in attempt 14.
 
-The fourth, CPU, stands: the div30 bench took 640 to 746 s of CPU a corner in these runs, and the model bench reads the residual from ten single realignments, four at a time (realign.window).
+The fourth, CPU, stands: the div30 bench took 730 to 835 s of CPU a corner in the runs below, and the model bench reads the residual from ten single realignments, four at a time (realign.window).
 
-div30 bench on this tree (`signoff sim signoff/omelock.toml div30 --corner CORNER`, schematic):
+Attempt 15 met the div30 bench and the model bench's rows at every corner, but in the clean-clone CI run of its commit (c3a8c19, CI7) the loop bench gave no tracked FREF edge at tt and ss: FDIV kept running freely and never realigned. done had come out of the operating point high, and the loop bench's short FREF pulses before arm gave trig no clean rising edge to clear it, so the request never rose (the note on the arm control at power-up). Attempt 16 holds done clear while en is low. It changes no timing path of the release.
+
+div30 bench on the tree of attempt 16 (`signoff sim signoff/omelock.toml div30 --corner CORNER`, schematic, runs before CI):
 
 | Corner | first_edge_ps | min, max (ps) | count_ok | duty_pct | illegal_recovery_cycles | div30 uA | retime uA | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 127.7 | -29.7, 127.7 | 1 | 50.79 | 46 | 1638 | 305 | 694 s |
-| ss | 259.2 | 78.9, 259.2 | 1 | 50.20 | 47 | 1489 | 277 | 640 s |
-| ff | 99.0 | -78.7, 99.0 | 1 | 50.58 | 46 | 1775 | 333 | 746 s |
+| tt | 127.7 | -29.7, 127.7 | 1 | 50.79 | 46 | 1638 | 305 | 813 s |
+| ss | 259.2 | 78.9, 259.2 | 1 | 50.20 | 47 | 1489 | 277 | 730 s |
+| ff | 99.0 | -78.7, 99.0 | 1 | 50.58 | 46 | 1774 | 333 | 835 s |
 
-realign_first_edge is met at tt and ff and missed at ss by 126 ps; div30_illegal_recovery is one over at ss. The rows that the issue binds, cold start, relock, bandwidth and peaking with the measured residual, come from the model bench in CI (README).
+Attempt 15's runs gave the same figures to the digits shown. realign_first_edge is met at tt and ff and missed at ss by 126 ps; div30_illegal_recovery is one over at ss. The loop bench (`signoff sim signoff/omelock.toml loop --corner CORNER`, extracted DCO, runs before CI) locked at tt and ss with this tree. The rows that the issue binds, cold start, relock, bandwidth and peaking with the measured residual, come from the model bench in CI (README).
 
 ## Attempt 9 in the loop bench
 

@@ -8,3 +8,7 @@
 At ss the FDIV edge's delay after its launching I clock edge wanders by up to 9 ps from period to period, which the replay does not carry (see the design note on FDIV edge wander at ss).
 
 In attempt 2 the run's edge came back from the step more slowly than the replay's. The extracted DCO's tracking bank overshoots after a code change (the model bench fits a settling ratio of 8.2 with a time constant of 1.18 ns at tt), and TRK ran down to 2, where the fitted unit differs from the one at TRK 8. The replay carries neither. Neither was checked against the run.
+
+## With div30 attempt 16
+
+The loop bench on the tree of div30's realignment attempt 16 (`signoff sim signoff/omelock.toml loop --corner CORNER`, extracted DCO, runs before CI) gave 3.95 % at tt, 1.57 % at ss and 20.41 % at ff, against 3.23, 2.32 and 13.72 % in CI6 with attempt 5. This is not a new attempt at the row: the replay is unchanged. At ff the replay matched the first two tracked cycles to 0.01 ps. TRK then stepped from 8 to 3, the I clock's period dipped to 265.96 ps for one cycle against 266.69 ps before the step, and that FDIV period came out 7998.2 ps against 8002.4 ps for the next one. The pin error fell 4.9 ps below the replay's and returned to it over five cycles. The row is listed with this figure.

@@ -101,7 +101,7 @@ index d3e9cb8..8902e38 100644
 
 ## Attempt 2
 
-The c2c's outb park of attempt 1 (a 0.3 um PMOS gated by run on the second input of the outb side, in place of the 0.3 um NMOS gated by park), with div30's realignment attempt 15, whose phase ring is a static loop of clocked inverters with keepers. With I low and Ib high the ring's ta and tc stages are shut and td and tb pass their complements, so the keepers hold a state in which no stage conducts and the phases rest at rails. div30 gets no pd input and no park devices of its own.
+The c2c's outb park of attempt 1 (a 0.3 um PMOS gated by run on the second input of the outb side, in place of the 0.3 um NMOS gated by park), with div30's realignment attempt 15 (and attempt 16, the same cell with done cleared with en), whose phase ring is a static loop of clocked inverters with keepers. With I low and Ib high the ring's ta and tc stages are shut and td and tb pass their complements, so the keepers hold a state in which no stage conducts and the phases rest at rails. div30 gets no pd input and no park devices of its own.
 
 - Power-down bench (`signoff sim signoff/omelock.toml pd --corner CORNER`, this tree, schematic with the extracted DCO): 0.546, 8.29 and 0.498 uA at tt, ss and ff, every lane output within 1 uV of a rail. The row is met at every corner.
 - div30 alone with both clocks parked, in a scratch operating point at tt with a 10 Gohm shunt, with the ring's local-complement variant in the same parked state: 0.093 uA. Not run at a second shunt value.

@@ -37,7 +37,7 @@ The ring is static, but two bistable loops are not a safe start for the simulato
 | 5 | Each FREF sample is taken twice more on its own phase (synchroniser k, clocked by yc k). trig is the or of the four, so it follows the first sample. done is set on its rising edge and holds the request off. |
 | 6 | The release flops take the low request on the next release edge. The flush falls two release edges later and the counter is released on the counter edge 400 ps after that. |
 | 7 | fdiv rises 12 half-rate periods after the counter edge of the first release edge, 15 after the counter edge just before the phase k edge that caught FREF. |
-| 8 | en and done clear over the next two FREF cycles once arm is low. |
+| 8 | en clears on the first falling edge of trig after arm falls. done's reset input is en, so done clears with it, and a done left high at power-up cannot hold off the first request (the note on the arm control at power-up). |
 
 The clock code changes only while the latch is open, and the release flops then hold a request that is high, so a short pulse on the release clock while the mux switches moves no flop. The counter clock can switch before the flush reaches the counter, but the counter is flushed for at least two of its edges afterwards.
 
@@ -67,9 +67,9 @@ Schematic, div30 testbench (`signoff sim signoff/omelock.toml div30 --corner COR
 
 | Cell | Corner | first_edge_ps | min, max (ps) | jump_bracket_ps | count_ok | duty_pct | illegal_recovery_cycles | current_ua | retime_current_ua | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| attempt 15 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1638 | 305 | 694 s, 4 runs |
-| attempt 15 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 640 s, 4 runs |
-| attempt 15 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1775 | 333 | 746 s, 4 runs |
+| attempt 16 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1638 | 305 | 813 s, 4 runs |
+| attempt 16 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 730 s, 4 runs |
+| attempt 16 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1774 | 333 | 835 s, 4 runs |
 
 These are runs of this tree made before the CI run; README holds the CI figures. At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 78.9 and 259.2 ps.
 
