@@ -601,15 +601,19 @@ def plot_iq(samples, bounds, row, path):
 
 
 # DOCUMENT
-# Crossings of the specification's ranges that are outside the sign-off corners and stand in the
-# pending list with a fault an IP user must know about, and the sentence that says so.
-CROSSING_FAULTS = {
+# Faults that stand in the pending list under a key of the project's own and that an IP user must
+# know about, because no row of the table shows them, and the sentence that says so.
+USER_FAULTS = {
     "crossings_c2c_ss_cold": "At ss, 1.14 V and -40 C the lane buffers give no clock (listed).",
+    "realign_slip_ss": ("At ss a cold start can fail: in the whole top level on transistors the first realigned "
+                        "FDIV edge came 579 ps from FREF, outside the residual with which the model's cold_start, "
+                        "relock and realigned_cold_start rows are met there, and with that residual the model's "
+                        "cold start at ss does not settle (listed)."),
 }
 
 
 def crossing_text(pending):
-    lines = [text for key, text in CROSSING_FAULTS.items() if key in pending]
+    lines = [text for key, text in USER_FAULTS.items() if key in pending]
     return "\n" + " ".join(lines) + "\n" if lines else ""
 
 

@@ -297,3 +297,4 @@ def test_logged_statistic_is_mean_and_three_sigma_of_the_samples():
 def test_a_listed_crossing_fault_is_said_beneath_the_corners():
     assert "lane buffers give no clock" in datasheet.crossing_text({"crossings_c2c_ss_cold", "other"})
     assert datasheet.crossing_text({"omelock:spec:iq_spacing"}) == ""
+    assert "cold start can fail" in datasheet.crossing_text({"realign_slip_ss"})

@@ -1,82 +1,83 @@
 # Omelock
 
-Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist. At the ss and ff corners the cold start does not lock yet, because div30's first realigned FDIV edge lands outside the TDC's range (section Results).
+Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist. At ss a cold start can still fail at some reference phases, because div30's first realigned FDIV edge can come a half-rate period late there (section Results).
 
 ```
  FREF 125 MHz --+------------------------------------------+ clk
                 |                                          v
-                |   +--------+ FREF_R, sel       +------------------+ PVT[4:0] ACQ[4:0] TRK[15:0]
+                |   +--------+ fs0..fs3, sel     +------------------+ PVT[4:0] ACQ[4:0] TRK[15:0]
                 +-->| retime |-------+           |      logic       |---------------------------+
                 |   +--------+       |    arm    | (sequencer, loop |<--+ TDC word                |
-                |    ^ Q, Qb         v   +-------| filter, dither,  |---)-- dither[2:0] to tdc    |
-                |     |              |   |       | registers)       |   |                         v
-                v     |         +---------+      +------------------+   |      coil  +-------------+
-            +-------+ |         |  div30  |<-- I (CMOS)                 |      (pi)--|     dco     |
-            |  tdc  |<)- FDIV --|  TSPC   |     Ib (CMOS)               |            |   7.5 GHz   |
-            +-------+ |         +---------+                             |            +-------------+
-                |     |                                                 |                   | AC-coupled
-                +-----)-------------------------------------------------+                   v
-                      |                                                              +-------------+
-                      +-- c2c x10 (5 on I, 5 on Q) <------------- I, Q 3.75 GHz -----|    div2     |
-                          8 to lane samplers, 1 to div30, 1 to retime                |    (CML)    |
+                |    ^ ph0..ph3      v   +-------| filter, dither,  |---)-- dither[2:0] to tdc    |
+                |    |          +---------+      | registers)       |   |                         v
+                v    +----------|  div30  |      +------------------+   |      coil  +-------------+
+            +-------+           | 4 phases|<-- I, Ib (CMOS)             |      (pi)--|     dco     |
+            |  tdc  |<-- FDIV --| + TSPC  |                             |            |   7.5 GHz   |
+            +-------+           +---------+                             |            +-------------+
+                |                                                       |                   | AC-coupled
+                +-------------------------------------------------------+                   v
+                                                                                     +-------------+
+                          c2c x10 (5 on I, 5 on Q) <------------- I, Q 3.75 GHz -----|    div2     |
+                          8 to lane samplers, 1 to div30, 1 spare on Q               |    (CML)    |
                                                                                      +-------------+
  bias (beta multiplier): tail currents of dco, div2 and c2c
 ```
 
 ## Results
 
-Its figures come from CI6, the clean-clone CI run of 0faa3c1 (`bash .ci/run`, CI=true, empty HOME), which ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. The circuits are those of CI5 (d6b37a6), and every DCO, TDC, bias, divider, div30, power-down and loop figure of CI6 equals CI5's to the digits shown. The model bench now takes the realignment residual from its own div30 run at each corner, so the model rows that need a cold start fail at ss and ff, as the last bullet below this table says.
+Its figures come from CI8, the clean-clone CI run of 423de41 (`bash .ci/run`, CI=true, empty HOME, 3,810 s), which ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. 423de41 holds the product of this tree; later commits changed documents, the pending list and the datasheet's generator. div30 is attempt 16 of the realignment attempts record: it releases on four half-rate phases, and the model bench takes the realignment residual from its own div30 run at each corner.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI6 | met |
-| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI6 | met |
-| model_agreement (%) | at most 20 | 3.23 | 2.32 | 13.72 | model against extracted DCO, loop bench | CI6 | met |
-| power (mW), in lock | at most 100 | 68.84 | | | extracted DCO, loop bench | CI6 | met |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.515 | 0.840 | 0.392 | model (estimate from device noise) | CI6 | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.219 | fails: no cold start settles, so no normalised G (2.312 with G computed as normalisation would land it) | fails, as at ss (2.053 with G computed) | model | CI6 | met at tt, fails at ss and ff, listed |
-| peaking (dB), worst of the same readings | at most 1.5 | 1.161 | fails, as bandwidth (1.149 with G computed) | fails, as bandwidth (1.200 with G computed) | model | CI6 | met at tt, fails at ss and ff, listed |
-| cold_start (us), with the realignment residual of the model bench's own div30 run | at most 5 | 3.512 | fails: the div30 run gives no realigned FDIV edge, so no cold start is run | fails: no start settles within its 8 us run (first realigned edge -705.9 to -550.0 ps) | model | CI6 | met at tt, fails at ss and ff, listed |
-| relock (us), with the same residual | at most 1 | 0.280 | fails, as cold_start | fails: no relock settles within its 11.3 us run | model | CI6 | met at tt, fails at ss and ff, listed |
-| drift_in_lock (own row, lock held) | 1 | 1 | fails, as cold_start | 0: the cold start before the ramp does not lock | model | CI6 | met at tt, fails at ss and ff, listed |
-| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | fails, as cold_start | 0, 0 | model | CI6 | met at tt, fails at ss and ff, listed |
-| ref_spur (dBc, stretch) | at most -45 | -50.37 | -48.45 | -53.41 | model | CI6 | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI6 | met |
+| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI8 | met |
+| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI8 | met |
+| model_agreement (%) | at most 20 | 3.95 | 1.57 | missed: 20.41 | model against extracted DCO, loop bench | CI8 | met at tt and ss, missed at ff, listed |
+| power (mW), in lock | at most 100 | 68.55 | | | extracted DCO, loop bench | CI8 | met |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.500 | 0.686 | 0.388 | model (estimate from device noise) | CI8 | met, stretch met |
+| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.204 | 2.152 | 2.086 | model | CI8 | met |
+| peaking (dB), worst of the same readings | at most 1.5 | 1.166 | 1.187 | 1.209 | model | CI8 | met |
+| cold_start (us), with the realignment residual of the model bench's own div30 run (-72.7 to 149.9, 54.8 to 279.5 and -100.9 to 121.2 ps) | at most 5 | 3.544 | 4.176 | 4.032 | model | CI8 | met |
+| relock (us), with the same residual | at most 1 | 0.328 | 0.408 | 0.320 | model | CI8 | met |
+| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI8 | met |
+| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | 1, 1 | 1, 1 | model | CI8 | met |
+| ref_spur (dBc, stretch) | at most -45 | -50.28 | -48.56 | -53.55 | model | CI8 | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI8 | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
-| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI6 | listed |
-| iq_spacing (deg) | 87 to 93 | missed: 79.28 to 98.90 | missed: 46.78 to 128.61 (29 samples) | missed: 80.75 to 97.50 | transistors, div2 bench | CI6 (mean +- 3 sigma from the samples' post logs: ss sample 28 printed no figure, so signoff gives the row no statistic) | missed, listed |
-| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI6 | met |
-| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI6 | met (dco_high_drawn listed until div2 and bias are drawn) |
-| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI6 | met |
-| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI6 | met |
-| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI6 | met |
-| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI6 | met |
-| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI6 | met |
-| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI6 | met |
-| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI6 | met |
-| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI6 | met |
-| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI6 | met |
-| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI6 | met |
-| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI6 | met |
-| realign_first_edge (own row, ps) | at most 133.3 | 90.1 | fails: no FDIV edge after realignment | missed (705.9: the edge comes 550 to 706 ps early) | transistors, div30 bench | CI6 | met at tt, fails at ss, missed at ff, listed |
-| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.23, 46 | fails, as realign_first_edge | 1, 50.08, 45 | transistors, div30 bench | CI6 | met at tt and ff, fails at ss, listed |
-| power_down_current (own row, uA) | at most 50 | 103.2 | 112.8 | 150.9 | transistors, power-down bench | CI6 | missed, listed (div30's floating nodes, review case RV6-3; a park met it and is recorded as an attempt) |
+| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI8 | listed |
+| iq_spacing (deg) | 87 to 93 | missed: 79.29 to 98.89 | missed: 47.14 to 128.3 (29 samples) | missed: 80.75 to 97.49 | transistors, div2 bench | CI8 (mean +- 3 sigma from the samples' post logs: ss sample 28 printed no figure, so signoff gives the row no statistic) | missed, listed |
+| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI8 | met |
+| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI8 | met (dco_high_drawn listed until div2 and bias are drawn) |
+| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI8 | met |
+| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI8 | met |
+| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI8 | met |
+| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI8 | met |
+| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI8 | met |
+| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI8 | met |
+| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI8 | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI8 | met |
+| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI8 | met |
+| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI8 | met |
+| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI8 | met |
+| realign_first_edge (own row, ps) | at most 133.3 | 127.7 | missed: 259.2 (residual 78.9 to 259.2) | 99.0 | transistors, div30 bench | CI8 | met at tt and ff, missed at ss, listed |
+| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.79, 46 | 1, 50.20, missed: 47 | 1, 50.58, 46 | transistors, div30 bench | CI8 | met, except div30_illegal_recovery at ss (listed) |
+| power_down_current (own row, uA) | at most 50 | 0.545 | 8.29 | 0.497 | transistors, power-down bench | CI8 | met (the c2c parks outb high; div30's TSPC nodes are not parked, review case RV6-3, listed) |
 
-Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI6 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 1,048 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
+Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI8 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 849 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
 
 | Fault | Deliberate slip | Row it must fail | Last run on a patched copy |
 |---|---|---|---|
-| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI6: caught |
-| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI6: caught |
-| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI6: caught |
-| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI6: caught |
+| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI8: caught |
+| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI8: caught |
+| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI8: caught |
+| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI8: caught |
 
-- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). On the resized bank both loop runs locked at tt, ss and ff in CI6.
+- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). Both loop runs locked at tt, ss and ff in CI8. The bench's reference source times its tracked edges from the first realigned FDIV edge, so the realignment's residual does not reach its rows; the run prints it as realigned_error_ps (1.2, 578.9 and -34.2 ps at tt, ss and ff in CI8).
 - Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), read with the G that the slowest cold start's normalisation leaves.
-- The PLL does not lock from a cold start at ss and ff. Every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge from its own div30 run at each corner. At ff that edge comes 550 to 706 ps early, far outside the TDC's range of about +-85 ps, and at ss no FDIV edge follows the first realignment within a FREF period, so the sequencer never leaves the acquisition. Cold start, relock, bandwidth, peaking and drift in lock therefore fail at ss and ff, and they are listed with their best figures. div30's release path is the cause (realignment attempts record). A half-rate release on four phases (attempts 10 to 14) gives a residual that the model recovers from at every corner, but it is not in the product, because its phase ring has no parked state in power-down and its select logic can name no sample.
-- The drawn DCO's configuration (signoff/dco.toml) in CI6: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
+- Cold start and relock: every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge's residual from its own div30 run at each corner (-72.7 to 149.9, 54.8 to 279.5 and -100.9 to 121.2 ps at tt, ss and ff in CI8). With it every model row is met at every corner. At ss that is not the whole story, and a cold start there can fail: in the loop bench's ss run the first realigned edge came 578.9 ps from FREF, a whole half-rate period beyond the div30 bench's range, because the select code settled after the trigger and the release clock mux lost an edge (div30 select-switch note). With a residual centred there the model's cold start at ss settles in none of four phases (scratch script on CI8's ss parameters, model). How wide the band of reference phases that does this is was not measured. The fault is listed as realign_slip_ss and is not mended.
+- model_agreement misses at ff, 20.41 % against 20 %: after the phase step TRK steps from 8 to 3 and the extracted DCO's tracking bank gives a transient that the replay does not carry (model_agreement attempts record); listed.
+- The drawn DCO's configuration (signoff/dco.toml) in CI8: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -168,15 +169,15 @@ Setup misses because the path from the falling-edge TDC sample to I has half a p
 
 ## Bench run times
 
-Figures from CI6, the clean-clone CI run of 0faa3c1 on this 8-core machine (`bash .ci/run`, CI=true, empty HOME). Scratch loop runs of another tree ran beside it at the lowest priority for its first 27 minutes. CPU is one ngspice thread a run, measured while the other runs shared the machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows and runs nine jobs side by side.
+Figures from CI8, the clean-clone CI run of 423de41 on this 8-core machine (`bash .ci/run`, CI=true, empty HOME). CPU is one ngspice thread a run, measured while the other runs shared the machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows and runs nine jobs side by side.
 
-| Bench | Runs a corner | CPU a corner, wall |
+| Bench | Runs a corner | CPU a corner |
 |---|---|---|
-| loop | the transistor run from the stored start at once, at raised priority, beside the stored codes' three tracking runs and the TDC transfer, then the settling run | transistor run 2,831 to 3,079 s of CPU (the critical path) |
-| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time, the div30 residual sweep (three runs in a row) on a fifth worker, then 16 broadband readings in four processes | 1,636 to 1,949 s; the tt run ended within a minute of its former 40-minute time-out |
+| loop | the transistor run from the stored start at once, at raised priority, beside the stored codes' three tracking runs and the TDC transfer, then the settling run | transistor run 1,751 to 1,918 s (the critical path), settling run 504 to 528 s, TDC transfer 170 to 198 s |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time, the div30 residual from ten single realignments four at a time, then 16 broadband readings in four processes | 1,312 to 1,455 s |
+| div30 | the forced illegal state beside the sweep of six phases and two bisections of each jump | 843 to 980 s |
+| tdc | transfer of 123 overlapping events and the dither's eight codes | 181 to 223 s |
 | flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
-| div30 | the forced illegal state beside the sweep of three phases and two bisections of both jumps | 733 and 759 s at tt and ff |
-| tdc | transfer of 123 overlapping events and the dither's eight codes | 326 to 391 s |
-| div2, dco, tdc_far, pd, bias, logic | as in CI5 | started after the loop and model benches had freed signoff's jobs |
+| div2, dco, tdc_far, pd, bias, logic | | not read from the logs of CI8 |
 
-CI6 took 5,101 s (85 minutes), against 2,333 s for CI5 and the 45 minutes asked: the spec check took 4,020 s and the faults check 1,048 s. Every bench's CPU came out 1.6 to 2.1 times CI5's for the same decks and the same figures, so the machine itself ran slower than in CI5, and the model bench's residual sweep adds its runs at each corner twice, once in the spec check and once in the faults check's rerun of the model bench. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.
+CI8 took 3,810 s (64 minutes) against the 45 minutes asked: the spec check took 2,938 s and the faults check 849 s. The div30 bench's half-rate cell takes three times the plan's 5 minutes of CPU a corner. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.

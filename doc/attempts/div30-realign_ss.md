@@ -67,6 +67,8 @@ div30 bench on the tree of attempt 16 (`signoff sim signoff/omelock.toml div30 -
 
 Attempt 15's runs gave the same figures to the digits shown. realign_first_edge is met at tt and ff and missed at ss by 126 ps; div30_illegal_recovery is one over at ss. The loop bench (`signoff sim signoff/omelock.toml loop --corner CORNER`, extracted DCO, runs before CI) locked at tt and ss with this tree. The rows that the issue binds, cold start, relock, bandwidth and peaking with the measured residual, come from the model bench in CI (README).
 
+In the clean-clone CI run of this tree (423de41, CI8) the div30 bench gave the same figures, and the model bench met cold start, relock, bandwidth, peaking and drift in lock at tt, ss and ff with the residual of its own div30 run (README). The loop bench locked at every corner, but at ss its first realigned FDIV edge came 578.9 ps from FREF, a half-rate period beyond the div30 bench's range: the select code settled after the trigger and the release clock mux lost an edge (the note on the select switch at ss). With that residual the model's cold start at ss does not settle, so attempt 16 does not meet the issue at ss at every FREF phase. It is listed as realign_slip_ss.
+
 ## Attempt 9 in the loop bench
 
 The loop bench's transistor runs with attempt 9 (CI run of fb3b40d, stopped after its spec runs, and the loop runs of that run left to finish) locked at ss but gave no tracked FREF edge at tt and ff. At tt the FDIV rising edges after the realignment came at 8.48, 16.48 and 24.48 ns, half a FREF period from the FREF edges at 12.18, 20.18 and 28.18 ns, so no FDIV edge fell in the bench's window of 18 to 22 ns for the realigned one. The div30 bench, which arms and releases div30 with its own sources, had met the count and first-edge rows at tt and ff with the same cell. The difference between the two stimuli was not traced. cells/div30.spice is back at attempt 5, the design that the loop bench locked with at every corner in the CI run of 93acfb5, and attempt 9 stays in the history of this file's record.

@@ -108,3 +108,5 @@ The c2c's outb park of attempt 1 (a 0.3 um PMOS gated by run on the second input
 - The c2c change moves no device used while running: the park device is off and of the same size. The div2 bench (lane I/Q spacing) is run in CI, not separately.
 
 This is the product. The row's CI figures are in README.
+
+In the clean-clone CI run of 423de41 (CI8, attempt 16) the power-down bench gave 0.545, 8.29 and 0.497 uA at tt, ss and ff.

@@ -71,10 +71,11 @@ Schematic, div30 testbench (`signoff sim signoff/omelock.toml div30 --corner COR
 | attempt 16 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 730 s, 4 runs |
 | attempt 16 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1774 | 333 | 835 s, 4 runs |
 
-These are runs of this tree made before the CI run; README holds the CI figures. At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 78.9 and 259.2 ps.
+These are runs of this tree made before the CI run; CI8 gave the same figures (README). At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 78.9 and 259.2 ps.
 
 ## Open problems
 
+- At ss the code can settle after the trigger. In the loop bench's ss run of CI8 the code changed from 2 to 1 while the request fell, the release clock mux lost an edge, and the first FDIV edge came 578.9 ps from FREF, a half-rate period beyond the div30 bench's range (the note on the select switch at ss). Not mended.
 - At ss the residual's centre lies about 100 ps later than at tt. In scratch runs of attempt 14 at one phase the delay from a phase edge to fdiv grew from 327 ps at tt to 524 ps at ss, most of it between the counter clock and fj (82 and 180 ps, where the fi to fj half period is close to its limit), while the retime block's delay chain grew from 299 to 419 ps and its flops' setup time reached about 140 ps.
 - illegal_recovery_cycles is 47 at ss, one over the specification's 46. The bit-level copy gives 45 for the forced state.
 - div30 draws about 1.6 mA and the retime block about 0.3 mA at tt, against 1.19 mA and 0.17 mA for attempt 5. The four phase buffers, the delayed synchroniser clocks and the retime block's delay chains switch at 1.875 GHz.
