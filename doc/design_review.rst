@@ -606,11 +606,10 @@ review.
        no static inverter is forced to equal levels.
      - realign_first_edge, realign_count, realign_duty and div30_illegal_recovery.
    * - L-16
-     - At ss and ff the first realigned FDIV edge lands outside the TDC's range; no cold
-       start settles.
+     - At ss and ff the first realigned FDIV edge lands outside the TDC's range.
      - serious
      - Release on four half-rate phases; the later late sample selected; done cleared with en.
-     - The model bench's own div30 run; loop bench.
+     - Model bench's own div30 run; loop bench (ss slip listed).
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

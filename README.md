@@ -25,7 +25,7 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Its figures come from CI8, the clean-clone CI run of 423de41 (`bash .ci/run`, CI=true, empty HOME, 3,810 s), which ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. 423de41 holds the product of this tree; later commits changed documents, the pending list and the datasheet's generator. div30 is attempt 16 of the realignment attempts record: it releases on four half-rate phases, and the model bench takes the realignment residual from its own div30 run at each corner.
+Its figures come from CI8, the clean-clone CI run of 423de41 (`bash .ci/run`, CI=true, empty HOME, 3,810 s), which ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. 423de41 holds the product of this tree; later commits changed documents, the pending list and the datasheet's generator. CI9, the clean-clone CI run of 9e35e0a (4,744 s, exit 0), gave the same figures and verdicts, and doc/datasheet.md was made from it. div30 is attempt 16 of the realignment attempts record: it releases on four half-rate phases, and the model bench takes the realignment residual from its own div30 run at each corner.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
@@ -180,4 +180,4 @@ Figures from CI8, the clean-clone CI run of 423de41 on this 8-core machine (`bas
 | flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
 | div2, dco, tdc_far, pd, bias, logic | | not read from the logs of CI8 |
 
-CI8 took 3,810 s (64 minutes) against the 45 minutes asked: the spec check took 2,938 s and the faults check 849 s. The div30 bench's half-rate cell takes three times the plan's 5 minutes of CPU a corner. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.
+CI8 took 3,810 s (64 minutes) against the 45 minutes asked: the spec check took 2,938 s and the faults check 849 s. CI9 (same product, 9e35e0a) took 4,744 s (79 minutes), spec check 3,924 s, with every bench's CPU 1.1 to 1.4 times CI8's (loop transistor runs 2,527 to 2,756 s, model 1,915 to 2,136 s, div30 946 to 1,069 s); two scratch ngspice runs at low priority shared the machine with its first 17 minutes. The div30 bench's half-rate cell takes three times the plan's 5 minutes of CPU a corner. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.
