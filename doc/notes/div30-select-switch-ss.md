@@ -16,7 +16,7 @@ A copy of the ss transistor deck stopped at 23 ns, with div30's and the retime b
 | 13.36 to 14.01 | the release clock stays high: rm sits at 0.53 to 0.87 V while ph1 is high and ph2 low with both gates half open, so the edge at about 13.9 ns is lost |
 | 14.49 | rel1 takes the low request one release edge late |
 
-The code path waits for the select flops of the later samples and the encoder, and at ss it settled about 1.3 ns after the FREF edge, after the trigger. The design relies on the code settling while the request is still high, so that a short pulse on the release clock moves no flop; here the switch fell on a release edge after the request had fallen. The div30 bench's schedule puts a FREF edge 3.5 ns after each realignment, so the code before a realignment comes from a FREF phase that this schedule fixes. Which code changes its runs at ss contain was not read; none of its residuals is a half-rate period late. The bench reads six phases of the FREF edge and then halves the brackets around the residual's jumps, so a band of late edges narrower than the space between the phases it reads can go unread. Whether that is why it shows none at ss was not checked: single realignments at ss on a grid of 24 phases were started beside CI9 and stopped unfinished, at about 10 ns of their runs, for lack of time.
+The code path waits for the select flops of the later samples and the encoder, and at ss it settled about 1.3 ns after the FREF edge, after the trigger. The design relies on the code settling while the request is still high, so that a short pulse on the release clock moves no flop; here the switch fell on a release edge after the request had fallen. The div30 bench's schedule puts a FREF edge 3.5 ns after each realignment, so the code before a realignment comes from a FREF phase that this schedule fixes. Which code changes its runs at ss contain was not read; none of its residuals is a half-rate period late. The bench reads six phases of the FREF edge and then halves the brackets around the residual's jumps, so a band of late edges narrower than the space between the phases it reads can go unread. That is not why it shows none at ss: single realignments of the div30 bench's deck at ss (the schedule of the model bench's reading, CI8's netlist, schematic, a scratch script) on a grid of 48 FREF phases 11.1 ps apart gave residuals of 87.8 to 245.3 ps, none late. So the loop deck differs from the div30 bench in something that this sequence needs: the code left by the preset FREF edges, FREF's drive and load (a kit inverter of size 4 into the TDC, retime and logic), I and Ib from the DCO and div2 in place of the bench's sine drive, or arm's timing. Which one was not found.
 
 ## Effect
 
@@ -24,4 +24,4 @@ With the residual centred at +579 ps (grid as measured) the model's cold start a
 
 ## Not mended
 
-Candidate fixes, none run: settle the code before the trigger (a faster select path at ss, or the trigger one synchroniser stage later with one release flop fewer), or a mux that switches only while its release clock is low. Each moves the residual at every corner and needs the div30, model and loop benches again, and a div30 bench case that switches the code from k + 1 to k at the realigning edge. The fault is listed (realign_slip_ss).
+Candidate fixes, none run: settle the code before the trigger (a faster select path at ss, or the trigger one synchroniser stage later with one release flop fewer), or a mux that switches only while its release clock is low. Each moves the residual at every corner and needs the div30, model and loop benches again, and a div30 bench case that reproduces this sequence, which the present bench does not. The fault is listed (realign_slip_ss).
