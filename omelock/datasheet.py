@@ -606,13 +606,13 @@ def plot_iq(samples, bounds, row, path):
 USER_FAULTS = {
     "crossings_c2c_ss_cold": "At ss, 1.14 V and -40 C the lane buffers give no clock (listed).",
     "realign_slip_ss": ("At ss a cold start can fail: in the whole top level on transistors the first realigned "
-                        "FDIV edge came 579 ps from FREF, outside the residual with which the model's cold_start, "
-                        "relock and realigned_cold_start rows are met there, and with that residual the model's "
-                        "cold start at ss does not settle (listed)."),
+                        "FDIV edge came a half-rate period later than the residual with which the model's "
+                        "cold_start, relock and realigned_cold_start rows are met there, and with that residual "
+                        "the model's cold start at ss does not settle (listed)."),
 }
 
 
-def crossing_text(pending):
+def fault_text(pending):
     lines = [text for key, text in USER_FAULTS.items() if key in pending]
     return "\n" + " ".join(lines) + "\n" if lines else ""
 
@@ -813,7 +813,7 @@ def generate(out, doc, commit=None):
            .strftime("%Y-%m-%d %H:%M"),
            "configs": " and ".join(f"signoff/{name}.toml" for name in CONFIGS), "dco_source": dco_source}
     tables = {"corners": corner_table(main),
-              "crossings": crossing_text(pending),
+              "crossings": fault_text(pending),
               "results": results_table(rows, by_config, corners, sources, pending, remarks, logged),
               "notes": "\n".join(f"- {note}" + ("" if len(found) == len(corners) else f" ({', '.join(found)})")
                                  for note, found in notes.items()),

@@ -294,7 +294,7 @@ def test_logged_statistic_is_mean_and_three_sigma_of_the_samples():
         datasheet.logged_statistic(Row("omelock", "x", "b.x", "", "", 0, 1, False, CORNERS, "sigma"), ([1.0, 2.0], []))
 
 
-def test_a_listed_crossing_fault_is_said_beneath_the_corners():
-    assert "lane buffers give no clock" in datasheet.crossing_text({"crossings_c2c_ss_cold", "other"})
-    assert datasheet.crossing_text({"omelock:spec:iq_spacing"}) == ""
-    assert "cold start can fail" in datasheet.crossing_text({"realign_slip_ss"})
+def test_a_listed_user_fault_is_said_beneath_the_corners():
+    assert "lane buffers give no clock" in datasheet.fault_text({"crossings_c2c_ss_cold", "other"})
+    assert datasheet.fault_text({"omelock:spec:iq_spacing"}) == ""
+    assert "cold start can fail" in datasheet.fault_text({"realign_slip_ss"})

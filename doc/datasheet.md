@@ -16,7 +16,7 @@ Every figure here comes from the `signoff run` of commit 9e35e0a on signoff/omel
 | ss | ss | 1.14 | 125 |
 | ff | ff | 1.26 | -40 |
 
-At ss, 1.14 V and -40 C the lane buffers give no clock (listed). At ss a cold start can fail: in the whole top level on transistors the first realigned FDIV edge came 579 ps from FREF, outside the residual with which the model's cold_start, relock and realigned_cold_start rows are met there, and with that residual the model's cold start at ss does not settle (listed).
+At ss, 1.14 V and -40 C the lane buffers give no clock (listed). At ss a cold start can fail: in the whole top level on transistors the first realigned FDIV edge came a half-rate period later than the residual with which the model's cold_start, relock and realigned_cold_start rows are met there, and with that residual the model's cold start at ss does not settle (listed).
 
 ## Specification rows
 
