@@ -608,7 +608,7 @@ review.
    * - L-16
      - At ss and ff the first realigned FDIV edge lands outside the TDC's range.
      - serious
-     - Release on four half-rate phases; the later late sample selected; done cleared with en.
+     - Half-rate phase release; later late sample named; done cleared with en; a third synchroniser stage settles the code first.
      - Model bench's own div30 run; loop bench (ss slip listed).
 
 Review of the calibrated loop, the drawn DCO and the flow

@@ -605,10 +605,6 @@ def plot_iq(samples, bounds, row, path):
 # know about, because no row of the table shows them, and the sentence that says so.
 USER_FAULTS = {
     "crossings_c2c_ss_cold": "At ss, 1.14 V and -40 C the lane buffers give no clock (listed).",
-    "realign_slip_ss": ("At ss a cold start can fail: in the whole top level on transistors the first realigned "
-                        "FDIV edge came a half-rate period later than the residual with which the model's "
-                        "cold_start, relock and realigned_cold_start rows are met there, and with that residual "
-                        "the model's cold start at ss does not settle (listed)."),
 }
 
 

@@ -15,6 +15,7 @@ TV = 1 / (F_REF * CYCLES)
 SPACING = 40 * TV  # an even number of clock periods, so the realignments keep their offsets to the half-rate phases
 FIRST_REALIGN = 8.5e-9
 FREF_LOW = 0.5 / F_REF
+ARM_RISE = 5.5e-9
 COUNT_PERIODS = 2
 BISECTIONS = 2
 START_PHASES = 6  # the four jumps are a quarter of SWEEP_PERIOD apart, so no sixth of it holds two
@@ -26,11 +27,11 @@ STEP = 5e-12  # the residual moved by 0.7 ps from 2.5 ps at tt; the clock edges 
 # code 1, so the counter runs on ph0, and the phase stages to the levels they hold while I is low and
 # Ib high, where ph0 is low. The counter stages then float and hold their forced levels until the
 # first rising edge of ph0. The xen nodes are inside the kit flop en.
-ILLEGAL_STATE = (0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1)
+ILLEGAL_STATE = (0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1)
 ILLEGAL_LEVELS = {
     "nc0": 1, "c1": 1, "na0": 0, "a1": 1, "na2": 0,
     "hfslv": 1, "hn": 0, "fomst": 1, "fomstb": 0, "foslv": 0, "fi": 1, "fpslv": 0, "fj": 1,
-    "faslv": 1, "rel1": 0, "fbslv": 1, "rel2": 0, "fcslv": 1, "flush": 0, "flushn": 1,
+    "faslv": 1, "rel1": 0, "fcslv": 1, "flush": 0, "flushn": 1,
     "l0": 1, "l0n": 0, "l0p": 1, "l1": 0, "l1n": 1, "l1p": 0,
     "ta": 0, "tc": 1, "td": 0, "tb": 1,
     "xen.net5": 0, "xen.net2": 1, "xen.net4": 0, "xen.net6": 1,
@@ -44,7 +45,7 @@ FLUSH = "v(xdiv30.flush)"
 # DIVIDER LOGIC
 # Bit-level copy of div30, one step a clock period. The counter clock t toggles at every step. On its
 # rising edges the counter (c0 c1, a0 a1 a2) and h take the flush as it stands, fj takes fi, and then
-# the release flops, clocked a quarter of a t period later, shift the request into rel1, rel2 and the
+# the release flops, clocked a quarter of a t period later, shift the request into rel1 and the
 # flush. fi takes h on the falling edges of t, and fdiv is fi and fj. The flush forces the counter to
 # 000/00 and h high.
 
@@ -60,15 +61,15 @@ def counter_step(state, flush):
 
 
 def divider_step(state, request=0):
-    """Next (rel1, rel2, flush, t, c0, c1, a0, a1, a2, h, fi, fj) after one clock period with the release request given."""
-    rel1, rel2, flush, t, *count, fi, fj = state
+    """Next (rel1, flush, t, c0, c1, a0, a1, a2, h, fi, fj) after one clock period with the release request given."""
+    rel1, flush, t, *count, fi, fj = state
     if not t:
         fj = fi
         count = list(counter_step(tuple(count), flush))
-        rel1, rel2, flush = request, rel1, rel2
+        rel1, flush = request, rel1
     else:
         fi = count[-1]
-    return (rel1, rel2, flush, 1 - t, *count, fi, fj)
+    return (rel1, flush, 1 - t, *count, fi, fj)
 
 
 def fdiv_of(state):
@@ -174,7 +175,10 @@ def schedule(offsets, tail):
         raise ValueError("no realignments to schedule")
     edge = 30e-12
     fref = [(1.0e-9, 1), (2.0e-9, 0), (3.0e-9, 1)]
-    arm = [(4.0e-9, 1)]
+    # arm rises 3.5 ns after the FREF fall at 2 ns, after the trigger has followed that fall through
+    # three synchroniser stages, and 1 ns before the FREF fall half a FREF period before the first
+    # realignment, so en is set on that fall, as it is in the loop.
+    arm = [(ARM_RISE, 1)]
     times = []
     for index, offset in enumerate(offsets):
         if not 0 <= offset < SPACING - 9e-9:

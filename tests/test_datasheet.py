@@ -297,4 +297,3 @@ def test_logged_statistic_is_mean_and_three_sigma_of_the_samples():
 def test_a_listed_user_fault_is_said_beneath_the_corners():
     assert "lane buffers give no clock" in datasheet.fault_text({"crossings_c2c_ss_cold", "other"})
     assert datasheet.fault_text({"omelock:spec:iq_spacing"}) == ""
-    assert "cold start can fail" in datasheet.fault_text({"realign_slip_ss"})

@@ -13,8 +13,8 @@ EDGE = 20e-12
 
 # DIVIDER LOGIC
 
-BITS = 12
-RELEASE_TO_EDGE = 24
+BITS = 11
+RELEASE_TO_EDGE = 22
 FLUSH = 10
 
 
@@ -63,7 +63,7 @@ def test_every_state_joins_the_count_within_one_period():
 def release_step(state, flush_cycles):
     """First step at or after the request falls that starts on a rising edge of the counter clock."""
     for step in range(flush_cycles + 2):
-        if step >= flush_cycles and not state[3]:
+        if step >= flush_cycles and not state[2]:
             return step
         state = realign.divider_step(state, 1 if step < flush_cycles else 0)
     raise AssertionError("no rising edge")
@@ -80,9 +80,9 @@ def test_flush_gives_the_same_first_edge_from_every_state(flush_cycles):
 def test_the_forced_state_is_the_worst_with_t_low():
     legal = set(legal_cycle())
     assert realign.ILLEGAL_STATE not in legal
-    free = [state for state in every_state() if not any(state[:3])]
+    free = [state for state in every_state() if not any(state[:2])]
     assert realign.recovery_edge(realign.ILLEGAL_STATE) == 45
-    assert max(realign.recovery_edge(state) for state in free if not state[3]) == 45
+    assert max(realign.recovery_edge(state) for state in free if not state[2]) == 45
     assert max(realign.recovery_edge(state) for state in free) == 46
 
 

@@ -1,6 +1,6 @@
 # Omelock
 
-Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist. At ss a cold start can still fail at some reference phases, because div30's first realigned FDIV edge can come a half-rate period late there (section Results).
+Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP SG13G2 (1.2 V CMOS). It is an all-digital PLL: an LC DCO locks at 7.5 GHz to a 125 MHz reference, a CML divide-by-two makes 3.75 GHz I and Q clocks, and CML-to-CMOS buffers drive the quarter-rate samplers of four lanes. The DCO has three capacitor banks that the logic steps in turn: a 5-bit PVT bank, a 5-bit acquisition bank and a 16-unit tracking bank under a type-II loop filter. A vernier TDC measures the divided clock against the reference, and the logic runs on the reference clock. After a start command the logic calibrates by itself: it searches the PVT band, acquires with the acquisition bank, normalises the loop gain by a forced phase ramp, and tracks in two gears, and it relocks from stored codes after a lane power-down. The DCO core is drawn and extracted, and every DCO, model and loop figure comes from its extracted netlist.
 
 ```
  FREF 125 MHz --+------------------------------------------+ clk

@@ -22,6 +22,7 @@ Attempts 7 to 9 were run one realignment at a time, at the first phase of the sw
 | 14 | Attempt 13 with narrower delay stages in the retime block and on the synchroniser clocks (div30 bench with a sweep over two clock periods, six phases and four jumps) | tt 127.8 ps, ss 390.8 ps (79.6 to 390.8), ff 99.0 ps, every count 30, duty 50.2 to 50.8 %; at ss the centre sits about 130 ps late and one phase reads a late sample |
 | 15 | Attempt 14 with a select encoder that names the later of two neighbouring samples that both read first, and the c2c's outb parked high in power-down (commit c3a8c19, reverted) | tt 127.7 ps (-29.7 to 127.7), ss 259.2 ps (78.9 to 259.2), ff 99.0 ps (-78.7 to 99.0), every count 30; illegal-state recovery 46, 47 and 46 ; in the loop bench (CI run of c3a8c19, CI7) no realignment at tt and ss, so no tracked FREF edge (the note on the arm control at power-up) |
 | 16 | Attempt 15 with done's reset input on en, so that done is clear whenever en is low (the product, section Attempt 16 in the product) | div30 bench figures equal attempt 15's to the digits shown; loop bench locked at tt, ss and ff (runs before CI) |
+| 17 | Attempt 16 with a third synchroniser stage on each phase and one release flop fewer, so the select code has one more half-rate period to settle before the request falls; the div30 bench's first arm at 5.5 ns (the product, section Attempt 17 in the product) | loop bench at ss: realigned_error_ps 177.7 against 578.9 with attempt 16, locked; div30 bench figures in that section |
 
 The rows stay unmet at ss. Attempts 1 to 6 showed that every static flop on ckc needs about 150 ps from clock to output and more than 100 ps of setup at ss, so a flop followed by one gate does not fit in 267 ps. Attempts 7 to 9 moved the release path into TSPC stages. They needed three rules, each learnt from a failure in these runs: a TSPC output drives gates only, the stages whose outputs leave the TSPC chain cannot dip, and the static parts take static signals. The committed design (attempt 9) meets realign_first_edge at tt and improves ff, in the bench run of 259f62b, but at ss its release still meets the flush stage at the clock edge and the flush is short.
 
@@ -68,6 +69,16 @@ div30 bench on the tree of attempt 16 (`signoff sim signoff/omelock.toml div30 -
 Attempt 15's runs gave the same figures to the digits shown. realign_first_edge is met at tt and ff and missed at ss by 126 ps; div30_illegal_recovery is one over at ss. The loop bench (`signoff sim signoff/omelock.toml loop --corner CORNER`, extracted DCO, runs before CI) locked at tt and ss with this tree. The rows that the issue binds, cold start, relock, bandwidth and peaking with the measured residual, come from the model bench in CI (README).
 
 In the clean-clone CI run of this tree (423de41, CI8) the div30 bench gave the same figures, and the model bench met cold start, relock, bandwidth, peaking and drift in lock at tt, ss and ff with the residual of its own div30 run (README). The loop bench locked at every corner, but at ss its first realigned FDIV edge came 578.9 ps from FREF, a half-rate period beyond the div30 bench's range: the select code settled after the trigger and the release clock mux lost an edge (the note on the select switch at ss). With that residual the model's cold start at ss does not settle, so attempt 16 does not meet the issue at ss at every FREF phase. It is listed as realign_slip_ss.
+
+## Attempt 17 in the product
+
+The fault that attempt 16 left at ss (realign_slip_ss): the select code can change at the realigning edge, and when two FREF samples rise close together the select flop between them has to flip with little setup. At ss it resolved after the trigger had moved the request, and in CI8's loop bench the release clock mux lost an edge. The div30 bench had not shown it because its preset FREF edge leaves code 0, from which no select flop has to flip that way. With that edge moved so that it leaves code 1, single realignments of the bench's deck at ss showed the mux switching up to 480 ps after the request fell, within about 0.7 ps of the FREF phase at which the code turns (the note on the select switch at ss).
+
+Attempt 17 takes each FREF sample through three synchroniser flops instead of two and the request through two release flops instead of three. The count of half-rate periods from the phase edge that caught FREF to the flush is the same, so the first FDIV edge lands where it did, and the code has 533 ps more. In the same scratch runs on attempt 17 the time from the mux switching to the request falling stayed at least 251 ps within 0.04 ps of that phase. The bit-level copy of the counter and release flops has one flop fewer (eleven bits, tests/test_realign.py).
+
+With the longer trigger path the div30 bench's first arm at 4 ns came before the trigger had followed the preset FREF fall at 2 ns at tt and ff, so en was set on that fall and div30 realigned on the preset edge at 3 ns: the first runs of attempt 17 gave a first residual of 2460.6 ps at tt and 2923.7 ps at ff, and every later realignment in the same runs lay within -56.5 to 101.2 ps. The bench's first arm now rises at 5.5 ns (the div30 bench note). The loop bench's arm and FREF are unchanged.
+
+Loop bench at ss on the tree of attempt 17 (`signoff sim signoff/omelock.toml loop --corner ss`, extracted DCO, schematic blocks, a run before CI on a loaded machine): locked, realigned_error_ps 177.7 against 578.9 in CI8, with the realigning FREF edge at 12.21 ns and the first realigned FDIV edge at 20.39 ns; model_agreement 1.76 %, power 53.77 mW, transistor run 3,887 s of CPU.
 
 ## Attempt 9 in the loop bench
 

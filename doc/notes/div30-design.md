@@ -32,14 +32,14 @@ The ring is static, but two bistable loops are not a safe start for the simulato
 |---|---|
 | 1 | The logic raises arm after a FREF rising edge. |
 | 2 | en is set on the next falling edge of trig (FREF falling, retimed), and the request req rises. |
-| 3 | The request passes three release flops (rel1, rel2, flush). The select latch is open while rel1 is high, and the counter is held at 000/00 with h high while flush is high, so fdiv rises once and stays high. |
+| 3 | The request passes two release flops (rel1, flush). The select latch is open while rel1 is high, and the counter is held at 000/00 with h high while flush is high, so fdiv rises once and stays high. |
 | 4 | The realigning FREF edge is caught first by the retime flop of phase k, and sel0 and sel1 become k. The latch passes the code, and the clock muxes put the release flops on ph k and the counter on ph k - 1. |
-| 5 | Each FREF sample is taken twice more on its own phase (synchroniser k, clocked by yc k). trig is the or of the four, so it follows the first sample. done is set on its rising edge and holds the request off. |
-| 6 | The release flops take the low request on the next release edge. The flush falls two release edges later and the counter is released on the counter edge 400 ps after that. |
-| 7 | fdiv rises 12 half-rate periods after the counter edge of the first release edge, 15 after the counter edge just before the phase k edge that caught FREF. |
+| 5 | Each FREF sample is taken three more times on its own phase (synchroniser k, clocked by yc k). trig is the or of the four, so it follows the first sample. done is set on its rising edge and holds the request off. |
+| 6 | The release flops take the low request on the next release edge. The flush falls one release edge later and the counter is released on the counter edge 400 ps after that. |
+| 7 | fdiv rises 11 half-rate periods after the counter edge of the first release edge, 15 after the counter edge just before the phase k edge that caught FREF. |
 | 8 | en clears on the first falling edge of trig after arm falls. done's reset input is en, so done clears with it, and a done left high at power-up cannot hold off the first request (the note on the arm control at power-up). |
 
-The clock code changes only while the latch is open, and the release flops then hold a request that is high, so a short pulse on the release clock while the mux switches moves no flop. The counter clock can switch before the flush reaches the counter, but the counter is flushed for at least two of its edges afterwards.
+The clock code changes only while the latch is open, and the release flops then hold a request that is high, so a short pulse on the release clock while the mux switches moves no flop. The code must therefore settle before the request falls. When it changes at the realigning edge and two samples rise close together, a select flop of the retime block flips with little setup and resolves slowly at ss, so the trigger waits for a third synchroniser stage, which gives the code a whole half-rate period more (the note on the select switch at ss). The counter clock can switch before the flush reaches the counter, but the counter is flushed for at least two of its edges afterwards.
 
 Each timing path has a whole half-rate period except the crossings named here:
 
@@ -55,7 +55,7 @@ The counter runs on the selected phase (tclk), so each of its paths has two cloc
 - h, a static flop on tclk, is set at one state of the pair and reset eight steps later, so it is high for 16 cycles.
 - fi takes h on the falling edge of tclk and fj takes fi on the next rising edge. fdiv is fi and fj, high for exactly 15 cycles, and it rises with fj.
 
-Every part corrects itself. The divide-by-three and divide-by-five leave their illegal states within two steps, and h is set or reset once in every 15 steps. A bit-level copy of the counter and the release flops in omelock.realign checks all 4096 states of its twelve bits (tests/test_realign.py): each joins the legal 30-state cycle within 18 clock periods, and a request of nine clock periods or more, from any state, gives the first FDIV rising edge exactly 24 clock periods after the first release edge that takes it low.
+Every part corrects itself. The divide-by-three and divide-by-five leave their illegal states within two steps, and h is set or reset once in every 15 steps. A bit-level copy of the counter and the release flops in omelock.realign checks all 2048 states of its eleven bits (tests/test_realign.py): each joins the legal 30-state cycle within 18 clock periods, and a request of nine clock periods or more, from any state, gives the first FDIV rising edge exactly 22 clock periods after the first release edge that takes it low.
 
 ## Power-down
 

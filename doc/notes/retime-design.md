@@ -20,3 +20,5 @@ The select flops have half a clock period of margin either way, because neighbou
 ## Metastability
 
 While the loop is unlocked FREF can land inside the aperture of any of the four flops. A late resolution of sample k moves its synchroniser's output later, and the select flop of sample k + 1 then sees the two samples closer than half a period, so flops k and k + 1 can both read low. For k = 1 and 2 the code then names sample k + 1, which caught FREF whole, and the trigger, the or of the four synchronisers, reaches the release flops on phase k + 1 no later than that sample's own. Sample 0 has no select flop, so a late sample 3 beside it leaves the code at 3 and the trigger up to a quarter clock period later than sample 3's own; that case was not run alone. An encoder that or-ed the two codes named sample 3 for samples 1 and 2, a phase neither caught; at one phase at ss that gave a residual of 390.8 ps, and with the later sample named the worst at ss is 258.6 ps (realignment attempts 14 and 15).
+
+The code has to settle before div30's request falls. When it changes at the realigning edge and two samples rise close together, the select flop between them flips with little setup and resolves slowly: in scratch runs of the div30 bench's deck at ss the code reached div30's clock muxes up to 0.86 ns later than at other phases, and later the nearer FREF came to the phase at which the code turns. div30's three synchroniser stages give the code one half-rate period more than the two of its attempt 16 did (the note on the select switch at ss).
