@@ -630,11 +630,14 @@ def central_step_s(thresholds):
 
 # TEN CYCLES ON TRANSISTORS
 # The preset writes ride on short FREF cycles, because every nanosecond of this run costs the
-# same: GAIN, PVT and ACQ, then CTRL with the arm pulse. FREF runs at 125 MHz from the arming
-# edge on, because div30 may realign on that edge or the next and must land on the same train.
+# same: GAIN, PVT and ACQ, then CTRL with the arm pulse. The arming edge comes 3.5 ns after the
+# last short pulse falls, so div30's trigger has followed that fall through its three synchroniser
+# stages before arm rises, and en is set on the arming cycle's own FREF fall, as with a steady
+# FREF; with the arming edge at 4 ns the trigger's fall came after arm at ff and cut the request
+# short. FREF runs at 125 MHz from the arming edge on.
 PRESET_RISES = (1e-9, 2e-9, 3e-9)
 PRESET_WIDTH = 0.5e-9
-ARM_EDGE = 4e-9
+ARM_EDGE = 7e-9
 REALIGN_EDGE = ARM_EDGE + 1 / F_REF
 HOLD_RELEASE = 3.6e-9
 TRANSISTOR_CYCLES = 10

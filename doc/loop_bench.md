@@ -27,17 +27,17 @@ FREF comes from a co-simulated source (benches/fref_source.sv, compiled by `make
 | Edge | Time | Use |
 |---|---|---|
 | 0 to 2 | 1, 2, 3 ns | G, PVT and ACQ written, on 0.5 ns pulses |
-| 3 | 4 ns | CTRL with the arm pulse (hold mode); FREF runs at 125 MHz from here |
-| 4 | 12 ns | ALPHA_WIDE written; div30 realigns on edge 3 or 4, which land FDIV on the same train |
-| 5 | 20 ns | INTEG written (see below); a realigned FDIV edge meets it, and its word is not used |
-| 6 | 28 ns | the next FDIV edge, from which the tracked edges are timed; its word is not used |
+| 3 | 7 ns | CTRL with the arm pulse (hold mode); FREF runs at 125 MHz from here |
+| 4 | 15 ns | ALPHA_WIDE written; div30 realigns on this edge |
+| 5 | 23 ns | INTEG written (see below); a realigned FDIV edge meets it, and its word is not used |
+| 6 | 31 ns | the next FDIV edge, from which the tracked edges are timed; its word is not used |
 | 7 to 16 | from that FDIV edge | tracked edges, see below |
 
-FREF runs at 125 MHz from the arming edge on, because the committed div30 realigned on the arming edge itself; with short cycles before the next edge, FDIV then came 3 ns off the later train (a standalone transistor run at tt of this deck's previous timing).
+FREF runs at 125 MHz from the arming edge on, so the arming cycle is a whole FREF period, as with a steady reference. The arming edge comes 3.5 ns after the last short pulse falls: div30's trigger follows a FREF fall through three synchroniser stages, and with the arming edge at 4 ns its fall after the 3.5 ns pulse came after arm rose at tt and ff, so en was set on it and the request lasted only until the arming edge reached the trigger; at ff that short request gave no realigned FDIV edge in the window (a loop bench run at tt and ff of div30 attempt 17 before this change, extracted DCO). Now en is set on the arming cycle's own FREF fall and div30 realigns on edge 4.
 
 The source takes the first FDIV rising edge within 2 ns of edge 5 as the realigned one, and places the tracked edges n = 1 to 10 at the FDIV edge after it plus n periods plus the phase step, less the delay of its own inverters, which it times on the edges before. The first edge out of the preset is not used as the base, because at ss it came 16.7 ps off the divider's steady train (see the design note on the first realigned edge). The run starts in lock. The nearest ACQ code leaves the DCO up to half an ACQ step off 7.5 GHz at TRK 8, which is three to four tracking units on the extracted DCO. The bench therefore solves the tracking fit for the code at which the DCO meets 7.5 GHz (trk_lock) and writes I on edge 5, while the logic holds, with the value that puts TRK at that code on the first update. Without it the stored codes' own frequency error adds to the phase step (see the note on starting the loop bench in lock).
 
-The phase step is three measured TDC steps, beyond the lock window of two steps. Its sign is chosen so that the kick heads for the rail further from trk_lock: with trk_lock at 8 or above FREF comes late and FDIV reads early, and below 8 FREF comes early. Where the wide gear's proportional kick at the written G would bring TRK from trk_lock within two units of that rail, the bench writes a smaller ALPHA_WIDE on edge 4 (alpha_wide). The kick is budgeted for four steps, because the TDC's offset as the top level drives it and the half step of the mid-rise word add to the phase step (see the note on the loop bench's step and the tracking rail). The words of the first two tracked edges are both taken before the first correction reaches the phase, so I grows once by RHO_WIDE times the word before the kick peaks, and the budget carries that term too. ALPHA_WIDE is then (room / (4 G) - RHO_WIDE) rounded down, with room the distance from trk_lock to two units short of the rail. The extracted DCO's tracking unit is less than half the schematic's (0.445 against 1.018 MHz at tt, model bench, extracted layout and schematic), so G roughly doubles, and the logic's own ALPHA_WIDE of 0.14 would bring TRK within two units of a rail wherever G is above 14.3. The settling run writes the same ALPHA_WIDE before it starts tracking. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 110 ns.
+The phase step is three measured TDC steps, beyond the lock window of two steps. Its sign is chosen so that the kick heads for the rail further from trk_lock: with trk_lock at 8 or above FREF comes late and FDIV reads early, and below 8 FREF comes early. Where the wide gear's proportional kick at the written G would bring TRK from trk_lock within two units of that rail, the bench writes a smaller ALPHA_WIDE on edge 4 (alpha_wide). The kick is budgeted for four steps, because the TDC's offset as the top level drives it and the half step of the mid-rise word add to the phase step (see the note on the loop bench's step and the tracking rail). The words of the first two tracked edges are both taken before the first correction reaches the phase, so I grows once by RHO_WIDE times the word before the kick peaks, and the budget carries that term too. ALPHA_WIDE is then (room / (4 G) - RHO_WIDE) rounded down, with room the distance from trk_lock to two units short of the rail. The extracted DCO's tracking unit is less than half the schematic's (0.445 against 1.018 MHz at tt, model bench, extracted layout and schematic), so G roughly doubles, and the logic's own ALPHA_WIDE of 0.14 would bring TRK within two units of a rail wherever G is above 14.3. The settling run writes the same ALPHA_WIDE before it starts tracking. The wide gear is written on edge 7, so TRK first moves on the word of edge 7 and is in force from edge 8. The run ends a quarter period after edge 16, at about 113 ns.
 
 A transistor run is locked (transistor_locked = 1) only when all of these hold:
 - codes_held: the PVT and ACQ pins show the stored codes from the operating point to the end;

@@ -75,7 +75,7 @@ These are runs of this tree made before the CI run; CI8 gave the same figures (R
 
 ## Open problems
 
-- At ss the code can settle after the trigger. In the loop bench's ss run of CI8 the code changed from 2 to 1 while the request fell, the release clock mux lost an edge, and the first FDIV edge came 578.9 ps from FREF, a half-rate period beyond the div30 bench's range (the note on the select switch at ss). Not mended.
+- A select flop of the retime block that has to flip with little setup still resolves later the nearer FREF comes to the phase at which the code turns, as any flop does. The third synchroniser stage gives the code a half-rate period more than the trigger: in scratch runs at ss the code reached the muxes at least 251 ps before the request fell within 0.04 ps of that phase, where attempt 16 gave 480 ps after it (the note on the select switch at ss). How the failure rate per realignment falls with that time was not measured.
 - At ss the residual's centre lies about 100 ps later than at tt. In scratch runs of attempt 14 at one phase the delay from a phase edge to fdiv grew from 327 ps at tt to 524 ps at ss, most of it between the counter clock and fj (82 and 180 ps, where the fi to fj half period is close to its limit), while the retime block's delay chain grew from 299 to 419 ps and its flops' setup time reached about 140 ps.
 - illegal_recovery_cycles is 47 at ss, one over the specification's 46. The bit-level copy gives 45 for the forced state.
 - div30 draws about 1.6 mA and the retime block about 0.3 mA at tt, against 1.19 mA and 0.17 mA for attempt 5. The four phase buffers, the delayed synchroniser clocks and the retime block's delay chains switch at 1.875 GHz.
