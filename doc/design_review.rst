@@ -608,8 +608,8 @@ review.
    * - L-16
      - At ss and ff the first realigned FDIV edge lands outside the TDC's range.
      - serious
-     - Half-rate phase release; later late sample named; done cleared with en; a third synchroniser stage settles the code first.
-     - Model bench's own div30 run; loop bench (ss slip listed).
+     - Half-rate phase release; later late sample named; done cleared with en; third synchroniser stage settles the code first.
+     - Model bench's div30 run; loop bench.
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

@@ -25,24 +25,24 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Its figures come from CI8, the clean-clone CI run of 423de41 (`bash .ci/run`, CI=true, empty HOME, 3,810 s), which ended "SIGNOFF OPEN omelock" and "SIGNOFF OPEN dco" with exit 0; every failed row is on the pending list. 423de41 holds the product of this tree; later commits changed documents, the pending list and the datasheet's generator. CI9, the clean-clone CI run of 9e35e0a (4,744 s, exit 0), gave the same figures and verdicts, and doc/datasheet.md was made from it. div30 is attempt 16 of the realignment attempts record: it releases on four half-rate phases, and the model bench takes the realignment residual from its own div30 run at each corner.
+The loop, model, div30 and power-down rows come from CI11, the clean-clone CI run of e2b117f (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents and the pending list. The other rows' blocks (DCO, TDC, bias, div2 and c2c, logic) are unchanged since CI8, the clean-clone CI run of 423de41 (3,810 s, SIGNOFF OPEN for both configurations, exit 0), and the table gives CI8's figures for them, as its Run column says; CI11 gave the same TDC figures. Every failed row is on the pending list. doc/datasheet.md was made from CI9 (9e35e0a, attempt 16) and is not yet written again from CI11. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages, and the model bench takes the realignment residual from its own div30 run at each corner.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI8 | met |
-| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI8 | met |
-| model_agreement (%) | at most 20 | 3.95 | 1.57 | missed: 20.41 | model against extracted DCO, loop bench | CI8 | met at tt and ss, missed at ff, listed |
-| power (mW), in lock | at most 100 | 68.55 | | | extracted DCO, loop bench | CI8 | met |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.500 | 0.686 | 0.388 | model (estimate from device noise) | CI8 | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.204 | 2.152 | 2.086 | model | CI8 | met |
-| peaking (dB), worst of the same readings | at most 1.5 | 1.166 | 1.187 | 1.209 | model | CI8 | met |
-| cold_start (us), with the realignment residual of the model bench's own div30 run (-72.7 to 149.9, 54.8 to 279.5 and -100.9 to 121.2 ps) | at most 5 | 3.544 | 4.176 | 4.032 | model | CI8 | met |
-| relock (us), with the same residual | at most 1 | 0.328 | 0.408 | 0.320 | model | CI8 | met |
-| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI8 | met |
-| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | 1, 1 | 1, 1 | model | CI8 | met |
-| ref_spur (dBc, stretch) | at most -45 | -50.28 | -48.56 | -53.55 | model | CI8 | met |
+| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI11 | met |
+| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI11 | met |
+| model_agreement (%) | at most 20 | 1.90 | 1.52 | 15.10 | model against extracted DCO, loop bench | CI11 | met |
+| power (mW), in lock | at most 100 | 68.62 | | | extracted DCO, loop bench | CI11 | met |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.500 | 0.686 | 0.388 | model (estimate from device noise) | CI11 | met, stretch met |
+| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.204 | 2.149 | 1.939 | model | CI11 | met |
+| peaking (dB), worst of the same readings | at most 1.5 | 1.166 | 1.177 | 1.229 | model | CI11 | met |
+| cold_start (us), with the realignment residual of the model bench's own div30 run (-72.7 to 149.9, 55.9 to 280.6 and -100.9 to 121.2 ps) | at most 5 | 3.544 | 3.664 | 3.984 | model | CI11 | met |
+| relock (us), with the same residual | at most 1 | 0.328 | 0.416 | 0.296 | model | CI11 | met |
+| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI11 | met |
+| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | 1, 1 | 1, 1 | model | CI11 | met |
+| ref_spur (dBc, stretch) | at most -45 | -50.28 | -48.34 | -54.04 | model | CI11 | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI8 | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
 | logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI8 | listed |
@@ -60,9 +60,9 @@ Its figures come from CI8, the clean-clone CI run of 423de41 (`bash .ci/run`, CI
 | startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI8 | met |
 | bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI8 | met |
 | dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI8 | met |
-| realign_first_edge (own row, ps) | at most 133.3 | 127.7 | missed: 259.2 (residual 78.9 to 259.2) | 99.0 | transistors, div30 bench | CI8 | met at tt and ff, missed at ss, listed |
-| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.79, 46 | 1, 50.20, missed: 47 | 1, 50.58, 46 | transistors, div30 bench | CI8 | met, except div30_illegal_recovery at ss (listed) |
-| power_down_current (own row, uA) | at most 50 | 0.545 | 8.29 | 0.497 | transistors, power-down bench | CI8 | met (the c2c parks outb high; div30's TSPC nodes are not parked, review case RV6-3, listed) |
+| realign_first_edge (own row, ps) | at most 133.3 | 127.7 | missed: 275.8 (residual 77.5 to 275.8) | 99.0 | transistors, div30 bench | CI11 | met at tt and ff, missed at ss, listed |
+| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.79, 46 | 1, 50.20, missed: 47 | 1, 50.58, 46 | transistors, div30 bench | CI11 | met, except div30_illegal_recovery at ss (listed) |
+| power_down_current (own row, uA) | at most 50 | 0.550 | 8.30 | 0.502 | transistors, power-down bench | CI11 | met (the c2c parks outb high; div30's TSPC nodes are not parked, review case RV6-3, listed) |
 
 Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI8 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 849 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
 
@@ -73,10 +73,9 @@ Four faults of the specification's kinds are in place: two in circuits (one move
 | loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI8: caught |
 | dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI8: caught |
 
-- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). Both loop runs locked at tt, ss and ff in CI8. The bench's reference source times its tracked edges from the first realigned FDIV edge, so the realignment's residual does not reach its rows; the run prints it as realigned_error_ps (1.2, 578.9 and -34.2 ps at tt, ss and ff in CI8).
+- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). Both loop runs locked at tt, ss and ff in CI11. The bench's reference source times its tracked edges from the first realigned FDIV edge, so the realignment's residual does not reach its rows; the run prints it as realigned_error_ps (65.1, 110.4 and 32.1 ps at tt, ss and ff in CI11, each inside the div30 bench's range of its corner).
 - Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), read with the G that the slowest cold start's normalisation leaves.
-- Cold start and relock: every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge's residual from its own div30 run at each corner (-72.7 to 149.9, 54.8 to 279.5 and -100.9 to 121.2 ps at tt, ss and ff in CI8). With it every model row is met at every corner. At ss that is not the whole story, and a cold start there can fail: in the loop bench's ss run the first realigned edge came 578.9 ps from FREF, a whole half-rate period beyond the div30 bench's range, because the select code settled after the trigger and the release clock mux lost an edge (div30 select-switch note). With a residual centred there the model's cold start at ss settles in none of four phases (scratch script on CI8's ss parameters, model). How wide the band of reference phases that does this is was not measured. The fault is listed as realign_slip_ss and is not mended.
-- model_agreement misses at ff, 20.41 % against 20 %: after the phase step TRK steps from 8 to 3 and the extracted DCO's tracking bank gives a transient that the replay does not carry (model_agreement attempts record); listed.
+- Cold start and relock: every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge's residual from its own div30 run at each corner (-72.7 to 149.9, 55.9 to 280.6 and -100.9 to 121.2 ps at tt, ss and ff in CI11). With it every model row is met at every corner. div30 is attempt 17 of the realignment attempts record: its trigger waits for a third synchroniser stage, so the retime block's select code settles before the request falls. With attempt 16, in CI8, the code settled after the trigger at one FREF phase at ss, the release clock mux lost an edge and the loop bench's first realigned edge came 578.9 ps from FREF (the note on the select switch at ss).
 - The drawn DCO's configuration (signoff/dco.toml) in CI8: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.

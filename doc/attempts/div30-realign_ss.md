@@ -22,7 +22,7 @@ Attempts 7 to 9 were run one realignment at a time, at the first phase of the sw
 | 14 | Attempt 13 with narrower delay stages in the retime block and on the synchroniser clocks (div30 bench with a sweep over two clock periods, six phases and four jumps) | tt 127.8 ps, ss 390.8 ps (79.6 to 390.8), ff 99.0 ps, every count 30, duty 50.2 to 50.8 %; at ss the centre sits about 130 ps late and one phase reads a late sample |
 | 15 | Attempt 14 with a select encoder that names the later of two neighbouring samples that both read first, and the c2c's outb parked high in power-down (commit c3a8c19, reverted) | tt 127.7 ps (-29.7 to 127.7), ss 259.2 ps (78.9 to 259.2), ff 99.0 ps (-78.7 to 99.0), every count 30; illegal-state recovery 46, 47 and 46 ; in the loop bench (CI run of c3a8c19, CI7) no realignment at tt and ss, so no tracked FREF edge (the note on the arm control at power-up) |
 | 16 | Attempt 15 with done's reset input on en, so that done is clear whenever en is low (the product, section Attempt 16 in the product) | div30 bench figures equal attempt 15's to the digits shown; loop bench locked at tt, ss and ff (runs before CI) |
-| 17 | Attempt 16 with a third synchroniser stage on each phase and one release flop fewer, so the select code has one more half-rate period to settle before the request falls; the div30 bench's first arm at 5.5 ns (the product, section Attempt 17 in the product) | loop bench at ss: realigned_error_ps 177.7 against 578.9 with attempt 16, locked; div30 bench figures in that section |
+| 17 | Attempt 16 with a third synchroniser stage on each phase and one release flop fewer, so the select code has one more half-rate period to settle before the request falls; the div30 bench's first arm at 5.5 ns (the product, section Attempt 17 in the product) | CI11: div30 bench tt 127.7 ps, ss 275.8 ps (77.5 to 275.8), ff 99.0 ps, every count 30, illegal-state recovery 46, 47 and 46; loop bench locked at every corner, realigned_error_ps 65.1, 110.4 and 32.1 |
 
 The rows stay unmet at ss. Attempts 1 to 6 showed that every static flop on ckc needs about 150 ps from clock to output and more than 100 ps of setup at ss, so a flop followed by one gate does not fit in 267 ps. Attempts 7 to 9 moved the release path into TSPC stages. They needed three rules, each learnt from a failure in these runs: a TSPC output drives gates only, the stages whose outputs leave the TSPC chain cannot dip, and the static parts take static signals. The committed design (attempt 9) meets realign_first_edge at tt and improves ff, in the bench run of 259f62b, but at ss its release still meets the flush stage at the clock edge and the flush is short.
 
@@ -76,9 +76,19 @@ The fault that attempt 16 left at ss (realign_slip_ss): the select code can chan
 
 Attempt 17 takes each FREF sample through three synchroniser flops instead of two and the request through two release flops instead of three. The count of half-rate periods from the phase edge that caught FREF to the flush is the same, so the first FDIV edge lands where it did, and the code has 533 ps more. In the same scratch runs on attempt 17 the time from the mux switching to the request falling stayed at least 251 ps within 0.04 ps of that phase. The bit-level copy of the counter and release flops has one flop fewer (eleven bits, tests/test_realign.py).
 
-With the longer trigger path the div30 bench's first arm at 4 ns came before the trigger had followed the preset FREF fall at 2 ns at tt and ff, so en was set on that fall and div30 realigned on the preset edge at 3 ns: the first runs of attempt 17 gave a first residual of 2460.6 ps at tt and 2923.7 ps at ff, and every later realignment in the same runs lay within -56.5 to 101.2 ps. The bench's first arm now rises at 5.5 ns (the div30 bench note). The loop bench's arm and FREF are unchanged.
+With the longer trigger path the div30 bench's first arm at 4 ns came before the trigger had followed the preset FREF fall at 2 ns at tt and ff, so en was set on that fall and div30 realigned on the preset edge at 3 ns: the first runs of attempt 17 gave a first residual of 2460.6 ps at tt and 2923.7 ps at ff, and every later realignment in the same runs lay within -56.5 to 101.2 ps. The bench's first arm now rises at 5.5 ns (the div30 bench note). The loop bench had the same race: its last short preset FREF pulse falls at 3.5 ns and its arming edge came at 4 ns. In its runs of attempt 17 at tt and ff (extracted DCO, before the change) tt realigned on the edge at 12 ns (realigned_error_ps 1.2) and locked, but at ff the request was cut short and no realigned FDIV edge reached the bench's window, so the bench stopped with no tracked FREF edge. Its arming edge now comes at 7 ns (doc/loop_bench.md).
 
-Loop bench at ss on the tree of attempt 17 (`signoff sim signoff/omelock.toml loop --corner ss`, extracted DCO, schematic blocks, a run before CI on a loaded machine): locked, realigned_error_ps 177.7 against 578.9 in CI8, with the realigning FREF edge at 12.21 ns and the first realigned FDIV edge at 20.39 ns; model_agreement 1.76 %, power 53.77 mW, transistor run 3,887 s of CPU.
+Loop bench at ss on the tree of attempt 17, with the arming edge at 4 ns (`signoff sim signoff/omelock.toml loop --corner ss`, extracted DCO, schematic blocks, a run before CI on a loaded machine): locked, realigned_error_ps 177.7 against 578.9 in CI8, with the realigning FREF edge at 12.21 ns and the first realigned FDIV edge at 20.39 ns; model_agreement 1.76 %, power 53.77 mW, transistor run 3,887 s of CPU.
+
+In the clean-clone CI run of e2b117f (CI11, attempt 17, the loop bench's arming edge at 7 ns):
+
+| Corner | div30 bench: first_edge_ps (min, max) | count_ok, duty_pct, illegal_recovery_cycles | loop bench: realigned_error_ps, locked | model: cold start, relock (us) |
+|---|---|---|---|---|
+| tt | 127.7 (-29.7, 127.7) | 1, 50.79, 46 | 65.1, 1 | 3.544, 0.328 |
+| ss | 275.8 (77.5, 275.8) | 1, 50.20, 47 | 110.4, 1 | 3.664, 0.416 |
+| ff | 99.0 (-78.7, 99.0) | 1, 50.58, 46 | 32.1, 1 | 3.984, 0.296 |
+
+Each loop bench's first realigned FDIV edge lies within its corner's div30 range, and the model rows are met at every corner with the residual of the model bench's own div30 run. realign_first_edge stays missed at ss and div30_illegal_recovery one cycle over there, as with attempt 16.
 
 ## Attempt 9 in the loop bench
 

@@ -12,3 +12,7 @@ In attempt 2 the run's edge came back from the step more slowly than the replay'
 ## With div30 attempt 16
 
 The loop bench on the tree of div30's realignment attempt 16 (`signoff sim signoff/omelock.toml loop --corner CORNER`, extracted DCO, runs before CI) gave 3.95 % at tt, 1.57 % at ss and 20.41 % at ff, against 3.23, 2.32 and 13.72 % in CI6 with attempt 5. This is not a new attempt at the row: the replay is unchanged. At ff the replay matched the first two tracked cycles to 0.01 ps. TRK then stepped from 8 to 3, the I clock's period dipped to 265.96 ps for one cycle against 266.69 ps before the step, and that FDIV period came out 7998.2 ps against 8002.4 ps for the next one. The pin error fell 4.9 ps below the replay's and returned to it over five cycles. The row is listed with this figure.
+
+## With div30 attempt 17
+
+In the clean-clone CI run of e2b117f (CI11), with div30's realignment attempt 17 and the loop bench's arming edge at 7 ns, the loop bench gave 1.90 % at tt, 1.52 % at ss and 15.10 % at ff (extracted DCO), so the row is met at every corner. Nothing was changed for this row: the arming edge moved the realigning FREF edge from 12 to 15 ns, and with it the phase of the DCO's tracking bank at the phase step. Whether the ff transient that gave 20.41 % in CI8 is gone or only smaller at this phase was not read.

@@ -34,13 +34,13 @@ Every run has a 5 ps step ceiling. On a scratch copy of the first run at tt (sch
 
 ## Results
 
-Schematic, `signoff sim signoff/omelock.toml div30 --corner CORNER`, the cell of attempt 16 of the realignment attempts record, in runs of this tree before the CI run (README holds the CI figures).
+Schematic, the div30 bench in the clean-clone CI run of e2b117f (CI11), the cell of attempt 17 of the realignment attempts record, on a machine loaded by the other benches.
 
 | Cell | Corner | first_edge_ps | min, max (ps) | jump_bracket_ps | count_ok | duty_pct | illegal_recovery_cycles | current_ua | retime_current_ua | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| attempt 16 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1638 | 305 | 813 s, 4 runs |
-| attempt 16 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 730 s, 4 runs |
-| attempt 16 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1774 | 333 | 835 s, 4 runs |
+| attempt 17 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1691 | 305 | 1737 s, 4 runs |
+| attempt 17 | ss | 275.8 | 77.5, 275.8 | 22.2 | 1 | 50.20 | 47 | 1535 | 277 | 1633 s, 4 runs |
+| attempt 17 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1834 | 333 | 1801 s, 4 runs |
 
 With attempt 14 one of the six first phases at ss gave 368.6 ps where its neighbours gave 185.9 and 142.6 ps, and the bound rested on it. A scratch run of that phase (one realignment, internal nodes written, the retime block with its select flops clocked about 100 ps late, which is the only difference from this cell) showed FREF 2 ps before the sampling edge of phase 0 and 139 ps before that of phase 1. Sample 1 resolved 302 ps after its edge and rose 32 ps after sample 2. In that run the code named sample 1 while the or of the synchronisers followed sample 2, and the residual was 635.6 ps. With attempt 14's encoder the select flops of samples 1 and 2 both read low for those sample times, so the code was 3 and named neither. Attempt 15's encoder names the later sample, 2, and the same phase gave 237.0 ps in this tree's run (the retime block note).
 

@@ -63,15 +63,15 @@ In power-down the c2c parks I low and Ib high (the c2c design note). ta and tc a
 
 ## Results
 
-Schematic, div30 testbench (`signoff sim signoff/omelock.toml div30 --corner CORNER`), the cell of this note. The note on the div30 bench describes the runs.
+Schematic, div30 testbench, the cell of this note. The note on the div30 bench describes the runs.
 
 | Cell | Corner | first_edge_ps | min, max (ps) | jump_bracket_ps | count_ok | duty_pct | illegal_recovery_cycles | current_ua | retime_current_ua | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| attempt 16 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1638 | 305 | 813 s, 4 runs |
-| attempt 16 | ss | 259.2 | 78.9, 259.2 | 22.2 | 1 | 50.20 | 47 | 1489 | 277 | 730 s, 4 runs |
-| attempt 16 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1774 | 333 | 835 s, 4 runs |
+| attempt 17 | tt | 127.7 | -29.7, 127.7 | 22.2 | 1 | 50.79 | 46 | 1691 | 305 | 1737 s, 4 runs |
+| attempt 17 | ss | 275.8 | 77.5, 275.8 | 22.2 | 1 | 50.20 | 47 | 1535 | 277 | 1633 s, 4 runs |
+| attempt 17 | ff | 99.0 | -78.7, 99.0 | 22.2 | 1 | 50.58 | 46 | 1834 | 333 | 1801 s, 4 runs |
 
-These are runs of this tree made before the CI run; CI8 gave the same figures (README). At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 78.9 and 259.2 ps.
+These come from the clean-clone CI run of e2b117f (CI11), on a machine loaded by the other benches, so the CPU figures are upper ones. At tt and ff the worst residual is within the specification's 133.3 ps, every period holds 30 cycles and fdiv is high for 50.8 and 50.6 % of it. At ss the count and the duty are met, and the residual lies between 77.5 and 275.8 ps.
 
 ## Open problems
 
