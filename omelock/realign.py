@@ -176,8 +176,8 @@ def schedule(offsets, tail):
     edge = 30e-12
     fref = [(1.0e-9, 1), (2.0e-9, 0), (3.0e-9, 1)]
     # arm rises 3.5 ns after the FREF fall at 2 ns, after the trigger has followed that fall through
-    # three synchroniser stages, and 1 ns before the FREF fall half a FREF period before the first
-    # realignment, so en is set on that fall, as it is in the loop.
+    # three synchroniser stages, and before it follows the FREF fall half a FREF period before the
+    # first realignment (about 2 ns after that fall), so en is set on that fall, as in the loop.
     arm = [(ARM_RISE, 1)]
     times = []
     for index, offset in enumerate(offsets):
