@@ -25,7 +25,7 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-The loop, model, div30 and power-down rows come from CI11, the clean-clone CI run of e2b117f (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents and the pending list. The other rows' blocks (DCO, TDC, bias, div2 and c2c, logic) are unchanged since CI8, the clean-clone CI run of 423de41 (3,810 s, SIGNOFF OPEN for both configurations, exit 0), and the table gives CI8's figures for them, as its Run column says; CI11 gave the same TDC figures. Every failed row is on the pending list. doc/datasheet.md was made from CI9 (9e35e0a, attempt 16) and is not yet written again from CI11. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages, and the model bench takes the realignment residual from its own div30 run at each corner.
+The loop, model, div30 and power-down rows come from CI11, the clean-clone CI run of e2b117f (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents and the pending list. The other rows' blocks (DCO, TDC, bias, div2 and c2c, logic) are unchanged since CI8, the clean-clone CI run of 423de41 (3,810 s, SIGNOFF OPEN for both configurations, exit 0), and the table gives CI8's figures for them, as its Run column says; CI11 gave the same TDC figures. Every failed row is on the pending list. doc/datasheet.md and its lock-transient plot were made by CI11's own `make datasheet`. CI11 took 8,207 s of wall and ended "SIGNOFF OPEN omelock" (spec 30 of 36, faults 3 of 3) and "SIGNOFF OPEN dco" with exit 0. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages, and the model bench takes the realignment residual from its own div30 run at each corner.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
