@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from omelock import loop_start, spice, waves
+from omelock import loop_start, runcache, spice, waves
 from omelock.model import blocks
 
 F_REF = 125e6
@@ -842,7 +842,7 @@ def transistor_sim(corner, preset, step_s, started=None):
     the search, the TDC transfer and the settling run beside it are not on the critical path.
     """
     def favour(process):
-        if not raise_priority(pid=process.pid):
+        if not spice.raise_priority(pid=process.pid):
             print("loop: the transistor run keeps its normal priority, which the system would not raise",
                   file=sys.stderr)
         if started:
@@ -976,7 +976,6 @@ def model_error_pct(measured_ps, modelled_ps, step_ps):
 TDC_ONES_EARLY = False  # the TDC gives more ones as FDIV comes later
 SETTLE_CYCLES = 104
 HELD_CYCLES = 16
-PRIORITY_STEP = 10  # nice steps; about nine times the CPU share of a run at the default priority
 LOCK_WINDOW_STEPS = 2
 
 
@@ -989,18 +988,6 @@ def loop_gain(unit_hz, tdc_step_s):
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-def raise_priority(step=PRIORITY_STEP, pid=0):
-    """Lower the nice value of a process (0: this thread, and so the runs it starts later) by step.
-
-    Returns False, and changes nothing, where the system refuses it.
-    """
-    try:
-        os.setpriority(os.PRIO_PROCESS, pid, os.getpriority(os.PRIO_PROCESS, pid) - step)
-    except PermissionError:
-        return False
-    return True
 
 
 def measured_start(pvt, acq, counts, table, figures):
@@ -1132,6 +1119,7 @@ def main():
                 failures.append(f"{name}: {error}")
     if not failures:
         figures["locked"] = int(figures["settle_locked"] == 1 and figures["transistor_locked"] == 1)
+    figures["runs_reused"] = runcache.reused()
     report(figures)
     if failures:
         raise LoopError("; ".join(failures))

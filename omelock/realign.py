@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from omelock import spice, waves
+from omelock import runcache, spice, waves
 
 F_REF = 125e6
 CYCLES = 30
@@ -329,7 +329,8 @@ class Bench:
         self.cpu = 0.0
         self.lock = threading.Lock()
 
-    def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
+    def simulate(self, name, sources, stop, vectors, extra=(), folder=None, favoured=False):
+        """Run the deck with sources and control; favoured runs get a larger share of the cores."""
         # The deck includes its schedule and control by name, so a run beside another needs a folder of its own.
         folder = self.folder if folder is None else Path(folder)
         (folder / "realign_schedule.spice").write_text(sources)
@@ -339,19 +340,26 @@ class Bench:
         (folder / "realign_control.spice").write_text("\n".join(control) + "\n")
         deck = folder / f"{name}.sp"
         deck.write_text(self.deck)
-        _, seconds = spice.run(deck, folder)
+        _, seconds = spice.run(deck, folder, outputs=[f"{name}.txt"], started=self.favour if favoured else None)
         with self.lock:
             self.runs += 1
             self.cpu += seconds
         return waves.read_wrdata(folder / f"{name}.txt")
+
+    def favour(self, process):
+        if not spice.raise_priority(pid=process.pid):
+            print("realign: a sweep run keeps its normal priority, which the system would not raise", file=sys.stderr)
 
     def run(self, offsets, tail=0.0):
         sources, realigns, stop = schedule(offsets, tail)
         self.sweeps += 1
         # At tt, ss and ff both gmin steppings fail on the sweep decks before source stepping finds the
         # operating point, so the sweep runs go straight to source stepping, which saves about 20 s a run.
+        # The sweep's runs come one after another, and both this bench and the model bench wait for
+        # them (they share the runs through omelock.runcache), so they run at raised priority, as the
+        # loop bench's transistor run does.
         data = self.simulate(f"realign_{self.sweeps}", sources, stop, "v(fdiv) v(ck_i) v(fref) i(vmdiv) i(vmret)",
-                             extra=[".options gminsteps=0"])
+                             extra=[".options gminsteps=0"], favoured=True)
         return data, realigns
 
     def run_illegal(self):
@@ -400,35 +408,6 @@ def bisect_jumps(offsets, values, measure, bisections):
         samples += values
         brackets = narrow(brackets, middles, values)
     return samples, brackets
-
-
-def window(bench, workers, bisections=1):
-    """Least and greatest residual over a continuous phase, for the model bench.
-
-    Each realignment runs in a deck and folder of its own, workers at a time, so the reading takes
-    a few single realignments of wall instead of the sweep's long runs in a row. It measures no
-    count, duty or current.
-    """
-    def residual(offset):
-        with bench.lock:
-            bench.sweeps += 1
-            name = f"phase_{bench.sweeps}"
-        folder = bench.folder / name
-        folder.mkdir(exist_ok=True)
-        spice.write_spiceinit(folder)
-        # Half a nanosecond past the latest first edge of the sweeps, so the edge is inside the run.
-        sources, realigns, stop = schedule([offset], 0.5e-9)
-        data = bench.simulate(name, sources, stop, "v(fdiv) v(ck_i) v(fref)", extra=[".options gminsteps=0"],
-                              folder=folder)
-        return residuals(data, bench.vdd / 2, realigns)[0]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        offsets = [index * SWEEP_PERIOD / START_PHASES for index in range(START_PHASES)]
-        samples, brackets = bisect_jumps(offsets, list(pool.map(residual, offsets)),
-                                         lambda middles: list(pool.map(residual, middles)), bisections)
-    least, greatest = extremes(samples, brackets)
-    return {"first_edge_min_ps": least * 1e12, "first_edge_max_ps": greatest * 1e12,
-            "jump_bracket_ps": max(high - low for low, _, high, _ in brackets) * 1e12, "runs": bench.runs}
 
 
 def sweep(bench):
@@ -486,6 +465,7 @@ def main():
         print(f"realign: {error}", file=sys.stderr)
         return 1
     figures["runs"] = bench.runs
+    figures["runs_reused"] = runcache.reused()
     figures["cpu_s"] = bench.cpu
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():

@@ -317,7 +317,7 @@ def run_dither(header, netlist, vdd, folder):
         spice.write_spiceinit(folder, ["set norefvalue"])
     path = folder / "tdc_dither.sp"
     path.write_text(dither_deck(Path(header).resolve(), Path(netlist).resolve(), float(vdd)))
-    _, seconds = spice.run(path, folder)
+    _, seconds = spice.run(path, folder, outputs=[DITHER_WAVES])
     return dither_delays(read_wrdata(folder / DITHER_WAVES), float(vdd)), seconds
 
 
@@ -578,7 +578,7 @@ def run_transfer(header, netlist, vdd, folder, sweep=None):
         spice.write_spiceinit(folder, ["set norefvalue"])
     path = folder / "tdc_transfer.sp"
     path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), float(vdd), sweep))
-    _, seconds = spice.run(path, folder)
+    _, seconds = spice.run(path, folder, outputs=[TRANSFER_WAVES])
     phases, words = read_words(read_wrdata(folder / TRANSFER_WAVES), float(vdd), sweep)
     return phases, words, seconds
 

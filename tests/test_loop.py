@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from omelock import loop
+from omelock import loop, spice
 
 
 def linear_dco(pvt, acq, trk):
@@ -533,8 +533,8 @@ def test_logic_brings_out_the_dither_bits_in_the_cosim_port_order(tmp_path):
 def test_raise_priority_lowers_nice_of_a_child():
     import subprocess
     import sys
-    code = ("import os; from omelock import loop; before = os.getpriority(os.PRIO_PROCESS, 0); "
-            "raised = loop.raise_priority(3); after = os.getpriority(os.PRIO_PROCESS, 0); "
+    code = ("import os; from omelock import spice; before = os.getpriority(os.PRIO_PROCESS, 0); "
+            "raised = spice.raise_priority(3); after = os.getpriority(os.PRIO_PROCESS, 0); "
             "print(int(raised), before - after)")
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
     raised, drop = map(int, out.stdout.split())
@@ -549,7 +549,7 @@ def test_raise_priority_reaches_another_process():
     child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
     try:
         before = os.getpriority(os.PRIO_PROCESS, child.pid)
-        raised = loop.raise_priority(2, pid=child.pid)
+        raised = spice.raise_priority(2, pid=child.pid)
         assert before - os.getpriority(os.PRIO_PROCESS, child.pid) == (2 if raised else 0)
         assert os.getpriority(os.PRIO_PROCESS, 0) == own
     finally:

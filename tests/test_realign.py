@@ -337,10 +337,12 @@ def test_worst_of_nothing_fails():
 # RUN CONTROL
 
 def test_runs_keep_only_their_written_vectors_and_the_sweep_skips_gmin_stepping(tmp_path, monkeypatch):
-    controls = {}
+    controls, named, favoured = {}, {}, {}
 
-    def run(deck, folder):
+    def run(deck, folder, outputs=(), started=None):
         controls[deck.stem] = (folder / "realign_control.spice").read_text().splitlines()
+        named[deck.stem] = list(outputs)
+        favoured[deck.stem] = started is not None
         return "", 1.5
 
     monkeypatch.setattr(realign.spice, "run", run)
@@ -358,6 +360,9 @@ def test_runs_keep_only_their_written_vectors_and_the_sweep_skips_gmin_stepping(
     assert ".options gminsteps=0" in controls["realign_1"]
     assert not any("gminsteps" in line for line in controls["illegal"])
     assert bench.runs == 2 and bench.cpu == pytest.approx(3.0)
+    # Every run names the file it writes, so it can be shared; only the sweep runs are favoured.
+    assert named == {"realign_1": ["realign_1.txt"], "illegal": ["illegal.txt"]}
+    assert favoured == {"realign_1": True, "illegal": False}
 
 
 def test_main_needs_its_environment(monkeypatch):
@@ -428,63 +433,3 @@ def test_an_inverter_is_found_and_a_nand_is_not():
     assert realign.inverters(GATES) == {"yn": "a"}
 
 
-class WindowBench:
-    """The parts of the div30 bench that realign.window uses; simulate is the test's own."""
-    vdd = VDD
-    runs = 0
-    sweeps = 0
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.lock = realign.threading.Lock()
-
-
-@pytest.mark.parametrize("centre", [25e-12, -25e-12])
-def test_window_of_single_realignments_bounds_a_known_sawtooth(centre, tmp_path, monkeypatch):
-    scheduled = []
-    original = realign.schedule
-
-    def schedule(offsets, tail):
-        sources, realigns, stop = original(offsets, tail)
-        scheduled.append((realigns, [sawtooth(offset, centre=centre) for offset in offsets]))
-        return sources, realigns, stop
-
-    class Fake(WindowBench):
-        def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
-            self.runs += 1
-            assert folder is not None and folder.parent == tmp_path
-            return waveforms(*scheduled[-1])
-
-    monkeypatch.setattr(realign, "schedule", schedule)
-    monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
-    bench = Fake(tmp_path)
-    figures = realign.window(bench, workers=1, bisections=1)
-    bracket = figures["jump_bracket_ps"]
-    assert bracket < PERIOD / realign.START_PHASES / 2 * 1e12 + 1
-    assert figures["first_edge_max_ps"] == pytest.approx((TV / 4 + centre) * 1e12, abs=bracket + 0.5)
-    assert figures["first_edge_min_ps"] == pytest.approx((centre - TV / 4) * 1e12, abs=bracket + 0.5)
-    assert figures["first_edge_max_ps"] >= (TV / 4 + centre) * 1e12 - 0.5
-    assert figures["first_edge_min_ps"] <= (centre - TV / 4) * 1e12 + 0.5
-    assert bench.runs == realign.START_PHASES + 4
-    assert all(len(realigns) == 1 for realigns, _ in scheduled)
-
-
-def test_window_without_a_realigned_edge_fails(tmp_path, monkeypatch):
-    class Fake(WindowBench):
-        def simulate(self, name, sources, stop, vectors, extra=(), folder=None):
-            data = waveforms(self.realigns, [0.0])
-            data["v(fdiv)"] = np.zeros(data["time"].shape)
-            return data
-
-    original = realign.schedule
-    bench = Fake(tmp_path)
-
-    def schedule(offsets, tail):
-        sources, realigns, stop = original(offsets, tail)
-        bench.realigns = realigns
-        return sources, realigns, stop
-
-    monkeypatch.setattr(realign, "schedule", schedule)
-    monkeypatch.setattr(realign.spice, "write_spiceinit", lambda folder: None)
-    with pytest.raises(waves.WaveError):
-        realign.window(bench, workers=1)

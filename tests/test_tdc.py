@@ -282,7 +282,7 @@ def test_transfer_reads_its_run(tmp_path, monkeypatch):
     (tmp_path / ".spiceinit").write_text("")
     write(tmp_path / tdc.TRANSFER_WAVES, run_wave(tdc.plan(), uniform(8.0, 2.0)))
     write(tmp_path / tdc.DITHER_WAVES, dither_wave(SUBSTEPS))
-    monkeypatch.setattr(spice, "run", lambda deck, folder: ("", 12.5))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, outputs=(): ("", 12.5))
     result = tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)
     assert result["step_s"] == pytest.approx(8e-12, rel=0.02)
     assert result["cpu_s"] == 25.0
@@ -389,20 +389,22 @@ def test_transfer_runs_its_two_decks_side_by_side(tmp_path, monkeypatch):
     both = threading.Barrier(2, timeout=10)
     seen = []
 
-    def run(deck, folder):
-        seen.append((Path(deck).name, (Path(folder) / ".spiceinit").read_text()))
+    def run(deck, folder, outputs=()):
+        seen.append((Path(deck).name, (Path(folder) / ".spiceinit").read_text(), list(outputs)))
         both.wait()
         return "", 1.0
 
     monkeypatch.setattr(spice, "run", run)
     result = tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)
-    assert sorted(name for name, _ in seen) == ["tdc_dither.sp", "tdc_transfer.sp"]
-    assert all("set norefvalue" in text for _, text in seen)
+    assert sorted(name for name, _, _ in seen) == ["tdc_dither.sp", "tdc_transfer.sp"]
+    assert all("set norefvalue" in text for _, text, _ in seen)
+    # Each run names the file it writes, so the loop and model benches can share it (omelock.runcache).
+    assert sorted(name for _, _, names in seen for name in names) == ["tdc_dither.txt", "tdc_transfer.txt"]
     assert result["cpu_s"] == 2.0
 
 
 def test_transfer_with_a_missing_netlist_starts_no_run(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* empty\n")
-    monkeypatch.setattr(spice, "run", lambda deck, folder: pytest.fail("a run started"))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, outputs=(): pytest.fail("a run started"))
     with pytest.raises(WaveError):
         tdc.transfer(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, tmp_path)

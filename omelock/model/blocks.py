@@ -180,7 +180,7 @@ def window_frequency(time, value, window=WINDOW):
 def run_deck(corner, name, text):
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
-    _, seconds = spice.run(deck, corner.folder)
+    _, seconds = spice.run(deck, corner.folder, outputs=[f"{name}.txt"])
     return waves.read_wrdata(corner.folder / f"{name}.txt"), seconds
 
 
@@ -363,7 +363,7 @@ def switching_noise(corner):
     name = "switching"
     deck = corner.folder / f"{name}.sp"
     deck.write_text(switching_noise_deck(corner, name))
-    _, seconds = spice.run(deck, corner.folder)
+    _, seconds = spice.run(deck, corner.folder, outputs=[f"{name}_div2.txt", f"{name}_c2c.txt"])
     found = {}
     for block in ("div2", "c2c"):
         data = waves.read_wrdata(corner.folder / f"{name}_{block}.txt")

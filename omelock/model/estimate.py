@@ -6,13 +6,12 @@ import numpy as np
 
 from omelock import dco as dco_bench
 from omelock import loopfilter as logic
-from omelock import plant, realign, sequence, spice, tdc, waves
+from omelock import plant, realign, runcache, sequence, spice, tdc, waves
 from omelock.model import blocks, drift, fit, lock, margin, noise, response, spur
 
 PARAMETER_FILE = "model_params.json"
 NOISE_PHASES = 8
 START_PHASES = 4
-REALIGN_WORKERS = 4
 KICK_GUARD = 5e-12
 
 
@@ -29,13 +28,18 @@ def tdc_transfer(corner):
 
 
 def realignment(corner):
-    """The div30 bench's residual sweep at this corner, or the reason it gave no residual."""
+    """The div30 bench's residual sweep at this corner, or the reason it gave no residual.
+
+    Its runs are the div30 bench's own at the same corner: whichever bench asks first makes them,
+    and the other, and the faults check's rerun of this bench, take them from the store of runs
+    (omelock.runcache).
+    """
     folder = corner.folder / "realign"
     folder.mkdir(exist_ok=True)
     spice.write_spiceinit(folder)
     bench = realign.Bench(folder, corner.header, corner.netlist, corner.vdd)
     try:
-        return realign.window(bench, REALIGN_WORKERS), None
+        return realign.sweep(bench), None
     except waves.WaveError as error:
         return None, str(error)
 
@@ -57,7 +61,7 @@ def block_runs(corner):
     runs = {}
     mid = (blocks.PVT_MID, blocks.ACQ_MID, blocks.TRK_MID)
     # Four at a time, because the faults check repeats this bench after the spec check on a machine
-    # that is otherwise nearly idle. The realignment reading runs its own single realignments beside them.
+    # that is otherwise nearly idle. The realignment sweep, three runs in a row, takes a fifth worker.
     with ThreadPoolExecutor(max_workers=5) as pool:
         realigned = pool.submit(realignment, corner)
         transfer = pool.submit(tdc_transfer, corner)
@@ -446,6 +450,7 @@ def figures(params, runs, operating, report=None):
     result.update(ref_spur_dbc=level, ref_spur_offset_mhz=frequency / 1e6)
 
     result["model_cpu_s"] = runs["cpu_runs_s"] + cpu_seconds() - started
+    result["model_runs_reused"] = runcache.reused()
     report({name: value for name, value in result.items() if name not in printed})
     return result
 

@@ -110,7 +110,7 @@ The tests alone (measurement code, the model, the bit-true logic against the RTL
 make test
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/omelock.toml BENCH --corner tt`. Other targets:
+While designing, one bench runs at one corner with `signoff sim signoff/omelock.toml BENCH --corner tt`. With `OMELOCK_RUN_CACHE=DIR` set, the benches share their block runs through a store of runs in DIR (omelock/runcache.py): a run whose deck, included project files, instantiated subcircuits, .spiceinit and output names are all unchanged is copied from the store instead of made again. `.ci/run` empties build/run-cache and uses it, so the model and div30 benches make the div30 sweep once a corner, the loop and model benches the TDC transfer, and the faults check's rerun of the model bench makes only the TDC runs that its patch changes. Each bench that uses the store prints how many runs it reused (runs_reused, model_runs_reused), and a reused run counts no CPU in its bench's figures. Other targets:
 
 | Target | What it runs |
 |---|---|

@@ -39,7 +39,7 @@ All runs are plain ngspice decks, most of them written by omelock/model/blocks.p
 | coil | .noise of the coil with both ends held | tank loss noise |
 | switching | .noise of div2 and a c2c with the tank held at its crossing | buffer edge jitter |
 | tdc transfer | omelock.tdc.transfer | thresholds, step, offset |
-| realign | omelock.realign.sweep, the div30 bench's residual sweep (div30, retime, c2c, div2 and bias), three runs in a row on a fifth worker | realignment residual |
+| realign | omelock.realign.sweep, the div30 bench's residual sweep (div30, retime, c2c, div2 and bias), three runs in a row on a fifth worker at raised priority; in CI the div30 bench and this bench share these runs through the store of runs (omelock.runcache), so the residual is the div30 bench's own at the corner | realignment residual |
 
 The noise runs use the default sparse solver, since KLU breaks .noise.
 

@@ -54,7 +54,7 @@ Attempt 14 gave a residual that the model's cold start and relock recover from a
 - Power-down. The phase ring had no state with both clocks low. Three changes inside div30 were tried and each broke ss (the note on the phase ring in power-down): a local clock complement for every stage (575 to 709 ps, duty 44.7 %), the same for one pair of stages (no FDIV edge in the sweep, or no legal period in the illegal-state run), and a nand and a nor with pd in front of the ring (1 to 2.8 ns). The c2c now parks outb high instead, as in attempt 1 of the power-down record, so div30 sees I low and Ib high, and the ring is unchanged. The power-down bench gave 0.546, 8.29 and 0.498 uA at tt, ss and ff against 103.2, 112.9 and 151.0 with attempt 5.
 - The operating point. The benches and the loop deck set ta low and tc high with .ic, as in attempt 14.
 
-The fourth, CPU, stands: the div30 bench took 730 to 835 s of CPU a corner in the runs below, and the model bench reads the residual from ten single realignments, four at a time (realign.window).
+The fourth, CPU, stands: the div30 bench took 730 to 835 s of CPU a corner in the runs below, and the model bench reads the residual from ten single realignments, four at a time (realign.window). (Since CI11 the model bench takes the div30 bench's own sweep again, shared through the store of runs; CI wall time note.)
 
 Attempt 15 met the div30 bench and the model bench's rows at every corner, but in the clean-clone CI run of its commit (c3a8c19, CI7) the loop bench gave no tracked FREF edge at tt and ss: FDIV kept running freely and never realigned. done had come out of the operating point high, and the loop bench's short FREF pulses before arm gave trig no clean rising edge to clear it, so the request never rose (the note on the arm control at power-up). Attempt 16 holds done clear while en is low. It changes no timing path of the release.
 

@@ -9,3 +9,18 @@ The clean-clone CI run of 9b13455 (CI4) took 2,834 s on this idle 8-core machine
 - The unit tests run beside the sign-off. The tests write only under build/cocotb, build/cosim (rebuilt only when stale, and `make cosim` runs first), one cocotb result file in tests/logic that no bench reads, and their own temporary folders, and `.ci/run` waits for them and fails on their verdict.
 - The loop bench's transistor run has ten nice steps instead of five. Three such runs take three of the eight cores, and the other benches share the other five as before.
 - The tdc bench and the model bench's TDC run start the transfer and dither decks side by side (omelock.tdc.run_both). The decks are the same files. A check run at tt (`signoff sim signoff/omelock.toml tdc --corner tt`) printed every figure as CI4 did, in 168 s of wall on an idle machine. tests/test_tdc.py holds both runs at a barrier, so a sequential call fails it.
+
+## Cause, CI11
+
+The clean-clone CI run of e2b117f (CI11) took 8,207 s on this 8-core machine, and the CI run of the same commit did not finish within CI's 120 minutes: its spec check alone took 6,624 s. In CI11 the load stood near 20 on 8 cores for most of the run. The timestamps of its run folders show three things:
+
+- At the start, signoff's nine jobs ran three loop benches (each its transistor run, three tracking runs and the TDC transfer and dither), three model benches (each up to five block runs and four single realignments at once), the flow, the logic bench and a div2 sample: near fifty ngspice, Icarus and OpenROAD processes on eight cores. Every bench's CPU a corner came out 1.9 to 2.6 times CI8's for the same work (loop transistor runs 4,359 to 4,726 s against 1,751 to 1,918 s, 42,521 time points at tt in both), so the share of a core that a process gets falls well below its share of the time.
+- The model bench read its realignment residual from ten single realignments of the div30 deck, each 17.5 ns long (106 s of CPU at tt on the idle machine in a rerun of CI11's deck), and the div30 bench swept the same residual in its own three runs. Its tt run spent 2,600 of its 3,181 s of wall in these realignments.
+- The faults check reran the model bench at every corner on a copy with a patched TDC, and so reran all its block runs, though only the TDC's deck reads the patched line: 1,322 to 1,378 s of wall after the spec check.
+
+## Fix, CI12
+
+- Block runs are shared through a store of runs (omelock.runcache), which .ci/run empties and names in OMELOCK_RUN_CACHE. A run is keyed by what ngspice reads: the deck with the project files it includes written in place, only the subcircuits it instantiates, kit files by path, the folder's .spiceinit with the project root taken out, and the output files' names. A run found in the store is copied into the run folder and costs no CPU; two benches asking for the same run at once make it once. The faults check's rerun of the model bench then makes only the TDC runs that its patch changes, and the loop and model benches share the TDC transfer and dither at each corner.
+- The model bench takes its residual from the div30 bench's own sweep (omelock.realign.sweep), as it did before attempt 15, instead of ten single realignments. Whichever of the two benches asks first makes the three runs; the other takes them from the store. The sweep's runs are in a row, so they get the loop transistor run's ten nice steps.
+- Checked offline on CI11's run folders: the keys of the model bench's DCO, settling, kick, noise and switching decks at tt are the same in the spec check and in the faults check's patched copy, and its TDC decks' keys differ; the keys of the loop's and the model's TDC decks at tt are the same. CI11's ten single realignments, matched by their schedules, also gave the same keys in both; they were named by the order in which their workers started, which differs between runs, so the store could not have matched them by name.
+- The model rows with the div30 sweep's residual, replayed in the model from CI11's fitted parameters with only the residual window changed (CI11's div30 bench: -29.7 to 127.7, 77.5 to 275.8 and -78.7 to 99.0 ps): cold start 3.544, 4.080 and 3.496 us, relock 0.272, 0.264 and 0.264 us at tt, ss and ff (CI11: 3.544, 3.664, 3.984 and 0.328, 0.416, 0.296); bandwidth 2.247, 2.136 and 1.926 MHz and peaking 1.164, 1.190 and 1.211 dB, from the G of each replayed cold start (CI11: 2.204, 2.149, 1.939 MHz and 1.166, 1.177, 1.229 dB). Scratch scripts, model only.
