@@ -609,7 +609,7 @@ review.
      - At ss and ff the first realigned FDIV edge lands outside the TDC's range.
      - serious
      - Half-rate phase release; later late sample named; done cleared with en; third synchroniser stage settles the code first.
-     - Model bench's div30 run; loop bench.
+     - Model bench on the div30 bench's sweep; loop bench.
 
 Review of the calibrated loop, the drawn DCO and the flow
 ---------------------------------------------------------

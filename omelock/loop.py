@@ -1,6 +1,5 @@
 """Closed-loop bench: a behavioural settling run and a ten-cycle run on transistors."""
 
-import os
 import resource
 import sys
 import time

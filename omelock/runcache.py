@@ -3,11 +3,12 @@
 Several benches make the same block run at a corner (the loop bench and the model bench both run the
 TDC transfer), and the faults check reruns the model bench on a patched copy of the project in which
 most block runs read no patched line. A run is keyed by what ngspice reads: the deck with every
-project file it includes written in place and whole-line comments left out, of the subcircuits defined in them only those that the
-deck instantiates (directly or through other subcircuits), kit files by path, the folder's
-.spiceinit with the project root taken out, and the names of the output files. A run whose key is
-stored gets its log and output files copied into its folder and costs no CPU; one that fails is not
-stored. Two processes asking for the same key run it once: the second waits for the first.
+project file it includes written in place and whole-line comments left out, of the subcircuits
+defined there only those that the deck instantiates (directly or through other subcircuits), kit
+files by path, the folder's .spiceinit with the project root taken out, and the names of the output
+files. A run whose key is stored gets its log and output files copied into its folder and costs no
+CPU; one that fails is not stored. Two processes asking for the same key run it once: the second
+waits for the first.
 
 The store is the folder named by OMELOCK_RUN_CACHE; where that is unset, every run is made.
 """

@@ -25,58 +25,58 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-The loop, model, div30 and power-down rows come from CI11, the clean-clone CI run of e2b117f (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents and the pending list. The other rows' blocks (DCO, TDC, bias, div2 and c2c, logic) are unchanged since CI8, the clean-clone CI run of 423de41 (3,810 s, SIGNOFF OPEN for both configurations, exit 0), and the table gives CI8's figures for them, as its Run column says; CI11 gave the same TDC figures. Every failed row is on the pending list. doc/datasheet.md and its lock-transient plot were made by CI11's own `make datasheet`. CI11 took 8,207 s of wall and ended "SIGNOFF OPEN omelock" (spec 30 of 36, faults 3 of 3) and "SIGNOFF OPEN dco" with exit 0. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages, and the model bench takes the realignment residual from its own div30 run at each corner.
+Every row comes from CI12, the clean-clone CI run of 4e89041 (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents, the pending list and one unused import. CI12 took 4,883 s of wall and ended "SIGNOFF OPEN omelock" (spec 30 of 36, faults 3 of 3) and "SIGNOFF OPEN dco" (faults 1 of 1) with exit 0. Every failed row is on the pending list. doc/datasheet.md was made by CI12's own `make datasheet`. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages. The model bench takes the realignment residual from the div30 bench's own sweep at each corner, shared through the store of runs (CI wall time note); against CI11, whose model bench read it from ten single realignments, only the model rows moved.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
 | Row | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI11 | met |
-| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI11 | met |
-| model_agreement (%) | at most 20 | 1.90 | 1.52 | 15.10 | model against extracted DCO, loop bench | CI11 | met |
-| power (mW), in lock | at most 100 | 68.62 | | | extracted DCO, loop bench | CI11 | met |
-| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.500 | 0.686 | 0.388 | model (estimate from device noise) | CI11 | met, stretch met |
-| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.204 | 2.149 | 1.939 | model | CI11 | met |
-| peaking (dB), worst of the same readings | at most 1.5 | 1.166 | 1.177 | 1.229 | model | CI11 | met |
-| cold_start (us), with the realignment residual of the model bench's own div30 run (-72.7 to 149.9, 55.9 to 280.6 and -100.9 to 121.2 ps) | at most 5 | 3.544 | 3.664 | 3.984 | model | CI11 | met |
-| relock (us), with the same residual | at most 1 | 0.328 | 0.416 | 0.296 | model | CI11 | met |
-| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI11 | met |
-| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | 1, 1 | 1, 1 | model | CI11 | met |
-| ref_spur (dBc, stretch) | at most -45 | -50.28 | -48.34 | -54.04 | model | CI11 | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI8 | met |
+| lock_tt (closed loop on transistors) | 1 | 1 | | | extracted DCO, loop bench | CI12 | met |
+| lock_corners | 1 | 1 | 1 | 1 | extracted DCO, loop bench | CI12 | met |
+| model_agreement (%) | at most 20 | 1.90 | 1.52 | 15.10 | model against extracted DCO, loop bench | CI12 | met |
+| power (mW), in lock | at most 100 | 68.62 | | | extracted DCO, loop bench | CI12 | met |
+| jitter (ps rms, 10 kHz to 62.5 MHz) | at most 1.5 (stretch 1.2) | 0.500 | 0.686 | 0.388 | model (estimate from device noise) | CI12 | met, stretch met |
+| bandwidth (MHz), quantised loop in lock with the dither after gain normalisation, worst of 16 broadband readings | 1.5 to 2.5 | 2.231 | 2.145 | 2.104 | model | CI12 | met |
+| peaking (dB), worst of the same readings | at most 1.5 | 1.170 | 1.177 | 1.166 | model | CI12 | met |
+| cold_start (us), with the realignment residual of the div30 bench's sweep at the corner (-29.7 to 127.7, 77.5 to 275.8 and -78.7 to 99.0 ps) | at most 5 | 3.528 | 4.080 | 4.000 | model | CI12 | met |
+| relock (us), with the same residual | at most 1 | 0.272 | 0.264 | 0.296 | model | CI12 | met |
+| drift_in_lock (own row, lock held) | 1 | 1 | 1 | 1 | model | CI12 | met |
+| realigned_cold_start, realigned_relock (own rows, settled with the measured residual) | 1 | 1, 1 | 1, 1 | 1, 1 | model | CI12 | met |
+| ref_spur (dBc, stretch) | at most -45 | -50.02 | -48.44 | -54.18 | model | CI12 | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus around the model | CI12 | met |
 | logic_setup_slack (ns) | at least 0 | not measured in CI (flow time-out); -19.12 at slow in a synthesis-only timing of the present RTL | | | OpenROAD flow, worse of slow and fast | RTL area note | missed, listed |
-| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI8 | listed |
-| iq_spacing (deg) | 87 to 93 | missed: 79.29 to 98.89 | missed: 47.14 to 128.3 (29 samples) | missed: 80.75 to 97.49 | transistors, div2 bench | CI8 (mean +- 3 sigma from the samples' post logs: ss sample 28 printed no figure, so signoff gives the row no statistic) | missed, listed |
-| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI8 | met |
-| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI8 | met (dco_high_drawn listed until div2 and bias are drawn) |
-| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI8 | met |
-| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI8 | met |
-| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI8 | met |
-| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI8 | met |
-| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI8 | met |
-| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI8 | met |
-| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI8 | met |
-| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI8 | met |
-| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI8 | met |
-| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI8 | met |
-| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI8 | met |
-| realign_first_edge (own row, ps) | at most 133.3 | 127.7 | missed: 275.8 (residual 77.5 to 275.8) | 99.0 | transistors, div30 bench | CI11 | met at tt and ff, missed at ss, listed |
-| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.79, 46 | 1, 50.20, missed: 47 | 1, 50.58, 46 | transistors, div30 bench | CI11 | met, except div30_illegal_recovery at ss (listed) |
-| power_down_current (own row, uA) | at most 50 | 0.550 | 8.30 | 0.502 | transistors, power-down bench | CI11 | met (the c2c parks outb high; div30's TSPC nodes are not parked, review case RV6-3, listed) |
+| logic_hold_slack (ns), logic_violations | at least 0, 0 | not measured on a routed block (flow time-out in CI; 0.080 ns hold and no violation after global routing in the CI run of b867530, on the former RTL) | | | OpenROAD flow | CI12 | listed |
+| iq_spacing (deg) | 87 to 93 | missed: 79.29 to 98.89 | missed: 47.14 to 128.3 (29 samples) | missed: 80.75 to 97.49 | transistors, div2 bench | CI12 (mean +- 3 sigma from the samples' post logs: ss sample 28 printed no figure, so signoff gives the row no statistic) | missed, listed |
+| dco_low (GHz) | at most 7.32 | 7.098 | 6.979 | 7.200 | extracted DCO | CI12 | met |
+| dco_high (GHz) | at least 7.68 | 8.442 | 8.434 | 8.426 | extracted DCO | CI12 | met (dco_high_drawn listed until div2 and bias are drawn) |
+| acq_overlap | at least 1.2 | 1.498 | 1.419 | 1.531 | extracted DCO | CI12 | met |
+| track_overlap | at least 1.2 | 2.562 | 1.927 | 2.789 | extracted DCO | CI12 | met |
+| acq_transition (own row, tracking units) | at most 10 | 6.25 | 8.31 | 5.74 | extracted DCO | CI12 | met |
+| tdc_step (ps) | at most 12 | 7.111 | 9.846 | 5.565 | transistors, TDC bench | CI12 | met |
+| tdc_dither_span (own row, steps) | 0.85 to 1.05 | 1.01 | 0.947 | 1.01 | transistors, TDC bench | CI12 | met |
+| tdc_far_sign (own row) | 1 | 1 | 1 | 1 | transistors | CI12 | met |
+| dco_settle (own row, tracking units) | at most 1 | 0.120 | 0.767 | 0.082 | extracted DCO | CI12 | met |
+| dco_vgs (own row, V) | at most 1.65 | 1.519 | 1.463 | 1.584 | extracted DCO | CI12 | met |
+| startup_margin (own row) | at least 3 | 3.617 | 3.074 | 4.124 | extracted DCO | CI12 | met |
+| bias_phase_margin (own row, deg) | at least 45 | 76.3 | 85.1 | 66.3 | transistors, bias bench | CI12 | met |
+| dco_vgs_hot (own row, V, ff at 125 C) | at most 1.65 | | | 1.595 | extracted DCO | CI12 | met |
+| realign_first_edge (own row, ps) | at most 133.3 | 127.7 | missed: 275.8 (residual 77.5 to 275.8) | 99.0 | transistors, div30 bench | CI12 | met at tt and ff, missed at ss, listed |
+| realign_count, realign_duty (%), div30_illegal_recovery (own rows) | 1, 45 to 55, at most 46 | 1, 50.79, 46 | 1, 50.20, missed: 47 | 1, 50.58, 46 | transistors, div30 bench | CI12 | met, except div30_illegal_recovery at ss (listed) |
+| power_down_current (own row, uA) | at most 50 | 0.550 | 8.30 | 0.502 | transistors, power-down bench | CI12 | met (the c2c parks outb high; div30's TSPC nodes are not parked, review case RV6-3, listed) |
 
-Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI8 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 849 s) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1").
+Four faults of the specification's kinds are in place: two in circuits (one moves a model row), one in the logic and one in the layout. In CI12 the faults check caught all three of signoff/omelock.toml ("PASS faults 3 of 3", 463 s; the rerun of the model bench made only the TDC runs that its patch changes and took every other run from the store of runs) and the missing contact of signoff/dco.toml ("PASS faults 1 of 1", 103 s).
 
 | Fault | Deliberate slip | Row it must fail | Last run on a patched copy |
 |---|---|---|---|
-| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI8: caught |
-| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI8: caught |
-| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI8: caught |
-| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI8: caught |
+| tdc_fast_line | the TDC's fast-line cell sized like the slow one | tdc_step | faults check of CI12: caught |
+| tdc_delay_length | every device of the slow-line cell at twice its length | jitter (model) | faults check of CI12: caught |
+| loop_filter_sign | the loop filter's integral path subtracts rho e in tracking (rewritten for the restructured filter) | logic_bench | faults check of CI12: caught |
+| dco_missing_contact | one Via2 missing on a PVT4 switch gate | LVS of signoff/dco.toml | signoff run of signoff/dco.toml in CI12: caught |
 
-- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). Both loop runs locked at tt, ss and ff in CI11. The bench's reference source times its tracked edges from the first realigned FDIV edge, so the realignment's residual does not reach its rows; the run prints it as realigned_error_ps (65.1, 110.4 and 32.1 ps at tt, ss and ff in CI11, each inside the div30 bench's range of its corner).
+- Loop bench: the ten transistor cycles start in lock. The bench solves its tracking fit for the code at which the DCO meets 7.5 GHz, writes I for that code while the logic holds, and steps the phase by three TDC steps toward the rail further from it (doc/loop_bench.md). Both loop runs locked at tt, ss and ff in CI12. The bench's reference source times its tracked edges from the first realigned FDIV edge, so the realignment's residual does not reach its rows; the run prints it as realigned_error_ps (65.1, 110.4 and 32.1 ps at tt, ss and ff in CI12, as in CI11, each inside the div30 bench's range of its corner).
 - Model: jitter is an estimate from device noise through the model, with the reference taken as an assumed typical crystal oscillator. Bandwidth and peaking are the worst of 16 readings of the quantised loop with its dither under broadband FREF phase noise of one TDC step rms (review case R7-3), read with the G that the slowest cold start's normalisation leaves.
-- Cold start and relock: every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge's residual from its own div30 run at each corner (-72.7 to 149.9, 55.9 to 280.6 and -100.9 to 121.2 ps at tt, ss and ff in CI11). With it every model row is met at every corner. div30 is attempt 17 of the realignment attempts record: its trigger waits for a third synchroniser stage, so the retime block's select code settles before the request falls. With attempt 16, in CI8, the code settled after the trigger at one FREF phase at ss, the release clock mux lost an edge and the loop bench's first realigned edge came 578.9 ps from FREF (the note on the select switch at ss).
-- The drawn DCO's configuration (signoff/dco.toml) in CI8: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
+- Cold start and relock: every band-search and acquisition step arms div30, and the model bench takes the first realigned FDIV edge's residual from the div30 bench's sweep at each corner (-29.7 to 127.7, 77.5 to 275.8 and -78.7 to 99.0 ps at tt, ss and ff in CI12). With it every model row is met at every corner. In CI11 the model bench read the residual from ten single realignments of its own (-72.7 to 149.9, 55.9 to 280.6 and -100.9 to 121.2 ps) and met every model row too. div30 is attempt 17 of the realignment attempts record: its trigger waits for a third synchroniser stage, so the retime block's select code settles before the request falls. With attempt 16, in CI8, the code settled after the trigger at one FREF phase at ss, the release clock mux lost an edge and the loop bench's first realigned edge came 578.9 ps from FREF (the note on the select switch at ss).
+- The drawn DCO's configuration (signoff/dco.toml) in CI12: DRC (zero errors), LVS, extraction and the missing-contact fault passed. Its one row's bench now runs the DCO bench's top-code hold run alone. Its spec stays open on dco_high_drawn, whose figure is met (8.426 GHz at least) but whose bench holds div2 and bias, which are not drawn. Verdict: "SIGNOFF OPEN dco (not signed off)".
 
 The design notes (doc/notes/) give more figures of each block with the runs that made them, doc/loop_bench.md the loop bench, doc/model.md the model, and doc/sequencer.md and doc/registers.md the logic. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -168,15 +168,19 @@ Setup misses because the path from the falling-edge TDC sample to I has half a p
 
 ## Bench run times
 
-Figures from CI8, the clean-clone CI run of 423de41 on this 8-core machine (`bash .ci/run`, CI=true, empty HOME). CPU is one ngspice thread a run, measured while the other runs shared the machine, so the figures are upper ones. signoff starts the benches in the order of the locked rows and runs nine jobs side by side.
+Figures from CI12, the clean-clone CI run of 4e89041 on this 8-core machine (`bash .ci/run`, CI=true, empty HOME). CPU is one ngspice thread a run, measured while the other runs shared the machine, so the figures are upper ones; wall is from the times of each run folder's files. signoff starts the benches in the order of the locked rows and runs nine jobs side by side. The benches share runs through the store of runs (omelock/runcache.py), and a reused run counts no CPU.
 
-| Bench | Runs a corner | CPU a corner |
-|---|---|---|
-| loop | the transistor run from the stored start at once, at raised priority, beside the stored codes' three tracking runs and the TDC transfer, then the settling run | transistor run 1,751 to 1,918 s (the critical path), settling run 504 to 528 s, TDC transfer 170 to 198 s |
-| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither, bias, four at a time, the div30 residual from ten single realignments four at a time, then 16 broadband readings in four processes | 1,312 to 1,455 s |
-| div30 | the forced illegal state beside the sweep of six phases and two bisections of each jump | 843 to 980 s |
-| tdc | transfer of 123 overlapping events and the dither's eight codes | 181 to 223 s |
-| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
-| div2, dco, tdc_far, pd, bias, logic | | not read from the logs of CI8 |
+| Bench | Runs a corner | CPU a corner | Wall a corner |
+|---|---|---|---|
+| loop | the transistor run from the stored start at once, at raised priority, beside the stored codes' three tracking runs and the TDC transfer, then the settling run | transistor run 3,394 to 3,705 s (the critical path; 78 ms a time point over the first 20 ns when rerun alone on the idle machine, against 80 to 87 in CI12), settling run 1,035 to 1,060 s, TDC transfer and dither 317 to 368 s, tracking runs 185 to 194 s | 3,708 to 3,905 s |
+| model | 15 DCO codes, settling, 16 kicks, .noise at 8 points, div2 and c2c .noise, TDC transfer and dither (from the loop bench's runs), bias, four at a time, the div30 sweep on a fifth worker at raised priority, then 16 broadband readings in four processes | 2,375 to 2,578 s, two runs reused | 2,113 to 2,235 s |
+| model, faults check's rerun (tdc_delay_length) | the same, 35 runs reused: only the TDC transfer and dither and the model itself run | 703 to 743 s | 407 to 456 s |
+| div30 | the forced illegal state beside the sweep of six phases and two bisections of each jump; the sweep's three runs reused from the model bench | 180 to 226 s | 196 to 245 s |
+| tdc | transfer of 123 overlapping events and the dither's eight codes | 285 to 334 s | 482 to 549 s |
+| dco | code, hold, step and margin runs in one deck (signoff's own deck bench) | not printed | 975 to 1,008 s (ff at 125 C: 669 s) |
+| div2 | one deck a mismatch sample, 30 samples a corner | not printed (34 s for tt sample 1 rerun alone on the idle machine) | 128 s a sample on average, 499 s the longest |
+| tdc_far, pd, bias | one deck each | not printed | 136 to 173, 57 to 75 and 3 to 5 s |
+| logic | cocotb in four Icarus processes | not printed | 310 s |
+| flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
 
-CI8 took 3,810 s (64 minutes) against the 45 minutes asked: the spec check took 2,938 s and the faults check 849 s. CI9 (same product, 9e35e0a) took 4,744 s (79 minutes), spec check 3,924 s, with every bench's CPU 1.1 to 1.4 times CI8's (loop transistor runs 2,527 to 2,756 s, model 1,915 to 2,136 s, div30 946 to 1,069 s); two scratch ngspice runs at low priority shared the machine with its first 17 minutes. The div30 bench's half-rate cell takes three times the plan's 5 minutes of CPU a corner. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.
+CI12 took 4,883 s (81 minutes) against the 45 minutes asked: the spec check took 4,385 s and the faults check 463 s. The loop bench's transistor runs set the spec check's length; the DCO bench starts only when the div2 samples free a job and ends about 8 minutes after the last loop bench. CI11 (e2b117f, the same product with the model bench's ten single realignments and no store of runs) took 8,207 s, with a spec check of 6,763 s and a faults check of 1,388 s; CI8 (423de41, attempt 16) took 3,810 s. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.

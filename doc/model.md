@@ -96,7 +96,7 @@ cold_start_us and relock_us call omelock.sequence.cold_start and relock from fou
 
 ref_spur_dbc is the largest tone of the FDIV edge sequence in lock with every random source off, over the four positions and at the same G as the bandwidth, as the sideband (pi f_out a)^2 of an edge tone of amplitude a. It is read once a reference cycle, so a ripple inside a cycle is not counted.
 
-Every band-search and acquisition step arms div30, and the plant then sets the error to the residual of the first realigned FDIV edge. The bench takes that residual from its own div30 sweep at the corner (block run realign), as a sawtooth from the sweep's least to its greatest first edge. Where that run gives no realigned FDIV edge, no cold start, relock or drift case is run, and those rows fail as not measured. bandwidth_mhz and peaking_db need the G that normalisation leaves, so where no cold start settles the quantised loop's reading is printed only under the names bandwidth_computed_gain_mhz and peaking_computed_gain_db, with G computed as normalisation would land it.
+Every band-search and acquisition step arms div30, and the plant then sets the error to the residual of the first realigned FDIV edge. The bench takes that residual from the div30 sweep at the corner (block run realign, the div30 bench's own runs where the store of runs holds them), as a sawtooth from the sweep's least to its greatest first edge. Where that run gives no realigned FDIV edge, no cold start, relock or drift case is run, and those rows fail as not measured. bandwidth_mhz and peaking_db need the G that normalisation leaves, so where no cold start settles the quantised loop's reading is printed only under the names bandwidth_computed_gain_mhz and peaking_computed_gain_db, with G computed as normalisation would land it.
 
 relock_us counts the bias block's start-up as well as the DCO's, since pd turns both off. The plant keeps FDIV stopped for bias_startup_s after pd falls, so an arm raised before then presets a divider without a clock.
 
