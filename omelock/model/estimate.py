@@ -30,9 +30,9 @@ def tdc_transfer(corner):
 def realignment(corner):
     """The div30 bench's residual sweep at this corner, or the reason it gave no residual.
 
-    Its runs are the div30 bench's own at the same corner: whichever bench asks first makes them,
-    and the other, and the faults check's rerun of this bench, take them from the store of runs
-    (omelock.runcache).
+    Its decks are the div30 bench's own at the same corner. Where the store of runs is named
+    (omelock.runcache, as in CI), whichever bench asks first makes them, and the other, and the
+    faults check's rerun of this bench, take them from the store; elsewhere this bench makes them.
     """
     folder = corner.folder / "realign"
     folder.mkdir(exist_ok=True)

@@ -25,7 +25,7 @@ Omelock is a quadrature clock IP for a four-lane 15 Gb/s serial receiver on IHP 
 
 ## Results
 
-Every row comes from CI12, the clean-clone CI run of 4e89041 (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents, the pending list and one unused import. CI12 took 4,883 s of wall and ended "SIGNOFF OPEN omelock" (spec 30 of 36, faults 3 of 3) and "SIGNOFF OPEN dco" (faults 1 of 1) with exit 0. Every failed row is on the pending list. doc/datasheet.md was made by CI12's own `make datasheet`. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages. The model bench takes the realignment residual from the div30 bench's own sweep at each corner, shared through the store of runs (CI wall time note); against CI11, whose model bench read it from ten single realignments, only the model rows moved.
+Every row comes from CI12, the clean-clone CI run of 4e89041 (`bash .ci/run`, CI=true, empty HOME), which holds the product of this tree; later commits changed documents, the pending list, one unused import and two comments. CI12 took 4,883 s of wall and ended "SIGNOFF OPEN omelock" (spec 30 of 36, faults 3 of 3) and "SIGNOFF OPEN dco" (faults 1 of 1) with exit 0. Every failed row is on the pending list. doc/datasheet.md was made by CI12's own `make datasheet`. div30 is attempt 17 of the realignment attempts record: it releases on four half-rate phases after three synchroniser stages. The model bench takes the realignment residual from the div30 bench's own sweep at each corner, shared through the store of runs (CI wall time note); against CI11, whose model bench read it from ten single realignments, only the model rows moved.
 
 "Extracted DCO" means transistors with the DCO core as drawn and extracted (build/extracted/dco_merged.spice) and every other block as its schematic with junction areas and estimated wire loads. "Model" means the phase-domain model fitted to the transistor block runs of the same corner in the same run, the extracted DCO among them. "Transistors" means every block of the bench as its schematic. Corners: tt is 1.2 V and 25 C, ss is 1.14 V and 125 C, ff is 1.26 V and -40 C. A range is the mean +- 3 sigma of the mismatch samples. "Listed" means the row stands in `signoff/pending` with its reason and best figure.
 
