@@ -183,4 +183,4 @@ Figures from CI12, the clean-clone CI run of 4e89041 on this 8-core machine (`ba
 | logic | cocotb in four Icarus processes | not printed | 310 s |
 | flow | synthesis, floorplan, placement, clock tree and global routing, then corner timing (NUM_CORES = 2) | | ran out of its 15 minutes, as expected on this RTL (flow_routed in the pending list) |
 
-CI12 took 4,883 s (81 minutes) against the 45 minutes asked: the spec check took 4,385 s and the faults check 463 s. The loop bench's transistor runs set the spec check's length; the DCO bench starts only when the div2 samples free a job and ends about 8 minutes after the last loop bench. CI11 (e2b117f, the same product with the model bench's ten single realignments and no store of runs) took 8,207 s, with a spec check of 6,763 s and a faults check of 1,388 s; CI8 (423de41, attempt 16) took 3,810 s. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.
+CI12 took 4,883 s (81 minutes) against the 45 minutes asked: the spec check took 4,385 s and the faults check 463 s. CI13 (6df208b, the same product) took 5,130 s, with a spec check of 4,634 s and a faults check of 454 s. The loop bench's transistor runs set the spec check's length; the DCO bench starts only when the div2 samples free a job and ends about 8 minutes after the last loop bench. CI11 (e2b117f, the same product with the model bench's ten single realignments and no store of runs) took 8,207 s, with a spec check of 6,763 s and a faults check of 1,388 s; CI8 (423de41, attempt 16) took 3,810 s. The overrun is listed as bench_cpu. The faults check reruns the tdc bench (tdc_fast_line) and the model bench (tdc_delay_length) at every corner on patched copies, and the logic bench once (loop_filter_sign), after every other run. The drawn DCO's own configuration runs beside the top level's on two cores.

@@ -35,3 +35,5 @@ The clean-clone CI run of 4e89041 (CI12) took 4,883 s, exit 0, with the same ver
 - The critical path is now the loop bench's transistor run: 3,394 to 3,705 s of CPU for 42,521 time points, the bench 3,708 to 3,905 s of wall. Rerun alone on the idle machine, CI12's tt transistor deck cut to 20 ns took 587 s of CPU for 7,558 time points (78 ms each, with the operating point), against 80 to 87 ms in CI12, so the share of the machine is not what makes it long: the top level with attempt 17's div30 costs that much a time point. The plan's first cut measured 70 ms.
 - After the last loop bench the DCO bench still ran for about 8 minutes: it starts only once the div2 samples free one of the nine jobs. A larger job count would start it sooner but put more runs beside the transistor runs from the start; it was not tried.
 - The 45 minutes are still missed. bench_cpu stays listed with these figures.
+
+CI13, the clean-clone CI run of 6df208b (same product, documents changed), took 5,130 s with the same verdicts and 624 tests passed: spec check 4,634 s, faults check 454 s, loop transistor runs 3,567 to 3,917 s of CPU, model rows as in CI12.
